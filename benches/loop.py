@@ -24,10 +24,11 @@ LAST_CYCLE = 96
 ENABLE_CYCLE = 40
 STEP = 500e-12
 STEP_CYCLES = 40
-RUN_STEP = False
 STEPS_PER_PERIOD = 50
 RING_PERIODS = 25
 RING_SETTLE = 10
+LOCK_SEARCH_RUNS = 3
+LOCK_TOLERANCE = 0.002
 
 PHASES = [f"ph{k}" for k in range(8)]
 CORE_PORTS = ("ref_in resetn band3 band2 band1 band0 mode pump_c1 pump_c0 pump_en preset div_rstn "
@@ -170,14 +171,29 @@ def search_band(bench):
     return band, steps
 
 
-def lock_voltage(voltages, frequencies):
-    # quadratic through the three points, root taken inside the control range
-    fit = np.polyfit(voltages, np.array(frequencies) - TARGET_HZ, 2)
-    roots = [root.real for root in np.roots(fit)
-             if abs(root.imag) < 1e-9 and voltages[0] <= root.real <= voltages[-1]]
-    if not roots:
-        raise BenchError("750 MHz is outside the band from 0.5 to 1.3 V")
-    return min(roots, key=lambda root: abs(root - 0.9))
+def lock_voltage(bench, band, voltages, frequencies):
+    points = sorted(zip(voltages, frequencies))
+    if any(later[1] <= earlier[1] for earlier, later in zip(points, points[1:])):
+        raise BenchError(f"band {band:04b}: frequency does not rise with vctrl")
+    if not points[0][1] <= TARGET_HZ <= points[-1][1]:
+        raise BenchError(f"band {band:04b}: 750 MHz lies outside 0.5 to 1.3 V")
+
+    # the tuning curve is S-shaped, so refine the straight-line estimate by secant steps
+    voltage = float(np.interp(TARGET_HZ, [f for _, f in points], [v for v, _ in points]))
+    for _ in range(LOCK_SEARCH_RUNS):
+        frequency, = ring_runs(bench, band, [voltage])
+        points.append((voltage, frequency))
+        if abs(frequency - TARGET_HZ) <= LOCK_TOLERANCE * TARGET_HZ:
+            break
+        nearest = sorted(points, key=lambda point: abs(point[1] - TARGET_HZ))[:2]
+        (v0, f0), (v1, f1) = nearest
+        voltage = v0 + (TARGET_HZ - f0) * (v1 - v0) / (f1 - f0)
+    else:
+        raise BenchError(f"band {band:04b}: ring at {voltage:.4f} V still "
+                         f"{(frequency - TARGET_HZ) / 1e6:+.2f} MHz from 750 MHz")
+    nearest = sorted(points, key=lambda point: abs(point[0] - voltage))[1:3]
+    slope = sum(abs((frequency - f) / (voltage - v)) for v, f in nearest) / 2
+    return voltage, frequency, slope, points
 
 
 def filter_devices(netlist):
@@ -346,18 +362,32 @@ def phase_error_per_cycle(wave, first_edge, vdd):
     keep = wave["time"] >= start
     time = wave["time"][keep]
     reference = wave["v(ref_clk)"][keep]
+    ring = wave["v(xcore.tap0)"][keep]
     references = measure.edges(time, reference, vdd / 2)
     error = measure.phase_errors(time, reference, wave["v(fb_clk)"][keep], vdd / 2)
     if error.size != references.size:
         raise BenchError(f"{references.size - error.size} reference edges have no fb_clk edge "
                          "within half a period")
-    periods = measure.periods_between(time, reference, wave["v(xcore.tap0)"][keep], vdd / 2)
-    return references, error, periods
+
+    # Count ring periods in windows moved off the ring edges by a fixed shift, so that an edge
+    # sitting on a reference edge can't give 11 or 13 in a cycle that is in lock.
+    ring_edges = measure.edges(time, ring, vdd / 2)
+    ring_period = np.median(np.diff(ring_edges))
+    tail = references[LAST_CYCLE - 16:LAST_CYCLE] if references.size > LAST_CYCLE else references[-16:]
+    before = ring_edges[np.clip(np.searchsorted(ring_edges, tail) - 1, 0, None)]
+    angle = 2 * np.pi * (tail - before) / ring_period
+    lead = ring_period * (np.angle(np.mean(np.exp(1j * angle))) / (2 * np.pi) % 1)
+    shift = (ring_period / 2 - lead) % ring_period
+    moved = np.interp(time - shift, time, reference, left=0.0)
+    periods = measure.periods_between(time, moved, ring, vdd / 2)
+    return references, error, periods, shift
 
 
 def main():
     parser = argparse.ArgumentParser(description="Closed loop on transistors at /12.")
     parser.add_argument("--plot", metavar="PATH", help="write a lock-transient PNG")
+    parser.add_argument("--step", action="store_true",
+                        help=f"add the {STEP * 1e12:.0f} ps reference phase step after cycle {LAST_CYCLE}")
     arguments = parser.parse_args()
 
     bench = Bench(environment())
@@ -372,14 +402,9 @@ def main():
     # band in use
     voltages = [0.5, 0.9, 1.3]
     frequencies = ring_runs(bench, band, voltages)
-    vlock = lock_voltage(voltages, frequencies)
-    slope = np.polyval(np.polyder(np.polyfit(voltages, frequencies, 2)), vlock)
-    check, = ring_runs(bench, band, [vlock])
-    vlock -= (check - TARGET_HZ) / slope
-    for voltage, frequency in zip(voltages, frequencies):
-        print(f"# band {band:04b} at {voltage:.1f} V: {frequency / 1e6:.1f} MHz")
-    print(f"# ring at the first estimate {vlock + (check - TARGET_HZ) / slope:.4f} V: "
-          f"{check / 1e6:.2f} MHz")
+    vlock, locked_frequency, slope, points = lock_voltage(bench, band, voltages, frequencies)
+    for voltage, frequency in points:
+        print(f"# band {band:04b} at {voltage:.4f} V: {frequency / 1e6:.2f} MHz")
     print(f"# kvco at lock: {slope / 1e6:.0f} MHz/V")
 
     chain, c1, c2, c1_node = filter_devices(bench.netlist)
@@ -406,7 +431,8 @@ def main():
     if feedback.size < 3 or references.size < 1:
         raise BenchError(f"first pass: {feedback.size} fb_clk and {references.size} ref_clk edges")
     compared = feedback[1]
-    print(f"# first pass: fb_clk period {np.diff(feedback).mean() * 1e9:.3f} ns at the preset")
+    ring = measure.frequency(wave["time"], wave["v(xcore.tap0)"], vdd / 2, start=release)
+    print(f"# first pass: ring in the core at {ring / 1e6:.2f} MHz before the pump is enabled")
 
     # main pass, ref_clk placed 1 ns ahead of the second fb_clk edge
     delay = references[0] - probe_first
@@ -415,9 +441,9 @@ def main():
         first -= reference_period
     skipped = int(round((compared - ERROR_START - delay - first) / reference_period))
     compared_ref = compared - ERROR_START
-    cycles = LAST_CYCLE + (STEP_CYCLES if RUN_STEP else 0)
+    cycles = LAST_CYCLE + (STEP_CYCLES if arguments.step else 0)
     stop = compared_ref + cycles * reference_period + 4e-9
-    step_edge = skipped + LAST_CYCLE if RUN_STEP else None
+    step_edge = skipped + LAST_CYCLE if arguments.step else None
     enable = compared_ref + (ENABLE_CYCLE - 0.5) * reference_period
     timing = {"reference": reference_wave(vdd, first, stop, step_edge),
               "controls": {"pump_en": step_wave(vdd, rise_at=compared_ref - 4e-9),
@@ -427,9 +453,10 @@ def main():
     bench.run("loop_main", loop_deck(bench, band, vlock, c1_node, timing, stop, "loop_main"))
     wave = bench.wave("loop_main")
 
-    references, error, periods = phase_error_per_cycle(wave, compared_ref, vdd)
+    references, error, periods, shift = phase_error_per_cycle(wave, compared_ref, vdd)
     if references.size < LAST_CYCLE + 1:
         raise BenchError(f"{references.size} compared reference edges, need {LAST_CYCLE + 1}")
+    response = error[LAST_CYCLE:LAST_CYCLE + STEP_CYCLES] if arguments.step else None
     error = error[:LAST_CYCLE]
     periods = periods[:LAST_CYCLE]
     locked = (np.abs(error) <= LOCK_WINDOW) & (periods == DIVIDE)
@@ -470,21 +497,28 @@ def main():
     print(f"runts = {runt_count}")
     print(f"power_mw = {power * 1e3:.3f}")
 
-    vctrl_at_edge = np.interp(references[:LAST_CYCLE], wave["time"], wave["v(vctrl)"])
+    # mid-cycle, clear of the pump pulse across R
+    vctrl_mid = np.interp(references[:LAST_CYCLE] + reference_period / 2, wave["time"],
+                              wave["v(vctrl)"])
     print(f"# corner {bench.corner}, band {band:04b}, lock voltage {vlock:.4f} V, "
           f"icp {element['pump_up'] * 1e6:.2f} uA")
     print(f"# first locked cycle {first_locked + 1}, error at cycle {LAST_CYCLE} "
-          f"{error[-1] * 1e12:.1f} ps, vctrl at cycle {LAST_CYCLE} {vctrl_at_edge[-1]:.4f} V")
+          f"{error[-1] * 1e12:.1f} ps, vctrl at cycle {LAST_CYCLE} {vctrl_mid[-1]:.4f} V")
     print(f"# power window: cycles {window[0] + 1} to {LAST_CYCLE}")
     print("# error per cycle (ps): " + " ".join(f"{value * 1e12:.0f}" for value in error))
-    print("# ring periods per cycle: " + " ".join(str(value) for value in periods))
+    print(f"# ring periods per cycle, windows {shift * 1e12:.0f} ps after the reference edges: "
+          + " ".join(str(value) for value in periods))
+    if response is not None:
+        if response.size < STEP_CYCLES:
+            raise BenchError(f"{response.size} cycles after the step, need {STEP_CYCLES}")
+        print("# error after the step (ps): " + " ".join(f"{value * 1e12:.0f}" for value in response))
     for name in ["loop_edges", "loop_main"]:
         print(f"# {name}: {bench.cpu[name]:.0f} s cpu, "
               f"{bench.timepoints.get(name, 0)} time points")
     print(f"# characterisation: {sum(value for key, value in bench.cpu.items() if not key.startswith('loop')):.0f} s cpu")
 
     if arguments.plot:
-        plot(arguments.plot, error, vctrl_at_edge, locked)
+        plot(arguments.plot, error, vctrl_mid, locked)
 
 
 def plot(path, error, vctrl, locked):

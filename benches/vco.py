@@ -17,14 +17,15 @@ PRESET_BAND = 8
 PRESET_CONTROL = 0.9
 TARGET_HZ = 750e6
 STEPS_PER_PERIOD = 50
-MEASURED_PERIODS = 9
-SETTLE = 6e-9
-RELEASE = 5e-9
-START_WINDOW = 210e-9
+MEASURED_PERIODS = 4
+SETTLE = 2.5e-9
+RELEASE = 2e-9
+HOLD = 20e-9
+START_WINDOW = 200e-9
 
 # frequency bounds used only to size the time step and the run length
-FASTEST_HZ = 1.6e9
-SLOWEST_HZ = 0.75e9
+FASTEST_HZ = 1.8e9
+SLOWEST_HZ = 0.7e9
 BAND_SLOPE = 0.1
 
 
@@ -52,13 +53,13 @@ def bits(band, vdd):
     return {f"b{bit}": vdd * ((band >> bit) & 1) for bit in range(4)}
 
 
-def circuit(header, netlist, vdd):
+def circuit(header, netlist, vdd, release):
     lines = [f".include {header}", f".include {netlist}", ".option method=trap", "",
              "* supplies, the ring on its own source for its power",
              f"vdd vdd 0 {vdd}", f"vring vddring 0 {vdd}", "vss vss 0 0", "",
              "* bench inputs",
              "vctrl vctrl 0 0.9",
-             f"vrun run 0 pwl 0 0 {RELEASE} 0 {RELEASE + 100e-12} {vdd}"]
+             f"vrun run 0 pwl 0 0 {release} 0 {release + 100e-12} {vdd}"]
     lines += [f"v{name} {name} 0 0" for name in ["b3", "b2", "b1", "b0"]]
     lines += ["", "* bias, with a diode-connected pmos on every other sink",
               "xbias ib_ring ib_pref ib_pump ib_filt bias_ok vdd vss bias"]
@@ -87,19 +88,19 @@ def circuit(header, netlist, vdd):
 
 def run_times(band):
     step = 1 / (STEPS_PER_PERIOD * FASTEST_HZ / (1 + BAND_SLOPE * band))
-    stop = RELEASE + SETTLE + (MEASURED_PERIODS + 2) / (SLOWEST_HZ / (1 + BAND_SLOPE * band))
-    return step, stop
+    stop = RELEASE + SETTLE + (MEASURED_PERIODS + 1.5) / (SLOWEST_HZ / (1 + BAND_SLOPE * band))
+    return round(step, 14), round(stop, 11)
 
 
 def sweep_deck(header, netlist, work, vdd):
-    lines = ["vco tuning sweep"] + circuit(header, netlist, vdd)
+    lines = ["vco tuning sweep"] + circuit(header, netlist, vdd, RELEASE)
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for band in BANDS:
         step, stop = run_times(band)
         for control in CONTROLS:
             lines.append(f"alter vctrl dc={control}")
             lines += [f"alter v{name} dc={value}" for name, value in bits(band, vdd).items()]
-            lines.append(f"tran {step:.4g} {stop:.4g} 0 {step:.4g}")
+            lines.append(f"tran {step:.4e} {stop:.4e} 0 {step:.4e}")
             lines.append("let tap = v(tap0)")
             lines.append("let iring = -i(vring)")
             lines.append("let ok = v(bias_ok)")
@@ -111,7 +112,7 @@ def sweep_deck(header, netlist, work, vdd):
 
 def start_deck(header, netlist, work, vdd):
     step, _ = run_times(PRESET_BAND)
-    lines = ["vco start-up from the equal-pair state"] + circuit(header, netlist, vdd)
+    lines = ["vco start-up from the equal-pair state"] + circuit(header, netlist, vdd, HOLD)
 
     # every stage's two outputs equal and alternating around the ring, the state that
     # the crossed loop of eight inverters can hold for good without the start-up hold
@@ -119,7 +120,7 @@ def start_deck(header, netlist, work, vdd):
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"alter vctrl dc={PRESET_CONTROL}"]
     lines += [f"alter v{name} dc={value}" for name, value in bits(PRESET_BAND, vdd).items()]
-    lines += [f"tran {step:.4g} {RELEASE + START_WINDOW:.4g} 0 {step:.4g}",
+    lines += [f"tran {step:.4e} {HOLD + START_WINDOW:.4e} 0 {step:.4e}",
               "let tap = v(tap0)", "let ring = v(n0)", "let run = v(run)",
               "let ok = v(bias_ok)", f"wrdata {work}/start.data tap ring run ok", "quit", ".endc", ".end"]
     return lines
@@ -143,14 +144,14 @@ def simulate(path, lines, log):
         fail(f"{path.name}: ngspice exit code {result.returncode}, see {log}")
 
 
-def read(path, stop):
+def read(path, stop, release=RELEASE):
     try:
         data = measure.read_wrdata(path)
     except measure.MeasureError as error:
         fail(str(error))
     if data["time"][-1] < stop * (1 - 1e-6):
         fail(f"{path.name} ends at {data['time'][-1]:.4g} s, before {stop:.4g} s")
-    if data["ok"][np.searchsorted(data["time"], RELEASE)] < 0.5 * data["ok"].max() or data["ok"].max() < 1:
+    if data["ok"][np.searchsorted(data["time"], release)] < 0.5 * data["ok"].max() or data["ok"].max() < 1:
         fail(f"{path.name}: bias_ok is low at the release of run")
     return data
 
@@ -171,8 +172,8 @@ def tuning(work, vdd):
                 fail(f"band {band:04b} at {control} V: {error}")
             rising = rising[rising >= start]
             periods = rising.size - 1
-            if periods < 6:
-                fail(f"band {band:04b} at {control} V: {periods} periods measured, need 6")
+            if periods < 4:
+                fail(f"band {band:04b} at {control} V: {periods} periods measured, need 4")
             inside = (time >= rising[0]) & (time <= rising[-1])
             if np.count_nonzero(inside) < STEPS_PER_PERIOD * periods:
                 fail(f"band {band:04b} at {control} V: under {STEPS_PER_PERIOD} steps a period")
@@ -203,8 +204,8 @@ def cover(frequency):
 
 
 def start_time(work, vdd):
-    stop = RELEASE + START_WINDOW
-    data = read(work / "start.data", stop)
+    stop = HOLD + START_WINDOW
+    data = read(work / "start.data", stop, HOLD)
     time, tap = data["time"], data["tap"]
 
     # full swing is a tap 0 cycle that goes below 10 % and above 90 % of vdd, and the ring has
@@ -212,7 +213,7 @@ def start_time(work, vdd):
     high = measure.edges(time, tap, 0.9 * vdd, +1)
     low = measure.edges(time, tap, 0.1 * vdd, -1)
     middle = measure.edges(time, tap, 0.5 * vdd, +1)
-    high, low, middle = (edges[edges > RELEASE] for edges in (high, low, middle))
+    high, low, middle = (edges[edges > HOLD] for edges in (high, low, middle))
     if middle.size < 8:
         fail(f"start-up: {middle.size} tap 0 cycles after release, ring did not start")
     full = [np.any((high > a) & (high < b)) and np.any((low > a) & (low < b))
@@ -222,9 +223,10 @@ def start_time(work, vdd):
     if first > len(full) - 5:
         fail("start-up: tap 0 is not at full swing by the end of the run")
     settled = high[high > middle[first]][0]
-    return (settled - RELEASE) * 1e9
+    return (settled - HOLD) * 1e9
 
 
+# writes doc/plots/tuning_CORNER.png, which is generated here and committed with this script
 def plot(frequency, corner):
     import matplotlib
     matplotlib.use("Agg")

@@ -1,5 +1,3 @@
-* empex core: every analog block, the dividers and the phase buffers
-
 .subckt empex_core ref_in resetn band3 band2 band1 band0 mode pump_c1 pump_c0 pump_en preset
 + div_rstn out_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ref_clk fb_clk aux_clk win_up win_dn bias_ok
 + vctrl vdd vss

@@ -45,6 +45,8 @@ let modes[0] = 1
 let modes[2] = 1
 let fails = 0
 let runs = 0
+let supply = 0
+let half = 0
 
 let c = 0
 while c < 4
@@ -104,7 +106,7 @@ while c < 4
     let bad = bad + 1
   end
 
-  * power and clock pin charge over one output period
+  * power over one output period
   let ta = first + ratio*tin
   let tb = first + 2*ratio*tin
   let irun = 0
@@ -121,6 +123,50 @@ while c < 4
   echo "  release to first edge $&late s, hold pp $&prehold $&fbhold V"
   echo "  divider power $&power W running, $&pholdw W held"
   let const.c = c + 1
+end
+
+* release at eight phases of the input clock
+setplot const
+let p = 0
+while p < 8
+  setplot const
+  let tin = 1/750e6
+  let tmax = tin/50
+  let trelp = (8 + p/8)*tin
+  let tstop = trelp + 76*tin
+  alterparam tin=$&tin
+  alterparam modeval=1
+  alterparam trel=$&trelp
+  reset
+  tran $&tmax $&tstop 0 $&tmax
+  let const.runs = runs + 1
+  let bad = 0
+  let k = 1
+  while k <= 5
+    let k1 = k + 1
+    let per = -1
+    meas tran per trig v(fb) val=$&half td=$&trelp rise=$&k targ v(fb) val=$&half td=$&trelp rise=$&k1
+    if abs(per - 12*tin) > 0.25*tin
+      let bad = bad + 1
+    end
+    let k = k + 1
+  end
+  let first = -1
+  meas tran first when v(fb)=$&half rise=1
+  let late = first - trelp
+  if first < trelp
+    let bad = bad + 1
+  end
+  if late > 2*tin + 1e-9
+    let bad = bad + 1
+  end
+  if bad > 0
+    let const.fails = fails + 1
+    echo "fail: release at phase $&p/8, $&bad bad checks"
+  else
+    echo "pass: release at phase $&p/8, first edge $&late s after release"
+  end
+  let const.p = p + 1
 end
 
 * mode change under reset, /12 then /8

@@ -44,12 +44,24 @@ foreach modeset 1 0
   linearize
   let tin = 1/750e6
   let istart = floor(40e-9/20e-12)
-  let istop = istart + floor(96*tin/20e-12)
+  let istop = istart + floor(48*tin/20e-12)
   let ipre = i(vsense1)*(i(vsense1) gt 0)
   let idiv = i(vsense2)*(i(vsense2) gt 0)
   let cpre = mean(ipre[$&istart,$&istop])*tin/v(vdd)[0]
   let cdiv = mean(idiv[$&istart,$&istop])*tin/v(vdd)[0]
   echo "mode $modeset: prescaler clk $&cpre F, div2 clk $&cdiv F (rising-edge charge over vdd)"
+
+  * aux divider ratio over four periods
+  let trel = 8.37*tin
+  let half = v(vdd)[0]/2
+  let auxper = -1
+  meas tran auxper trig v(aux) val=$&half td=$&trel rise=1 targ v(aux) val=$&half td=$&trel rise=5
+  let auxratio = auxper/(4*tin)
+  if abs(auxratio - 16) > 0.25
+    echo "fail: aux divider ratio $&auxratio"
+  else
+    echo "pass: aux divider ratio $&auxratio"
+  end
 end
 .endc
 .end

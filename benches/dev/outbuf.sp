@@ -49,6 +49,20 @@ xdut ring en rstn out vddbuf vss outbuf
 cload out 0 50f
 cwire out 0 10f
 
+* copy on a ring that stops after ten cycles with its node low, so the enable gate stays open until rstn falls
+vgate gate 0 pwl(0 1 14.3n 1 14.4n 0 299.6n 0 299.7n 1)
+bstop src2 0 v=v(src)*v(gate)
+rsrc2 src2 clk2 50
+xc1 c1 clk2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2
+xc2 c1 clk2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1
+xd1 ring2 c1 rhigh rhigh sky130_fd_pr__pfet_01v8 L=0.15 W=1.5
+xd2 ring2 c1 rlow rlow sky130_fd_pr__nfet_01v8 L=0.15 W=0.6
+cring2 ring2 0 4f
+ven2 en2 0 pwl(0 {vdd} 25n {vdd} 25.1n 0)
+vrst2 rstn2 0 pwl(0 {vdd} 30n {vdd} 30.1n 0 200n 0 200.1n {vdd})
+xstop ring2 en2 rstn2 out2 vdd vss outbuf
+cload2 out2 0 60f
+
 .option method=trap
 .tran 5p 440n
 
@@ -57,13 +71,15 @@ set num_threads=1
 run
 meas tran held_max max v(out) from=0 to=20n
 meas tran reset_max max v(out) from=412n to=440n
+meas tran stop_open min v(out2) from=20n to=29n
+meas tran stop_held max v(out2) from=31n to=440n
 meas tran ibuf avg i(vddbuf) from=30n to=56.666n
 let power = -ibuf*1.8
 print power
 meas tran tdel trig v(ring) val=0.9 fall=1 td=47n targ v(out) val=0.9 rise=1 td=47n
 meas tran trise trig v(out) val=0.18 rise=1 td=47n targ v(out) val=1.62 rise=1 td=47n
 meas tran tfall trig v(out) val=1.62 fall=1 td=47n targ v(out) val=0.18 fall=1 td=47n
-wrdata build/dev/outbuf_tt.txt v(out) v(en) v(rstn)
+wrdata build/dev/outbuf_tt.txt v(out) v(en) v(rstn) v(out2)
 quit
 .endc
 .end

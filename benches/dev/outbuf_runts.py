@@ -5,6 +5,8 @@ import numpy as np
 
 PERIOD = 1.3333e-9
 VDD = 1.8
+STOP_OPEN = (20e-9, 29e-9)
+STOP_CLEAR = 31e-9
 
 
 def main(path):
@@ -40,9 +42,23 @@ def main(path):
         print("output rose to %.3f V with rstn low" % held_max)
         failures += 1
 
+    # copy whose ring stops with the gate open, then rstn falls
+    if data.shape[1] < 8:
+        print("failure: no column for the stopped ring")
+        return 1
+    stopped = data[:, 7]
+    opened = stopped[(time > STOP_OPEN[0]) & (time < STOP_OPEN[1])].min()
+    if opened < VDD - 0.2:
+        print("stopped ring did not leave the output high (%.3f V)" % opened)
+        failures += 1
+    stopped_max = stopped[time > STOP_CLEAR].max()
+    if stopped_max > 0.2:
+        print("output on the stopped ring rose to %.3f V after rstn fell" % stopped_max)
+        failures += 1
+
     widths = np.array(widths)
-    print("pulses %d, high width %.1f to %.1f ps, max with rstn low %.1f mV" % (
-        len(widths), widths.min() * 1e12, widths.max() * 1e12, held_max * 1e3))
+    print("pulses %d, high width %.1f to %.1f ps, max with rstn low %.1f mV, stopped ring max %.1f mV" % (
+        len(widths), widths.min() * 1e12, widths.max() * 1e12, held_max * 1e3, stopped_max * 1e3))
     print("runt failures %d" % failures)
     return 1 if failures else 0
 
