@@ -3,13 +3,12 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-COMBINED := $(PDK_ROOT)/sky130A/libs.tech/combined
 
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 CORNERS := tt_027C_1v80 ss_125C_1v71 ff_n40C_1v89
 
-.PHONY: all venv netlists corners loop test signoff clean
+.PHONY: all venv netlists corners loop test signoff plots clean
 
 all: netlists corners
 
@@ -48,15 +47,21 @@ loop: netlists venv
 	signoff sim signoff/empex.toml loop --corner tt_027C_1v80
 	cp build/signoff/empex.sim.loop/spec/loop/tt_027C_1v80/lock.png doc/plots/lock_tt.png
 
-test: netlists corners venv
+test: netlists venv
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) signoff
 
-# every configuration in signoff/, whole; the last line is the verdict
+# every configuration in signoff/, whole; the verdict is the last line
 signoff: netlists venv
+	@echo "open items (signoff/pending):"; cat signoff/pending
 	@status=0; for config in $$(ls signoff/*.toml | grep -v limits); do \
-	  signoff run $$config || status=1; done; \
-	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+	  signoff run $$config || status=1; done; exit $$status
+
+# tuning curves and lock transient from the last whole sign-off run, for doc/plots
+plots:
+	for corner in $(CORNERS); do \
+	  cp build/signoff/empex/spec/vco/$$corner/tuning.png doc/plots/tuning_$$corner.png || exit 1; done
+	cp build/signoff/empex/spec/loop/tt_027C_1v80/lock.png doc/plots/lock_tt.png
 
 clean:
 	rm -rf build

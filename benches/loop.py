@@ -29,6 +29,8 @@ RING_PERIODS = 25
 RING_SETTLE = 10
 LOCK_SEARCH_RUNS = 3
 LOCK_TOLERANCE = 0.002
+RELEASE = 10e-9
+PROBE_EDGE = 5e-9
 
 PHASES = [f"ph{k}" for k in range(8)]
 CORE_PORTS = ("ref_in resetn band3 band2 band1 band0 mode pump_c1 pump_c0 pump_en preset div_rstn "
@@ -83,8 +85,11 @@ class Bench:
         deck.write_text(text)
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         with open(log, "w") as output:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
-                                    stdout=output, stderr=subprocess.STDOUT)
+            try:
+                result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
+                                        stdout=output, stderr=subprocess.STDOUT)
+            except OSError as error:
+                raise BenchError(f"{name}: can't run ngspice ({error})") from None
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.cpu[name] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
         text = log.read_text(errors="replace")
@@ -138,11 +143,15 @@ def ring_runs(bench, band, voltages):
     for index, bit in zip((3, 2, 1, 0), bits):
         lines.append(f"vb{index} b{index} 0 {vdd * bit}")
     for k in range(8):
-        lines += [f"xtap{k} n{k} tap{k} vdd 0 tap",
-                  f"ctap{k} tap{k} 0 {7 if k == 4 else 13}f",
+        lines += [f"xtap{k} n{k} tap{k} vdd 0 tap", f"cw_tap{k} tap{k} 0 2f",
                   f"xout{k} n{k} vdd vdd ph{k} vdd 0 outbuf",
                   f"cload{k} ph{k} 0 60f", f"cring{k} n{k} 0 10f"]
-    lines += [ring_ic(vdd), ".option method=trap",
+
+    # tap loads as in the core: the prescaler, the aux divider's first stage and MIM dummies
+    lines += ["xprescaler tap0 vdd vdd pre vdd 0 prescaler", "xaux tap4 vdd aux aux_b vdd 0 div2",
+              "xdummy4 tap4 0 sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5 MF=1"]
+    lines += [f"xdummy{k} tap{k} 0 sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1" for k in (1, 2, 3, 5, 6, 7)]
+    lines += [ring_ic(vdd), ".option method=trap klu",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for index, voltage in enumerate(voltages):
         lines += [f"alter vctrl dc={voltage}",
@@ -193,7 +202,7 @@ def lock_voltage(bench, band, voltages, frequencies):
                          f"{(frequency - TARGET_HZ) / 1e6:+.2f} MHz from 750 MHz")
     nearest = sorted(points, key=lambda point: abs(point[0] - voltage))[1:3]
     slope = sum(abs((frequency - f) / (voltage - v)) for v, f in nearest) / 2
-    return voltage, frequency, slope, points
+    return voltage, slope, points
 
 
 def filter_devices(netlist):
@@ -232,7 +241,7 @@ def filter_devices(netlist):
 
 
 def copy_device(fields, rename):
-    # the other terminals keep their ground, which is the filter's vss
+    # nodes left out of rename (the body terminals) go to ground, as vss does in the filter
     name = fields[0] + "_copy"
     parts = [name]
     for field in fields[1:]:
@@ -292,17 +301,13 @@ def characterise_pump_and_filter(bench, vlock, chain, c1, c2, c1_node):
 
 
 def pwl(points):
-    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
+    return "pwl(" + " ".join(f"{time:.12g} {value:.6g}" for time, value in points) + ")"
 
 
-def step_wave(vdd, rise_at=None, fall_at=None, start=0.0):
-    points = [(0, start)]
-    level = start
-    for at, new in [(rise_at, vdd), (fall_at, 0.0)]:
-        if at is not None:
-            points += [(at, level), (at + EDGE, new)]
-            level = new
-    return pwl(points)
+def step_wave(vdd, rise_at=None):
+    if rise_at is None:
+        return pwl([(0, 0.0)])
+    return pwl([(0, 0.0), (rise_at, 0.0), (rise_at + EDGE, vdd)])
 
 
 def reference_wave(vdd, first, stop, step_edge=None):
@@ -348,7 +353,7 @@ def loop_deck(bench, band, vlock, c1_node, timing, stop, name):
 
     lines += [ring_ic(vdd, "xcore."),
               f".ic v(vctrl)={vlock:.4f} v(xcore.xfilter.{c1_node})={vlock:.4f}",
-              ".option method=trap"]
+              ".option method=trap klu"]
     vectors = ["v(ref_clk)", "v(fb_clk)", "v(xcore.tap0)", "v(vctrl)", "v(out_en)",
                "i(vdd_ip)"] + [f"v({phase})" for phase in PHASES]
     lines.append(".save " + " ".join(vectors))
@@ -369,40 +374,30 @@ def phase_error_per_cycle(wave, first_edge, vdd):
         raise BenchError(f"{references.size - error.size} reference edges have no fb_clk edge "
                          "within half a period")
 
-    # Count ring periods in windows moved off the ring edges by a fixed shift, so that an edge
-    # sitting on a reference edge can't give 11 or 13 in a cycle that is in lock.
+    # the counting windows start half a ring period from the ring edges in lock, so that an edge
+    # sitting on a reference edge can't give 11 or 13 periods in a locked cycle
     ring_edges = measure.edges(time, ring, vdd / 2)
     ring_period = np.median(np.diff(ring_edges))
     tail = references[LAST_CYCLE - 16:LAST_CYCLE] if references.size > LAST_CYCLE else references[-16:]
     before = ring_edges[np.clip(np.searchsorted(ring_edges, tail) - 1, 0, None)]
     angle = 2 * np.pi * (tail - before) / ring_period
-    lead = ring_period * (np.angle(np.mean(np.exp(1j * angle))) / (2 * np.pi) % 1)
-    shift = (ring_period / 2 - lead) % ring_period
-    moved = np.interp(time - shift, time, reference, left=0.0)
+    offset = ring_period * (np.angle(np.mean(np.exp(1j * angle))) / (2 * np.pi) % 1)
+    shift = (ring_period / 2 - offset) % ring_period
+    moved = np.interp(time - shift, time, reference, left=reference[0])
     periods = measure.periods_between(time, moved, ring, vdd / 2)
+    if periods.size != references.size - 1:
+        raise BenchError(f"{periods.size} counting windows for {references.size} reference edges")
     return references, error, periods, shift
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Closed loop on transistors at /12.")
-    parser.add_argument("--plot", metavar="PATH", help="write a lock-transient PNG")
-    parser.add_argument("--step", action="store_true",
-                        help=f"add the {STEP * 1e12:.0f} ps reference phase step after cycle {LAST_CYCLE}")
-    arguments = parser.parse_args()
-
-    bench = Bench(environment())
-    vdd = bench.vdd
-    reference_period = 1 / REFERENCE_HZ
-
-    # band search at 0.9 V
+def characterise(bench):
     band, steps = search_band(bench)
     for trial, frequency, keep in steps:
         print(f"# search {trial:04b}: {frequency / 1e6:.1f} MHz, {'kept' if keep else 'cleared'}")
 
-    # band in use
     voltages = [0.5, 0.9, 1.3]
     frequencies = ring_runs(bench, band, voltages)
-    vlock, locked_frequency, slope, points = lock_voltage(bench, band, voltages, frequencies)
+    vlock, slope, points = lock_voltage(bench, band, voltages, frequencies)
     for voltage, frequency in points:
         print(f"# band {band:04b} at {voltage:.4f} V: {frequency / 1e6:.2f} MHz")
     print(f"# kvco at lock: {slope / 1e6:.0f} MHz/V")
@@ -414,111 +409,125 @@ def main():
     print(f"# filter from the netlist: R {element['filter_r'] / 1e3:.2f} kohm "
           f"({len(chain)} res_high_po), C1 {element['filter_c1'] * 1e12:.2f} pF, "
           f"C2 {element['filter_c2'] * 1e12:.2f} pF")
+    return band, vlock, c1_node, element
 
-    # first pass, pump off, to find the fb_clk edges after the divider is released
-    release = 10e-9
-    probe_first = 5e-9
-    stop = release + 3 * reference_period
-    timing = {"reference": reference_wave(vdd, probe_first, stop),
-              "controls": {"pump_en": step_wave(vdd), "preset": step_wave(vdd),
-                           "div_rstn": step_wave(vdd, rise_at=release),
-                           "out_en": step_wave(vdd)}}
+
+def controls(vdd, pump_on=None, enable=None):
+    return {"pump_en": step_wave(vdd, pump_on), "preset": step_wave(vdd),
+            "div_rstn": step_wave(vdd, RELEASE), "out_en": step_wave(vdd, enable)}
+
+
+def find_feedback_edge(bench, band, vlock, c1_node):
+    vdd = bench.vdd
+    stop = RELEASE + 3 / REFERENCE_HZ
+    timing = {"reference": reference_wave(vdd, PROBE_EDGE, stop), "controls": controls(vdd)}
     bench.run("loop_edges", loop_deck(bench, band, vlock, c1_node, timing, stop, "loop_edges"))
     wave = bench.wave("loop_edges")
     feedback = measure.edges(wave["time"], wave["v(fb_clk)"], vdd / 2)
-    feedback = feedback[feedback > release]
+    feedback = feedback[feedback > RELEASE]
     references = measure.edges(wave["time"], wave["v(ref_clk)"], vdd / 2)
-    if feedback.size < 3 or references.size < 1:
+    if feedback.size < 2 or references.size < 1:
         raise BenchError(f"first pass: {feedback.size} fb_clk and {references.size} ref_clk edges")
-    compared = feedback[1]
-    ring = measure.frequency(wave["time"], wave["v(xcore.tap0)"], vdd / 2, start=release)
+    ring = measure.frequency(wave["time"], wave["v(xcore.tap0)"], vdd / 2, start=RELEASE)
     print(f"# first pass: ring in the core at {ring / 1e6:.2f} MHz before the pump is enabled")
 
-    # main pass, ref_clk placed 1 ns ahead of the second fb_clk edge
-    delay = references[0] - probe_first
-    first = compared - ERROR_START - delay
-    while first - reference_period > 0:
-        first -= reference_period
-    skipped = int(round((compared - ERROR_START - delay - first) / reference_period))
-    compared_ref = compared - ERROR_START
-    cycles = LAST_CYCLE + (STEP_CYCLES if arguments.step else 0)
-    stop = compared_ref + cycles * reference_period + 4e-9
-    step_edge = skipped + LAST_CYCLE if arguments.step else None
-    enable = compared_ref + (ENABLE_CYCLE - 0.5) * reference_period
-    timing = {"reference": reference_wave(vdd, first, stop, step_edge),
-              "controls": {"pump_en": step_wave(vdd, rise_at=compared_ref - 4e-9),
-                           "preset": step_wave(vdd),
-                           "div_rstn": step_wave(vdd, rise_at=release),
-                           "out_en": step_wave(vdd, rise_at=enable)}}
-    bench.run("loop_main", loop_deck(bench, band, vlock, c1_node, timing, stop, "loop_main"))
-    wave = bench.wave("loop_main")
+    # the first fb_clk period after the release can be short, so compare from the second edge
+    return feedback[1], references[0] - PROBE_EDGE
 
+
+def run_loop(bench, band, vlock, c1_node, compared, delay, step):
+    vdd = bench.vdd
+    period = 1 / REFERENCE_HZ
+    compared_ref = compared - ERROR_START
+    first = compared_ref - delay
+    skipped = 0
+    while first - period > EDGE:
+        first -= period
+        skipped += 1
+    cycles = LAST_CYCLE + (STEP_CYCLES if step else 0)
+    stop = compared_ref + cycles * period + 4e-9
+    timing = {"reference": reference_wave(vdd, first, stop, skipped + LAST_CYCLE if step else None),
+              "controls": controls(vdd, pump_on=compared_ref - 4e-9,
+                                   enable=compared_ref + (ENABLE_CYCLE - 0.5) * period)}
+    bench.run("loop_main", loop_deck(bench, band, vlock, c1_node, timing, stop, "loop_main"))
+    return bench.wave("loop_main"), compared_ref
+
+
+def power_window(wave, references, first_locked, vdd):
+    starts = []
+    for phase in PHASES:
+        rising = measure.edges(wave["time"], wave[f"v({phase})"], vdd / 2)
+        if rising.size == 0:
+            raise BenchError(f"{phase} never toggles, so the outputs were never enabled")
+        starts.append(rising[0])
+    window = [k for k in range(first_locked, LAST_CYCLE) if references[k] >= max(starts)]
+    if not window:
+        raise BenchError("no locked cycle with the outputs enabled")
+    start, end = references[window[0]], references[LAST_CYCLE]
+    inside = (wave["time"] >= start) & (wave["time"] <= end)
+    current = -wave["i(vdd_ip)"][inside]
+    return vdd * np.trapezoid(current, wave["time"][inside]) / (end - start), window[0]
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Closed loop on transistors at /12.")
+    parser.add_argument("--plot", metavar="PATH", help="lock-transient PNG (default lock.png in $SIGNOFF_DIR)")
+    parser.add_argument("--step", action="store_true",
+                        help=f"add the {STEP * 1e12:.0f} ps reference phase step after cycle "
+                             f"{LAST_CYCLE} and run {STEP_CYCLES} cycles more")
+    arguments = parser.parse_args()
+
+    bench = Bench(environment())
+    vdd = bench.vdd
+    band, vlock, c1_node, element = characterise(bench)
+    compared, delay = find_feedback_edge(bench, band, vlock, c1_node)
+    wave, compared_ref = run_loop(bench, band, vlock, c1_node, compared, delay, arguments.step)
+
+    # lock, cycle by cycle
     references, error, periods, shift = phase_error_per_cycle(wave, compared_ref, vdd)
     if references.size < LAST_CYCLE + 1:
         raise BenchError(f"{references.size} compared reference edges, need {LAST_CYCLE + 1}")
-    response = error[LAST_CYCLE:LAST_CYCLE + STEP_CYCLES] if arguments.step else None
+    response = error[LAST_CYCLE:LAST_CYCLE + STEP_CYCLES]
     error = error[:LAST_CYCLE]
     periods = periods[:LAST_CYCLE]
     locked = (np.abs(error) <= LOCK_WINDOW) & (periods == DIVIDE)
-    locked_cycles = 0
-    for state in locked[::-1]:
-        if not state:
-            break
-        locked_cycles += 1
+    locked_cycles = LAST_CYCLE if locked.all() else int(np.argmin(locked[::-1]))
     first_locked = LAST_CYCLE - locked_cycles
-
-    runt_count = 0
-    high_time = 0.5 / TARGET_HZ
-    for phase in PHASES:
-        runt_count += measure.runts(wave["time"], wave[f"v({phase})"], 0.1 * vdd, 0.9 * vdd,
-                                    min_width=high_time / 3)
-
-    # power over locked cycles once every phase runs
-    enabled = max(measure.edges(wave["time"], wave[f"v({phase})"], vdd / 2)[0]
-                  if measure.edges(wave["time"], wave[f"v({phase})"], vdd / 2).size else np.inf
-                  for phase in PHASES)
-    cycle_start = references[:LAST_CYCLE]
-    window = [k for k in range(first_locked, LAST_CYCLE) if cycle_start[k] >= enabled]
-    if not window:
-        raise BenchError("no locked cycle with the outputs enabled")
-    start, end = cycle_start[window[0]], references[LAST_CYCLE]
-    inside = (wave["time"] >= start) & (wave["time"] <= end)
-    current = -wave["i(vdd_ip)"][inside]
-    power = vdd * np.trapezoid(current, wave["time"][inside]) / (end - start)
-
     if locked_cycles:
         phase_error = np.mean(np.abs(error[first_locked:])) * 1e12
     else:
         phase_error = np.mean(np.abs(error[-32:])) * 1e12
         print("# no locked cycle: phase error taken over the last 32 cycles")
 
+    runt_count = sum(measure.runts(wave["time"], wave[f"v({phase})"], 0.1 * vdd, 0.9 * vdd,
+                                   min_width=0.5 / TARGET_HZ / 3) for phase in PHASES)
+
     print(f"locked_cycles = {locked_cycles}")
     print(f"phase_error_ps = {phase_error:.1f}")
     print(f"runts = {runt_count}")
-    print(f"power_mw = {power * 1e3:.3f}")
 
-    # mid-cycle, clear of the pump pulse across R
-    vctrl_mid = np.interp(references[:LAST_CYCLE] + reference_period / 2, wave["time"],
-                              wave["v(vctrl)"])
+    # sampled mid-cycle, clear of the pump pulse across R
+    vctrl_mid = np.interp(references[:LAST_CYCLE] + 0.5 / REFERENCE_HZ, wave["time"], wave["v(vctrl)"])
     print(f"# corner {bench.corner}, band {band:04b}, lock voltage {vlock:.4f} V, "
           f"icp {element['pump_up'] * 1e6:.2f} uA")
     print(f"# first locked cycle {first_locked + 1}, error at cycle {LAST_CYCLE} "
           f"{error[-1] * 1e12:.1f} ps, vctrl at cycle {LAST_CYCLE} {vctrl_mid[-1]:.4f} V")
-    print(f"# power window: cycles {window[0] + 1} to {LAST_CYCLE}")
     print("# error per cycle (ps): " + " ".join(f"{value * 1e12:.0f}" for value in error))
     print(f"# ring periods per cycle, windows {shift * 1e12:.0f} ps after the reference edges: "
           + " ".join(str(value) for value in periods))
-    if response is not None:
+    if arguments.step:
         if response.size < STEP_CYCLES:
             raise BenchError(f"{response.size} cycles after the step, need {STEP_CYCLES}")
         print("# error after the step (ps): " + " ".join(f"{value * 1e12:.0f}" for value in response))
     for name in ["loop_edges", "loop_main"]:
-        print(f"# {name}: {bench.cpu[name]:.0f} s cpu, "
-              f"{bench.timepoints.get(name, 0)} time points")
-    print(f"# characterisation: {sum(value for key, value in bench.cpu.items() if not key.startswith('loop')):.0f} s cpu")
+        print(f"# {name}: {bench.cpu[name]:.0f} s cpu, {bench.timepoints.get(name, 0)} time points")
+    characterisation = sum(value for key, value in bench.cpu.items() if not key.startswith("loop"))
+    print(f"# characterisation: {characterisation:.0f} s cpu")
+    plot(arguments.plot or bench.folder / "lock.png", error, vctrl_mid, locked)
 
-    if arguments.plot:
-        plot(arguments.plot, error, vctrl_mid, locked)
+    power, window_start = power_window(wave, references, first_locked, vdd)
+    print(f"power_mw = {power * 1e3:.3f}")
+    print(f"# power over cycles {window_start + 1} to {LAST_CYCLE}")
 
 
 def plot(path, error, vctrl, locked):

@@ -37,6 +37,7 @@ aout [upd dnd fbd refd] [up dn fb refo] dac
 .model div12 d_fdiv(div_factor=12 high_cycles=6 i_count=0 rise_delay=5p fall_delay=5p)
 .model pullup d_pullup(load=0)
 .model dff d_dff(clk_delay=5p set_delay=5p reset_delay=5p rise_delay=5p fall_delay=5p ic=0)
+* with the or gate and the flip-flop reset this gives 250 ps of reset delay
 .model and250 d_and(rise_delay=235p fall_delay=5p)
 .model inv d_inverter(rise_delay=5p fall_delay=5p)
 .model or d_or(rise_delay=5p fall_delay=5p)
@@ -48,15 +49,19 @@ rfilt vctrl c1top {rz}
 cfilt1 c1top 0 {c1}
 cfilt2 vctrl 0 {c2}
 
+* vctrl starts 15 mV above lock, inside the 20 mV that the transistor bench allows
 .ic v(vctrl)={vpreset} v(c1top)={vpreset} v(xphase)=0
+.option method=trap
 
 .control
 set num_threads=1
-option method=trap
 let ncycles = 136
 let window = 300e-12
 
-* fb edge with the pump held off
+* the bridges put an edge on the first time point past the threshold, so both runs
+* keep 5 ps steps
+
+* first run, pump held off, finds the fb edge
 alter @ven[pulse] = [ 0 1.8 10u 200p 200p 10u 20u ]
 tran 5p 40n 0 5p uic
 meas tran tfb when v(fb)=0.5 rise=1 from=8n

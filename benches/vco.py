@@ -73,11 +73,13 @@ def circuit(header, netlist, vdd, release):
         lines.append(f"xout{k} n{k} vdd vdd ph{k} vdd vss outbuf")
         lines.append(f"cph{k} ph{k} vss 50f")
 
-    # The dummies carry the prescaler's clock charge, as in the core, so every ring node sees
-    # the same tap Miller load and the phase spacing is not skewed by what hangs behind tap 0.
+    # The dummies carry the prescaler's clock charge (11 fF), as in the core, so every ring node
+    # sees the same tap Miller load and the phase spacing is not skewed by what hangs behind tap 0.
+    # Tap 4 gets 5.5 fF more beside the aux divider's first stage.
     lines += ["", "* tap loads", "xprescaler tap0 vdd vdd pre vdd vss prescaler",
               "xdiv2 tap4 vdd aux aux_b vdd vss div2"]
-    lines += [f"cdummy{k} tap{k} vss 11f" for k in (1, 2, 3, 5, 6, 7)]
+    lines += [f"xdummy{k} tap{k} vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1" for k in (1, 2, 3, 5, 6, 7)]
+    lines.append("xdummy4 tap4 vss sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5 MF=1")
 
     lines += ["", "* estimated wire loads", "cw_vctrl vctrl vss 10f", "cw_ib_ring ib_ring vss 2f"]
     lines += [f"cw_n{k} n{k} vss 10f" for k in range(8)]
@@ -226,8 +228,7 @@ def start_time(work, vdd):
     return (settled - HOLD) * 1e9
 
 
-# writes doc/plots/tuning_CORNER.png, which is generated here and committed with this script
-def plot(frequency, corner):
+def plot(frequency, corner, work):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -244,8 +245,7 @@ def plot(frequency, corner):
     axes.legend(fontsize=6, title="band", title_fontsize=6, ncol=2)
     axes.grid(alpha=0.3)
     figure.tight_layout()
-    path = ROOT / "doc" / "plots" / f"tuning_{corner}.png"
-    path.parent.mkdir(parents=True, exist_ok=True)
+    path = work / "tuning.png"
     figure.savefig(path)
     return path
 
@@ -277,7 +277,7 @@ def main():
                 best = (band, control, np.interp(TARGET_HZ, frequency[band], power[band]))
     if best is not None:
         print(f"# ring power at 750 MHz: {best[2] * 1e3:.2f} mW (band {best[0]:04b}, vctrl {best[1]:.2f} V)")
-    print(f"# tuning curves in {plot(frequency, corner).relative_to(ROOT)}")
+    print(f"# tuning curves in {plot(frequency, corner, work)}")
 
     print(f"cover_low_mhz = {lower / 1e6:.1f}")
     print(f"cover_high_mhz = {upper / 1e6:.1f}")

@@ -26,13 +26,15 @@ xtap5 n5 tap5 vdd vss tap
 xtap6 n6 tap6 vdd vss tap
 xtap7 n7 tap7 vdd vss tap
 
-* dummy tap loads, the prescaler clock input (11 fF switched charge at tt)
-cdummy1 tap1 vss 11f
-cdummy2 tap2 vss 11f
-cdummy3 tap3 vss 11f
-cdummy5 tap5 vss 11f
-cdummy6 tap6 vss 11f
-cdummy7 tap7 vss 11f
+* dummy tap loads, MIM of the prescaler's 11 fF clock charge at tt; tap 4 carries
+* the aux divider's 5.5 fF and gets the rest
+xdummy1 tap1 vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1
+xdummy2 tap2 vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1
+xdummy3 tap3 vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1
+xdummy4 tap4 vss sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5 MF=1
+xdummy5 tap5 vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1
+xdummy6 tap6 vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1
+xdummy7 tap7 vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1
 
 * phase buffers
 xclear resetn bias_ok vss vss vdd vdd out_rstn sky130_fd_sc_hd__and2_1
