@@ -95,3 +95,114 @@ Ports
 The controller logic (sequencer, band search, lock and loss detectors, registers) is not built yet. In
 the benches its outputs are static codes or steps through sky130_fd_sc_hd__buf_2 kit buffers on a
 separate logic supply.
+
+Performance
+-----------
+
+The table gives the figures of the whole sign-off run of ``make test`` on a clean clone, from the
+schematic netlists. Limits are the specification's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt_027C_1v80
+     - ss_125C_1v71
+     - ff_n40C_1v89
+     - Source
+   * - lowest doubly covered frequency (MHz)
+     - at most 480
+     - 324.9
+     - 301.0
+     - 362.3
+     - vco bench, schematic
+   * - highest doubly covered frequency (MHz)
+     - at least 780
+     - 1115.2
+     - 911.5
+     - 1415.5
+     - vco bench, schematic
+   * - ring start from release in band 1000 at 0.9 V (ns)
+     - at most 200
+     - 1.3
+     - 1.7
+     - 1.0
+     - vco bench, schematic
+   * - band chosen by the search, lock voltage
+     -
+     - 0100, 0.890 V
+     - 0010, 0.864 V
+     - 0110, 0.864 V
+     - loop bench, schematic
+   * - ring gain at lock (MHz/V)
+     -
+     - 509
+     - 304
+     - 891
+     - loop bench, schematic
+   * - pump current UP / DN at lock (µA)
+     -
+     - 19.98 / 20.11
+     - 15.94 / 16.00
+     - 24.96 / 25.17
+     - loop bench, schematic
+   * - filter R, C1, C2 from the netlist
+     -
+     - 17.63 kΩ, 25.99 pF, 1.62 pF
+     - 20.98 kΩ, 29.17 pF, 1.82 pF
+     - 14.82 kΩ, 22.98 pF, 1.44 pF
+     - loop bench, schematic
+   * - consecutive locked cycles before cycle 96
+     - at least 32
+     - 91
+     - 39
+     - 93
+     - loop bench, schematic
+   * - mean absolute pfd-input error over the locked cycles (ps)
+     - at most 120
+     - 87.5
+     - 197.9 (unmet)
+     - 57.8
+     - loop bench, schematic
+   * - runt pulses on the eight phases
+     - 0
+     - 0
+     - 0
+     - 0
+     - loop bench, schematic
+   * - supply power in lock, outputs enabled (mW)
+     - at most 12 at tt
+     - 7.40
+     - 6.51
+     - 8.21
+     - loop bench, schematic
+
+A cycle counts as locked when the pfd-input error is within 300 ps and the ring made 12 periods in it.
+The loop bench starts in the band that the search would pick, with vctrl within 20 mV of lock and the
+feedback 1 ns late, and enables the outputs after 40 reference cycles. The error includes the settling
+swing of the first locked cycles. At ss_125C_1v71 the loop settles to a static error of -132 ps
+(feedback early), so the static phase error row is unmet there and stays open.
+
+The ring draws 4.37 mW at 750 MHz at the typical corner, 3.71 mW at the slow corner and 5.17 mW at the
+fast corner (vco bench). The schematic device area (MIM capacitors, resistor bodies and gates) is 0.016
+mm², 0.0146 mm² of it MIM. No block is drawn yet, so the layout area is not known.
+
+Random jitter is not estimated yet: it needs the ring's impulse sensitivity and the pump's noise in the
+loop model. Every figure above is from noiseless transients.
+
+Simulation time
+---------------
+
+The main closed-loop pass (96 reference cycles, trap, 50 steps a ring period, KLU) took 1,451 s of CPU
+at tt_027C_1v80 alone on the machine. In the whole sign-off run, where six simulations share the
+machine, it took 2,174 s at tt, 1,842 s at ss_125C_1v71 and 2,858 s at ff_n40C_1v89. Every corner is
+near or over 30 minutes, so the closed loop at the slow and fast corners, and the phase step with its
+40 further cycles, will use the two-run split: a settling run with the ring and dividers behavioural,
+fitted to their benches at that corner, and ten reference cycles on transistors started in lock.
+
+Plots
+-----
+
+``doc/plots/tuning_CORNER.png`` (written by ``benches/vco.py``) and ``doc/plots/lock_tt.png`` (written by
+``benches/loop.py``) are generated files, copied from the sign-off run by ``make plots``.

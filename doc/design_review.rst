@@ -107,7 +107,8 @@ Second review
      - high
      - While bias_ok is low, small identical devices on all eight nodes hold each stage's outputs at
        opposite levels.
-     - ring (built). The ring_start figure of the vco bench starts from the equal-pair state.
+     - ring (built). ``benches/dev/ring_stuck.sp`` (tt, schematic) shows that without the hold the ring
+       stays in that state. The ring_start figure of the vco bench starts from it, with the hold.
    * - S3
      - A self-biased reference input, left open, sits at its trip point and turns noise into ref_clk edges,
        which both loss detectors take for a live reference.

@@ -8,7 +8,7 @@ feedback divider is a true single-phase clock (TSPC) 2/3 prescaler, with its NOR
 flip-flops, followed by two TSPC divide-by-2 stages. The IP runs from 1.8 V ±5 % over -40 to 125 °C.
 
 ```
- ref (50 ohm) -> refbuf -> ref_clk --+--> pfd --> up/dn --> pump --> vctrl --+--> filter (R, C1, C2, 0.9 V preset)
+ ref (50 ohm) -> refbuf -> ref_clk --+--> pfd --> up/dn --> pump --> vctrl --+--> filter (R, C1, C2, vdd/2 preset)
                                      |     \--> win_up, win_dn (lock window)  |
                                      |                                        v
                                      |              band[3:0] ----------->  ring --> n0..n7 --> outbuf x 8 --> ph0..ph7 (50 fF each)
@@ -29,12 +29,12 @@ no figure is extracted or from the model. Rows that are not met or not built yet
 
 | Row | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run |
 |---|---|---|---|---|---|
-| band_cover_low | at most 480 MHz | 324.9 | 301.0 | FF_COVER_LOW | vco bench, schematic |
-| band_cover_high | at least 780 MHz | 1115.2 | 911.5 | FF_COVER_HIGH | vco bench, schematic |
-| ring_start | at most 200 ns | 1.3 | 1.7 | FF_START | vco bench, schematic |
-| lock_typical, lock | at least 32 cycles | 91 | 39 | FF_LOCKED | loop bench, schematic |
-| static_phase_error | at most 120 ps | 87.5 | 197.9 (unmet) | FF_ERROR | loop bench, schematic |
-| loop_runts | 0 | 0 | 0 | FF_RUNTS | loop bench, schematic |
+| band_cover_low | at most 480 MHz | 324.9 | 301.0 | 362.3 | vco bench, schematic |
+| band_cover_high | at least 780 MHz | 1115.2 | 911.5 | 1415.5 | vco bench, schematic |
+| ring_start | at most 200 ns | 1.3 | 1.7 | 1.0 | vco bench, schematic |
+| lock_typical, lock | at least 32 cycles | 91 | 39 | 93 | loop bench, schematic |
+| static_phase_error | at most 120 ps | 87.5 | 197.9 (unmet) | 57.8 | loop bench, schematic |
+| loop_runts | 0 | 0 | 0 | 0 | loop bench, schematic |
 | power | at most 12 mW, tt | 7.40 | | | loop bench, schematic |
 
 The ring draws 4.37 mW at 750 MHz in band 0100 at the typical corner (vco bench). The main closed-loop
