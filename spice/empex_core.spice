@@ -13,39 +13,10 @@ xpumpref ib_pref iref vdd vss pumpref
 xfilter vctrl preset ib_filt vdd vss filter
 xbias ib_ring ib_pref ib_pump ib_filt bias_ok vdd vss bias
 
-* oscillator
-xring vctrl ib_ring bias_ok band3 band2 band1 band0 n0 n1 n2 n3 n4 n5 n6 n7 vdd vss ring
-
-* taps
-xtap0 n0 tap0 vdd vss tap
-xtap1 n1 tap1 vdd vss tap
-xtap2 n2 tap2 vdd vss tap
-xtap3 n3 tap3 vdd vss tap
-xtap4 n4 tap4 vdd vss tap
-xtap5 n5 tap5 vdd vss tap
-xtap6 n6 tap6 vdd vss tap
-xtap7 n7 tap7 vdd vss tap
-
-* dummy tap loads, MIM of the prescaler's 11 fF clock charge at tt; tap 4 carries
-* the aux divider's 5.5 fF and gets the rest
-xdummy1 tap1 vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1
-xdummy2 tap2 vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1
-xdummy3 tap3 vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1
-xdummy4 tap4 vss sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5 MF=1
-xdummy5 tap5 vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1
-xdummy6 tap6 vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1
-xdummy7 tap7 vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1
-
-* phase buffers
+* oscillator with taps and loaded phase buffers, run by resetn and bias_ok
 xclear resetn bias_ok vss vss vdd vdd out_rstn sky130_fd_sc_hd__and2_1
-xout0 n0 out_en out_rstn ph0 vdd vss outbuf
-xout1 n1 out_en out_rstn ph1 vdd vss outbuf
-xout2 n2 out_en out_rstn ph2 vdd vss outbuf
-xout3 n3 out_en out_rstn ph3 vdd vss outbuf
-xout4 n4 out_en out_rstn ph4 vdd vss outbuf
-xout5 n5 out_en out_rstn ph5 vdd vss outbuf
-xout6 n6 out_en out_rstn ph6 vdd vss outbuf
-xout7 n7 out_en out_rstn ph7 vdd vss outbuf
+xringtaps vctrl ib_ring out_rstn band3 band2 band1 band0 out_en out_rstn tap0 tap4
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss ring_taps
 
 * feedback divider
 xprescaler tap0 mode div_rstn pre vdd vss prescaler
@@ -56,7 +27,7 @@ xdiv2 div1 div_rstn fb_clk fb_clkb vdd vss div2
 xauxdiv tap4 bias_ok aux_clk vdd vss auxdiv
 
 * Wire loads are estimates until layout replaces them: 2 fF on each short net
-* between blocks, 10 fF on each ring and phase net and on vctrl.
+* between blocks and 10 fF on vctrl; the ring level carries its own.
 cw_ref_clk ref_clk vss 2f
 cw_fb_clk fb_clk vss 2f
 cw_aux_clk aux_clk vss 2f
@@ -72,14 +43,6 @@ cw_ib_pref ib_pref vss 2f
 cw_ib_filt ib_filt vss 2f
 cw_ib_ring ib_ring vss 2f
 cw_bias_ok bias_ok vss 2f
-cw_tap0 tap0 vss 2f
-cw_tap1 tap1 vss 2f
-cw_tap2 tap2 vss 2f
-cw_tap3 tap3 vss 2f
-cw_tap4 tap4 vss 2f
-cw_tap5 tap5 vss 2f
-cw_tap6 tap6 vss 2f
-cw_tap7 tap7 vss 2f
 cw_pre pre vss 2f
 cw_div1 div1 vss 2f
 cw_out_rstn out_rstn vss 2f
@@ -96,21 +59,5 @@ cw_preset preset vss 2f
 cw_div_rstn div_rstn vss 2f
 cw_out_en out_en vss 2f
 cw_vctrl vctrl vss 10f
-cw_n0 n0 vss 10f
-cw_n1 n1 vss 10f
-cw_n2 n2 vss 10f
-cw_n3 n3 vss 10f
-cw_n4 n4 vss 10f
-cw_n5 n5 vss 10f
-cw_n6 n6 vss 10f
-cw_n7 n7 vss 10f
-cw_ph0 ph0 vss 10f
-cw_ph1 ph1 vss 10f
-cw_ph2 ph2 vss 10f
-cw_ph3 ph3 vss 10f
-cw_ph4 ph4 vss 10f
-cw_ph5 ph5 vss 10f
-cw_ph6 ph6 vss 10f
-cw_ph7 ph7 vss 10f
 
 .ends

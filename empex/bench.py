@@ -1,0 +1,107 @@
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+from empex import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+LEVELS = [ROOT / "spice" / name for name in ("auxdiv.spice", "ring_taps.spice", "empex_core.spice")]
+NEEDED = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD",
+          "SIGNOFF_TEMP"]
+
+# an ngspice line that voids a run
+FATAL = re.compile(r"^\s*(error|fatal)|timestep too small|singular matrix|aborted|"
+                   r"simulation interrupted|no such vector", re.IGNORECASE)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def fail(bench, error):
+    print(f"{bench}: {error}", file=sys.stderr)
+    sys.exit(1)
+
+
+class Bench:
+    """One corner's run folder, models and netlist, as signoff hands them to a command bench."""
+
+    def __init__(self, environ=None):
+        environ = os.environ if environ is None else environ
+        missing = [name for name in NEEDED if not environ.get(name)]
+        if missing:
+            raise BenchError("not set: " + " ".join(missing))
+        for name in ["SIGNOFF_HEADER", "SIGNOFF_NETLIST"]:
+            if not Path(environ[name]).is_file():
+                raise BenchError(f"{name} {environ[name]} is not a file")
+        for level in LEVELS:
+            if not level.is_file():
+                raise BenchError(f"missing {level.relative_to(ROOT)}")
+        self.header = Path(environ["SIGNOFF_HEADER"]).resolve()
+        self.netlist = Path(environ["SIGNOFF_NETLIST"]).resolve()
+        self.folder = Path(environ["SIGNOFF_DIR"]).resolve()
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.corner = environ["SIGNOFF_CORNER"]
+        self.process = environ.get("SIGNOFF_PROCESS", "")
+        self.seed = environ.get("SIGNOFF_SEED", "")
+        try:
+            self.vdd = float(environ["SIGNOFF_VDD"])
+            self.temp = float(environ["SIGNOFF_TEMP"])
+        except ValueError as error:
+            raise BenchError(f"corner setting is not a number ({error})") from None
+        self.cpu = {}
+        self.timepoints = {}
+
+    def includes(self, levels=True):
+        lines = [f".include {self.header}", f".include {self.netlist}"]
+        if levels:
+            lines += [f".include {level}" for level in LEVELS]
+        lines.append(f".temp {self.temp:g}")
+        return "\n".join(lines)
+
+    def control(self, analysis, vectors, data):
+        return "\n".join([".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                          analysis, "rusage all", f"wrdata {data} {' '.join(vectors)}", ".endc"])
+
+    def run(self, name, text, stop=None, data=None):
+        """Run one deck; a failed or short run raises. stop and data check the end of a transient."""
+        deck = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        deck.write_text(text if text.endswith("\n") else text + "\n")
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        with open(log, "w") as output:
+            try:
+                result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
+                                        stdout=output, stderr=subprocess.STDOUT)
+            except OSError as error:
+                raise BenchError(f"{name}: can't run ngspice ({error})") from None
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu[name] = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+        output = log.read_text(errors="replace")
+        found = re.findall(r"Transient timepoints\s*=\s*(\d+)", output)
+        if found:
+            self.timepoints[name] = int(found[-1])
+        if result.returncode != 0:
+            raise BenchError(f"{name}: ngspice exit {result.returncode}, see {log}")
+        for line in output.splitlines():
+            if FATAL.search(line):
+                raise BenchError(f"{name}: {line.strip()} (see {log})")
+        if data is not None:
+            wave = self.wave(data)
+            if stop is not None and wave["time"][-1] < stop * (1 - 1e-6):
+                raise BenchError(f"{name}: ends at {wave['time'][-1]:.4g} s, before {stop:.4g} s")
+            return wave
+        return output
+
+    def wave(self, name):
+        path = self.folder / (name if "." in name else f"{name}.txt")
+        try:
+            return measure.read_wrdata(path)
+        except measure.MeasureError as error:
+            raise BenchError(str(error)) from None
+
+    def cpu_total(self):
+        return sum(self.cpu.values())
