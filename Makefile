@@ -10,7 +10,7 @@ CORNERS := tt_027C_1v80 ss_125C_1v71 ff_n40C_1v89
 
 .PHONY: all venv netlists corners loop test signoff plots clean
 
-all: netlists corners
+all: netlists
 
 venv: $(VENV)/.installed
 
@@ -27,25 +27,19 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) -N $(@F) $<
 	@test -s $@
 
+# design-aid model headers for benches/dev, copied from the last signoff run at that corner
+build/corners/%.spice:
+	@mkdir -p $(@D)
+	@header=$$(ls -t build/signoff/*/spec/*/$*/header.spice 2>/dev/null | head -1); \
+	  test -n "$$header" || { echo "no signoff run at $* yet: run a bench there first" >&2; exit 1; }; \
+	  cp "$$header" $@
+
 corners: $(patsubst %,build/corners/%.spice,$(CORNERS))
 
-# design-aid model headers, the same model files that signoff loads at each corner
-build/corners/tt_027C_1v80.spice: | venv
-	@mkdir -p $(@D)
-	$(PYTHON) benches/corner_header.py tt typical 27 1.8 > $@
-
-build/corners/ss_125C_1v71.spice: | venv
-	@mkdir -p $(@D)
-	$(PYTHON) benches/corner_header.py ss high 125 1.71 > $@
-
-build/corners/ff_n40C_1v89.spice: | venv
-	@mkdir -p $(@D)
-	$(PYTHON) benches/corner_header.py ff low -40 1.89 > $@
-
-# typical closed loop on transistors, with the lock-transient plot
+# whole closed loop on transistors from the preset at the typical corner, with the lock plot
 loop: netlists venv
-	signoff sim signoff/empex.toml loop --corner tt_027C_1v80
-	cp build/signoff/empex.sim.loop/spec/loop/tt_027C_1v80/lock.png doc/plots/lock_tt.png
+	$(PYTHON) benches/loop.py --whole
+	cp build/signoff/empex.sim.loop/spec/loop/tt_027C_1v80_whole_1.0/lock.png doc/plots/lock_tt.png
 
 test: netlists venv
 	$(PYTHON) -m pytest -q tests
@@ -57,11 +51,12 @@ signoff: netlists venv
 	@status=0; for config in $$(ls signoff/*.toml | grep -v limits); do \
 	  signoff run $$config || status=1; done; exit $$status
 
-# tuning curves and lock transient from the last whole sign-off run, for doc/plots
+# tuning curves, settling run and phase noise estimate from the last whole sign-off run, for doc/plots
 plots:
 	for corner in $(CORNERS); do \
 	  cp build/signoff/empex/spec/vco/$$corner/tuning.png doc/plots/tuning_$$corner.png || exit 1; done
-	cp build/signoff/empex/spec/loop/tt_027C_1v80/lock.png doc/plots/lock_tt.png
+	cp build/signoff/empex/spec/loop/tt_027C_1v80/lock.png doc/plots/settling_tt.png
+	cp build/signoff/empex/spec/model/ss_125C_1v71/jitter_estimate.png doc/plots/phase_noise_ss.png
 
 clean:
 	rm -rf build

@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 import argparse
+import math
 import os
 import re
-import resource
 import subprocess
 import sys
+import threading
+import time as clock
 from pathlib import Path
 
 import numpy as np
@@ -13,197 +15,261 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from empex import measure  # noqa: E402
+from empex.bench import Bench, BenchError, oscillator_lines  # noqa: E402
+from empex.model import ModelError, Parameters, phase_step  # noqa: E402
 
-TARGET_HZ = 750e6
 REFERENCE_HZ = 62.5e6
+PERIOD = 1 / REFERENCE_HZ
 DIVIDE = 12
+TARGET_HZ = REFERENCE_HZ * DIVIDE
+PRESET_V = 0.9
+PUMP_CODE = 1
 EDGE = 200e-12
-ERROR_START = 1e-9
-LOCK_WINDOW = 300e-12
-LAST_CYCLE = 96
-ENABLE_CYCLE = 40
-STEP = 500e-12
-STEP_CYCLES = 40
+LOAD = "50f"
+PHASES = [f"ph{k}" for k in range(8)]
+
+# ring runs: settle periods, counted periods, time steps per period and the largest
+# difference allowed between the two halves of the count
+TUNING_V = (0.5, 0.7, 0.9, 1.1, 1.3)
+AROUND_LOCK_V = (-0.04, -0.02, 0.02, 0.04)
+ROUGH = (10, 8, 50, 4e-3)
+AROUND = (10, 8, 50, 3e-3)
+PRECISE = (12, 30, 50, 1e-3)
 STEPS_PER_PERIOD = 50
-RING_PERIODS = 25
-RING_SETTLE = 10
-LOCK_SEARCH_RUNS = 3
-LOCK_TOLERANCE = 0.002
+LOCK_TOLERANCE_V = 0.2e-3
+SECANT_RUNS = 4
+NEAREST_V = 1e-3
+
+# settling run
+START_ERROR = 1e-9
+PRESET_CYCLES = 3
+SETTLING_TIME_CONSTANTS = 5
+SETTLING_CYCLES_LEAST = 150
+SETTLING_MAX_STEP = 500e-12
+SHARPNESS = 20
+
+# transistor run
+LOCKED_BEFORE_STEP = 10
+BASELINE_CYCLES = 4
+STEP = 500e-12
+AFTER_STEP = 20
 RELEASE = 10e-9
 PROBE_EDGE = 5e-9
+WHOLE_LEAST = 130
+WHOLE_TIME_CONSTANTS = 4.5
 
-PHASES = [f"ph{k}" for k in range(8)]
+# the planned lock window sampling delay, which the step response does not use
+WINDOW_S = 1e-9
+AUX_DIVIDE = 16
+
+# the ring is behavioural in the settling run, so its bias inputs are loaded by copies of the
+# ring's own input devices; a new ring input must be added here
+RING_INPUTS = {"ib_ring": "xring_ib_ring ib_ring ib_ring vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1",
+               "i0": "xring_i0 i0 i0 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=1"}
+RING_OTHER_PORTS = {"vctrl", "run", "preset", "out_en", "out_rstn", "vdd", "vss"}
+
 CORE_PORTS = ("ref_in resetn band3 band2 band1 band0 mode pump_c1 pump_c0 pump_en preset div_rstn "
               "out_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ref_clk fb_clk aux_clk win_up win_dn "
               "bias_ok vctrl vdd vss")
+WHOLE_CORNER = "tt_027C_1v80"
 
 
-class BenchError(RuntimeError):
-    pass
-
-
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
-             "SIGNOFF_VDD", "SIGNOFF_TEMP"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError("not set: " + " ".join(missing))
-    setting = {name: os.environ[name] for name in names}
-    for name in ["SIGNOFF_HEADER", "SIGNOFF_NETLIST"]:
-        if not Path(setting[name]).is_file():
-            raise BenchError(f"{name} {setting[name]} is not a file")
-    for level in ["spice/auxdiv.spice", "spice/empex_core.spice"]:
-        if not (ROOT / level).is_file():
-            raise BenchError(f"missing {level}")
-    Path(setting["SIGNOFF_DIR"]).mkdir(parents=True, exist_ok=True)
-    return setting
-
-
-class Bench:
-    def __init__(self, setting):
-        self.header = os.path.abspath(setting["SIGNOFF_HEADER"])
-        self.netlist = os.path.abspath(setting["SIGNOFF_NETLIST"])
-        self.folder = Path(setting["SIGNOFF_DIR"]).resolve()
-        self.corner = setting["SIGNOFF_CORNER"]
-        self.vdd = float(setting["SIGNOFF_VDD"])
-        self.temp = float(setting["SIGNOFF_TEMP"])
-        self.levels = [os.path.abspath(ROOT / "spice/auxdiv.spice"),
-                       os.path.abspath(ROOT / "spice/empex_core.spice")]
-        self.cpu = {}
-        self.timepoints = {}
-
-    def includes(self, levels=True):
-        lines = [f".include {self.header}", f".include {self.netlist}"]
-        if levels:
-            lines += [f".include {path}" for path in self.levels]
-        lines.append(f".temp {self.temp:g}")
-        return "\n".join(lines)
-
-    def run(self, name, text):
-        deck = self.folder / f"{name}.sp"
-        log = self.folder / f"{name}.log"
-        deck.write_text(text)
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        with open(log, "w") as output:
-            try:
-                result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
-                                        stdout=output, stderr=subprocess.STDOUT)
-            except OSError as error:
-                raise BenchError(f"{name}: can't run ngspice ({error})") from None
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu[name] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        text = log.read_text(errors="replace")
-        found = re.findall(r"Transient timepoints\s*=\s*(\d+)", text)
-        if found:
-            self.timepoints[name] = int(found[-1])
-        if result.returncode != 0:
-            raise BenchError(f"{name}: ngspice exit {result.returncode}, see {log}")
-        for line in text.splitlines():
-            if re.match(r"\s*(error|fatal)", line, re.IGNORECASE) or "Timestep too small" in line:
-                raise BenchError(f"{name}: {line.strip()} (see {log})")
-        return text
-
-    def control(self, analysis, vectors, data):
-        names = " ".join(vectors)
-        return "\n".join([
-            ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-            analysis, "rusage all", f"wrdata {data} {names}", ".endc"])
-
-    def wave(self, name):
-        return measure.read_wrdata(self.folder / f"{name}.txt")
-
-
-def ring_ic(vdd, prefix=""):
-    # a snapshot of the running ring, n_k 45 degrees behind n_(k-1), so it oscillates at once
-    values = [vdd * (0.5 + 0.4 * np.cos(np.pi * k / 4)) for k in range(8)]
-    return ".ic " + " ".join(f"v({prefix}n{k})={value:.3f}" for k, value in enumerate(values))
+def say(text, progress=None):
+    print(text, flush=True)
+    if progress is not None:
+        with open(progress, "a") as stream:
+            stream.write(text + "\n")
 
 
 def band_bits(band):
-    return [(band >> bit) & 1 for bit in (3, 2, 1, 0)]
+    return {f"band{bit}": (band >> bit) & 1 for bit in (3, 2, 1, 0)}
 
 
-def diode_loads(nodes):
-    # the consumers of unused bias sinks present a diode-connected pmos from vdd
-    return "\n".join(f"xdiode_{node} {node} {node} vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1"
-                     for node in nodes)
+def ring_ic(vdd, prefix):
+    # a snapshot of the running ring, n_k 45 degrees behind n_(k-1), so it oscillates at once
+    values = [vdd * (0.5 + 0.4 * math.cos(math.pi * k / 4)) for k in range(8)]
+    return ".ic " + " ".join(f"v({prefix}n{k})={value:.3f}" for k, value in enumerate(values))
 
 
-def ring_runs(bench, band, voltages):
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.12g} {value:.6g}" for time, value in points) + ")"
+
+
+def step_wave(vdd, at=None, falling=False):
+    low, high = (vdd, 0.0) if falling else (0.0, vdd)
+    if at is None:
+        return pwl([(0, low)])
+    return pwl([(0, low), (at, low), (at + EDGE, high)])
+
+
+def reference_wave(vdd, first, stop, step_from=None):
+    points = [(0, 0.0)]
+    edge, index = first, 0
+    while edge < stop:
+        shift = STEP if step_from is not None and index >= step_from else 0.0
+        rise = edge + shift
+        points += [(rise, 0.0), (rise + EDGE, vdd), (rise + PERIOD / 2, vdd),
+                   (rise + PERIOD / 2 + EDGE, 0.0)]
+        edge += PERIOD
+        index += 1
+    return pwl(points)
+
+
+def logic_drives(vdd, static, waves):
+    lines = ["* codes and controls from the logic, through kit buffers on their own supply"]
+    for net, level in static.items():
+        lines += [f"v{net} {net}_drive 0 {vdd * level}",
+                  f"xbuf_{net} {net}_drive 0 0 vlogic vlogic {net} sky130_fd_sc_hd__buf_2"]
+    for net, wave in waves.items():
+        lines += [f"v{net} {net}_drive 0 {wave}",
+                  f"xbuf_{net} {net}_drive 0 0 vlogic vlogic {net} sky130_fd_sc_hd__buf_2"]
+    return lines
+
+
+def divider_lines():
+    return ["* feedback and aux dividers as in the core",
+            "xprescaler tap0 mode div_rstn pre vdd vss prescaler",
+            "xdiv1 pre div_rstn div1 div1b vdd vss div2",
+            "xdiv2 div1 div_rstn fb_clk fb_clkb vdd vss div2",
+            "xauxdiv tap4 bias_ok aux_clk vdd vss auxdiv",
+            "cw_pre pre vss 2f", "cw_div1 div1 vss 2f", "cw_fb_clk fb_clk vss 2f",
+            "cw_aux_clk aux_clk vss 2f"]
+
+
+# ring level alone
+
+def ring_deck(bench, name, points):
+    """Ring frequencies at (band, vctrl, expected frequency, run setting) points, one transient each."""
     vdd = bench.vdd
-    period = 1 / TARGET_HZ
-    name = f"ring_b{band:04b}_" + "_".join(f"{round(voltage * 1000):04d}" for voltage in voltages)
-    bits = band_bits(band)
-    lines = [f"empex ring in band {band:04b}, taps and loaded buffers (schematic)",
-             bench.includes(levels=False),
-             f"vdd vdd 0 {vdd}", f"vctrl vctrl 0 {voltages[0]}",
-             "xbias ib_ring ib_pref ib_pump ib_filt bias_ok vdd 0 bias",
-             diode_loads(["ib_pref", "ib_pump", "ib_filt"]),
-             "xring vctrl ib_ring bias_ok b3 b2 b1 b0 n0 n1 n2 n3 n4 n5 n6 n7 vdd 0 ring"]
-    for index, bit in zip((3, 2, 1, 0), bits):
-        lines.append(f"vb{index} b{index} 0 {vdd * bit}")
-    for k in range(8):
-        lines += [f"xtap{k} n{k} tap{k} vdd 0 tap", f"cw_tap{k} tap{k} 0 2f",
-                  f"xout{k} n{k} vdd vdd ph{k} vdd 0 outbuf",
-                  f"cload{k} ph{k} 0 60f", f"cring{k} n{k} 0 10f"]
-
-    # tap loads as in the core: the prescaler, the aux divider's first stage and MIM dummies
-    lines += ["xprescaler tap0 vdd vdd pre vdd 0 prescaler", "xaux tap4 vdd aux aux_b vdd 0 div2",
-              "xdummy4 tap4 0 sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5 MF=1"]
-    lines += [f"xdummy{k} tap{k} 0 sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1" for k in (1, 2, 3, 5, 6, 7)]
-    lines += [ring_ic(vdd), ".option method=trap klu",
+    lines = [f"empex ring level with taps, buffers and dividers, {len(points)} runs (schematic)",
+             bench.includes(),
+             f"vdd vdd 0 {vdd}", "vground vss 0 0", "vtune vctrl 0 0.9",
+             f"vresetn resetn 0 {vdd}", f"vmode mode 0 {vdd}", f"vdiv_rstn div_rstn 0 {vdd}",
+             f"vout_en out_en 0 {vdd}", "vpreset preset 0 0", "vpump_en pump_en 0 0",
+             "vpump_c1 pump_c1 0 0", f"vpump_c0 pump_c0 0 {vdd}",
+             "vup up 0 0", f"vupb upb 0 {vdd}", "vdn dn 0 0", f"vdnb dnb 0 {vdd}"]
+    lines += [f"v{net} {net} 0 0" for net in band_bits(0)]
+    lines += ["xclear resetn bias_ok vss vss vdd vdd out_rstn sky130_fd_sc_hd__and2_1",
+              "cw_out_rstn out_rstn vss 2f",
+              oscillator_lines(run="out_rstn")]
+    lines += [f"c{phase} {phase} vss {LOAD}" for phase in PHASES]
+    lines += divider_lines()
+    lines += [ring_ic(vdd, "xringtaps."), ".option method=trap klu",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    for index, voltage in enumerate(voltages):
-        lines += [f"alter vctrl dc={voltage}",
-                  f"tran 5p {RING_PERIODS * period:.4g} 0 {period / STEPS_PER_PERIOD:.4g}",
-                  f"wrdata {name}_{index}.txt v(tap0)"]
-    lines += ["rusage all", ".endc", ".end", ""]
+    for index, (band, voltage, rate, (settle, counted, steps, _)) in enumerate(points):
+        period = 1 / rate
+        lines.append(f"alter vtune dc={voltage:.6f}")
+        lines += [f"alter v{net} dc={vdd * bit}" for net, bit in band_bits(band).items()]
+        lines += [f"tran 5p {(settle + counted + 2) * period:.9g} 0 {period / steps:.4g}",
+                  f"wrdata {name}_{index}.txt v(tap0)", "destroy all"]
+    lines += ["rusage all", ".endc", ".end"]
     bench.run(name, "\n".join(lines))
+
     frequencies = []
-    for index in range(len(voltages)):
+    for index, (band, voltage, rate, (settle, counted, _, tolerance)) in enumerate(points):
         wave = bench.wave(f"{name}_{index}")
-        frequencies.append(measure.frequency(wave["time"], wave["v(tap0)"], vdd / 2,
-                                             start=RING_SETTLE * period))
+        stop = (settle + counted + 2) / rate
+        if wave["time"][-1] < stop * (1 - 1e-6):
+            raise BenchError(f"{name}: run {index} ends at {wave['time'][-1]:.4g} s, before {stop:.4g} s")
+        try:
+            frequency, _ = measure.settled_frequency(wave["time"], wave["v(tap0)"], vdd / 2,
+                                                     settle / rate, tolerance=tolerance)
+            frequencies.append(frequency)
+        except measure.MeasureError as error:
+            raise BenchError(f"{name}: band {band:04b} at {voltage:.4f} V: {error}") from None
     return frequencies
 
 
-def search_band(bench):
-    band = 0
-    steps = []
-    for bit in (8, 4, 2, 1):
-        trial = band | bit
-        frequency, = ring_runs(bench, trial, [0.9])
-        keep = frequency >= TARGET_HZ
-        steps.append((trial, frequency, keep))
-        if keep:
-            band = trial
-    return band, steps
+def band_table(measured):
+    """All 16 bands at 0.9 V for the model, the unmeasured ones interpolated in log frequency."""
+    codes = sorted(measured)
+    logs = [math.log(measured[code]) for code in codes]
+    if len(codes) == 1:
+        return [measured[codes[0]]] * 16
+    low = (logs[1] - logs[0]) / (codes[1] - codes[0])
+    high = (logs[-1] - logs[-2]) / (codes[-1] - codes[-2])
+    table = []
+    for code in range(16):
+        if code < codes[0]:
+            value = logs[0] + low * (code - codes[0])
+        elif code > codes[-1]:
+            value = logs[-1] + high * (code - codes[-1])
+        else:
+            value = float(np.interp(code, codes, logs))
+        table.append(math.exp(value))
+    return table
 
 
-def lock_voltage(bench, band, voltages, frequencies):
-    points = sorted(zip(voltages, frequencies))
-    if any(later[1] <= earlier[1] for earlier, later in zip(points, points[1:])):
-        raise BenchError(f"band {band:04b}: frequency does not rise with vctrl")
-    if not points[0][1] <= TARGET_HZ <= points[-1][1]:
-        raise BenchError(f"band {band:04b}: 750 MHz lies outside 0.5 to 1.3 V")
+def characterise_ring(bench, progress, secant_runs=True):
+    measured = {}
 
-    # the tuning curve is S-shaped, so refine the straight-line estimate by secant steps
-    voltage = float(np.interp(TARGET_HZ, [f for _, f in points], [v for v, _ in points]))
-    for _ in range(LOCK_SEARCH_RUNS):
-        frequency, = ring_runs(bench, band, [voltage])
-        points.append((voltage, frequency))
-        if abs(frequency - TARGET_HZ) <= LOCK_TOLERANCE * TARGET_HZ:
+    def at_preset(code):
+        if code not in measured:
+            guess = 1.0e9 / (1 + 0.06 * code)
+            measured[code], = ring_deck(bench, f"ring_band{code:02d}", [(code, PRESET_V, guess, ROUGH)])
+            say(f"# ring level, band {code:04b} at {PRESET_V} V: {measured[code] / 1e6:.2f} MHz", progress)
+        return measured[code]
+
+    band, steps, count = measure.band_search(at_preset, REFERENCE_HZ, DIVIDE)
+    for code, counted, kept in steps:
+        say(f"# search {code:04b}: count {counted}, {'kept' if kept else 'cleared'}", progress)
+    say(f"# search leaves band {band:04b} (final count {count})", progress)
+    base = at_preset(band)
+
+    curve = {PRESET_V: base}
+    volts = [v for v in TUNING_V if v != PRESET_V]
+    for v, frequency in zip(volts, ring_deck(bench, "ring_tuning", [(band, v, base, ROUGH) for v in volts])):
+        curve[v] = frequency
+    for v in sorted(curve):
+        say(f"# ring level, band {band:04b} at {v:.2f} V: {curve[v] / 1e6:.2f} MHz", progress)
+    if not curve[TUNING_V[0]] < TARGET_HZ < curve[TUNING_V[-1]]:
+        raise BenchError(f"band {band:04b}: {TARGET_HZ / 1e6:.0f} MHz is outside the characterised "
+                         f"{curve[TUNING_V[0]] / 1e6:.1f} to {curve[TUNING_V[-1]] / 1e6:.1f} MHz")
+
+    # runs around the first estimate, then secant runs of the ring level alone to its own lock
+    estimate = measure.secant_voltage(curve, TARGET_HZ)
+    near = [estimate + offset for offset in AROUND_LOCK_V]
+    points = [(band, v, TARGET_HZ, AROUND) for v in near]
+    if secant_runs:
+        points.append((band, estimate, TARGET_HZ, PRECISE))
+    found = ring_deck(bench, "ring_near", points)
+    secant = {**curve, **dict(zip(near, found))}
+    if not secant_runs:
+        lock = measure.secant_voltage(secant, TARGET_HZ)
+        volts = sorted(secant)
+        _, gain = measure.local_slope(volts, [secant[v] for v in volts], TARGET_HZ)
+        say(f"# ring level near {lock:.4f} V in band {band:04b}, local gain {gain / 1e6:.0f} MHz/V", progress)
+        return {"table": band_table(measured), "measured": sorted(measured), "band": band,
+                "curve": secant, "lock": lock, "gain": gain}
+    secant[estimate] = found[-1]
+    say(f"# secant run 1: {estimate:.5f} V gives {found[-1] / 1e6:.3f} MHz", progress)
+    voltage = estimate
+    for run in range(2, SECANT_RUNS + 2):
+        following = measure.secant_voltage(secant, TARGET_HZ)
+        if abs(following - voltage) <= LOCK_TOLERANCE_V:
             break
-        nearest = sorted(points, key=lambda point: abs(point[1] - TARGET_HZ))[:2]
-        (v0, f0), (v1, f1) = nearest
-        voltage = v0 + (TARGET_HZ - f0) * (v1 - v0) / (f1 - f0)
-    else:
-        raise BenchError(f"band {band:04b}: ring at {voltage:.4f} V still "
-                         f"{(frequency - TARGET_HZ) / 1e6:+.2f} MHz from 750 MHz")
-    nearest = sorted(points, key=lambda point: abs(point[0] - voltage))[1:3]
-    slope = sum(abs((frequency - f) / (voltage - v)) for v, f in nearest) / 2
-    return voltage, slope, points
+        if run > SECANT_RUNS:
+            raise BenchError(f"band {band:04b}: no lock voltage within {LOCK_TOLERANCE_V * 1e3:.1f} mV "
+                             f"after {SECANT_RUNS} secant runs")
+        voltage = following
+        secant[voltage], = ring_deck(bench, f"ring_secant{run}", [(band, voltage, TARGET_HZ, PRECISE)])
+        say(f"# secant run {run}: {voltage:.5f} V gives {secant[voltage] / 1e6:.3f} MHz", progress)
+    lock = voltage
 
+    # runs closer than NEAREST_V to a kept one would bend the fit by their own noise
+    fitted = {}
+    for v in sorted(secant, key=lambda v: abs(v - lock)):
+        if all(abs(v - kept) > NEAREST_V for kept in fitted):
+            fitted[v] = secant[v]
+    volts = sorted(fitted)
+    _, gain = measure.local_slope(volts, [fitted[v] for v in volts], TARGET_HZ)
+    say(f"# ring level lock voltage {lock:.5f} V in band {band:04b}, local gain "
+        f"{gain / 1e6:.0f} MHz/V ({gain / TARGET_HZ:.2f} per volt)", progress)
+    return {"table": band_table(measured), "measured": sorted(measured), "band": band,
+            "curve": fitted, "lock": lock, "gain": gain}
+
+
+# pump and filter
 
 def filter_devices(netlist):
     text = Path(netlist).read_text()
@@ -214,17 +280,15 @@ def filter_devices(netlist):
     for line in block.group(1).splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
+        elif line.strip() and not line.startswith("*"):
             lines.append(line)
-    ports = lines[0].split()
-    if ports[0] != "vctrl":
-        raise BenchError(f"filter ports start with {ports[0]}, not vctrl")
+    if lines[0].split()[0] != "vctrl":
+        raise BenchError(f"filter ports start with {lines[0].split()[0]}, not vctrl")
     resistors = [line.split() for line in lines if "res_high_po" in line]
     capacitors = [line.split() for line in lines if "cap_mim_m3_1" in line]
 
     # follow the res_high_po chain from vctrl to the node where C1 sits
-    chain = []
-    node = "vctrl"
+    chain, node = [], "vctrl"
     while True:
         step = [fields for fields in resistors if node in fields[1:3] and fields not in chain]
         if len(step) != 1:
@@ -242,54 +306,45 @@ def filter_devices(netlist):
 
 def copy_device(fields, rename):
     # nodes left out of rename (the body terminals) go to ground, as vss does in the filter
-    name = fields[0] + "_copy"
-    parts = [name]
+    parts = [fields[0] + "_copy"]
     for field in fields[1:]:
-        if "=" in field or field.startswith("sky130"):
-            parts.append(field)
-        else:
-            parts.append(rename.get(field, "0"))
+        parts.append(field if "=" in field or field.startswith("sky130") else rename.get(field, "0"))
     return " ".join(parts)
 
 
-def characterise_pump_and_filter(bench, vlock, chain, c1, c2, c1_node):
+def characterise_pump_and_filter(bench, lock, progress):
     vdd = bench.vdd
-    name = "pump_filter_dc"
+    chain, c1, c2, c1_node = filter_devices(bench.netlist)
     inner = {}
     for fields in chain:
         for node in fields[1:3]:
             inner.setdefault(node, f"r_{node}")
     inner["vctrl"] = "r_top"
     inner[c1_node] = "r_bottom"
-    resistor = "\n".join(copy_device(fields, inner) for fields in chain)
-    capacitor_one = copy_device(c1, {c1_node: "c_one"})
-    capacitor_two = copy_device(c2, {"vctrl": "c_two"})
-
-    lines = [f"empex pump current at {vlock:.3f} V and filter elements (schematic)",
-             bench.includes(levels=False),
-             f"vdd vdd 0 {vdd}",
-             "xbias ib_ring ib_pref ib_pump ib_filt bias_ok vdd 0 bias",
-             diode_loads(["ib_ring", "ib_filt"]),
-             "xpumpref ib_pref iref vdd 0 pumpref",
-             "xpump up upb dn dnb en c1 c0 iref ib_pump vctrl vdd 0 pump",
-             f"vctrl vctrl 0 {vlock}",
-             f"ven en 0 {vdd}", "vc1 c1 0 0", f"vc0 c0 0 {vdd}",
-             f"vup up 0 {vdd}", "vupb upb 0 0", "vdn dn 0 0", f"vdnb dnb 0 {vdd}",
-             resistor,
-             f"vrtop r_top 0 {vlock + 0.05}", f"vrbottom r_bottom 0 {vlock - 0.05}",
-             capacitor_one, capacitor_two,
-             f"vcone c_one 0 dc {vlock} ac 1", f"vctwo c_two 0 dc {vlock} ac 1",
-             ".control", "set num_threads=1",
-             "op", "let iup = i(vctrl)", "let rfilter = 0.1/i(vrbottom)",
-             "echo \"pump_up = $&iup\"", "echo \"filter_r = $&rfilter\"",
-             "alter vup dc=0", f"alter vupb dc={vdd}", f"alter vdn dc={vdd}", "alter vdnb dc=0",
-             "op", "let idn = -i(vctrl)", "echo \"pump_dn = $&idn\"",
-             "alter vdn dc=0", f"alter vdnb dc={vdd}",
-             "op", "let ileak = i(vctrl)", "echo \"pump_leak = $&ileak\"",
-             "ac lin 1 1e6 1e6",
-             "let cone = -imag(i(vcone))/(2*pi*1e6)", "let ctwo = -imag(i(vctwo))/(2*pi*1e6)",
-             "echo \"filter_c1 = $&cone\"", "echo \"filter_c2 = $&ctwo\"",
-             ".endc", ".end", ""]
+    name = "pump_filter"
+    lines = [f"empex pump currents at {lock:.4f} V and filter elements (schematic)",
+             bench.includes(),
+             f"vdd vdd 0 {vdd}", "vground vss 0 0", f"vtune vctrl 0 {lock:.6f}",
+             "vrun run 0 0", "vout_en out_en 0 0", "vout_rstn out_rstn 0 0", "vpreset preset 0 0",
+             f"vpump_en pump_en 0 {vdd}", "vpump_c1 pump_c1 0 0", f"vpump_c0 pump_c0 0 {vdd}",
+             f"vup up 0 {vdd}", "vupb upb 0 0", "vdn dn 0 0", f"vdnb dnb 0 {vdd}"]
+    lines += [f"v{net} {net} 0 0" for net in band_bits(0)]
+    lines += [oscillator_lines(), "* the filter's own elements, copied from the netlist"]
+    lines += [copy_device(fields, inner) for fields in chain]
+    lines += [copy_device(c1, {c1_node: "c_one"}), copy_device(c2, {"vctrl": "c_two"}),
+              f"vrtop r_top 0 {lock + 0.05:.6f}", f"vrbottom r_bottom 0 {lock - 0.05:.6f}",
+              f"vcone c_one 0 dc {lock:.6f} ac 1", f"vctwo c_two 0 dc {lock:.6f} ac 1",
+              ".control", "set num_threads=1",
+              "op", "let iup = i(vtune)", "let rfilter = 0.1/i(vrbottom)",
+              "echo \"pump_up = $&iup\"", "echo \"filter_r = $&rfilter\"",
+              "alter vup dc=0", f"alter vupb dc={vdd}", f"alter vdn dc={vdd}", "alter vdnb dc=0",
+              "op", "let idn = -i(vtune)", "echo \"pump_dn = $&idn\"",
+              "alter vdn dc=0", f"alter vdnb dc={vdd}",
+              "op", "let ileak = -i(vtune)", "echo \"pump_leak = $&ileak\"",
+              "ac lin 1 1e6 1e6",
+              "let cone = -imag(i(vcone))/(2*pi*1e6)", "let ctwo = -imag(i(vctwo))/(2*pi*1e6)",
+              "echo \"filter_c1 = $&cone\"", "echo \"filter_c2 = $&ctwo\"",
+              ".endc", ".end"]
     text = bench.run(name, "\n".join(lines))
     values = {}
     for key in ["pump_up", "pump_dn", "pump_leak", "filter_r", "filter_c1", "filter_c2"]:
@@ -297,257 +352,499 @@ def characterise_pump_and_filter(bench, vlock, chain, c1, c2, c1_node):
         if len(found) != 1:
             raise BenchError(f"{name}: no {key} in the log")
         values[key] = float(found[0])
+    if not (values["pump_up"] > 0 and values["pump_dn"] > 0 and values["filter_r"] > 0
+            and values["filter_c1"] > values["filter_c2"] > 0):
+        raise BenchError(f"{name}: pump or filter values out of sense: {values}")
+    values["c1_node"] = c1_node
+    say(f"# pump at {lock:.4f} V: up {values['pump_up'] * 1e6:.2f} uA, down "
+        f"{values['pump_dn'] * 1e6:.2f} uA, off {values['pump_leak'] * 1e9:.3f} nA", progress)
+    say(f"# filter from the netlist: R {values['filter_r'] / 1e3:.2f} kohm ({len(chain)} res_high_po), "
+        f"C1 {values['filter_c1'] * 1e12:.2f} pF, C2 {values['filter_c2'] * 1e12:.2f} pF", progress)
     return values
 
 
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:.12g} {value:.6g}" for time, value in points) + ")"
+# settling run: behavioural ring and dividers, the rest on transistors
+
+def frequency_table(curve):
+    volts = sorted(curve)
+    return ", ".join(f"{v:.6f}, {curve[v] / 1e6:.6f}" for v in volts)
 
 
-def step_wave(vdd, rise_at=None):
-    if rise_at is None:
-        return pwl([(0, 0.0)])
-    return pwl([(0, 0.0), (rise_at, 0.0), (rise_at + EDGE, vdd)])
+def without_ring(lines):
+    """The shared oscillator lines with the ring level taken out and its bias inputs loaded."""
+    kept, ports, inside = [], None, False
+    for line in lines.splitlines():
+        if line.startswith("xringtaps"):
+            ports, inside = line.split()[1:], True
+            if kept and kept[-1].startswith("*"):
+                kept.pop()
+        elif inside and line.startswith("+"):
+            ports += line[1:].split()
+        else:
+            inside = False
+            kept.append(line)
+    if ports is None:
+        raise BenchError("the oscillator lines hold no ring level")
+    ports = ports[:-1]
+    loads = [RING_INPUTS[net] for net in ports if net in RING_INPUTS]
+    unknown = [net for net in ports if net not in RING_INPUTS and net not in RING_OTHER_PORTS
+               and not re.fullmatch(r"(ph|tap|band)\d", net)]
+    if unknown:
+        raise BenchError("the ring level has inputs with no stand-in in the settling run: "
+                         + " ".join(unknown))
+    return "\n".join(kept + ["* the ring's own bias input devices, as the load of its bias lines"] + loads)
 
 
-def reference_wave(vdd, first, stop, step_edge=None):
-    period = 1 / REFERENCE_HZ
-    points = [(0, 0.0)]
-    edge = first
-    index = 0
-    while edge < stop:
-        shift = STEP if step_edge is not None and index >= step_edge else 0.0
-        if edge + shift > 0:
-            rise = edge + shift
-            points += [(rise, 0.0), (rise + EDGE, vdd), (rise + period / 2, vdd),
-                       (rise + period / 2 + EDGE, 0.0)]
-        edge += period
-        index += 1
-    return pwl(points)
-
-
-def loop_deck(bench, band, vlock, c1_node, timing, stop, name):
+def settling_deck(bench, ring, element, cycles):
     vdd = bench.vdd
-    period = 1 / TARGET_HZ
-    bits = dict(zip(["band3", "band2", "band1", "band0"], band_bits(band)))
-    static = {"resetn": 1, **bits, "mode": 1, "pump_c1": 0, "pump_c0": 1}
+    first = 2e-9
+    compared = first + PRESET_CYCLES * PERIOD
+    release = compared - 4e-9
+    stop = compared + cycles * PERIOD + PERIOD / 2
+    # the oscillator runs at the reference rate until the compared reference edge, and its phase,
+    # which rises through half a cycle at each fb_clk rising edge, puts that edge START_ERROR later
+    gate = compared + EDGE / 2
+    start = 360 * ((0.5 - REFERENCE_HZ * (gate + START_ERROR)) % 1.0)
+    static = {"pump_c1": 0, "pump_c0": 1}
+    waves = {"pump_en": step_wave(vdd, release), "preset": step_wave(vdd, release, falling=True)}
+    lines = [f"empex settling run at /12 in band {ring['band']:04b}, behavioural ring and dividers, "
+             "refbuf, pfd, pump, pumpref, filter and bias on transistors (schematic)",
+             bench.includes(),
+             f"vdd_ip vdd 0 {vdd}", f"vdd_logic vlogic 0 {vdd}", "vground vss 0 0"]
+    lines += logic_drives(vdd, static, waves)
+    lines += ["* reference through 50 ohm",
+              f"vref ref_source 0 pulse(0 {vdd} {first:.6g} {EDGE:g} {EDGE:g} "
+              f"{PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})",
+              "rref ref_source ref_in 50",
+              "xrefbuf ref_in ref_clk vdd vss refbuf",
+              "xpfd ref_clk fb_clk pump_en up upb dn dnb win_up win_dn vdd vss pfd",
+              without_ring(oscillator_lines()),
+              "* ring and dividers, behavioural, fitted to the ring level's runs at this corner",
+              f"vgate ring_gate 0 pwl(0 0 {gate:.6g} 0 {gate + 10e-12:.6g} 1)",
+              f"brate rate 0 v = v(ring_gate) * pwl(v(vctrl), {frequency_table(ring['curve'])})"
+              f" + (1 - v(ring_gate)) * {TARGET_HZ / 1e6:g}",
+              "aring rate fb_digital ring_divided",
+              f".model ring_divided d_osc(cntl_array=[1 1e5] freq_array=[{1e6 / DIVIDE:g} {1e11 / DIVIDE:g}] "
+              f"duty_cycle=0.5 init_phase={start:.6f} rise_delay=1e-12 fall_delay=1e-12)",
+              "afb_bridge [fb_digital] [fb_drive] fb_bridge",
+              f".model fb_bridge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} "
+              "t_rise=100p t_fall=100p)",
+              "xfb_stage fb_drive vss vss vdd vdd fb_clk sky130_fd_sc_hd__buf_2",
+              "* wire loads and logic inputs"]
+    lines += [f"cw_{net} {net} vss 2f" for net in ["ref_clk", "fb_clk", "up", "upb", "dn", "dnb",
+                                                   "win_up", "win_dn", "pump_en", "preset"]]
+    lines += [f"xin_{net} {net} 0 0 vlogic vlogic {net}_logic sky130_fd_sc_hd__buf_2"
+              for net in ["ref_clk", "fb_clk", "win_up", "win_dn"]]
+    lines += [f".ic v(vctrl)={PRESET_V} v(xfilter.{element['c1_node']})={PRESET_V}",
+              ".option method=trap klu"]
+    vectors = ["v(ref_clk)", "v(fb_clk)", "v(vctrl)", f"v(xfilter.{element['c1_node']})"]
+    lines.append(".save " + " ".join(vectors))
+    lines += [bench.control(f"tran 10p {stop:.9g} 0 {SETTLING_MAX_STEP:g}", vectors, "settling.txt"),
+              ".end"]
+    return "\n".join(lines), compared, stop
+
+
+def cycle_view(time, reference, feedback, ring_edges, compared, last, level):
+    """Phase error and ring periods of each reference cycle from the compared edge up to last."""
+    keep = (time >= compared - PERIOD / 2) & (time <= last + PERIOD / 2)
+    references = measure.edges(time[keep], reference[keep], level)
+    errors = measure.phase_errors(time[keep], reference[keep], feedback[keep], level)
+    if errors.size != references.size:
+        raise BenchError(f"{references.size - errors.size} reference edges have no fb_clk edge "
+                         "within half a period")
+    periods = measure.periods_per_cycle(references, ring_edges)
+    return references[:-1], errors[:-1], periods
+
+
+def settling_run(bench, ring, element, progress):
+    rc = element["filter_r"] * element["filter_c1"]
+    cycles = max(SETTLING_CYCLES_LEAST, math.ceil(SETTLING_TIME_CONSTANTS * rc * REFERENCE_HZ))
+    deck, compared, stop = settling_deck(bench, ring, element, cycles + 1)
+    say(f"# settling run: {cycles} reference cycles, R*C1 {rc * 1e9:.0f} ns", progress)
+    wave = bench.run("settling", deck, stop=stop, data="settling")
+    vdd = bench.vdd
+    time = wave["time"]
+    vctrl = wave["v(vctrl)"]
+    low, high = min(ring["curve"]), max(ring["curve"])
+    if vctrl.min() < low or vctrl.max() > high:
+        raise BenchError(f"settling run: vctrl reaches {vctrl.min():.3f} to {vctrl.max():.3f} V, "
+                         f"outside the characterised {low:.2f} to {high:.2f} V")
+
+    # ring edges of the behavioural divider, twelve evenly spaced in each fb_clk period
+    feedback = measure.edges(time, wave["v(fb_clk)"], vdd / 2)
+    ring_edges = measure.phase_edges(feedback, DIVIDE * np.arange(feedback.size))
+    references, errors, periods = cycle_view(time, wave["v(ref_clk)"], wave["v(fb_clk)"], ring_edges,
+                                             compared, compared + cycles * PERIOD, vdd / 2)
+    locked, first = measure.locked_run(errors, periods)
+    mid = np.interp(references + PERIOD / 2, time, vctrl)
+    say(f"# settling run: first error {errors[0] * 1e12:.0f} ps, {locked} locked cycles "
+        f"from cycle {'none' if first is None else first + 1} of {errors.size}", progress)
+
+    return {"errors": errors, "periods": periods, "locked": locked, "first": first, "vctrl": mid,
+            "vfinal": float(mid[-1])}
+
+
+# transistor runs of the whole core
+
+def core_deck(bench, band, start_v, c1_node, reference, waves, stop, name, preset_until=None):
+    vdd = bench.vdd
+    static = {"resetn": 1, "mode": 1, "pump_c1": 0, "pump_c0": 1, **band_bits(band)}
+    waves = dict(waves)
+    waves["preset"] = step_wave(vdd, preset_until, falling=True) if preset_until else step_wave(vdd)
     lines = [f"empex loop at /12 in band {band:04b}, every analog block on transistors (schematic)",
              bench.includes(),
              f"vdd_ip vdd 0 {vdd}", f"vdd_logic vlogic 0 {vdd}"]
-
-    lines.append("* codes from the logic, through kit buffers on their own supply")
-    for net, level in static.items():
-        lines += [f"v{net} {net}_drive 0 {vdd * level}",
-                  f"xbuf_{net} {net}_drive 0 0 vlogic vlogic {net} sky130_fd_sc_hd__buf_2"]
-    for net, wave in timing["controls"].items():
-        lines += [f"v{net} {net}_drive 0 {wave}",
-                  f"xbuf_{net} {net}_drive 0 0 vlogic vlogic {net} sky130_fd_sc_hd__buf_2"]
-
-    lines += ["* reference through 50 ohm",
-              f"vref ref_source 0 {timing['reference']}", "rref ref_source ref_in 50",
-              f"xcore {CORE_PORTS.replace('vss', '0')} empex_core"]
-    lines.append("* lane samplers and logic inputs")
-    lines += [f"c{phase} {phase} 0 50f" for phase in PHASES]
-    for net in ["ref_clk", "fb_clk", "aux_clk", "win_up", "win_dn", "bias_ok"]:
-        lines.append(f"xin_{net} {net} 0 0 vlogic vlogic {net}_logic sky130_fd_sc_hd__buf_2")
-
-    lines += [ring_ic(vdd, "xcore."),
-              f".ic v(vctrl)={vlock:.4f} v(xcore.xfilter.{c1_node})={vlock:.4f}",
+    lines += logic_drives(vdd, static, waves)
+    lines += ["* reference through 50 ohm", f"vref ref_source 0 {reference}", "rref ref_source ref_in 50",
+              f"xcore {CORE_PORTS.replace('vss', '0')} empex_core",
+              "* lane samplers and logic inputs"]
+    lines += [f"c{phase} {phase} 0 {LOAD}" for phase in PHASES]
+    lines += [f"xin_{net} {net} 0 0 vlogic vlogic {net}_logic sky130_fd_sc_hd__buf_2"
+              for net in ["ref_clk", "fb_clk", "aux_clk", "win_up", "win_dn", "bias_ok"]]
+    lines += [ring_ic(vdd, "xcore.xringtaps."),
+              f".ic v(vctrl)={start_v:.6f} v(xcore.xfilter.{c1_node})={start_v:.6f}",
               ".option method=trap klu"]
-    vectors = ["v(ref_clk)", "v(fb_clk)", "v(xcore.tap0)", "v(vctrl)", "v(out_en)",
+    vectors = ["v(ref_clk)", "v(fb_clk)", "v(xcore.tap0)", "v(vctrl)", "v(xcore.up)", "v(xcore.dn)",
                "i(vdd_ip)"] + [f"v({phase})" for phase in PHASES]
     lines.append(".save " + " ".join(vectors))
-    lines += [bench.control(f"tran 5p {stop:.6g} 0 {period / STEPS_PER_PERIOD:.4g}",
-                            vectors, f"{name}.txt"), ".end", ""]
+    lines += [bench.control(f"tran 5p {stop:.9g} 0 {1 / TARGET_HZ / STEPS_PER_PERIOD:.4g}",
+                            vectors, f"{name}.txt"), ".end"]
     return "\n".join(lines)
 
 
-def phase_error_per_cycle(wave, first_edge, vdd):
-    start = first_edge - 0.5 / REFERENCE_HZ
-    keep = wave["time"] >= start
-    time = wave["time"][keep]
-    reference = wave["v(ref_clk)"][keep]
-    ring = wave["v(xcore.tap0)"][keep]
-    references = measure.edges(time, reference, vdd / 2)
-    error = measure.phase_errors(time, reference, wave["v(fb_clk)"][keep], vdd / 2)
-    if error.size != references.size:
-        raise BenchError(f"{references.size - error.size} reference edges have no fb_clk edge "
-                         "within half a period")
-
-    # the counting windows start half a ring period from the ring edges in lock, so that an edge
-    # sitting on a reference edge can't give 11 or 13 periods in a locked cycle
-    ring_edges = measure.edges(time, ring, vdd / 2)
-    ring_period = np.median(np.diff(ring_edges))
-    tail = references[LAST_CYCLE - 16:LAST_CYCLE] if references.size > LAST_CYCLE else references[-16:]
-    before = ring_edges[np.clip(np.searchsorted(ring_edges, tail) - 1, 0, None)]
-    angle = 2 * np.pi * (tail - before) / ring_period
-    offset = ring_period * (np.angle(np.mean(np.exp(1j * angle))) / (2 * np.pi) % 1)
-    shift = (ring_period / 2 - offset) % ring_period
-    moved = np.interp(time - shift, time, reference, left=reference[0])
-    periods = measure.periods_between(time, moved, ring, vdd / 2)
-    if periods.size != references.size - 1:
-        raise BenchError(f"{periods.size} counting windows for {references.size} reference edges")
-    return references, error, periods, shift
-
-
-def characterise(bench):
-    band, steps = search_band(bench)
-    for trial, frequency, keep in steps:
-        print(f"# search {trial:04b}: {frequency / 1e6:.1f} MHz, {'kept' if keep else 'cleared'}")
-
-    voltages = [0.5, 0.9, 1.3]
-    frequencies = ring_runs(bench, band, voltages)
-    vlock, slope, points = lock_voltage(bench, band, voltages, frequencies)
-    for voltage, frequency in points:
-        print(f"# band {band:04b} at {voltage:.4f} V: {frequency / 1e6:.2f} MHz")
-    print(f"# kvco at lock: {slope / 1e6:.0f} MHz/V")
-
-    chain, c1, c2, c1_node = filter_devices(bench.netlist)
-    element = characterise_pump_and_filter(bench, vlock, chain, c1, c2, c1_node)
-    print(f"# pump at {vlock:.3f} V: up {element['pump_up'] * 1e6:.2f} uA, "
-          f"down {element['pump_dn'] * 1e6:.2f} uA, off {element['pump_leak'] * 1e9:.2f} nA")
-    print(f"# filter from the netlist: R {element['filter_r'] / 1e3:.2f} kohm "
-          f"({len(chain)} res_high_po), C1 {element['filter_c1'] * 1e12:.2f} pF, "
-          f"C2 {element['filter_c2'] * 1e12:.2f} pF")
-    return band, vlock, c1_node, element
-
-
-def controls(vdd, pump_on=None, enable=None):
-    return {"pump_en": step_wave(vdd, pump_on), "preset": step_wave(vdd),
-            "div_rstn": step_wave(vdd, RELEASE), "out_en": step_wave(vdd, enable)}
-
-
-def find_feedback_edge(bench, band, vlock, c1_node):
+def probe_feedback(bench, band, start_v, c1_node, preset):
+    """The fb_clk edge that the loop compares first, and the delay from the reference source to ref_clk."""
     vdd = bench.vdd
-    stop = RELEASE + 3 / REFERENCE_HZ
-    timing = {"reference": reference_wave(vdd, PROBE_EDGE, stop), "controls": controls(vdd)}
-    bench.run("loop_edges", loop_deck(bench, band, vlock, c1_node, timing, stop, "loop_edges"))
-    wave = bench.wave("loop_edges")
+    stop = RELEASE + 2.5 * PERIOD
+    reference = pwl([(0, 0.0), (PROBE_EDGE, 0.0), (PROBE_EDGE + EDGE, vdd)])
+    waves = {"pump_en": step_wave(vdd), "div_rstn": step_wave(vdd, RELEASE), "out_en": step_wave(vdd)}
+    deck = core_deck(bench, band, start_v, c1_node, reference, waves, stop, "probe",
+                     preset_until=stop + 1e-9 if preset else None)
+    wave = bench.run("probe", deck, stop=stop, data="probe")
     feedback = measure.edges(wave["time"], wave["v(fb_clk)"], vdd / 2)
     feedback = feedback[feedback > RELEASE]
     references = measure.edges(wave["time"], wave["v(ref_clk)"], vdd / 2)
-    if feedback.size < 2 or references.size < 1:
-        raise BenchError(f"first pass: {feedback.size} fb_clk and {references.size} ref_clk edges")
-    ring = measure.frequency(wave["time"], wave["v(xcore.tap0)"], vdd / 2, start=RELEASE)
-    print(f"# first pass: ring in the core at {ring / 1e6:.2f} MHz before the pump is enabled")
+    if feedback.size < 2 or references.size != 1:
+        raise BenchError(f"probe: {feedback.size} fb_clk edges after the release and "
+                         f"{references.size} ref_clk edges")
 
-    # the first fb_clk period after the release can be short, so compare from the second edge
-    return feedback[1], references[0] - PROBE_EDGE
+    # the first fb_clk period after the release can be short, so the loop compares from the second edge
+    return float(feedback[1]), float(references[0] - PROBE_EDGE)
 
 
-def run_loop(bench, band, vlock, c1_node, compared, delay, step):
+def transistor_run(bench, band, start_v, c1_node, error, before, after, name, preset=False,
+                   progress=None):
     vdd = bench.vdd
-    period = 1 / REFERENCE_HZ
-    compared_ref = compared - ERROR_START
-    first = compared_ref - delay
+    compared_fb, delay = probe_feedback(bench, band, start_v, c1_node, preset)
+    compared = compared_fb - error
+    first = compared - delay
     skipped = 0
-    while first - period > EDGE:
-        first -= period
+    while first - PERIOD > EDGE:
+        first -= PERIOD
         skipped += 1
-    cycles = LAST_CYCLE + (STEP_CYCLES if step else 0)
-    stop = compared_ref + cycles * period + 4e-9
-    timing = {"reference": reference_wave(vdd, first, stop, skipped + LAST_CYCLE if step else None),
-              "controls": controls(vdd, pump_on=compared_ref - 4e-9,
-                                   enable=compared_ref + (ENABLE_CYCLE - 0.5) * period)}
-    bench.run("loop_main", loop_deck(bench, band, vlock, c1_node, timing, stop, "loop_main"))
-    return bench.wave("loop_main"), compared_ref
-
-
-def power_window(wave, references, first_locked, vdd):
-    starts = []
-    for phase in PHASES:
-        rising = measure.edges(wave["time"], wave[f"v({phase})"], vdd / 2)
-        if rising.size == 0:
-            raise BenchError(f"{phase} never toggles, so the outputs were never enabled")
-        starts.append(rising[0])
-    window = [k for k in range(first_locked, LAST_CYCLE) if references[k] >= max(starts)]
-    if not window:
-        raise BenchError("no locked cycle with the outputs enabled")
-    start, end = references[window[0]], references[LAST_CYCLE]
-    inside = (wave["time"] >= start) & (wave["time"] <= end)
-    current = -wave["i(vdd_ip)"][inside]
-    return vdd * np.trapezoid(current, wave["time"][inside]) / (end - start), window[0]
-
-
-def main():
-    parser = argparse.ArgumentParser(description="Closed loop on transistors at /12.")
-    parser.add_argument("--plot", metavar="PATH", help="lock-transient PNG (default lock.png in $SIGNOFF_DIR)")
-    parser.add_argument("--step", action="store_true",
-                        help=f"add the {STEP * 1e12:.0f} ps reference phase step after cycle "
-                             f"{LAST_CYCLE} and run {STEP_CYCLES} cycles more")
-    arguments = parser.parse_args()
-
-    bench = Bench(environment())
-    vdd = bench.vdd
-    band, vlock, c1_node, element = characterise(bench)
-    compared, delay = find_feedback_edge(bench, band, vlock, c1_node)
-    wave, compared_ref = run_loop(bench, band, vlock, c1_node, compared, delay, arguments.step)
-
-    # lock, cycle by cycle
-    references, error, periods, shift = phase_error_per_cycle(wave, compared_ref, vdd)
-    if references.size < LAST_CYCLE + 1:
-        raise BenchError(f"{references.size} compared reference edges, need {LAST_CYCLE + 1}")
-    response = error[LAST_CYCLE:LAST_CYCLE + STEP_CYCLES]
-    error = error[:LAST_CYCLE]
-    periods = periods[:LAST_CYCLE]
-    locked = (np.abs(error) <= LOCK_WINDOW) & (periods == DIVIDE)
-    locked_cycles = LAST_CYCLE if locked.all() else int(np.argmin(locked[::-1]))
-    first_locked = LAST_CYCLE - locked_cycles
-    if locked_cycles:
-        phase_error = np.mean(np.abs(error[first_locked:])) * 1e12
+    stop = compared + (before + after) * PERIOD + PERIOD / 2
+    release = compared - 4e-9
+    waves = {"pump_en": step_wave(vdd, release), "div_rstn": step_wave(vdd, RELEASE),
+             "out_en": step_wave(vdd, compared - PERIOD / 2)}
+    reference = reference_wave(vdd, first, stop, skipped + before)
+    deck = core_deck(bench, band, start_v, c1_node, reference, waves, stop, name,
+                     preset_until=release if preset else None)
+    if progress is None:
+        wave = bench.run(name, deck, stop=stop, data=name)
     else:
-        phase_error = np.mean(np.abs(error[-32:])) * 1e12
-        print("# no locked cycle: phase error taken over the last 32 cycles")
+        wave = watched_run(bench, name, deck, stop, progress)
 
-    runt_count = sum(measure.runts(wave["time"], wave[f"v({phase})"], 0.1 * vdd, 0.9 * vdd,
-                                   min_width=0.5 / TARGET_HZ / 3) for phase in PHASES)
-
-    print(f"locked_cycles = {locked_cycles}")
-    print(f"phase_error_ps = {phase_error:.1f}")
-    print(f"runts = {runt_count}")
-
-    # sampled mid-cycle, clear of the pump pulse across R
-    vctrl_mid = np.interp(references[:LAST_CYCLE] + 0.5 / REFERENCE_HZ, wave["time"], wave["v(vctrl)"])
-    print(f"# corner {bench.corner}, band {band:04b}, lock voltage {vlock:.4f} V, "
-          f"icp {element['pump_up'] * 1e6:.2f} uA")
-    print(f"# first locked cycle {first_locked + 1}, error at cycle {LAST_CYCLE} "
-          f"{error[-1] * 1e12:.1f} ps, vctrl at cycle {LAST_CYCLE} {vctrl_mid[-1]:.4f} V")
-    print("# error per cycle (ps): " + " ".join(f"{value * 1e12:.0f}" for value in error))
-    print(f"# ring periods per cycle, windows {shift * 1e12:.0f} ps after the reference edges: "
-          + " ".join(str(value) for value in periods))
-    if arguments.step:
-        if response.size < STEP_CYCLES:
-            raise BenchError(f"{response.size} cycles after the step, need {STEP_CYCLES}")
-        print("# error after the step (ps): " + " ".join(f"{value * 1e12:.0f}" for value in response))
-    for name in ["loop_edges", "loop_main"]:
-        print(f"# {name}: {bench.cpu[name]:.0f} s cpu, {bench.timepoints.get(name, 0)} time points")
-    characterisation = sum(value for key, value in bench.cpu.items() if not key.startswith("loop"))
-    print(f"# characterisation: {characterisation:.0f} s cpu")
-    plot(arguments.plot or bench.folder / "lock.png", error, vctrl_mid, locked)
-
-    power, window_start = power_window(wave, references, first_locked, vdd)
-    print(f"power_mw = {power * 1e3:.3f}")
-    print(f"# power over cycles {window_start + 1} to {LAST_CYCLE}")
+    time = wave["time"]
+    ring_edges = measure.edges(time, wave["v(xcore.tap0)"], vdd / 2)
+    references, errors, periods = cycle_view(time, wave["v(ref_clk)"], wave["v(fb_clk)"], ring_edges,
+                                             compared, compared + (before + after) * PERIOD, vdd / 2)
+    if errors.size < before + after:
+        raise BenchError(f"{name}: {errors.size} compared cycles, need {before + after}")
+    return {"wave": wave, "references": references, "errors": errors, "periods": periods,
+            "compared": compared, "before": before}
 
 
-def plot(path, error, vctrl, locked):
+def watched_run(bench, name, deck, stop, progress):
+    """Bench.run in the background, with a line of progress every minute from ngspice's CPU time."""
+    result = {}
+
+    def work():
+        try:
+            result["wave"] = bench.run(name, deck, stop=stop, data=name)
+        except BenchError as error:
+            result["error"] = error
+
+    worker = threading.Thread(target=work)
+    worker.start()
+    started = clock.monotonic()
+    while worker.is_alive():
+        worker.join(60)
+        if worker.is_alive():
+            say(f"# {name}: ngspice running, {child_cpu():.0f} s of CPU, "
+                f"{clock.monotonic() - started:.0f} s since start", progress)
+    if "error" in result:
+        raise result["error"]
+    return result["wave"]
+
+
+def child_cpu():
+    # ngspice's user and system time, read from /proc for every child of this process
+    total = 0.0
+    tick = os.sysconf("SC_CLK_TCK")
+    for entry in Path("/proc").iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            fields = (entry / "stat").read_text().rsplit(")", 1)[1].split()
+        except OSError:
+            continue
+        if int(fields[1]) == os.getpid():
+            total += (int(fields[11]) + int(fields[12])) / tick
+    return total
+
+
+def runts_and_power(bench, run, window_cycles):
+    vdd = bench.vdd
+    wave = run["wave"]
+    time = wave["time"]
+    count = sum(measure.clock_runts(time, wave[f"v({phase})"], vdd, 1 / TARGET_HZ) for phase in PHASES)
+    lock_edges = run["references"][run["before"] - window_cycles:run["before"] + 1]
+    first, start, end = measure.power_window(time, [wave[f"v({phase})"] for phase in PHASES],
+                                             lock_edges, vdd / 2, DIVIDE)
+    inside = (time >= start) & (time <= end)
+    power = -vdd * np.trapezoid(wave["i(vdd_ip)"][inside], time[inside]) / (end - start)
+    return count, power, (run["before"] - window_cycles + first, run["before"])
+
+
+# model
+
+def model_parameters(ring, element, reset, bench):
+    curve = ring["curve"]
+    base = ring["table"][ring["band"]]
+    volts = sorted(curve)
+    return Parameters(
+        reference_hz=REFERENCE_HZ, vdd=bench.vdd, preset_v=PRESET_V, band_hz=list(ring["table"]),
+        tuning_v=volts, tuning_ratio=[curve[v] / base for v in volts],
+        pump_up_a=element["pump_up"], pump_dn_a=element["pump_dn"], filter_r=element["filter_r"],
+        filter_c1=element["filter_c1"], filter_c2=element["filter_c2"], pfd_reset_s=reset,
+        window_s=WINDOW_S, leakage_a=element["pump_leak"], aux_divide=AUX_DIVIDE, ring_start_s=0.0,
+        source={"run": "loop bench, ring level, pump and filter copies and transistor run (schematic)",
+                "band_hz": "bands " + " ".join(f"{code:04b}" for code in ring["measured"])
+                           + " measured at 0.9 V, the others interpolated in log frequency",
+                "window_s": "planned lock window, not measured here",
+                "ring_start_s": "not measured here; the step response starts in lock"})
+
+
+def model_step(params, band, cycles):
+    moved = phase_step(params, band, DIVIDE, STEP, cycles, PUMP_CODE)
+    still = phase_step(params, band, DIVIDE, 0.0, cycles, PUMP_CODE)
+    return np.asarray(moved) - np.asarray(still)
+
+
+def compare_step(bench, run, ring, element, reset, progress):
+    before = run["before"]
+    errors = run["errors"]
+    baseline = float(np.mean(errors[before - BASELINE_CYCLES:before]))
+    measured = errors[before:before + AFTER_STEP] - baseline
+    try:
+        params = model_parameters(ring, element, reset, bench)
+        params.dump(bench.folder / "model_parameters.toml")
+        model = model_step(params, ring["band"], AFTER_STEP)
+    except ModelError as error:
+        raise BenchError(f"model: {error}") from None
+    say(f"# step response, transistor run less the mean of the {BASELINE_CYCLES} cycles before it (ps): "
+        + " ".join(f"{value * 1e12:.0f}" for value in measured), progress)
+    say("# step response, model with this bench's parameters (ps): "
+        + " ".join(f"{value * 1e12:.0f}" for value in model), progress)
+    correction = measure.step_correction(measured, -STEP)
+    if correction <= 0:
+        raise BenchError(f"transistor run: the error moves {correction * 1e12:.0f} ps away from "
+                         "lock after the step, a correction of the wrong sign")
+    return measure.step_difference(model, measured, STEP), correction
+
+
+def plot(path, errors, vctrl, locked, title):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    cycle = np.arange(1, error.size + 1)
+    cycle = np.arange(1, errors.size + 1)
     figure, (top, bottom) = pyplot.subplots(2, 1, figsize=(5, 4), sharex=True, dpi=80)
     top.plot(cycle, vctrl, color="tab:blue")
     top.set_ylabel("vctrl (V)")
-    bottom.plot(cycle, error * 1e12, color="tab:red")
-    bottom.plot(cycle[locked], error[locked] * 1e12, ".", color="tab:green", markersize=3)
-    bottom.axhline(LOCK_WINDOW * 1e12, color="grey", linewidth=0.5)
-    bottom.axhline(-LOCK_WINDOW * 1e12, color="grey", linewidth=0.5)
+    bottom.plot(cycle, errors * 1e12, color="tab:red")
+    bottom.plot(cycle[locked], errors[locked] * 1e12, ".", color="tab:green", markersize=3)
+    for level in (300, -300):
+        bottom.axhline(level, color="grey", linewidth=0.5)
     bottom.set_ylabel("pfd error (ps)")
     bottom.set_xlabel("reference cycle")
-    top.set_title("closed loop at /12, schematic", fontsize=9)
+    top.set_title(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(path)
+
+
+def lock_mask(errors, periods):
+    return (np.abs(errors) <= 300e-12) & (periods == DIVIDE)
+
+
+# the split: settling run, then the transistor run from the ring's own lock voltage
+
+def split(bench):
+    ring = characterise_ring(bench, None)
+    element = characterise_pump_and_filter(bench, ring["lock"], None)
+
+    settled = settling_run(bench, ring, element, None)
+    errors = settled["errors"]
+    locked = settled["locked"]
+    static = None
+    if locked:
+        try:
+            static = measure.static_error(errors)
+        except measure.MeasureError as error:
+            print(f"# settling run: {error}")
+    print(f"# settling run, behavioural ring and dividers: error per cycle (ps): "
+          + " ".join(f"{value * 1e12:.0f}" for value in errors))
+    print(f"# settling run: vctrl at the end "
+          f"{settled['vfinal']:.4f} V against the ring level's lock {ring['lock']:.4f} V")
+    plot(bench.folder / "lock.png", errors, settled["vctrl"], lock_mask(errors, settled["periods"]),
+         "settling run at /12, behavioural ring and dividers, schematic")
+    print("# settling run, behavioural ring and dividers")
+    print(f"locked_cycles = {locked}")
+    if not locked:
+        raise BenchError("settling run: no locked cycle")
+    if static is None:
+        raise BenchError("settling run: the last 16 cycles are not settled, so there is no static error")
+    print("# settling run, behavioural ring and dividers (signed mean of the last 16 cycles "
+          f"{np.mean(errors[-16:]) * 1e12:+.1f} ps)")
+    print(f"phase_error_ps = {static * 1e12:.1f}")
+
+    signed = float(np.mean(errors[-16:]))
+    run = transistor_run(bench, ring["band"], ring["lock"], element["c1_node"], signed,
+                         LOCKED_BEFORE_STEP, AFTER_STEP, "transistor")
+    report_transistor(bench, run, ring, element, "transistor run", LOCKED_BEFORE_STEP)
+
+
+def pfd_reset(bench, run, window):
+    """UP and DN both rise in a locked cycle, and the shorter of the two lasts the reset delay."""
+    wave = run["wave"]
+    time = wave["time"]
+    start, end = run["references"][run["before"] - window], run["references"][run["before"]]
+    inside = (time >= start - 1e-9) & (time <= end)
+    up, dn = (measure.pulse_widths(time[inside], wave[name][inside], bench.vdd / 2)
+              for name in ("v(xcore.up)", "v(xcore.dn)"))
+    count = min(up.size, dn.size)
+    if count < window // 2:
+        raise BenchError(f"{count} UP and DN pulse pairs in {window} locked cycles")
+    return float(np.median(np.minimum(up[:count], dn[:count])))
+
+
+def report_transistor(bench, run, ring, element, label, window, progress=None):
+    errors, periods, before = run["errors"], run["periods"], run["before"]
+    say(f"# {label}: error per cycle (ps): " + " ".join(f"{value * 1e12:.0f}" for value in errors),
+        progress)
+    say(f"# {label}: ring periods per cycle: " + " ".join(str(value) for value in periods), progress)
+    wrong = [k + 1 for k in range(before - window, before) if periods[k] != DIVIDE]
+    if wrong:
+        raise BenchError(f"{label}: the ring does not make {DIVIDE} periods in cycles {wrong}")
+    locked, _ = measure.locked_run(errors[before - window:before], periods[before - window:before])
+    if locked < window:
+        raise BenchError(f"{label}: {locked} of the {window} cycles before the step are locked")
+
+    count, power, (start, end) = runts_and_power(bench, run, window)
+    say(f"# {label}, all eight phases over the whole run", progress)
+    say(f"runts = {count}", progress)
+    say(f"# {label}, cycles {start + 1} to {end} in lock, eight phases into {LOAD}F", progress)
+    say(f"power_mw = {power * 1e3:.3f}", progress)
+
+    reset = pfd_reset(bench, run, window)
+    say(f"# {label}: pfd reset width {reset * 1e12:.0f} ps in lock", progress)
+    percent, correction = compare_step(bench, run, ring, element, reset, progress)
+    say(f"# {label} against the model after a {STEP * 1e12:.0f} ps reference step "
+        f"(correction {correction * 1e12:.0f} ps over the first three cycles)", progress)
+    say(f"step_error_pct = {percent:.1f}", progress)
+
+
+# the whole transistor loop from the preset
+
+def whole(bench):
+    progress = bench.folder / "progress.txt"
+    progress.write_text("")
+    say(f"# whole loop at {bench.corner}: characterisation", progress)
+    ring = characterise_ring(bench, progress, secant_runs=False)
+    element = characterise_pump_and_filter(bench, ring["lock"], progress)
+
+    rc = element["filter_r"] * element["filter_c1"]
+    cycles = max(WHOLE_LEAST, math.ceil(WHOLE_TIME_CONSTANTS * rc * REFERENCE_HZ))
+    say(f"# whole loop: the transistor run from the preset, {cycles} cycles to settle, then "
+        f"{AFTER_STEP} after a {STEP * 1e12:.0f} ps step", progress)
+    run = transistor_run(bench, ring["band"], PRESET_V, element["c1_node"], START_ERROR, cycles,
+                         AFTER_STEP, "whole", preset=True, progress=progress)
+    errors, periods = run["errors"], run["periods"]
+    settling = errors[:cycles]
+    locked, first = measure.locked_run(settling, periods[:cycles])
+    mid = np.interp(run["references"] + PERIOD / 2, run["wave"]["time"], run["wave"]["v(vctrl)"])
+    plot(bench.folder / "lock.png", errors, mid, lock_mask(errors, periods),
+         "whole loop at /12 from the preset, every block on transistors, schematic")
+    say("# whole transistor run from the preset", progress)
+    say(f"locked_cycles = {locked}", progress)
+    if not locked:
+        raise BenchError("whole run: no locked cycle")
+    static = measure.static_error(settling)
+    say(f"# whole transistor run, last 16 cycles before the step (signed mean "
+        f"{np.mean(settling[-16:]) * 1e12:+.1f} ps)", progress)
+    say(f"phase_error_ps = {static * 1e12:.1f}", progress)
+
+    report_transistor(bench, run, ring, element, "whole transistor run", 16, progress)
+
+
+def launch_whole():
+    """Run the whole loop under signoff sim, with its progress file followed here."""
+    command = ["signoff", "sim", "signoff/empex.toml", "loop", "--corner", WHOLE_CORNER, "--at", "whole=1"]
+    folder = ROOT / "build/signoff/empex.sim.loop/spec/loop" / f"{WHOLE_CORNER}_whole_1.0"
+    print("# " + " ".join(command), flush=True)
+    try:
+        process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                   text=True)
+    except OSError as error:
+        print(f"loop bench failed: can't run signoff ({error})", file=sys.stderr)
+        return 1
+    output = []
+    reader = threading.Thread(target=lambda: output.extend(process.stdout))
+    reader.start()
+    progress = folder / "progress.txt"
+    shown = 0
+    running = True
+    while running:
+        running = process.poll() is None
+        if running:
+            clock.sleep(5)
+        if progress.is_file():
+            lines = progress.read_text().splitlines()
+            for line in lines[shown:]:
+                print(line, flush=True)
+            shown = max(shown, len(lines))
+    reader.join()
+    print("".join(output), end="", flush=True)
+    return process.returncode
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Closed loop at /12: the settling run and the "
+                                     "transistor run, or the whole transistor loop from the preset.")
+    parser.add_argument("--whole", action="store_true",
+                        help=f"the whole transistor loop from the preset at {WHOLE_CORNER}, run under "
+                             "signoff sim with its progress printed here")
+    arguments = parser.parse_args()
+
+    if arguments.whole and not os.environ.get("SIGNOFF_DIR"):
+        sys.exit(launch_whole())
+    bench = Bench()
+    if arguments.whole or float(os.environ.get("SIGNOFF_WHOLE") or 0):
+        whole(bench)
+    else:
+        split(bench)
+    print("# cpu per run (s): " + ", ".join(f"{name} {value:.0f}" for name, value in bench.cpu.items()))
+    print(f"# cpu in all: {bench.cpu_total():.0f} s")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,225 +8,268 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from empex import measure  # noqa: E402
+from empex.bench import Bench, BenchError, fail, oscillator_lines  # noqa: E402
 
 BANDS = range(16)
-CONTROLS = (0.5, 0.9, 1.3)
-PRESET_BAND = 8
+CONTROLS = (0.5, 1.3)
+PRESET_BAND = 0b1000
 PRESET_CONTROL = 0.9
 TARGET_HZ = 750e6
-STEPS_PER_PERIOD = 50
-MEASURED_PERIODS = 4
-SETTLE = 2.5e-9
-RELEASE = 2e-9
-HOLD = 20e-9
-START_WINDOW = 200e-9
 
-# frequency bounds used only to size the time step and the run length
-FASTEST_HZ = 1.8e9
-SLOWEST_HZ = 0.7e9
-BAND_SLOPE = 0.1
+STEPS_PER_PERIOD = 36
+FEWEST_STEPS = 30
+SETTLE_PERIODS = 10
+MEASURED_PERIODS = 6
+START_PERIODS = 25
+MARGIN = 1.1
+TOLERANCE = 3e-3
+HOLD = 1e-9
+EDGE = 100e-12
+CONTROL_EDGE = 0.5e-9
 
+# The sizing run knows no frequency yet. It gives each point a fixed time and a coarse step,
+# and only sizes the sweep, so it reads the second half of each point without a settle check.
+PROBE_POINTS = ((0, 1.3), (15, 1.3), (15, 0.5))
+PROBE_TIMES = (14e-9, 24e-9, 32e-9)
+PROBE_STEP = 40e-12
 
-def fail(message):
-    print(f"vco: {message}", file=sys.stderr)
-    sys.exit(1)
+SLOPE_STEP = 0.05
+SLOPE_POINTS = 5
 
-
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD",
-             "SIGNOFF_TEMP"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        fail("missing " + ", ".join(missing))
-    for name in ["SIGNOFF_HEADER", "SIGNOFF_NETLIST"]:
-        if not Path(os.environ[name]).is_file():
-            fail(f"{name} {os.environ[name]} does not exist")
-    work = Path(os.environ["SIGNOFF_DIR"])
-    work.mkdir(parents=True, exist_ok=True)
-    return (Path(os.environ["SIGNOFF_HEADER"]).resolve(), Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
-            work.resolve(), os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]))
+RAMPS = (1e-6, 10e-6)
+SOURCE_OHMS = 2.0
+START_WINDOWS = (50e-9, 250e-9)
+START_STEP = 20e-9
+RING_NODES = [f"xringtaps.n{k}" for k in range(8)]
 
 
-def bits(band, vdd):
-    return {f"b{bit}": vdd * ((band >> bit) & 1) for bit in range(4)}
+def bits(band):
+    return [(band >> bit) & 1 for bit in (3, 2, 1, 0)]
 
 
-def circuit(header, netlist, vdd, release):
-    lines = [f".include {header}", f".include {netlist}", ".option method=trap", "",
-             "* supplies, the ring on its own source for its power",
-             f"vdd vdd 0 {vdd}", f"vring vddring 0 {vdd}", "vss vss 0 0", "",
-             "* bench inputs",
-             "vctrl vctrl 0 0.9",
-             f"vrun run 0 pwl 0 0 {release} 0 {release + 100e-12} {vdd}"]
-    lines += [f"v{name} {name} 0 0" for name in ["b3", "b2", "b1", "b0"]]
-    lines += ["", "* bias, with a diode-connected pmos on every other sink",
-              "xbias ib_ring ib_pref ib_pump ib_filt bias_ok vdd vss bias"]
-    for sink in ["ib_pref", "ib_pump", "ib_filt"]:
-        lines.append(f"xload_{sink} {sink} {sink} vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1")
-    lines += ["", "xring vctrl ib_ring run b3 b2 b1 b0 n0 n1 n2 n3 n4 n5 n6 n7 vddring vss ring", ""]
-
-    lines.append("* taps and phase buffers, enabled")
-    for k in range(8):
-        lines.append(f"xtap{k} n{k} tap{k} vdd vss tap")
-        lines.append(f"xout{k} n{k} vdd vdd ph{k} vdd vss outbuf")
-        lines.append(f"cph{k} ph{k} vss 50f")
-
-    # The dummies carry the prescaler's clock charge (11 fF), as in the core, so every ring node
-    # sees the same tap Miller load and the phase spacing is not skewed by what hangs behind tap 0.
-    # Tap 4 gets 5.5 fF more beside the aux divider's first stage.
-    lines += ["", "* tap loads", "xprescaler tap0 vdd vdd pre vdd vss prescaler",
-              "xdiv2 tap4 vdd aux aux_b vdd vss div2"]
-    lines += [f"xdummy{k} tap{k} vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1" for k in (1, 2, 3, 5, 6, 7)]
-    lines.append("xdummy4 tap4 vss sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5 MF=1")
-
-    lines += ["", "* estimated wire loads", "cw_vctrl vctrl vss 10f", "cw_ib_ring ib_ring vss 2f"]
-    lines += [f"cw_n{k} n{k} vss 10f" for k in range(8)]
-    lines += [f"cw_ph{k} ph{k} vss 10f" for k in range(8)]
-    lines += [f"cw_tap{k} tap{k} vss 2f" for k in range(8)]
+def circuit(bench, title, supply):
+    lines = [title, bench.includes(), ".option method=trap klu", "", "* supplies"] + supply
+    lines += ["vring vdd vdd_ring 0", "vss vss 0 0", "",
+              oscillator_lines(run="ring_run", out_rstn="ring_run", ring_supply="vdd_ring"), "",
+              "* ring run from resetn and bias_ok",
+              "xclear resetn bias_ok vss vss vdd vdd ring_run sky130_fd_sc_hd__and2_1", "",
+              "* feedback divider at /12 on tap 0 and aux divider on tap 4",
+              "xprescaler tap0 mode div_rstn pre vdd vss prescaler",
+              "xdiv1 pre div_rstn div1 div1b vdd vss div2",
+              "xdiv2 div1 div_rstn fb_clk fb_clkb vdd vss div2",
+              "xauxdiv tap4 bias_ok aux_clk vdd vss auxdiv", "", "* lane samplers"]
+    lines += [f"cph{k} ph{k} vss 50f" for k in range(8)]
+    lines += ["", "* estimated wire loads"]
+    lines += [f"cw_{net} {net} vss 2f" for net in
+              ("pre", "div1", "fb_clk", "aux_clk", "ring_run", "bias_ok", "up", "upb", "dn", "dnb",
+               "resetn")]
     return lines
 
 
-def run_times(band):
-    step = 1 / (STEPS_PER_PERIOD * FASTEST_HZ / (1 + BAND_SLOPE * band))
-    stop = RELEASE + SETTLE + (MEASURED_PERIODS + 1.5) / (SLOWEST_HZ / (1 + BAND_SLOPE * band))
-    return round(step, 14), round(stop, 11)
+def pwl(points):
+    return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
 
 
-def sweep_deck(header, netlist, work, vdd):
-    lines = ["vco tuning sweep"] + circuit(header, netlist, vdd, RELEASE)
+def stepped(values, changes, edge):
+    points = [(0.0, values[0])]
+    for value, time in zip(values[1:], changes):
+        points += [(time, points[-1][1]), (time + edge, value)]
+    return pwl(points)
+
+
+def schedule(lengths):
+    """(start, end of the change, stop) of each point of one continuous run."""
+    segments = []
+    time = HOLD + EDGE
+    for index, length in enumerate(lengths):
+        change = 0.0 if index == 0 else CONTROL_EDGE
+        segments.append((time, time + change, time + change + length))
+        time += change + length
+    return segments
+
+
+def stepped_sources(bench, points, segments):
+    vdd = bench.vdd
+    changes = [segment[0] for segment in segments[1:]]
+    sources = {"vvctrl": stepped([control for _, control in points], changes, CONTROL_EDGE)}
+    for position, name in enumerate(("band3", "band2", "band1", "band0")):
+        levels = [vdd * bits(band)[position] for band, _ in points]
+        sources[f"v{name}"] = stepped(levels, changes, EDGE)
+    return sources
+
+
+def fixed_sources(vdd, preset, resetn):
+    return ["* controls", f"vresetn resetn 0 {resetn}", f"vpreset preset 0 {preset}",
+            "vout_en out_en 0 0", f"vmode mode 0 {vdd}", f"vdiv_rstn div_rstn 0 {vdd}",
+            "vpump_en pump_en 0 0", "vpump_c1 pump_c1 0 0", f"vpump_c0 pump_c0 0 {vdd}",
+            "vup up 0 0", f"vupb upb 0 {vdd}", "vdn dn 0 0", f"vdnb dnb 0 {vdd}"]
+
+
+def continuous_runs(bench, name, plans):
+    """Each plan (points, segments, step) is one continuous transient of a running ring, and all of
+    them share one ngspice process. The sources of later plans are altered between transients."""
+    vdd = bench.vdd
+    sources = [stepped_sources(bench, points, segments) for points, segments, _ in plans]
+    lines = circuit(bench, "vco tuning from a running ring", [f"vsupply vdd 0 {vdd}"])
+    lines += [""] + fixed_sources(vdd, 0, f"pwl(0 0 {HOLD:.4g} 0 {HOLD + EDGE:.4g} {vdd})")
+    lines += [f"{source} {source[1:]} 0 pwl({value})" for source, value in sources[0].items()]
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    for band in BANDS:
-        step, stop = run_times(band)
-        for control in CONTROLS:
-            lines.append(f"alter vctrl dc={control}")
-            lines += [f"alter v{name} dc={value}" for name, value in bits(band, vdd).items()]
-            lines.append(f"tran {step:.4e} {stop:.4e} 0 {step:.4e}")
-            lines.append("let tap = v(tap0)")
-            lines.append("let iring = -i(vring)")
-            lines.append("let ok = v(bias_ok)")
-            lines.append(f"wrdata {work}/sweep_{band}_{control}.data tap iring ok")
-            lines.append("destroy all")
-    lines += ["quit", ".endc", ".end"]
-    return lines
+    for number, (_, segments, step) in enumerate(plans):
+        if number:
+            lines += [f"alter {source} pwl = [ {value} ]" for source, value in sources[number].items()]
+        lines += [f"tran {step:.4g} {segments[-1][2]:.9g} 0 {step:.4g}", "let tap = v(tap0)",
+                  "let iring = i(vring)", f"wrdata {name}_{number}.txt tap iring", "destroy all"]
+    lines += ["rusage all", "quit", ".endc", ".end"]
+    bench.run(name, "\n".join(lines))
+    return [read_run(bench, f"{name}_{number}", segments[-1][2])
+            for number, (_, segments, _) in enumerate(plans)]
 
 
-def start_deck(header, netlist, work, vdd):
-    step, _ = run_times(PRESET_BAND)
-    lines = ["vco start-up from the equal-pair state"] + circuit(header, netlist, vdd, HOLD)
-
-    # every stage's two outputs equal and alternating around the ring, the state that
-    # the crossed loop of eight inverters can hold for good without the start-up hold
-    lines.append(".ic " + " ".join(f"v(n{k})={vdd if k % 2 == 0 else 0}" for k in range(8)))
-    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              f"alter vctrl dc={PRESET_CONTROL}"]
-    lines += [f"alter v{name} dc={value}" for name, value in bits(PRESET_BAND, vdd).items()]
-    lines += [f"tran {step:.4e} {HOLD + START_WINDOW:.4e} 0 {step:.4e}",
-              "let tap = v(tap0)", "let ring = v(n0)", "let run = v(run)",
-              "let ok = v(bias_ok)", f"wrdata {work}/start.data tap ring run ok", "quit", ".endc", ".end"]
-    return lines
+def probe(bench):
+    segments = schedule(PROBE_TIMES)
+    wave, = continuous_runs(bench, "vco_probe", [(list(PROBE_POINTS), segments, PROBE_STEP)])
+    found = {}
+    for point, (_, changed, stop) in zip(PROBE_POINTS, segments):
+        try:
+            found[point] = measure.frequency(wave["time"], wave["tap"], bench.vdd / 2,
+                                             start=(changed + stop) / 2, stop=stop)
+        except measure.MeasureError as error:
+            raise BenchError(f"sizing run, band {point[0]:04b} at {point[1]} V: {error}") from None
+    return found
 
 
-def simulate(path, lines, log):
-    path.write_text("\n".join(lines) + "\n")
+def sizes(found, points):
+    """Estimated period of each point from the sizing run. The period is taken as linear in the
+    band code, every band is given band 1111's span, and between the ends of the control range the
+    period is interpolated linearly, which errs long because it is convex in vctrl."""
+    fast = 1 / found[(0, 1.3)]
+    slow = 1 / found[(15, 1.3)]
+    span = found[(15, 1.3)] / found[(15, 0.5)]
+    return {(band, control): (fast + (slow - fast) * band / 15) * np.interp(control, [0.5, 1.3], [span, 1.0])
+            for band, control in points}
+
+
+def measure_runs(bench, name, runs, periods):
+    """Settled frequency, half-window mismatch and ring power of every point. Each run starts its
+    ring from the hold, so its first point settles longer."""
+    plans = []
+    for points in runs:
+        lengths = [MARGIN * ((START_PERIODS if index == 0 else SETTLE_PERIODS) + MEASURED_PERIODS + 1)
+                   * periods[point] for index, point in enumerate(points)]
+        step = min(periods[point] for point in points) / STEPS_PER_PERIOD
+        plans.append((points, schedule(lengths), step))
+    waves = continuous_runs(bench, name, plans)
+
+    found = {}
+    for wave, (points, segments, _) in zip(waves, plans):
+        for index, (point, segment) in enumerate(zip(points, segments)):
+            settle = START_PERIODS if index == 0 else SETTLE_PERIODS
+            found[point] = measure_point(wave, point, segment, settle, bench.vdd)
+    return found
+
+
+def measure_point(wave, point, segment, settle, vdd):
+    band, control = point
+    _, changed, stop = segment
+    time, tap = wave["time"], wave["tap"]
+    label = f"band {band:04b} at {control:.3f} V"
     try:
-        result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
-                                cwd=ROOT, timeout=1800)
-    except FileNotFoundError:
-        fail("ngspice not found")
-    except subprocess.TimeoutExpired:
-        fail(f"{path.name} timed out")
-    log.write_text(result.stdout + result.stderr)
-    text = (result.stdout + result.stderr).lower()
-    for marker in ["error", "timestep too small", "singular matrix", "aborted"]:
-        if marker in text:
-            fail(f"{path.name}: ngspice reported '{marker}', see {log}")
-    if result.returncode:
-        fail(f"{path.name}: ngspice exit code {result.returncode}, see {log}")
-
-
-def read(path, stop, release=RELEASE):
-    try:
-        data = measure.read_wrdata(path)
+        rising = measure.edges(time, tap, vdd / 2)
+        rising = rising[(rising > changed) & (rising <= stop)]
+        if rising.size < settle + MEASURED_PERIODS + 1:
+            raise measure.MeasureError(f"{rising.size - 1} periods after the change, need {settle} "
+                                       f"to settle and {MEASURED_PERIODS} to measure")
+        # Six periods make two halves of three, because the prescaler's divide-by-3 load gives
+        # tap 0 a period pattern of three cycles that would otherwise read as drift.
+        window = rising[settle:settle + MEASURED_PERIODS + 1]
+        frequency, mismatch = measure.settled_frequency(time, tap, vdd / 2, start=window[0],
+                                                        stop=window[-1], tolerance=TOLERANCE)
     except measure.MeasureError as error:
-        fail(str(error))
-    if data["time"][-1] < stop * (1 - 1e-6):
-        fail(f"{path.name} ends at {data['time'][-1]:.4g} s, before {stop:.4g} s")
-    if data["ok"][np.searchsorted(data["time"], release)] < 0.5 * data["ok"].max() or data["ok"].max() < 1:
-        fail(f"{path.name}: bias_ok is low at the release of run")
-    return data
+        raise BenchError(f"{label}: {error}") from None
+    inside = (time >= window[0]) & (time <= window[-1])
+    if np.count_nonzero(inside) < FEWEST_STEPS * (window.size - 1):
+        raise BenchError(f"{label}: under {FEWEST_STEPS} time points a period")
+    power = vdd * np.trapezoid(wave["iring"][inside], time[inside]) / (window[-1] - window[0])
+    return frequency, mismatch, power
 
 
-def tuning(work, vdd):
-    frequency = np.zeros((len(BANDS), len(CONTROLS)))
-    power = np.zeros_like(frequency)
-    for band in BANDS:
-        step, stop = run_times(band)
-        for column, control in enumerate(CONTROLS):
-            data = read(work / f"sweep_{band}_{control}.data", stop)
-            time, tap = data["time"], data["tap"]
-            start = RELEASE + SETTLE
+def slope_points(band, crossing):
+    offsets = SLOPE_STEP * (np.arange(SLOPE_POINTS) - SLOPE_POINTS // 2)
+    centre = float(np.clip(crossing, 0.5 - offsets[0], 1.3 - offsets[-1]))
+    return [(band, round(centre + offset, 4)) for offset in offsets]
+
+
+def start_deck(bench, name, ramps, stops, held):
+    vdd = bench.vdd
+    supply = [f"vsupply supply 0 pwl(0 0 {ramps[0]:.4g} {vdd})", f"rsupply supply vdd {SOURCE_OHMS:g}"]
+    lines = circuit(bench, "vco start-up from the supply ramp", supply) + [""]
+
+    # Logic outputs follow the ramping supply. preset holds vctrl at 0.9 V through the filter's
+    # own buffer, as the sequencer does while the ring starts.
+    lines += ["* controls from the logic", f"vresetn resetn {'0' if held else 'vdd'} 0",
+              "vpreset preset vdd 0", "vout_en out_en 0 0", "vmode mode vdd 0", "vdiv_rstn div_rstn 0 0",
+              "vpump_en pump_en 0 0", "vpump_c1 pump_c1 0 0", "vpump_c0 pump_c0 vdd 0", "vup up 0 0",
+              "vupb upb vdd 0", "vdn dn 0 0", "vdnb dnb vdd 0"]
+    for band, bit in zip(("band3", "band2", "band1", "band0"), bits(PRESET_BAND)):
+        lines.append(f"v{band} {band} {'vdd' if bit else '0'} 0")
+    vectors = ["supply", "ok"] + ([] if held else ["run"] + [f"n{k}" for k in range(8)])
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for number, (ramp, stop) in enumerate(zip(ramps, stops)):
+        if number:
+            lines.append(f"alter vsupply pwl = [ 0 0 {ramp:.4g} {vdd} ]")
+        lines += [f"tran {START_STEP:.4g} {stop:.9g}", "let supply = v(vdd)", "let ok = v(bias_ok)"]
+        if not held:
+            lines += ["let run = v(ring_run)"] + [f"let n{k} = v({node})" for k, node in enumerate(RING_NODES)]
+        lines += [f"wrdata {name}_{number}.txt {' '.join(vectors)}", "destroy all"]
+    lines += ["rusage all", "quit", ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def read_run(bench, name, stop):
+    wave = bench.wave(name)
+    if wave["time"][-1] < stop * (1 - 1e-6):
+        raise BenchError(f"{name} ends at {wave['time'][-1]:.4g} s, before {stop:.4g} s")
+    return wave
+
+
+def start_times(bench):
+    """Ring start-up on each supply ramp. A first run with resetn low finds when bias_ok rises,
+    so that the run with the ring free stops a window after it and not at the end of the ramp."""
+    stops = [ramp * 1.2 for ramp in RAMPS]
+    bench.run("vco_hold", start_deck(bench, "vco_hold", RAMPS, stops, held=True))
+    releases = []
+    for number, (ramp, stop) in enumerate(zip(RAMPS, stops)):
+        wave = read_run(bench, f"vco_hold_{number}", stop)
+        try:
+            releases.append(measure.release_time(wave["time"], wave["ok"], wave["supply"]))
+        except measure.MeasureError as error:
+            raise BenchError(f"bias_ok on a {ramp * 1e6:g} us ramp: {error}") from None
+
+    for attempt, window in enumerate(START_WINDOWS):
+        stops = [release + window for release in releases]
+        name = f"vco_start{attempt}"
+        bench.run(name, start_deck(bench, name, RAMPS, stops, held=False))
+        results, missing = [], None
+        for number, (ramp, stop) in enumerate(zip(RAMPS, stops)):
+            wave = read_run(bench, f"{name}_{number}", stop)
+            time = wave["time"]
+            nodes = [wave[f"n{k}"] for k in range(8)]
+            # The hold ends where the and gate passes run on, which its own threshold can put a
+            # little before bias_ok reaches half the supply.
             try:
-                frequency[band, column] = measure.frequency(time, tap, vdd / 2, start=start)
-                rising = measure.edges(time, tap, vdd / 2)
+                release = measure.release_time(time, wave["ok"], wave["supply"])
+                hold = min(release, measure.release_time(time, wave["run"], wave["supply"]))
+                start = measure.ring_start(time, nodes, hold, 0.1, 0.9, supply=wave["supply"]) + hold - release
             except measure.MeasureError as error:
-                fail(f"band {band:04b} at {control} V: {error}")
-            rising = rising[rising >= start]
-            periods = rising.size - 1
-            if periods < 4:
-                fail(f"band {band:04b} at {control} V: {periods} periods measured, need 4")
-            inside = (time >= rising[0]) & (time <= rising[-1])
-            if np.count_nonzero(inside) < STEPS_PER_PERIOD * periods:
-                fail(f"band {band:04b} at {control} V: under {STEPS_PER_PERIOD} steps a period")
-            power[band, column] = vdd * np.trapezoid(data["iring"][inside], time[inside]) / (
-                rising[-1] - rising[0])
-    return frequency, power
+                missing = f"start-up on a {ramp * 1e6:g} us ramp: {error}"
+                break
+            results.append((ramp, release, float(np.interp(release, time, wave["supply"])), start))
+        if missing is None:
+            return results
+    raise BenchError(f"{missing} ({START_WINDOWS[-1] * 1e9:.0f} ns after bias_ok)")
 
 
-def cover(frequency):
-    low, high = frequency[:, 0], frequency[:, -1]
-    if np.any(np.diff(frequency, axis=1) <= 0):
-        fail("a band does not tune upwards with vctrl")
-
-    # the double cover of each pair of adjacent codes, merged into spans
-    pairs = sorted((max(low[k], low[k + 1]), min(high[k], high[k + 1])) for k in range(len(low) - 1))
-    spans = []
-    for lower, upper in pairs:
-        if upper <= lower:
-            continue
-        if spans and lower <= spans[-1][1]:
-            spans[-1][1] = max(spans[-1][1], upper)
-        else:
-            spans.append([lower, upper])
-    for lower, upper in spans:
-        if lower <= TARGET_HZ <= upper:
-            return lower, upper
-    fail(f"{TARGET_HZ / 1e6:.0f} MHz is not in two adjacent bands")
-
-
-def start_time(work, vdd):
-    stop = HOLD + START_WINDOW
-    data = read(work / "start.data", stop, HOLD)
-    time, tap = data["time"], data["tap"]
-
-    # full swing is a tap 0 cycle that goes below 10 % and above 90 % of vdd, and the ring has
-    # started at the first rising 90 % crossing from which every later cycle does the same
-    high = measure.edges(time, tap, 0.9 * vdd, +1)
-    low = measure.edges(time, tap, 0.1 * vdd, -1)
-    middle = measure.edges(time, tap, 0.5 * vdd, +1)
-    high, low, middle = (edges[edges > HOLD] for edges in (high, low, middle))
-    if middle.size < 8:
-        fail(f"start-up: {middle.size} tap 0 cycles after release, ring did not start")
-    full = [np.any((high > a) & (high < b)) and np.any((low > a) & (low < b))
-            for a, b in zip(middle[:-1], middle[1:])]
-    missing = [index for index, ok in enumerate(full) if not ok]
-    first = missing[-1] + 1 if missing else 0
-    if first > len(full) - 5:
-        fail("start-up: tap 0 is not at full swing by the end of the run")
-    settled = high[high > middle[first]][0]
-    return (settled - HOLD) * 1e9
-
-
-def plot(frequency, corner, work):
+def plot(table, slope, corner, folder):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -236,8 +277,12 @@ def plot(frequency, corner, work):
     figure, axes = plt.subplots(figsize=(5, 3.6), dpi=90)
     colours = plt.cm.viridis(np.linspace(0, 0.9, len(BANDS)))
     for band in BANDS:
-        axes.plot(CONTROLS, frequency[band] / 1e6, marker=".", color=colours[band], linewidth=1,
+        axes.plot(CONTROLS, [table[(band, control)][0] / 1e6 for control in CONTROLS], marker=".",
+                  color=colours[band], linewidth=1,
                   label=f"{band:04b}" if band % 3 == 0 or band == 15 else None)
+    controls = sorted(slope)
+    axes.plot([point[1] for point in controls], [slope[point][0] / 1e6 for point in controls], "+",
+              color="tab:red", markersize=4)
     axes.axhspan(480, 780, color="0.9", zorder=0)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (MHz)")
@@ -245,43 +290,72 @@ def plot(frequency, corner, work):
     axes.legend(fontsize=6, title="band", title_fontsize=6, ncol=2)
     axes.grid(alpha=0.3)
     figure.tight_layout()
-    path = work / "tuning.png"
+    path = folder / "tuning.png"
     figure.savefig(path)
     return path
 
 
 def main():
-    header, netlist, work, corner, vdd = environment()
+    try:
+        bench = Bench()
+    except BenchError as error:
+        fail("vco", error)
+    corner = bench.corner
 
-    simulate(work / "vco_sweep.sp", sweep_deck(header, netlist, work, vdd), work / "vco_sweep.log")
-    frequency, power = tuning(work, vdd)
-    simulate(work / "vco_start.sp", start_deck(header, netlist, work, vdd), work / "vco_start.log")
-    start = start_time(work, vdd)
-    lower, upper = cover(frequency)
+    try:
+        points = [(band, control) for band in BANDS for control in CONTROLS]
+        periods = sizes(probe(bench), points)
+        runs = [[(band, control) for band in half] for control in CONTROLS for half in (BANDS[:8], BANDS[8:])]
+        table = measure_runs(bench, "vco_sweep", runs, periods)
+        frequency = np.array([[table[(band, control)][0] for control in CONTROLS] for band in BANDS])
+        lower, upper = measure.band_cover(frequency[:, 0], frequency[:, -1], TARGET_HZ)
 
-    print(f"# ring tuning at {corner}, schematic, MHz at vctrl " + " / ".join(f"{c} V" for c in CONTROLS))
-    for band in BANDS:
-        kvco = (frequency[band, -1] - frequency[band, 0]) / (CONTROLS[-1] - CONTROLS[0]) / frequency[band, 1]
-        print(f"# band {band:04b}: " + " ".join(f"{f / 1e6:7.1f}" for f in frequency[band])
-              + f"  span {frequency[band, -1] / frequency[band, 0]:.3f}  kvco/f {kvco:.2f} /V"
-              + f"  ring {power[band, 1] * 1e3:.2f} mW at 0.9 V")
-    steps = frequency[:-1, 1] / frequency[1:, 1] - 1
-    print(f"# band step at 0.9 V: {100 * steps.min():.1f} to {100 * steps.max():.1f} %")
+        # The band that reaches 750 MHz nearest the middle of its range. Its slope points each get
+        # a run of their own, because the ring takes well over ten periods to follow a step of vctrl.
+        choices = [(abs(np.interp(TARGET_HZ, frequency[band], CONTROLS) - PRESET_CONTROL), band)
+                   for band in BANDS if frequency[band, 0] <= TARGET_HZ <= frequency[band, -1]]
+        if not choices:
+            raise BenchError(f"no band reaches {TARGET_HZ / 1e6:.0f} MHz")
+        band = min(choices)[1]
+        added = slope_points(band, float(np.interp(TARGET_HZ, frequency[band], CONTROLS)))
+        estimate = {point: 1 / np.interp(point[1], CONTROLS, frequency[band]) for point in added}
+        slope = measure_runs(bench, "vco_slope", [[point] for point in added], estimate)
+        controls = [control for _, control in added]
+        curve = [slope[point][0] for point in added]
+        control, kvco = measure.local_slope(controls, curve, TARGET_HZ, points=SLOPE_POINTS)
+        power = float(np.interp(TARGET_HZ, curve, [slope[point][2] for point in added]))
 
-    # ring power at 750 MHz in the band that reaches it nearest mid-range
-    best = None
-    for band in BANDS:
-        if frequency[band, 0] <= TARGET_HZ <= frequency[band, -1]:
-            control = np.interp(TARGET_HZ, frequency[band], CONTROLS)
-            if best is None or abs(control - 0.9) < abs(best[1] - 0.9):
-                best = (band, control, np.interp(TARGET_HZ, frequency[band], power[band]))
-    if best is not None:
-        print(f"# ring power at 750 MHz: {best[2] * 1e3:.2f} mW (band {best[0]:04b}, vctrl {best[1]:.2f} V)")
-    print(f"# tuning curves in {plot(frequency, corner, work)}")
+        starts = start_times(bench)
+    except (BenchError, measure.MeasureError) as error:
+        fail("vco", error)
+
+    print(f"# ring tuning at {corner}, schematic, each point settled from a running ring; "
+          "MHz at vctrl " + " / ".join(f"{c} V" for c in CONTROLS))
+    for row in BANDS:
+        print(f"# band {row:04b}: " + " ".join(f"{f / 1e6:7.1f}" for f in frequency[row])
+              + f"  span {frequency[row, -1] / frequency[row, 0]:.3f}"
+              + f"  ring, taps and buffers {table[(row, 1.3)][2] * 1e3:.2f} mW at 1.3 V")
+    steps = frequency[:-1] / frequency[1:] - 1
+    worst = max(abs(value[1]) for value in list(table.values()) + list(slope.values()))
+    for column, value in enumerate(CONTROLS):
+        print(f"# band step at {value} V: {100 * steps[:, column].min():.1f} to "
+              f"{100 * steps[:, column].max():.1f} %")
+    print(f"# worst half-window disagreement {100 * worst:.3f} %, limit {100 * TOLERANCE:.1f} %")
+    print(f"# band {band:04b} reaches {TARGET_HZ / 1e6:.0f} MHz at {control:.3f} V, kvco "
+          f"{kvco / 1e6:.0f} MHz/V, kvco/f {kvco / TARGET_HZ:.3f} per volt, local fit through "
+          + ", ".join(f"{c:.2f}" for c in controls) + " V")
+    print(f"# ring, taps and eight loaded buffers at {TARGET_HZ / 1e6:.0f} MHz: {power * 1e3:.2f} mW")
+    for ramp, release, level, start in starts:
+        print(f"# {ramp * 1e6:g} us supply ramp through {SOURCE_OHMS:g} ohm: bias_ok rises at "
+              f"{release * 1e6:.3f} us with vdd at {level:.2f} V, ring nodes at full swing "
+              f"{start * 1e9:.1f} ns later")
+    print(f"# tuning curves in {plot(table, slope, corner, bench.folder)}")
+    print("# cpu " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in bench.cpu.items())
+          + f", {bench.cpu_total():.0f} s in all")
 
     print(f"cover_low_mhz = {lower / 1e6:.1f}")
     print(f"cover_high_mhz = {upper / 1e6:.1f}")
-    print(f"start_ns = {start:.1f}")
+    print(f"start_ns = {max(start for *_, start in starts) * 1e9:.1f}")
 
 
 if __name__ == "__main__":

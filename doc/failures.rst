@@ -22,13 +22,64 @@ UP and DN mismatch at the top of the range
    With L = 1 µm current units the mismatch reached -3.4 % at 1.3 V and 1.71 V. Units of L = 2 µm at the
    same headroom give -2.0 %.
 
+Replica amplifier range
+   An NMOS pair with a diode-connected PMOS load saturates near 1.15 V, and its tail went into triode at
+   0.5 V, which gave 2.5 fC of net DN a cycle at 1.3 V at ss -40 °C 1.71 V. A complementary low-Vt pair
+   with a low-Vt load and 20 µA tails holds the replica within 21 mV from 0.45 to 1.35 V at both
+   temperature ends (pump bench).
+
+Net charge at the hot corners
+   The net charge reached +0.47 to +0.58 fC at the hot corners and up to +0.68 fC at 1.3 V at
+   ff -40 °C, because the nfet DN switch has little gate drive near 1.3 V. Low-Vt DN switches of W = 2 µm
+   and UP switches narrowed to W = 0.65 µm correct it.
+
+Mismatch after narrowing the UP switch
+   UP/DN mismatch reached -3.6 to -4.3 % at 1.3 V, because the UP sources ran short of headroom. PMOS
+   sources of W = 64 µm, L = 4 µm and NMOS sinks of W = 16 µm, L = 4 µm give -1.9 to -2.8 %.
+
+Local switch drivers
+   Inverters on every switch gate overcorrected the timing (-0.56 fC at ff -40 °C, +0.55 fC at
+   ss -40 °C) and were not kept.
+
 Bias
 ----
 
 bias_ok during a slow supply ramp
-   On a 10 µs ramp bias_ok is high, and the start-up device off, while vdd is between about 0.5 V and
-   0.75 V. The core still starts once vdd reaches about 1.0 V. This is not fixed yet: the sense node needs
-   a pull-down that works at low vdd. The bias_start row stays pending with the bias bench.
+   On a 10 µs ramp bias_ok was high, and the start-up device off, while vdd was between about 0.5 V and
+   0.75 V, because it compared two subthreshold currents. bias_ok now needs the sensed current and a
+   supply detector on a vertical-pnp bandgap, and is held low while nothing is biased. The old cell on the
+   new bias bench reads ok_rise_v = 0.433 V and ok_at_1v4 = 1 at tt, the new one 1.58 to 1.61 V and 0
+   at every corner and both crossings.
+
+Mirrors starved at 1.4 to 1.6 V
+   The standard pfet_01v8 at L = 2 µm needs 1.15 to 1.26 V of gate drive, which starved the beta
+   multiplier's mirrors near the detector's threshold. The mirrors and the comparator load are low-Vt.
+
+bias_ok following the supply at ss 125 °C
+   An inverter chain with L = 0.15 µm pmos let bias_ok follow the supply up to 0.3 V, because the pmos
+   leaked past the nmos. A resistor pull-up and one inverter with an L = 0.5 µm pmos replace it.
+
+Ringing supply in the bias bench
+   With trap integration the supply node rang after the corner of the ramp, and a current read as never
+   settling at ss. The bias bench uses gear integration.
+
+Comparator tail in triode
+   With the divider taps low the comparator's tail went into triode at ss 125 °C (0.08 V), and bias_ok
+   rose about 0.9 µs late. The taps were moved to the middle of the branch resistors and the pair widened.
+
+Starved comparator read as ok
+   A starved comparator load pulled its output low, which read as ok, so bias_ok was high from 1.0 to 1.2 V
+   at -40 °C (ss and ff). The polarity was swapped, so a high output means ok, with an inverter after the
+   second stage.
+
+bias_ok pulse during start-up
+   On a 1 µs ramp at ss 125 °C bias_ok pulsed to 1.33 V for about 5 ns at a supply of 1.38 V, because the
+   second stage's sink switched on before the comparator had settled. The start-up kick now holds the
+   comparator output low until the core runs.
+
+Detector offset
+   With 8 pnp units the comparator and resistor offsets moved the trip by 45 mV (standard deviation, 16
+   mismatch seeds at tt). 24 units and a larger delta-VBE resistor give 33 mV.
 
 Phase detector
 --------------
@@ -85,8 +136,8 @@ Gain at lock
    The ring's gain at 750 MHz is about 500 MHz/V at the typical corner (0.68 per volt of its frequency),
    where the plan assumed 300 MHz/V. The curve is S-shaped, steep below 0.9 V and flatter above. With
    the plan's Icp·R the behavioural loop then has a bandwidth of 3.4 MHz, which would miss the 2.5 MHz
-   limit. This is not fixed yet. It must be settled with the loop model, by a flatter ring or a smaller
-   Icp·R.
+   limit. The converter was rebuilt fully degenerated with a fixed share from pumpref (see Ring
+   oscillator, degenerated converter).
 
 Feedback divider
 ----------------
@@ -131,3 +182,64 @@ Minimum pulse with the compact flip-flops
 Window threshold with two delay stages
    With L = 1.4 µm delay inverters (1.14 ns) the window flipped below 0.9 ns. L = 1.7 µm (1.56 ns) puts
    the flip between 1.0 ns and 1.1 ns, as before.
+
+Ring oscillator (degenerated converter)
+---------------------------------------
+
+Converter in triode at 1.3 V
+   The converter's regular-Vt PMOS diode load sat at |VGS| 1.29 V, which left the converter in triode at
+   vctrl 1.3 V (gm·R 2.3). A low-Vt load of W = 20 µm, L = 1 µm gives gm·R of 5.8 to 9.1 over 0.82 to
+   0.98 V at every corner and crossing.
+
+Kvco/f low at the hot corners and at ss -40 °C
+   The pbias mirror ran out of headroom, and the frequency follows only I^0.44 (125 °C) to I^0.56
+   (-40 °C) of the stage current, where the plan took it as proportional. The heads and feet were doubled
+   with their references and I0·R1 was set to about 0.7 V instead of 2 V. Kvco/f at 0.98 V is then 0.374
+   to 0.449 per volt over the three corners, and 0.329 to 0.479 with the crossings (design-aid decks,
+   band 0100).
+
+Instance name clash
+   The I0 low-pass capacitor was first named C1, which the band bank already used. It is C121 and C122.
+
+Pump reference
+--------------
+
+Out of regulation at ss -40 °C 1.71 V
+   The pump's iref diode pulled iref down to 0.41 V and put pumpref's output device in triode, so its
+   resistor voltage sat 26 mV low and i0 ran 50 % high. The reference is now vdd/8 across half the
+   resistor, for the same current, and regulates within 3 mV at all five corners.
+
+Controller logic
+----------------
+
+fb_clk detector false trip
+   Armed by the pump enable, the fb_clk-domain detector saw two fb_clk cycles without a ref_clk/2 toggle
+   when band override 0000 ran the ring far too fast. It is armed by the lock flag.
+
+Ring-start count after a bias dip
+   The 16-cycle ring-start count was reset only by resetn, so after a bias_ok dip the divider could be
+   released without a new count. The aux_clk domain is reset by resetn and bias_ok together, and bias_ok
+   low restarts the sequence.
+
+Slow cocotb start
+   cocotb rewrote the assertions of every imported module, so loading scipy and control took about 21 s
+   inside the simulator. The rewrite is limited to the two test modules.
+
+Unknown outputs before the first clock
+   resetn held low from time 0 gives Icarus no negedge event, so output bits read x in the reset test. The
+   testbench starts resetn and bias_ok unknown and pulls them low at 100 ps, as at power-up.
+
+Two-edge reference gap
+   With a gap of two reference edges the trip comes 1.8 ns after the reference returns, and the bench
+   checked before it. The case runs two more cycles before its check.
+
+Noise estimate
+--------------
+
+Kick fit during settling
+   The impulse sensitivity read scattered phase shifts because the ring was still settling. Each kick
+   is fitted locally with a cubic time base on the settled crossings on either side.
+
+refbuf noise from a saturated output
+   refbuf's noise read +30 dBc/Hz because its output is saturated below the trip point. Its noise is
+   taken at the trigger node 5 mV below the trip, and the estimate fails when the gain there is under 1.

@@ -105,3 +105,28 @@ class Bench:
 
     def cpu_total(self):
         return sum(self.cpu.values())
+
+
+def oscillator_lines(run="run", preset="preset", out_en="out_en", out_rstn="out_rstn",
+                     bands=("band3", "band2", "band1", "band0"), pump_en="pump_en",
+                     pump_code=("pump_c1", "pump_c0"), vctrl="vctrl", ring_supply="vdd"):
+    """The ring with its taps and buffers, fed by bias and pumpref, with the pump and filter as
+    the loads of their bias lines. Benches build on this, so the core's wiring is written once more
+    here and nowhere else. up, dn and their complements are idle (pump off) unless a bench drives them."""
+    band = " ".join(bands)
+    return "\n".join([
+        "* bias, pump reference, pump and filter",
+        "xbias ib_ring ib_pref ib_pump ib_filt bias_ok vdd vss bias",
+        "xpumpref ib_pref iref i0 vdd vss pumpref",
+        f"xpump up upb dn dnb {pump_en} {pump_code[0]} {pump_code[1]} iref ib_pump {vctrl} vdd vss pump",
+        f"xfilter {vctrl} {preset} ib_filt vdd vss filter",
+        "",
+        "* ring with taps and loaded buffers",
+        f"xringtaps {vctrl} ib_ring i0 {preset} {run} {band} {out_en} {out_rstn} tap0 tap4",
+        f"+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 {ring_supply} vss ring_taps",
+        "",
+        "* estimated wire loads of the bias lines",
+        "cw_ib_ring ib_ring vss 2f", "cw_ib_pref ib_pref vss 2f", "cw_ib_pump ib_pump vss 2f",
+        "cw_ib_filt ib_filt vss 2f", "cw_iref iref vss 2f", "cw_i0 i0 vss 2f",
+        f"cw_{vctrl} {vctrl} vss 10f",
+    ])

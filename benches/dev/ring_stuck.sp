@@ -1,6 +1,7 @@
 ring from the equal-pair state with run high and no hold, band 1000 at 0.9 V, typical corner
 .include build/corners/tt_027C_1v80.spice
 .include build/netlist/ring.spice
+.include build/netlist/pumpref.spice
 .include build/netlist/tap.spice
 .include build/netlist/outbuf.spice
 .include build/netlist/bias.spice
@@ -13,16 +14,18 @@ vring vddring 0 1.8
 vss vss 0 0
 vctrl vctrl 0 0.9
 vrun run 0 1.8
-vb3 b3 0 1.8
-vb2 b2 0 0
-vb1 b1 0 0
-vb0 b0 0 0
+vpreset preset 0 1.8
+vb3 band3 0 1.8
+vb2 band2 0 0
+vb1 band1 0 0
+vb0 band0 0 0
 
 xbias ib_ring ib_pref ib_pump ib_filt bias_ok vdd vss bias
-xload1 ib_pref ib_pref vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1
+xpumpref ib_pref iref i0 vdd vss pumpref
+xload1 iref iref vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=16 nf=1
 xload2 ib_pump ib_pump vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1
 xload3 ib_filt ib_filt vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1
-xring vctrl ib_ring run b3 b2 b1 b0 n0 n1 n2 n3 n4 n5 n6 n7 vddring vss ring
+xring vctrl ib_ring i0 preset run band3 band2 band1 band0 n0 n1 n2 n3 n4 n5 n6 n7 vddring vss ring
 
 * taps, buffers and their loads
 xtap0 n0 tap0 vdd vss tap
@@ -60,6 +63,7 @@ cph7 ph7 vss 60f
 
 * wire loads
 cw_vctrl vctrl vss 10f
+cw_i0 i0 vss 2f
 cw_n0 n0 vss 10f
 cw_n1 n1 vss 10f
 cw_n2 n2 vss 10f

@@ -1,0 +1,182 @@
+#!/usr/bin/env python3
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from empex import measure  # noqa: E402
+from empex.bench import Bench, BenchError, fail, oscillator_lines  # noqa: E402
+
+PRESET_BAND = ("vdd", "vss", "vss", "vss")
+SOURCE_OHMS = 10
+RAMP = 50e-9
+BIAS_STOP = 1e-6
+BIAS_STEP = 1e-9
+RING_WAIT = 80e-9
+STARTUP_STEP = 500e-12
+FULL_SWING_CYCLES = 5
+EDGE = 100e-12
+
+RING_STOP = 46e-9
+STEPS_PER_PERIOD = 25
+
+# the ring is held while ngspice finds its operating point and released at once, because with
+# the ring running, or started from a running snapshot, it does not converge at ff_n40C_1v89
+RELEASE = 0.1e-9
+START_PERIODS = 2
+SETTLE_PERIODS = 10
+
+# A step a little under one bin and enough toggles to wrap the cycle keep every bin covered
+# while the ring runs within 0.25 % of the period measured beforehand.
+BINS = 32
+TOGGLES = 40
+OFFSET_STEP = 1 / 36
+
+
+def deck(bench, title, supply, enable, step, stop, data, resetn="vdd"):
+    vdd = bench.vdd
+    if resetn == "release":
+        tie = f"vresetn resetn 0 pwl(0 0 {RELEASE:g} 0 {RELEASE + EDGE:g} {vdd})"
+    else:
+        tie = f"vtie_resetn resetn {resetn} 0"
+    lines = [title, bench.includes(), ".option method=trap klu", "",
+             "* supply through its source resistance",
+             f"vsupply supply 0 {supply}", f"rsource supply vdd {SOURCE_OHMS}", "vss vss 0 0", "",
+             "* start-up state: preset on, pump off, preset band",
+             tie, "vtie_up up vss 0", "vtie_upb upb vdd 0",
+             "vtie_dn dn vss 0", "vtie_dnb dnb vdd 0",
+             "xclear resetn bias_ok vss vss vdd vdd run sky130_fd_sc_hd__and2_1",
+             oscillator_lines(run="run", preset="vdd", out_rstn="run", bands=PRESET_BAND,
+                              pump_en="vss", pump_code=("vss", "vdd")), "",
+             "* output enable from a kit buffer, as the logic drives it",
+             f"venable enable_in 0 {enable}",
+             "xenable enable_in vss vss vdd vdd out_en sky130_fd_sc_hd__buf_2", "",
+             "* tap loads as in the core, the divider held in reset, and the lane samplers",
+             "xprescaler tap0 vdd vss pre vdd vss prescaler",
+             "xdiv1 pre vss div1 div1b vdd vss div2",
+             "xdiv2 div1 vss fb_clk fb_clkb vdd vss div2",
+             "xauxdiv tap4 bias_ok aux_clk vdd vss auxdiv",
+             "cw_pre pre vss 2f", "cw_div1 div1 vss 2f", "cw_fb_clk fb_clk vss 2f",
+             "cw_aux_clk aux_clk vss 2f", "cw_run run vss 2f", "cw_out_en out_en vss 2f",
+             "cw_bias_ok bias_ok vss 2f"]
+    lines += [f"csampler{k} ph{k} vss 50f" for k in range(8)]
+    vectors = ["v(tap0)", "v(out_en)", "v(bias_ok)", "v(vdd)"] + [f"v(ph{k})" for k in range(8)]
+    lines.append(bench.control(f"tran {step:.4g} {stop:.4g} 0 {step:.4g}", vectors, f"{data}.txt"))
+    return "\n".join(lines) + "\n.end\n"
+
+
+def ring_period(bench):
+    """Period of the ring in the preset band, released from its hold with the supply settled."""
+
+    # The outputs run, as they do for part of the toggle run, because their current through the
+    # source resistance slows the ring by about 0.2 %.
+    text = deck(bench, "empex outputs bench, ring period in the preset band (schematic)",
+                f"{bench.vdd}", f"{bench.vdd}", 40e-12, RING_STOP, "period", resetn="release")
+    wave = bench.run("period", text, stop=RING_STOP, data="period")
+    rising = measure.edges(wave["time"], wave["v(tap0)"], bench.vdd / 2)
+    rising = rising[rising > RELEASE]
+    if rising.size <= START_PERIODS + SETTLE_PERIODS:
+        raise BenchError(f"tap 0 rose {rising.size} times in {RING_STOP * 1e9:.0f} ns, "
+                         f"{START_PERIODS + SETTLE_PERIODS} are skipped")
+    frequency, _ = measure.settled_frequency(wave["time"], wave["v(tap0)"], bench.vdd / 2,
+                                             start=rising[START_PERIODS + SETTLE_PERIODS])
+    return 1 / frequency
+
+
+def enable_schedule(period, start):
+    """Enable pulses about half a period wide, each one an offset step later in the ring cycle
+    than the one before, so both kinds of toggle walk across the cycle."""
+    points = [(0.0, 0.0)]
+    for index in range(TOGGLES):
+        rise = start + index * (1 + OFFSET_STEP) * period
+        fall = rise + (0.5 + OFFSET_STEP / 2) * period
+        points += [(rise, 0.0), (rise + EDGE, 1.0), (fall, 1.0), (fall + EDGE, 0.0)]
+    return points, start + (TOGGLES * (1 + OFFSET_STEP) + 2) * period
+
+
+def phase_runts(bench, wave, period):
+    return [measure.clock_runts(wave["time"], wave[f"v(ph{k})"], bench.vdd, period) for k in range(8)]
+
+
+def bias_ready(bench):
+    """When bias_ok rises on the supply ramp, with the ring held by resetn."""
+    vdd = bench.vdd
+    text = deck(bench, "empex outputs bench, bias_ok on the supply ramp, ring held (schematic)",
+                f"pwl(0 0 {RAMP:.4g} {vdd})", "0", BIAS_STEP, BIAS_STOP, "bias", resetn="vss")
+    wave = bench.run("bias", text, stop=BIAS_STOP, data="bias")
+    ready = measure.edges(wave["time"], wave["v(bias_ok)"], vdd / 2)
+    if ready.size == 0 or wave["v(bias_ok)"][-1] < vdd / 2:
+        raise BenchError(f"bias_ok is not high {BIAS_STOP * 1e9:.0f} ns after the supply ramp began")
+    return ready[-1]
+
+
+def startup(bench, period, ready):
+    """Supply ramp through ring start-up with resetn high and the outputs disabled."""
+    vdd = bench.vdd
+    stop = float(f"{ready + RING_WAIT:.4g}")
+    text = deck(bench, "empex outputs bench, start-up from the supply ramp (schematic)",
+                f"pwl(0 0 {RAMP:.4g} {vdd})", "0", STARTUP_STEP, stop, "startup")
+    wave = bench.run("startup", text, stop=stop, data="startup")
+    time, tap = wave["time"], wave["v(tap0)"]
+    rising = measure.edges(time, tap, vdd / 2)
+    if rising.size < FULL_SWING_CYCLES + 1:
+        raise BenchError(f"tap 0 rose {rising.size} times in the {RING_WAIT * 1e9:.0f} ns after bias_ok")
+    last = (time >= rising[-1 - FULL_SWING_CYCLES]) & (time <= rising[-1])
+    if tap[last].min() > 0.1 * vdd or tap[last].max() < 0.9 * vdd:
+        raise BenchError(f"tap 0 is not at full swing {RING_WAIT * 1e9:.0f} ns after bias_ok")
+    print(f"# start-up: bias_ok rose at {ready * 1e9:.1f} ns on a {RAMP * 1e9:.0f} ns ramp, "
+          f"tap 0 first rose at {rising[0] * 1e9:.1f} ns")
+    return phase_runts(bench, wave, period)
+
+
+def toggles(bench, period):
+    """Enable toggles on the running ring, counted against its tap 0 cycle."""
+    vdd = bench.vdd
+    # the first toggle waits one period more than the skipped ones, for the ring's start
+    settled = RELEASE + (START_PERIODS + SETTLE_PERIODS + 1) * period
+    points, stop = enable_schedule(period, settled)
+    stop = float(f"{stop:.4g}")
+    enable = "pwl(" + " ".join(f"{time:.5g} {level * vdd:.4g}" for time, level in points) + ")"
+    text = deck(bench, "empex outputs bench, enable toggles across the ring cycle (schematic)",
+                f"{vdd}", enable, period / STEPS_PER_PERIOD, stop, "toggles", resetn="release")
+    wave = bench.run("toggles", text, stop=stop, data="toggles")
+    time = wave["time"]
+    reference = measure.edges(time, wave["v(tap0)"], vdd / 2)
+    skipped = np.count_nonzero((reference > RELEASE) & (reference < settled))
+    if skipped < START_PERIODS + SETTLE_PERIODS:
+        raise BenchError(f"tap 0 rose {skipped} times before the first toggle at {settled * 1e9:.1f} ns, "
+                         f"{START_PERIODS + SETTLE_PERIODS} are needed")
+    rises = measure.edges(time, wave["v(out_en)"], vdd / 2, +1)
+    falls = measure.edges(time, wave["v(out_en)"], vdd / 2, -1)
+    if rises.size != TOGGLES or falls.size != TOGGLES:
+        raise BenchError(f"out_en rose {rises.size} and fell {falls.size} times, "
+                         f"{TOGGLES} of each were driven")
+    covered = min(measure.distinct_offsets(rises, reference, BINS),
+                  measure.distinct_offsets(falls, reference, BINS))
+    running = np.diff(reference[reference > settled]).mean()
+    print(f"# the ring ran at {1e-6 / running:.1f} MHz while out_en toggled")
+    return phase_runts(bench, wave, period), covered
+
+
+def main():
+    try:
+        bench = Bench()
+        period = ring_period(bench)
+        print(f"# ring in the preset band at {bench.corner}: {1e-6 / period:.1f} MHz (schematic)")
+        early = startup(bench, period, bias_ready(bench))
+        late, covered = toggles(bench, period)
+    except (BenchError, measure.MeasureError) as error:
+        fail("outputs", error)
+
+    print("# runts on ph0 to ph7 through start-up: " + " ".join(map(str, early)))
+    print("# runts on ph0 to ph7 while out_en toggled: " + " ".join(map(str, late)))
+    print(f"# {bench.cpu_total():.1f} s of ngspice CPU")
+    print(f"runts = {sum(early) + sum(late)}")
+    print(f"toggles = {covered}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,171 @@
+#!/usr/bin/env python3
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from empex import measure  # noqa: E402
+from empex.bench import Bench, BenchError, fail, oscillator_lines  # noqa: E402
+
+TARGET_HZ = 750e6
+SEARCH_CONTROL = 0.9
+SLOWER_BAND_COUNT = 33 / 32
+SEARCH = ((8, 36e-9), (0, 5e-9))
+SEARCH_SETTLE = 0.8e-9
+SEARCH_PERIODS = 2
+SEARCH_STEP = 50e-12
+SWITCH = 100e-12
+
+# the ring is held while ngspice finds its operating point and released at once, because with
+# the ring running, or started from a running snapshot, it does not converge at ff_n40C_1v89
+RELEASE = 0.1e-9
+START_PERIODS = 2
+SETTLE_PERIODS = 10
+
+# the ramp is centred on a guess from this tuning slope, and wide enough for the plan's range of it
+GUESS_SLOPE = 0.5
+RAMP_SPAN = 0.08
+RAMP_PERIODS = 14
+STEPS_PER_PERIOD = 50
+TOLERANCE = 0.02
+
+
+def bits(band, vdd):
+    return [vdd * ((band >> bit) & 1) for bit in (3, 2, 1, 0)]
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.5g} {value:.4g}" for time, value in points) + ")"
+
+
+def held(changes, level):
+    """PWL points that hold each level from its time on, with real transitions."""
+    points = [(0.0, level(changes[0][1]))]
+    for time, value in changes[1:]:
+        points += [(time, points[-1][1]), (time + SWITCH, level(value))]
+    return pwl(points)
+
+
+def deck(bench, title, bands, control, step, stop, data):
+    vdd = bench.vdd
+    lines = [title, bench.includes(), ".option method=trap klu", "",
+             f"vdd vdd 0 {vdd}", "vss vss 0 0", f"vctrl vctrl 0 {pwl(control)}"]
+    for k, net in enumerate(["band3", "band2", "band1", "band0"]):
+        lines.append(f"v{net} {net} 0 {held(bands, lambda band: bits(band, vdd)[k])}")
+    release = f"pwl(0 0 {RELEASE:g} 0 {RELEASE + SWITCH:g} {vdd})"
+    idle = {"resetn": release, "preset": 0, "out_en": vdd, "pump_en": 0, "pump_c1": 0, "pump_c0": vdd,
+            "up": 0, "upb": vdd, "dn": 0, "dnb": vdd, "mode": vdd, "div_rstn": vdd}
+    lines += [f"v{net} {net} 0 {level}" for net, level in idle.items()]
+    lines += ["", "* run from resetn and bias_ok, as in the core",
+              "xclear resetn bias_ok vss vss vdd vdd run sky130_fd_sc_hd__and2_1",
+              oscillator_lines(run="run", out_rstn="run"), "",
+              "* tap loads as in the core, and the lane samplers",
+              "xprescaler tap0 mode div_rstn pre vdd vss prescaler",
+              "xdiv1 pre div_rstn div1 div1b vdd vss div2",
+              "xdiv2 div1 div_rstn fb_clk fb_clkb vdd vss div2",
+              "xauxdiv tap4 bias_ok aux_clk vdd vss auxdiv",
+              "cw_pre pre vss 2f", "cw_div1 div1 vss 2f", "cw_fb_clk fb_clk vss 2f",
+              "cw_aux_clk aux_clk vss 2f", "cw_run run vss 2f"]
+    lines += [f"csampler{k} ph{k} vss 50f" for k in range(8)]
+    vectors = ["v(tap0)", "v(vctrl)"] + [f"v(ph{k})" for k in range(8)]
+    lines.append(bench.control(f"tran {step:.4g} {stop:.4g} 0 {step:.4g}", vectors, f"{data}.txt"))
+    return "\n".join(lines) + "\n.end\n"
+
+
+def search(bench):
+    """Band for the target at the search control voltage, from the preset band and the fastest
+    one, taking the period as linear in the switched capacitance."""
+    stop = sum(length for _, length in SEARCH)
+    bands = [(sum(length for _, length in SEARCH[:index]), band) for index, (band, _) in enumerate(SEARCH)]
+    text = deck(bench, "empex phases bench, band search (schematic)", bands, [(0, SEARCH_CONTROL)],
+                SEARCH_STEP, stop, "search")
+    wave = bench.run("search", text, stop=stop, data="search")
+    rising = measure.edges(wave["time"], wave["v(tap0)"], bench.vdd / 2)
+    started = rising[rising > RELEASE]
+    if started.size <= START_PERIODS + SETTLE_PERIODS:
+        raise BenchError(f"tap 0 rose {started.size} times in band {SEARCH[0][0]:04b}, "
+                         f"{START_PERIODS + SETTLE_PERIODS} are skipped")
+
+    # the first band counts from the settled ring, the second from the band switch
+    frequencies = []
+    begin = 0.0
+    settles = (started[START_PERIODS + SETTLE_PERIODS], SEARCH[0][1] + SEARCH_SETTLE)
+    for (band, length), settled in zip(SEARCH, settles):
+        inside = rising[(rising >= settled) & (rising <= begin + length)]
+        if inside.size < SEARCH_PERIODS + 1:
+            raise BenchError(f"band {band:04b} made {inside.size - 1} whole periods after settling, "
+                             f"need {SEARCH_PERIODS}")
+        frequencies.append((band, SEARCH_PERIODS / (inside[-1] - inside[-1 - SEARCH_PERIODS])))
+        begin += length
+    (slow, slow_hz), (fast, fast_hz) = frequencies
+    period = 1 / fast_hz + (1 / slow_hz - 1 / fast_hz) * (np.arange(16) - fast) / (slow - fast)
+    if np.any(period <= 0):
+        raise BenchError("the band periods do not grow with the code")
+    predicted = 1 / period
+
+    # as the search does: the slowest band that still counts 32, then one slower if it counts 33
+    reaching = np.flatnonzero(predicted >= TARGET_HZ)
+    if reaching.size == 0:
+        raise BenchError(f"no band reaches {TARGET_HZ / 1e6:.0f} MHz at {SEARCH_CONTROL} V "
+                         f"(band 0000 runs at {fast_hz / 1e6:.1f} MHz)")
+    band = int(reaching[-1])
+    if predicted[band] >= SLOWER_BAND_COUNT * TARGET_HZ and band < 15:
+        band += 1
+    print(f"# search at {SEARCH_CONTROL} V: band {slow:04b} {slow_hz / 1e6:.1f} MHz, "
+          f"band {fast:04b} {fast_hz / 1e6:.1f} MHz, band {band:04b} taken")
+    return band, SEARCH_CONTROL + (TARGET_HZ / predicted[band] - 1) / GUESS_SLOPE
+
+
+def ramp(bench, band, centre):
+    """Phases while vctrl ramps through the guess, measured over the cycles near the target."""
+    vdd = bench.vdd
+    period = 1 / TARGET_HZ
+    # one period more than the skipped ones, because the ramp's low end runs below the target
+    hold = RELEASE + (START_PERIODS + SETTLE_PERIODS + 1) * period
+    stop = float(f"{hold + (RAMP_PERIODS + 1) * period:.4g}")
+    low, high = centre - RAMP_SPAN, centre + RAMP_SPAN
+    text = deck(bench, f"empex phases bench, band {band:04b}, vctrl {low:.3f} to {high:.3f} V (schematic)",
+                [(0, band)], [(0, low), (hold, low), (stop, high)], period / STEPS_PER_PERIOD, stop, "phases")
+    wave = bench.run("phases", text, stop=stop, data="phases")
+
+    # The ramp moves the frequency under 1 % a cycle, which adds the same small amount (0.1 to
+    # 0.15 deg at the typical corner) to every spacing, so the eight spacings sum a little over 360.
+    time = wave["time"]
+    rising = measure.edges(time, wave["v(tap0)"], vdd / 2)
+    rising = rising[rising > RELEASE][START_PERIODS + SETTLE_PERIODS:]
+    rising = rising[rising > hold]
+    start, end, crossing = measure.target_window(rising, TARGET_HZ, TOLERANCE)
+    inside = (time >= start - 0.2 * period) & (time <= end + 0.6 * period)
+    phases = [wave[f"v(ph{k})"][inside] for k in range(8)]
+    spacing, duty = measure.spacing_and_duty(time[inside], phases, vdd / 2, start=start)
+    control = float(np.interp(crossing, time, wave["v(vctrl)"]))
+    cycles = round((end - start) * TARGET_HZ)
+    return spacing, duty, control, cycles
+
+
+def main():
+    try:
+        bench = Bench()
+        band, centre = search(bench)
+        spacing, duty, control, cycles = ramp(bench, band, centre)
+        worst_spacing, spacing_error = measure.worst_error(spacing, 45.0)
+        worst_duty, duty_error = measure.worst_error(duty, 50.0)
+    except (BenchError, measure.MeasureError) as error:
+        fail("phases", error)
+
+    sample = f"sample {bench.seed}" if bench.seed else "nominal devices"
+    print(f"# {bench.corner}, {sample}, schematic: band {band:04b}, {TARGET_HZ / 1e6:.0f} MHz at "
+          f"vctrl {control:.3f} V, {cycles} cycles within {100 * TOLERANCE:.0f} % of it")
+    print("# spacing ph(k) to ph(k+1), deg: " + " ".join(f"{value:.2f}" for value in spacing))
+    print("# duty, %: " + " ".join(f"{value:.2f}" for value in duty))
+    print(f"# worst spacing after ph{worst_spacing}, worst duty on ph{worst_duty}, "
+          f"{bench.cpu_total():.1f} s of ngspice CPU")
+    print(f"spacing_error_deg = {abs(spacing_error):.3f}")
+    print(f"duty_error_pct = {abs(duty_error):.3f}")
+
+
+if __name__ == "__main__":
+    main()

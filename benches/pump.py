@@ -1,0 +1,166 @@
+#!/usr/bin/env python3
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from empex.bench import Bench, BenchError, fail  # noqa: E402
+
+# kept apart because pumpref's port list is changing
+PUMPREF = "xpumpref ib_pref iref i0 vdd vss pumpref"
+
+CONTROLS = (0.5, 0.9, 1.3)
+REFERENCE_HZ = 62.5e6
+EDGE = 200e-12
+FIRST_EDGE = 4e-9
+CYCLES = 6
+MEASURED = 3
+STEP = 5e-12
+MAX_STEP = 10e-12
+SETTLED_FC = 0.05
+PUMP_CODE = (0, 1)
+
+
+def label(control):
+    return f"{control:.1f}".replace(".", "v")
+
+
+def supplies(vdd):
+    c1, c0 = (vdd * bit for bit in PUMP_CODE)
+    return [f"vdd vdd 0 {vdd}", "vss vss 0 0", f"ven en 0 {vdd}", f"vc1 c1 0 {c1}",
+            f"vc0 c0 0 {c0}", "vpreset preset 0 0"]
+
+
+def neighbours():
+    # copies of the ring's input diodes take ib_ring and i0, since the ring is not simulated here
+    return ["* bias, pump reference and filter",
+            "xbias ib_ring ib_pref ib_pump ib_filt bias_ok vdd vss bias",
+            PUMPREF,
+            "xfilter vctrl preset ib_filt vdd vss filter",
+            "xringbias ib_ring ib_ring vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1",
+            "xringi0 i0 i0 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=1",
+            "cw_ib_ring ib_ring vss 2f", "cw_ib_pref ib_pref vss 2f", "cw_ib_pump ib_pump vss 2f",
+            "cw_ib_filt ib_filt vss 2f", "cw_iref iref vss 2f", "cw_i0 i0 vss 2f",
+            "cw_bias_ok bias_ok vss 2f", "cw_vctrl vctrl vss 10f"]
+
+
+def charge_deck(bench):
+    period = 1 / REFERENCE_HZ
+    stop = FIRST_EDGE + CYCLES * period
+    high = period / 2 - EDGE
+    lines = ["empex pump, net charge at zero offset (schematic)", bench.includes(levels=False),
+             ".option method=trap", ""] + supplies(bench.vdd) + [
+        "vhold vctrl 0 0.9", "",
+        "* ref and fb through 50 ohm and equal buffers, edges aligned",
+        f"vref refsource 0 pulse(0 {bench.vdd} {FIRST_EDGE} {EDGE} {EDGE} {high} {period})",
+        f"vfb fbsource 0 pulse(0 {bench.vdd} {FIRST_EDGE} {EDGE} {EDGE} {high} {period})",
+        "rref refsource ref_in 50", "rfb fbsource fb_in 50",
+        "xrefbuf ref_in ref_clk vdd vss refbuf", "xfbbuf fb_in fb_clk vdd vss refbuf", "",
+        "* detector and pump, the pfd held in reset by the pump enable",
+        "xpfd ref_clk fb_clk en up upb dn dnb win_up win_dn vdd vss pfd",
+        "xpump up upb dn dnb en c1 c0 iref ib_pump vctrl vdd vss pump", ""] + neighbours()
+    lines += [f"cw_{net} {net} vss 2f" for net in
+              ("ref_clk", "fb_clk", "up", "upb", "dn", "dnb", "win_up", "win_dn")]
+
+    # integrate over windows that open 8 ns after a ref edge, where nothing switches
+    lines += ["", ".control", "set num_threads=1", "echo > charge.txt"]
+    for control in CONTROLS:
+        name = label(control)
+        lines += [f"alter vhold dc={control}", f"tran {STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}"]
+        for cycle in range(CYCLES - MEASURED, CYCLES):
+            start = FIRST_EDGE + (cycle - 0.5) * period
+            lines += [f"meas tran q_{name}_{cycle} integ i(vhold) from={start:.5e} to={start + period:.5e}",
+                      f"let fc = 1e15 * q_{name}_{cycle}",
+                      f"echo charge {name} {cycle} $&fc >> charge.txt"]
+        lines.append("destroy all")
+    lines += ["rusage all", "quit", ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def current_deck(bench):
+    # static levels through kit inverters, so each pump path is on alone
+    lines = ["empex pump, UP and DN currents (schematic)", bench.includes(levels=False), ""]
+    lines += supplies(bench.vdd) + ["vhold vctrl 0 0.9", "vup upin 0 0", "vdn dnin 0 0"]
+    for net in ("up", "dn"):
+        lines += [f"xi_{net}1 {net}x {net}in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1",
+                  f"xi_{net}2 {net}x {net}in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1",
+                  f"xi_{net}3 {net} {net}x vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1",
+                  f"xi_{net}4 {net} {net}x vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1",
+                  f"xi_{net}5 {net}b {net} vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1",
+                  f"xi_{net}6 {net}b {net} vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1"]
+    lines += ["xpump up upb dn dnb en c1 c0 iref ib_pump vctrl vdd vss pump", ""] + neighbours()
+    values = " ".join(f"{control}" for control in CONTROLS)
+    sweep = f"dc vhold {CONTROLS[0]} {CONTROLS[-1]} {CONTROLS[1] - CONTROLS[0]}"
+    lines += ["", ".control", "set num_threads=1", "echo > currents.txt",
+              f"alter vup dc={bench.vdd}", sweep, "let iup = i(vhold)",
+              "alter vup dc=0", f"alter vdn dc={bench.vdd}", sweep,
+              "let idn = -i(vhold)",
+              f"echo volts {values} >> currents.txt",
+              "echo up $&dc1.iup >> currents.txt", "echo dn $&idn >> currents.txt",
+              "quit", ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def read_charges(path):
+    charges = {label(control): {} for control in CONTROLS}
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 4 or fields[0] != "charge" or fields[1] not in charges:
+            raise BenchError(f"{path.name}: unexpected line '{line}'")
+        charges[fields[1]][int(fields[2])] = float(fields[3])
+    for name, cycles in charges.items():
+        if len(cycles) != MEASURED:
+            raise BenchError(f"{path.name}: {len(cycles)} cycles at {name}, expected {MEASURED}")
+    return charges
+
+
+def read_currents(path):
+    rows = {}
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if fields:
+            rows[fields[0]] = [float(value) for value in fields[1:]]
+    if sorted(rows) != ["dn", "up", "volts"] or any(len(row) != len(CONTROLS) for row in rows.values()):
+        raise BenchError(f"{path.name}: expected volts, up and dn rows of {len(CONTROLS)} values")
+    if [round(value, 3) for value in rows["volts"]] != list(CONTROLS):
+        raise BenchError(f"{path.name}: swept {rows['volts']}, expected {CONTROLS}")
+    return rows["up"], rows["dn"]
+
+
+def main():
+    try:
+        bench = Bench()
+        bench.run("pump_charge", charge_deck(bench))
+        charges = read_charges(bench.folder / "charge.txt")
+        bench.run("pump_currents", current_deck(bench))
+        up, dn = read_currents(bench.folder / "currents.txt")
+    except (BenchError, OSError, ValueError) as error:
+        fail("pump", error)
+
+    figures = {}
+    for name, cycles in charges.items():
+        values = list(cycles.values())
+        if max(values) - min(values) > SETTLED_FC:
+            fail("pump", f"charge at {name} not settled over the last {MEASURED} cycles: "
+                 + ", ".join(f"{value:.3f}" for value in values) + " fC")
+        figures[f"charge_{name}_fc"] = sum(values) / len(values)
+    for control, current_up, current_dn in zip(CONTROLS, up, dn):
+        if current_up <= 0 or current_dn <= 0:
+            fail("pump", f"no pump current at {control} V (UP {current_up:.3g} A, DN {current_dn:.3g} A)")
+    mismatch = [200 * (current_up - current_dn) / (current_up + current_dn)
+                for current_up, current_dn in zip(up, dn)]
+    figures["mismatch_pct"] = max(mismatch, key=abs)
+
+    for control, current_up, current_dn, part in zip(CONTROLS, up, dn, mismatch):
+        print(f"# vctrl {control} V: UP {current_up * 1e6:.3f} uA, DN {current_dn * 1e6:.3f} uA, "
+              f"mismatch {part:+.2f} %")
+    print(f"# cpu {bench.cpu_total():.1f} s, corner {bench.corner}, schematic")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    main()

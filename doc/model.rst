@@ -1,0 +1,257 @@
+Loop model
+==========
+
+The loop model (``empex/model.py``) is a sampled description of the Empex loop that advances one
+reference period at a time. It is built from the same equations as the transistor loop: a tri-state
+detector with a minimum pulse, a pump whose UP and DN currents may differ, the filter (R in series
+with C1, C2 across) solved exactly between events, a ring whose frequency follows the band and vctrl,
+and the dividers. Its parameters come from block simulations at one corner, which the model bench
+(``benches/model.py``) makes and writes to a parameter file. The logic's cocotb bench closes its loops
+around this model for cold start and relock, and the loop bench compares its phase step with the
+transistors.
+
+Time domain
+-----------
+
+``Loop.cycle(controls)`` advances exactly one reference period. The reference edge, when there is one,
+is at the start of the period and sets UP. Each rising fb_clk edge sets DN. When both are set they
+clear together ``pfd_reset_s`` after the later edge, so a pair of edges always leaves both currents on
+for that time. While ``pump_en`` is low the detector is held clear, as in the core.
+
+Between events the pump current is constant, so the filter has a closed form. With total charge
+Q = C1·v1 + C2·vctrl and difference d = vctrl - v1, a current I gives
+
+* Q rising at the rate I,
+* d relaxing to I·R·C1/(C1 + C2) with the time constant R·C1·C2/(C1 + C2),
+
+and v1, vctrl follow from Q and d. The ring phase is the integral of the ring frequency along this
+solution, taken by the trapezoid rule in steps of at most 250 ps. fb_clk changes level each time the
+ring phase passes a multiple of N/2 (N = 12 or 8), starting N/4 ring periods after ``divider_run``
+rises, so fb_clk has a 50 % duty. aux_clk changes level every ``aux_divide``/2 periods of tap 4, which
+lags tap 0 by half a period, and runs whenever the ring runs. The ring starts ``ring_start_s`` after
+``ring_run`` rises and stops at once when it falls. While ``preset`` is high vctrl and C1 sit at
+``preset_v``.
+
+The ring frequency is ``band_hz[band]`` times the normalised tuning curve at vctrl. The curve is
+interpolated linearly between the measured points and extended along its end segments beyond them.
+vctrl is clipped to the supply.
+
+The lock window samples follow the detector. UP is sampled ``window_s`` after the reference edge and DN
+``window_s`` after every rising fb_clk edge. A sample is reported in the period in which it is taken,
+so the DN sample of a feedback edge late in one period can appear in the next.
+
+Frequency domain
+----------------
+
+For small errors the charge of one period is Icp times the phase error, delivered at the reference
+edge. The states v1, vctrl and the feedback edge advance (Kvco·T/N times the integral of vctrl) then
+evolve freely for one period T, which gives the exact sampled open loop
+
+    L(z) = Icp · C (zI - Φ)^-1 Φ B,   Φ = exp(A·T),
+
+from the phase error to the feedback edge advance, both in seconds. Icp is the mean of UP and DN at the
+pump code, and Kvco is the local slope of the tuning curve at the lock voltage, taken over ±5 mV. The
+closed-loop bandwidth is the first frequency where |L/(1 + L)| falls to -3 dB, and the phase margin is
+180° plus the phase of L where |L| = 1. The band is the one the search leaves, and the lock voltage is
+where the ring reaches N times the reference in that band.
+
+``phase_step`` starts the loop in lock at the static phase error, runs 20 periods, stretches one
+period by the step so that every later reference edge comes ``step_s`` late, and returns the phase
+error of the following periods. A positive step therefore starts with an error near ``-step_s``.
+
+The band search follows the controller: binary, MSB first, counting fb_clk edges over 32 reference
+cycles at the preset voltage, a count of 32 or more keeps the bit set, and a final count of 33 or more
+takes one band slower when there is one.
+
+Interface
+---------
+
+.. list-table:: Parameters (SI units)
+   :header-rows: 1
+
+   * - Field
+     - Meaning
+     - From
+   * - reference_hz
+     - reference frequency
+     - 62.5 MHz
+   * - vdd
+     - supply
+     - corner
+   * - preset_v
+     - vctrl and C1 while preset is high
+     - preset run
+   * - band_hz
+     - ring frequency of each band at vctrl = 0.9 V, code 0 first
+     - band sweep
+   * - tuning_v, tuning_ratio
+     - f(v)/f(0.9 V) in the band the search leaves at 750 MHz, at least five points from 0.5 to 1.3 V
+     - tuning sweep
+   * - pump_up_a, pump_dn_a
+     - UP and DN currents at code 01; code c scales them by (c + 1)/2
+     - pump operating points at the lock voltage
+   * - filter_r, filter_c1, filter_c2
+     - loop filter seen at vctrl
+     - fit of the admittance at vctrl
+   * - pfd_reset_s
+     - minimum UP and DN pulse
+     - 250 ps, the detector's design value
+   * - window_s
+     - lock window sampling delay
+     - 1 ns, the detector's design value
+   * - leakage_a
+     - current drawn from vctrl with the pump idle (positive discharges)
+     - pump operating point
+   * - aux_divide
+     - aux divider ratio
+     - 16
+   * - ring_start_s
+     - ring start after run rises
+     - ring start run
+
+A parameter set that lacks a field, holds an unknown one, or has a value out of range is refused with
+a ``ModelError`` that names the field. The tuning curve must rise, pass within 2 % of 1 at
+0.9 V and span 0.5 to 1.3 V, C2 must be below C1, and the window must lie between the detector
+reset and half a reference period.
+
+.. list-table:: Controls
+   :header-rows: 1
+
+   * - Field
+     - Meaning
+   * - band
+     - band code, 0 to 15
+   * - pump_code
+     - pump code, 0 to 3
+   * - pump_en
+     - pump and detector enabled
+   * - preset
+     - vctrl and C1 held at preset_v
+   * - divider_run
+     - prescaler and divide-by-2 stages out of reset
+   * - divide
+     - 12 or 8
+   * - ring_run
+     - bias_ok and resetn
+   * - reference
+     - the reference has its edge in this period
+
+.. list-table:: Cycle
+   :header-rows: 1
+
+   * - Field
+     - Meaning
+   * - feedback, aux
+     - (time, level) changes of fb_clk and aux_clk in the period, from the reference edge
+   * - ref_edge
+     - the reference had its edge at the start of the period
+   * - win_up, win_dn
+     - lock window samples taken in the period
+   * - phase_error_s
+     - fb_clk edge minus reference edge for the pair that completed in the period, nan if none
+   * - vctrl, frequency_hz
+     - control voltage and ring frequency at the end of the period
+
+The model does not include the pump's compliance, the detector's dead zone below the reset width, the
+divider's latency or the preset's own settling. The preset is held exactly in the model, so the model
+bench fails when the transistor preset is more than 10 mV off after 100 ns.
+
+Model bench
+-----------
+
+The model bench runs at each corner on the schematic, through the shared oscillator level with the
+enabled phase buffers on 50 fF lane loads, the prescaler on tap 0 and the aux divider's first stage on
+tap 4. It uses three ngspice processes:
+
+#. Every band at 0.9 V, slowest first. In each run the ring is held while the operating point is
+   found and released at once. The first 2 periods after the release (the start) and 10 more are
+   skipped, at least 4 are measured, and a point fails when the two halves of its window differ by
+   more than 0.3 %. A short probe sizes the first run and each run sizes the next.
+#. The band that the search leaves at 750 MHz at 0.5, 0.8, 1.0, 1.1 and 1.3 V, which with the 0.9 V
+   point from the band sweep gives the tuning curve.
+#. At the lock voltage, the pump's UP, DN and idle currents at code 01 as operating points, and the
+   admittance at vctrl from 10 kHz to 30 MHz, fitted with R, C1 and C2. With the ring held, the preset
+   is checked after DN has pulled vctrl down for 300 ns: vctrl must be within 10 mV of the preset
+   voltage 100 ns after the preset rises and again 150 ns after it falls, when vctrl has shared its
+   charge with C1. Last, the ring is released in band 1000 at 0.9 V and its start time measured.
+
+The ring is released from its hold instead of being started from a running snapshot because, with
+the present ring at ff_n40C_1v89, the operating point with the snapshot as initial condition (or with
+the ring running) does not converge. gmin and source stepping both fail, and ngspice falls back to a
+transient operating point that ran for over 7 minutes.
+
+When the preset voltage or the lock voltage changes the search's band, the missing runs are repeated
+in the new band. The bench writes ``model_CORNER.toml`` into the corner's run folder and prints the
+figures below. It then runs the logic's cocotb bench with that file for cold start and relock, and at
+the slow corner the noise estimate. A figure whose bench or estimate is missing is not printed, and the
+reason goes to stderr.
+
+.. list-table:: Figures
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - bandwidth_mhz
+     - closed-loop -3 dB bandwidth at /12 and pump code 01
+   * - phase_margin_deg
+     - phase margin of the sampled loop at /12 and pump code 01
+   * - cold_start_us, relock_us
+     - from the logic's cocotb bench against the model
+   * - rj_ps
+     - random jitter estimate, slow corner only
+
+The /8 bandwidth and margin, Kvco, Kvco/f and Icp·R are printed as comment lines beside them. The /8
+figures use the tuning curve of the /12 band, scaled by the /8 band's frequency.
+
+Results
+-------
+
+The figures below come from the model bench on the schematic with the ring that has the fully
+degenerated V-to-I converter and the fixed share I0 from pumpref, each printed by ``signoff sim
+signoff/empex.toml model`` at one corner. The tt and ss runs were made while the bench still started
+every ring run from a running snapshot. The ff run, made with the ring released from its hold, stopped
+after the tuning sweep at a parameter check that has since been corrected (the tuning curve was
+checked against 1 at the preset voltage, 0.945 V there, instead of at 0.9 V), so ff has no loop
+figures yet.
+
+.. list-table:: Model bench, schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt_027C_1v80
+     - ss_125C_1v71
+   * - band at /12, lock voltage
+     - 0011, 0.909 V
+     - 0001, 0.920 V
+   * - Kvco, Kvco/f at lock
+     - 318 MHz/V, 0.425 /V
+     - 272 MHz/V, 0.362 /V
+   * - Icp·R
+     - 0.353 V
+     - 0.338 V
+   * - filter R, C1, C2
+     - 17.63 kΩ, 26.03 pF, 1.80 pF
+     - 21.01 kΩ, 29.21 pF, 2.04 pF
+   * - preset voltage, settled within 10 mV after
+     - 0.899 V, 32 ns
+     - 0.854 V, 53 ns
+   * - bandwidth_mhz (/12)
+     - 2.18
+     - 1.77
+   * - phase_margin_deg (/12)
+     - 61.1
+     - 61.0
+   * - bandwidth, margin at /8
+     - 2.16 MHz, 61.1°
+     - 1.91 MHz, 60.8°
+   * - cold_start_us
+     - 3.90
+     - 4.37
+   * - relock_us
+     - 3.53
+     - 3.84
+
+At ss_125C_1v71 no rj_ps was printed, because the noise estimate stopped at its check of the
+reference buffer's gain. The ff band sweep and tuning sweep did complete. With the preset taken as
+vdd/2 (it was not measured in that run) they put the /12 lock in band 0111 near 0.89 V with Kvco about
+390 MHz/V and Kvco/f about 0.52 per volt, above the 0.4 per volt ±15 % that the ring was sized for.

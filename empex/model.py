@@ -1,0 +1,631 @@
+import math
+import tomllib
+from dataclasses import dataclass, field, fields
+from pathlib import Path
+
+import control
+import numpy as np
+from scipy.linalg import expm
+from scipy.optimize import brentq, least_squares
+
+BANDS = 16
+SEARCH_CYCLES = 32
+TUNING_SPAN = (0.5, 1.3)
+NORMALISED_AT = 0.9
+SUBSTEP = 0.25e-9
+SLOPE_STEP = 5e-3
+WARM_CYCLES = 20
+EPS = 1e-15
+
+# (low, high) of every scalar field, SI units
+LIMITS = {
+    "reference_hz": (10e6, 200e6),
+    "vdd": (1.5, 2.0),
+    "preset_v": (0.3, 1.5),
+    "pump_up_a": (1e-6, 200e-6),
+    "pump_dn_a": (1e-6, 200e-6),
+    "filter_r": (1e3, 1e6),
+    "filter_c1": (1e-12, 1e-9),
+    "filter_c2": (0.05e-12, 100e-12),
+    "pfd_reset_s": (10e-12, 2e-9),
+    "window_s": (50e-12, 5e-9),
+    "leakage_a": (-1e-6, 1e-6),
+    "aux_divide": (2, 256),
+    "ring_start_s": (0.0, 10e-6),
+}
+BAND_LIMITS = (10e6, 10e9)
+RATIO_LIMITS = (0.05, 5.0)
+
+
+class ModelError(ValueError):
+    pass
+
+
+def _number(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ModelError(f"{name} is not a number ({value!r})")
+    if not math.isfinite(value):
+        raise ModelError(f"{name} is not finite ({value!r})")
+    return float(value)
+
+
+def _series(name, values, length=None, least=None):
+    if isinstance(values, (str, bytes)) or not hasattr(values, "__len__"):
+        raise ModelError(f"{name} is not a list ({values!r})")
+    values = tuple(_number(f"{name}[{k}]", value) for k, value in enumerate(values))
+    if length is not None and len(values) != length:
+        raise ModelError(f"{name} has {len(values)} values, not {length}")
+    if least is not None and len(values) < least:
+        raise ModelError(f"{name} has {len(values)} values, fewer than {least}")
+    return values
+
+
+@dataclass(frozen=True)
+class Parameters:
+    reference_hz: float
+    vdd: float
+    preset_v: float
+    band_hz: tuple
+    tuning_v: tuple
+    tuning_ratio: tuple
+    pump_up_a: float
+    pump_dn_a: float
+    filter_r: float
+    filter_c1: float
+    filter_c2: float
+    pfd_reset_s: float
+    window_s: float
+    leakage_a: float
+    aux_divide: int
+    ring_start_s: float
+    source: dict = field(default_factory=dict, compare=False)
+
+    def __init__(self, **values):
+        names = [item.name for item in fields(self) if item.name != "source"]
+        unknown = sorted(set(values) - set(names) - {"source"})
+        if unknown:
+            raise ModelError("unknown parameter " + ", ".join(unknown))
+        missing = [name for name in names if name not in values]
+        if missing:
+            raise ModelError("missing parameter " + ", ".join(missing))
+
+        checked = {}
+        for name, (low, high) in LIMITS.items():
+            value = _number(name, values[name])
+            if not low <= value <= high:
+                raise ModelError(f"{name} = {value:g} is outside {low:g} to {high:g}")
+            checked[name] = value
+        aux = checked["aux_divide"]
+        if aux != int(aux) or int(aux) % 2:
+            raise ModelError(f"aux_divide = {aux:g} is not an even whole number")
+        checked["aux_divide"] = int(aux)
+
+        bands = _series("band_hz", values["band_hz"], length=BANDS)
+        for k, value in enumerate(bands):
+            if not BAND_LIMITS[0] <= value <= BAND_LIMITS[1]:
+                raise ModelError(f"band_hz[{k}] = {value:g} is outside "
+                                 f"{BAND_LIMITS[0]:g} to {BAND_LIMITS[1]:g}")
+        checked["band_hz"] = bands
+
+        volts = _series("tuning_v", values["tuning_v"], least=5)
+        ratios = _series("tuning_ratio", values["tuning_ratio"], length=len(volts))
+        if any(b <= a for a, b in zip(volts, volts[1:])):
+            raise ModelError("tuning_v is not strictly rising")
+        if volts[0] > TUNING_SPAN[0] + 1e-6 or volts[-1] < TUNING_SPAN[1] - 1e-6:
+            raise ModelError(f"tuning_v spans {volts[0]:g} to {volts[-1]:g} V, "
+                             f"not {TUNING_SPAN[0]:g} to {TUNING_SPAN[1]:g} V")
+        for k, value in enumerate(ratios):
+            if not RATIO_LIMITS[0] <= value <= RATIO_LIMITS[1]:
+                raise ModelError(f"tuning_ratio[{k}] = {value:g} is outside "
+                                 f"{RATIO_LIMITS[0]:g} to {RATIO_LIMITS[1]:g}")
+        if any(b <= a for a, b in zip(ratios, ratios[1:])):
+            raise ModelError("tuning_ratio is not strictly rising, so the ring has no positive gain")
+        checked["tuning_v"] = volts
+        checked["tuning_ratio"] = ratios
+
+        if not 0 < checked["preset_v"] < checked["vdd"]:
+            raise ModelError(f"preset_v = {checked['preset_v']:g} is not inside the supply")
+        if volts[-1] > checked["vdd"]:
+            raise ModelError(f"tuning_v reaches {volts[-1]:g} V, above vdd")
+        unity = float(np.interp(NORMALISED_AT, volts, ratios))
+        if abs(unity - 1) > 0.02:
+            raise ModelError(f"tuning_ratio at {NORMALISED_AT} V is {unity:.4f}, not 1")
+        if checked["filter_c2"] >= checked["filter_c1"]:
+            raise ModelError(f"filter_c2 = {checked['filter_c2']:g} is not below filter_c1")
+        period = 1 / checked["reference_hz"]
+        if not checked["pfd_reset_s"] < checked["window_s"] < period / 2:
+            raise ModelError(f"window_s = {checked['window_s']:g} is not between pfd_reset_s "
+                             f"and half a reference period")
+
+        source = values.get("source", {})
+        if not isinstance(source, dict):
+            raise ModelError("source is not a table")
+        for name, value in checked.items():
+            object.__setattr__(self, name, value)
+        object.__setattr__(self, "source", dict(source))
+
+    @classmethod
+    def load(cls, path):
+        path = Path(path)
+        try:
+            values = tomllib.loads(path.read_text())
+        except OSError as error:
+            raise ModelError(f"can't read {path} ({error.strerror})") from None
+        except tomllib.TOMLDecodeError as error:
+            raise ModelError(f"{path} is not TOML ({error})") from None
+        try:
+            return cls(**values)
+        except ModelError as error:
+            raise ModelError(f"{path}: {error}") from None
+
+    def dump(self, path):
+        def number(value):
+            text = f"{value + 0.0:.9g}"
+            return text if any(mark in text for mark in ".en") else text + ".0"
+
+        lines = []
+        for item in fields(self):
+            if item.name == "source":
+                continue
+            value = getattr(self, item.name)
+            if isinstance(value, tuple):
+                text = "[" + ", ".join(number(entry) for entry in value) + "]"
+            elif isinstance(value, int):
+                text = str(value)
+            else:
+                text = number(value)
+            lines.append(f"{item.name} = {text}")
+        if self.source:
+            lines += ["", "[source]"]
+            for name, value in self.source.items():
+                lines.append(f"{name} = " + (f'"{value}"' if isinstance(value, str) else f"{value!r}"))
+        Path(path).write_text("\n".join(lines) + "\n")
+
+    @property
+    def period(self):
+        return 1 / self.reference_hz
+
+    def pump(self, code):
+        scale = (code + 1) / 2
+        return self.pump_up_a * scale, self.pump_dn_a * scale
+
+    def ratio(self, vctrl):
+        """Tuning curve, extended beyond its ends along the end segments."""
+        volts = np.asarray(self.tuning_v)
+        ratios = np.asarray(self.tuning_ratio)
+        vctrl = np.asarray(vctrl, dtype=float)
+        inside = np.interp(vctrl, volts, ratios)
+        low = ratios[0] + (vctrl - volts[0]) * (ratios[1] - ratios[0]) / (volts[1] - volts[0])
+        high = ratios[-1] + (vctrl - volts[-1]) * (ratios[-1] - ratios[-2]) / (volts[-1] - volts[-2])
+        value = np.where(vctrl < volts[0], low, np.where(vctrl > volts[-1], high, inside))
+        return np.maximum(value, 0.0)
+
+    def frequency(self, band, vctrl):
+        return self.band_hz[band] * self.ratio(vctrl)
+
+
+@dataclass(frozen=True)
+class Controls:
+    band: int = 8
+    pump_code: int = 1
+    pump_en: bool = False
+    preset: bool = True
+    divider_run: bool = False
+    divide: int = 12
+    ring_run: bool = False
+    reference: bool = True
+
+    def __post_init__(self):
+        if not isinstance(self.band, (int, np.integer)) or not 0 <= self.band < BANDS:
+            raise ModelError(f"band = {self.band!r} is not 0 to 15")
+        if not isinstance(self.pump_code, (int, np.integer)) or not 0 <= self.pump_code <= 3:
+            raise ModelError(f"pump_code = {self.pump_code!r} is not 0 to 3")
+        if self.divide not in (8, 12):
+            raise ModelError(f"divide = {self.divide!r} is not 8 or 12")
+
+
+@dataclass
+class Cycle:
+    feedback: list
+    aux: list
+    ref_edge: bool
+    win_up: bool
+    win_dn: bool
+    phase_error_s: float
+    vctrl: float
+    frequency_hz: float
+
+
+class Loop:
+    def __init__(self, params):
+        if not isinstance(params, Parameters):
+            raise ModelError("Loop needs a Parameters")
+        self.params = params
+        self.start = 0.0
+        self.v1 = params.preset_v
+        self.v2 = params.preset_v
+        self.phase = 0.0
+        self.ring_on = False
+        self.ring_ready = math.inf
+        self.divider_on = False
+        self.fb_level = False
+        self.fb_next = math.inf
+        self.aux_level = False
+        self.aux_next = 0.5 + params.aux_divide / 2
+        self.up = False
+        self.dn = False
+        self.up_time = None
+        self.dn_time = None
+        self.reset_at = None
+        self.dn_samples = []
+        self.controls = Controls()
+
+    def frequency(self, vctrl=None):
+        if not self.ring_on or self.start < self.ring_ready - EPS:
+            return 0.0
+        vctrl = self.v2 if vctrl is None else vctrl
+        return float(self.params.frequency(self.controls.band, vctrl))
+
+    # filter between events
+    def _filter(self, current, duration):
+        """v1 (C1) and v2 (vctrl) after a constant current into vctrl for duration."""
+        p = self.params
+        total = p.filter_c1 + p.filter_c2
+        tau = p.filter_r * p.filter_c1 * p.filter_c2 / total
+        mean = (p.filter_c1 * self.v1 + p.filter_c2 * self.v2) / total
+        differ = self.v2 - self.v1
+        final = current * p.filter_r * p.filter_c1 / total
+        duration = np.asarray(duration, dtype=float)
+        mean = mean + current * duration / total
+        differ = final + (differ - final) * np.exp(-duration / tau)
+        return mean - differ * p.filter_c2 / total, mean + differ * p.filter_c1 / total
+
+    def _advance(self, begin, end, current, running, preset):
+        """Move from begin to end (times within the period); return the first threshold crossed."""
+        span = end - begin
+        if span <= 0:
+            return None
+        targets = []
+        if running:
+            if self.divider_on:
+                targets.append(("feedback", self.fb_next))
+            targets.append(("aux", self.aux_next))
+        steps = max(1, math.ceil(span / SUBSTEP))
+        times = np.linspace(0.0, span, steps + 1)
+        if preset:
+            v1 = np.full_like(times, self.params.preset_v)
+            v2 = v1
+        else:
+            v1, v2 = self._filter(current, times)
+        if running:
+            rate = self.params.frequency(self.controls.band, np.clip(v2, 0, self.params.vdd))
+            cycles = np.concatenate([[0.0], np.cumsum((rate[1:] + rate[:-1]) / 2 * np.diff(times))])
+        else:
+            cycles = np.zeros_like(times)
+
+        first = None
+        for kind, target in targets:
+            needed = target - self.phase
+            if needed <= cycles[-1]:
+                k = int(np.searchsorted(cycles, needed))
+                k = max(k, 1)
+                fraction = (needed - cycles[k - 1]) / max(cycles[k] - cycles[k - 1], 1e-30)
+                when = max(times[k - 1] + fraction * (times[k] - times[k - 1]), 0.0)
+                if first is None or when < first[1]:
+                    first = (kind, when)
+
+        if first is not None:
+            span = first[1]
+        if preset:
+            self.v1 = self.v2 = self.params.preset_v
+        else:
+            v1, v2 = self._filter(current, span)
+            self.v1 = float(np.clip(v1, 0, self.params.vdd))
+            self.v2 = float(np.clip(v2, 0, self.params.vdd))
+        if first is not None:
+            self.phase = {"feedback": self.fb_next, "aux": self.aux_next}[first[0]]
+            return first[0], float(begin + first[1])
+        self.phase += float(np.interp(span, times, cycles))
+        return None
+
+    def cycle(self, controls, stretch_s=0.0):
+        """One reference period; stretch_s delays the next reference edge (a phase step)."""
+        if not isinstance(controls, Controls):
+            raise ModelError("cycle needs a Controls")
+        p = self.params
+        period = p.period + stretch_s
+        if not 0 < period < 2 * p.period:
+            raise ModelError(f"stretch_s = {stretch_s:g} is not within one reference period")
+        feedback = []
+        aux = []
+        error = math.nan
+        win_up = False
+        win_dn = False
+        self.controls = controls
+
+        # controls taken at the reference edge
+        if controls.ring_run and not self.ring_on:
+            self.ring_ready = self.start + p.ring_start_s
+        if not controls.ring_run:
+            self.ring_ready = math.inf
+        self.ring_on = controls.ring_run
+        if controls.divider_run and not self.divider_on:
+            self.fb_next = self.phase + controls.divide / 4
+        if not controls.divider_run:
+            if self.fb_level:
+                feedback.append((0.0, False))
+            self.fb_level = False
+            self.fb_next = math.inf
+        self.divider_on = controls.divider_run
+        if not controls.pump_en:
+            self.up = self.dn = False
+            self.reset_at = None
+            self.dn_samples = []
+        if controls.preset:
+            self.v1 = self.v2 = p.preset_v
+        up_current, dn_current = p.pump(controls.pump_code)
+
+        def pair_done(now):
+            nonlocal error
+            error = self.dn_time - self.up_time
+            self.reset_at = now + p.pfd_reset_s
+
+        # reference edge
+        if controls.reference and controls.pump_en and not self.up:
+            self.up = True
+            self.up_time = self.start
+            if self.dn:
+                pair_done(self.start)
+        up_sample = p.window_s if controls.reference else None
+
+        now = 0.0
+        while now < period:
+            fixed = [period]
+            if up_sample is not None:
+                fixed.append(up_sample)
+            if self.reset_at is not None:
+                fixed.append(self.reset_at - self.start)
+            if self.ring_on and self.ring_ready > self.start + now + EPS:
+                fixed.append(self.ring_ready - self.start)
+            fixed += [sample - self.start for sample in self.dn_samples]
+            stop = min(max(time, now) for time in fixed)
+
+            current = -p.leakage_a
+            if self.up:
+                current += up_current
+            if self.dn:
+                current -= dn_current
+            running = self.ring_on and self.ring_ready <= self.start + now + EPS
+            crossed = self._advance(now, stop, current, running, controls.preset)
+
+            if crossed is not None:
+                kind, now = crossed
+                if kind == "feedback":
+                    self.fb_level = not self.fb_level
+                    feedback.append((now, self.fb_level))
+                    self.fb_next += controls.divide / 2
+                    if self.fb_level and controls.pump_en:
+                        self.dn_samples.append(self.start + now + p.window_s)
+                        if not self.dn:
+                            self.dn = True
+                            self.dn_time = self.start + now
+                            if self.up:
+                                pair_done(self.start + now)
+                else:
+                    self.aux_level = not self.aux_level
+                    aux.append((now, self.aux_level))
+                    self.aux_next += p.aux_divide / 2
+                continue
+
+            now = stop
+            if up_sample is not None and now >= up_sample:
+                win_up = self.up
+                up_sample = None
+            if self.reset_at is not None and self.start + now >= self.reset_at - EPS:
+                self.up = self.dn = False
+                self.reset_at = None
+            due = [sample for sample in self.dn_samples if sample <= self.start + now + EPS]
+            if due:
+                win_dn = win_dn or self.dn
+                self.dn_samples = [sample for sample in self.dn_samples if sample not in due]
+
+        self.start += period
+        return Cycle(feedback=feedback, aux=aux, ref_edge=bool(controls.reference),
+                     win_up=bool(win_up), win_dn=bool(win_dn), phase_error_s=error,
+                     vctrl=self.v2, frequency_hz=self.frequency())
+
+    def settle_locked(self, band, divide, pump_code=1):
+        """Put the loop in lock at the static phase error, with the pump on and the preset off."""
+        p = self.params
+        vlock = lock_voltage(p, band, divide)
+        self.v1 = self.v2 = vlock
+        self.controls = Controls(band=band, pump_code=pump_code, pump_en=True, preset=False,
+                                 divider_run=True, divide=divide, ring_run=True)
+        self.ring_on = True
+        self.ring_ready = self.start
+        self.divider_on = True
+        self.up = self.dn = False
+        self.reset_at = None
+        self.dn_samples = []
+        offset = static_error(p, pump_code)
+        rate = float(p.frequency(band, vlock))
+        if offset >= 0:
+            self.fb_level = False
+            self.fb_next = self.phase + offset * rate
+        else:
+            # the feedback edge that leads has already set DN before this period
+            self.fb_level = True
+            self.fb_next = self.phase + divide / 2 + offset * rate
+            self.dn = True
+            self.dn_time = self.start + offset
+            self.dn_samples = [self.dn_time + p.window_s]
+        locked = self.controls
+        for _ in range(WARM_CYCLES):
+            self.cycle(locked)
+        return locked
+
+
+def filter_admittance(hertz, r, c1, c2):
+    s = 2j * np.pi * np.asarray(hertz, dtype=float)
+    return s * c2 + s * c1 / (1 + s * r * c1)
+
+
+def fit_filter(hertz, admittance):
+    """(R, C1, C2) of the filter whose admittance at vctrl best matches the measured one."""
+    hertz = np.asarray(hertz, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if hertz.ndim != 1 or hertz.shape != admittance.shape:
+        raise ModelError("frequencies and admittances differ in shape")
+    if hertz.size < 6:
+        raise ModelError(f"{hertz.size} admittance points, need 6")
+    if not (np.isfinite(hertz).all() and np.isfinite(admittance).all()):
+        raise ModelError("nan or inf among the admittance points")
+    if np.any(np.diff(hertz) <= 0) or hertz[0] <= 0:
+        raise ModelError("admittance frequencies do not rise from above zero")
+    omega = 2 * np.pi * hertz
+    if np.any(admittance.imag <= 0):
+        raise ModelError("the admittance is not capacitive at every point")
+
+    # start from the asymptotes: C1 + C2 at the lowest point, C2 and 1/R at the highest
+    total = admittance[0].imag / omega[0]
+    c2 = admittance[-1].imag / omega[-1]
+    conductance = admittance[-1].real
+    if not 0 < c2 < total or conductance <= 0:
+        raise ModelError("the admittance does not look like R in series with C1, C2 across")
+    guess = np.log([1 / conductance, total - c2, c2])
+
+    def residual(logs):
+        model = filter_admittance(hertz, *np.exp(logs))
+        error = (model - admittance) / np.abs(admittance)
+        return np.concatenate([error.real, error.imag])
+
+    result = least_squares(residual, guess, method="lm", xtol=1e-12, ftol=1e-12)
+    worst = np.max(np.abs(residual(result.x)))
+    if not result.success or worst > 0.02:
+        raise ModelError(f"the filter fit misses the admittance by {100 * worst:.1f} %")
+    return tuple(float(value) for value in np.exp(result.x))
+
+
+def static_error(params, pump_code=1):
+    """Feedback edge time against the reference that makes the net charge per cycle zero."""
+    up, dn = params.pump(pump_code)
+    reset = params.pfd_reset_s
+    drain = params.leakage_a * params.period
+    late = (dn * reset + drain) / up - reset
+    if late >= 0:
+        return late
+    return -((up * reset - drain) / dn - reset)
+
+
+def search(frequencies, divide, reference_hz):
+    """Band left by the binary search, MSB first, from each band's frequency at the preset
+    voltage; a count of 33 or more at the end takes one band slower."""
+    def count(band):
+        return math.floor(SEARCH_CYCLES * frequencies[band] / divide / reference_hz + 1e-9)
+
+    code = 0
+    for bit in (8, 4, 2, 1):
+        if count(code | bit) >= SEARCH_CYCLES:
+            code |= bit
+    if count(code) > SEARCH_CYCLES and code < BANDS - 1:
+        code += 1
+    return code
+
+
+def search_band(params, divide):
+    frequencies = [float(params.frequency(band, params.preset_v)) for band in range(BANDS)]
+    return search(frequencies, divide, params.reference_hz)
+
+
+def lock_voltage(params, band, divide):
+    target = divide * params.reference_hz
+    low, high = params.tuning_v[0], params.tuning_v[-1]
+
+    def offset(vctrl):
+        return float(params.frequency(band, vctrl)) - target
+
+    if offset(low) > 0 or offset(high) < 0:
+        raise ModelError(f"band {band} does not reach {target / 1e6:g} MHz between "
+                         f"{low:g} and {high:g} V")
+    return brentq(offset, low, high, xtol=1e-7)
+
+
+def tuning_gain(params, band, vctrl):
+    """Local Kvco in Hz/V."""
+    upper = float(params.frequency(band, vctrl + SLOPE_STEP))
+    lower = float(params.frequency(band, vctrl - SLOPE_STEP))
+    return (upper - lower) / (2 * SLOPE_STEP)
+
+
+def open_loop(params, divide, pump_code=1, band=None):
+    """Sampled open loop from the phase error (s) to the feedback edge advance (s)."""
+    band = search_band(params, divide) if band is None else band
+    vlock = lock_voltage(params, band, divide)
+    gain = tuning_gain(params, band, vlock)
+    up, dn = params.pump(pump_code)
+    current = (up + dn) / 2
+    r, c1, c2 = params.filter_r, params.filter_c1, params.filter_c2
+    period = params.period
+
+    # states v1, vctrl and feedback advance; one charge impulse at each reference edge
+    a = np.array([[-1 / (r * c1), 1 / (r * c1), 0.0],
+                  [1 / (r * c2), -1 / (r * c2), 0.0],
+                  [0.0, gain * period / divide, 0.0]])
+    b = np.array([[0.0], [1 / c2], [0.0]])
+    transition = expm(a * period)
+    system = control.ss(transition, transition @ b * current, [[0.0, 0.0, 1.0]], [[0.0]], period)
+    return control.minreal(control.ss2tf(system), tol=1e-9, verbose=False)
+
+
+def _response(loop, hertz, period):
+    return complex(loop(np.exp(2j * np.pi * hertz * period)))
+
+
+def crossover_hz(params, divide, pump_code=1, band=None):
+    loop = open_loop(params, divide, pump_code, band)
+    return _crossover(loop, params.period)
+
+
+def _crossover(loop, period):
+    nyquist = 0.5 / period
+    grid = np.geomspace(1e3, nyquist * 0.999, 400)
+    gains = np.array([abs(_response(loop, f, period)) for f in grid])
+    below = np.nonzero(gains < 1)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise ModelError("the open loop has no unity-gain crossing below half the reference")
+    k = below[0]
+    return brentq(lambda f: abs(_response(loop, f, period)) - 1, grid[k - 1], grid[k], xtol=1.0)
+
+
+def bandwidth_hz(params, divide, pump_code=1, band=None):
+    loop = open_loop(params, divide, pump_code, band)
+    period = params.period
+    nyquist = 0.5 / period
+
+    def closed(f):
+        value = _response(loop, f, period)
+        return abs(value / (1 + value)) - 1 / math.sqrt(2)
+
+    grid = np.geomspace(1e3, nyquist * 0.999, 400)
+    values = np.array([closed(f) for f in grid])
+    below = np.nonzero(values < 0)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise ModelError("the closed loop has no -3 dB point below half the reference")
+    k = below[0]
+    return brentq(closed, grid[k - 1], grid[k], xtol=1.0)
+
+
+def phase_margin_deg(params, divide, pump_code=1, band=None):
+    loop = open_loop(params, divide, pump_code, band)
+    period = params.period
+    crossing = _crossover(loop, period)
+    angle = math.degrees(np.angle(_response(loop, crossing, period)))
+    return 180.0 + angle if angle <= 0 else angle - 180.0
+
+
+def phase_step(params, band, divide, step_s, cycles, pump_code=1):
+    """Phase error per reference cycle after the reference is delayed by step_s, started in lock."""
+    loop = Loop(params)
+    locked = loop.settle_locked(band, divide, pump_code)
+    loop.cycle(locked, stretch_s=step_s)
+    return np.array([loop.cycle(locked).phase_error_s for _ in range(int(cycles))])

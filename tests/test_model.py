@@ -1,0 +1,262 @@
+import math
+from dataclasses import asdict
+from pathlib import Path
+
+import control
+import numpy as np
+import pytest
+
+from empex.model import (
+    Controls,
+    Loop,
+    ModelError,
+    Parameters,
+    bandwidth_hz,
+    filter_admittance,
+    fit_filter,
+    lock_voltage,
+    phase_margin_deg,
+    phase_step,
+    search,
+    search_band,
+    static_error,
+    tuning_gain,
+)
+
+CASES = Path(__file__).parent / "cases"
+NOMINAL = CASES / "model_nominal.toml"
+
+
+@pytest.fixture(scope="module")
+def nominal():
+    return Parameters.load(NOMINAL)
+
+
+def fields(params, **changes):
+    values = {name: value for name, value in asdict(params).items() if name != "source"}
+    values.update(changes)
+    return values
+
+
+def continuous(params, divide, current):
+    band = search_band(params, divide)
+    gain = tuning_gain(params, band, lock_voltage(params, band, divide))
+    r, c1, c2 = params.filter_r, params.filter_c1, params.filter_c2
+    s = control.tf("s")
+    impedance = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
+    loop = current * impedance * gain / (divide * s)
+    _, margin, _, _ = control.margin(loop)
+    return control.bandwidth(control.feedback(loop, 1)) / (2 * math.pi), margin
+
+
+# known answers
+
+def test_nominal_file_loads(nominal):
+    assert nominal.reference_hz == 62.5e6
+    assert len(nominal.band_hz) == 16
+    assert nominal.pump(1) == (20e-6, 20e-6)
+    assert nominal.pump(3) == pytest.approx((40e-6, 40e-6))
+
+
+def test_search_takes_one_band_slower_on_a_high_count(nominal):
+    # band 0101 counts 33 at 750 MHz, so the search moves on to 0110
+    assert search_band(nominal, 12) == 6
+    assert search([800e6] * 4 + [700e6] * 12, 12, 62.5e6) == 4
+
+
+def test_lock_voltage(nominal):
+    vlock = lock_voltage(nominal, 6, 12)
+    assert float(nominal.frequency(6, vlock)) == pytest.approx(750e6, rel=1e-6)
+    assert 0.9 < vlock < 1.0
+
+
+@pytest.mark.parametrize("divide", [12, 8])
+def test_sampled_loop_matches_continuous_hand_figure(nominal, divide):
+    # at 1/30 of the reference the sampling moves little, so the continuous loop is the answer
+    bandwidth, margin = continuous(nominal, divide, 20e-6)
+    assert 1.8e6 < bandwidth < 2.2e6
+    assert bandwidth_hz(nominal, divide) == pytest.approx(bandwidth, rel=0.03)
+    assert phase_margin_deg(nominal, divide) == pytest.approx(margin, abs=2.0)
+
+
+def test_pump_current_moves_bandwidth_and_margin(nominal):
+    doubled = Parameters(**fields(nominal, pump_up_a=40e-6, pump_dn_a=40e-6))
+    ratio = bandwidth_hz(doubled, 12) / bandwidth_hz(nominal, 12)
+    assert 1.6 < ratio < 2.2
+    assert phase_margin_deg(doubled, 12) < phase_margin_deg(nominal, 12) - 3
+    assert bandwidth_hz(nominal, 12, pump_code=3) == pytest.approx(bandwidth_hz(doubled, 12), rel=1e-6)
+
+
+def test_filter_fit_recovers_elements():
+    hertz = np.geomspace(10e3, 30e6, 18)
+    admittance = filter_admittance(hertz, 17.6e3, 26e-12, 1.6e-12)
+    assert fit_filter(hertz, admittance) == pytest.approx((17.6e3, 26e-12, 1.6e-12), rel=1e-4)
+    doubled = filter_admittance(hertz, 35.2e3, 26e-12, 1.6e-12)
+    assert fit_filter(hertz, doubled)[0] == pytest.approx(35.2e3, rel=1e-4)
+    swapped = filter_admittance(hertz, 17.6e3, 1.6e-12, 26e-12)
+    assert fit_filter(hertz, swapped)[1:] == pytest.approx((1.6e-12, 26e-12), rel=1e-4)
+
+
+def test_filter_fit_refuses_bad_input():
+    hertz = np.geomspace(10e3, 30e6, 18)
+    admittance = filter_admittance(hertz, 17.6e3, 26e-12, 1.6e-12)
+    with pytest.raises(ModelError, match="need 6"):
+        fit_filter(hertz[:4], admittance[:4])
+    broken = admittance.copy()
+    broken[5] = np.nan
+    with pytest.raises(ModelError, match="nan"):
+        fit_filter(hertz, broken)
+    with pytest.raises(ModelError, match="capacitive"):
+        fit_filter(hertz, admittance.conj())
+    with pytest.raises(ModelError, match="misses"):
+        fit_filter(hertz, admittance + 1j * 2 * np.pi * hertz * 5e-12 * (hertz > 1e6))
+
+
+# refused inputs
+
+def test_missing_parameter_is_named(nominal):
+    values = fields(nominal)
+    del values["filter_c1"]
+    with pytest.raises(ModelError, match="filter_c1"):
+        Parameters(**values)
+
+
+def test_out_of_range_parameter_is_named(nominal):
+    with pytest.raises(ModelError, match="pump_dn_a"):
+        Parameters(**fields(nominal, pump_dn_a=2e-3))
+    with pytest.raises(ModelError, match=r"band_hz\[3\]"):
+        Parameters(**fields(nominal, band_hz=nominal.band_hz[:3] + (-1.0,) + nominal.band_hz[4:]))
+    with pytest.raises(ModelError, match="tuning_ratio"):
+        Parameters(**fields(nominal, tuning_ratio=tuple(reversed(nominal.tuning_ratio))))
+    with pytest.raises(ModelError, match="filter_r"):
+        Parameters(**fields(nominal, filter_r="17.6k"))
+    with pytest.raises(ModelError, match="tuning_ratio at 0.9 V"):
+        Parameters(**fields(nominal, tuning_ratio=tuple(1.05 * r for r in nominal.tuning_ratio)))
+
+    # a preset away from 0.9 V, as vdd/2 gives at 1.89 V, is legal
+    assert Parameters(**fields(nominal, vdd=1.89, preset_v=0.945)).preset_v == 0.945
+
+
+def test_unknown_and_garbled_inputs_fail(nominal, tmp_path):
+    with pytest.raises(ModelError, match="pump_a"):
+        Parameters(**fields(nominal, pump_a=1.0))
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text(NOMINAL.read_text().replace("filter_r = 17.6e3", "filter_r = = 17.6e3"))
+    with pytest.raises(ModelError, match="not TOML"):
+        Parameters.load(garbled)
+    with pytest.raises(ModelError, match="can't read"):
+        Parameters.load(tmp_path / "absent.toml")
+    with pytest.raises(ModelError, match="divide"):
+        Controls(divide=10)
+    with pytest.raises(ModelError, match="band"):
+        Controls(band=16)
+
+
+def test_dump_and_load_agree(nominal, tmp_path):
+    path = tmp_path / "again.toml"
+    nominal.dump(path)
+    assert Parameters.load(path) == nominal
+
+
+def test_band_out_of_reach_fails(nominal):
+    with pytest.raises(ModelError, match="band 0"):
+        lock_voltage(nominal, 0, 12)
+
+
+# time domain
+
+@pytest.mark.parametrize("step", [500e-12, -500e-12])
+def test_phase_step_corrects_with_the_right_sign(nominal, step):
+    errors = phase_step(nominal, 6, 12, step, 200)
+
+    # a later reference leaves the feedback edge early, so the error is negative first
+    assert errors[0] == pytest.approx(-step, abs=5e-12)
+    assert np.sign(errors[1]) == -np.sign(step)
+    assert abs(errors[1]) < abs(errors[0])
+    assert abs(errors[12]) < 0.2 * abs(step)
+    assert np.all(np.abs(errors[-20:]) < 2e-12)
+
+
+def test_pump_mismatch_sets_static_error(nominal):
+    strong_dn = Parameters(**fields(nominal, pump_dn_a=21e-6))
+    errors = phase_step(strong_dn, 6, 12, 0.0, 60)
+    expected = static_error(strong_dn)
+    assert expected == pytest.approx(250e-12 * (21 / 20 - 1), rel=1e-6)
+    assert np.mean(errors[-20:]) == pytest.approx(expected, abs=1e-12)
+    strong_up = Parameters(**fields(nominal, pump_up_a=21e-6))
+    assert static_error(strong_up) < 0
+    assert np.mean(phase_step(strong_up, 6, 12, 0.0, 60)[-20:]) == pytest.approx(
+        static_error(strong_up), abs=1e-12)
+
+
+def test_lock_window_sees_both_signs(nominal):
+    loop = Loop(nominal)
+    locked = loop.settle_locked(6, 12)
+    quiet = loop.cycle(locked)
+    assert not quiet.win_up and not quiet.win_dn
+
+    early = Loop(nominal)
+    early.settle_locked(6, 12)
+    early.cycle(locked, stretch_s=3e-9)
+    cycle = early.cycle(locked)
+    assert cycle.phase_error_s < -2e-9
+    assert cycle.win_dn and not cycle.win_up
+
+    late = Loop(nominal)
+    late.settle_locked(6, 12)
+    late.cycle(locked, stretch_s=-3e-9)
+    cycle = late.cycle(locked)
+    assert cycle.phase_error_s > 2e-9
+    assert cycle.win_up and not cycle.win_dn
+
+
+def count_feedback(loop, controls, cycles):
+    return sum(sum(1 for _, level in loop.cycle(controls).feedback if level) for _ in range(cycles))
+
+
+def test_cold_start_reaches_lock_voltage(nominal):
+    loop = Loop(nominal)
+    assert loop.cycle(Controls()).frequency_hz == 0.0
+
+    # ring start in the preset band, then 16 aux_clk cycles
+    start = Controls(band=8, ring_run=True)
+    aux = []
+    for _ in range(40):
+        aux += [edge for edge in loop.cycle(start).aux if edge[1]]
+    assert len(aux) >= 16
+
+    # binary search by counting feedback edges over 32 reference cycles
+    code = 0
+    for bit in (8, 4, 2, 1):
+        loop.cycle(Controls(band=code | bit, ring_run=True))
+        counting = Controls(band=code | bit, ring_run=True, divider_run=True)
+        loop.cycle(counting)
+        loop.cycle(counting)
+        if count_feedback(loop, counting, 32) >= 32:
+            code |= bit
+    loop.cycle(Controls(band=code, ring_run=True))
+    counting = Controls(band=code, ring_run=True, divider_run=True)
+    loop.cycle(counting)
+    if count_feedback(loop, counting, 32) >= 33:
+        code += 1
+    assert code == search_band(nominal, 12)
+
+    # pull-in from the preset
+    run = Controls(band=code, ring_run=True, divider_run=True, pump_en=True, preset=False)
+    cycles = [loop.cycle(run) for _ in range(400)]
+    assert cycles[-1].vctrl == pytest.approx(lock_voltage(nominal, code, 12), abs=1e-3)
+    assert cycles[-1].frequency_hz == pytest.approx(750e6, rel=1e-3)
+    assert all(abs(cycle.phase_error_s) < 5e-12 for cycle in cycles[-16:])
+    assert not any(cycle.win_up or cycle.win_dn for cycle in cycles[-16:])
+    assert all(len(cycle.feedback) == 2 for cycle in cycles[-16:])
+
+
+def test_lost_reference_drives_vctrl_down(nominal):
+    loop = Loop(nominal)
+    locked = loop.settle_locked(6, 12)
+    vlock = loop.cycle(locked).vctrl
+    missing = Controls(**{**asdict(locked), "reference": False})
+    cycles = [loop.cycle(missing) for _ in range(3)]
+    assert all(not cycle.ref_edge for cycle in cycles)
+    assert cycles[-1].vctrl < vlock - 0.05
+    assert cycles[-1].win_dn
