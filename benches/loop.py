@@ -54,6 +54,8 @@ BASELINE_CYCLES = 4
 STEP = 500e-12
 AFTER_STEP = 20
 RELEASE = 10e-9
+RING_RELEASE = 0.1e-9
+START_PERIODS = 2
 PROBE_EDGE = 5e-9
 WHOLE_LEAST = 130
 WHOLE_TIME_CONSTANTS = 4.5
@@ -85,10 +87,10 @@ def band_bits(band):
     return {f"band{bit}": (band >> bit) & 1 for bit in (3, 2, 1, 0)}
 
 
-def ring_ic(vdd, prefix):
-    # a snapshot of the running ring, n_k 45 degrees behind n_(k-1), so it oscillates at once
-    values = [vdd * (0.5 + 0.4 * math.cos(math.pi * k / 4)) for k in range(8)]
-    return ".ic " + " ".join(f"v({prefix}n{k})={value:.3f}" for k, value in enumerate(values))
+def ring_release(vdd):
+    # the operating point is found with the ring held by resetn, because with a running-ring snapshot
+    # it does not converge at ff_n40C_1v89; the ring starts at RING_RELEASE
+    return pwl([(0, 0.0), (RING_RELEASE, 0.0), (RING_RELEASE + EDGE, vdd)])
 
 
 def pwl(points):
@@ -144,7 +146,7 @@ def ring_deck(bench, name, points):
     lines = [f"empex ring level with taps, buffers and dividers, {len(points)} runs (schematic)",
              bench.includes(),
              f"vdd vdd 0 {vdd}", "vground vss 0 0", "vtune vctrl 0 0.9",
-             f"vresetn resetn 0 {vdd}", f"vmode mode 0 {vdd}", f"vdiv_rstn div_rstn 0 {vdd}",
+             f"vresetn resetn 0 {ring_release(vdd)}", f"vmode mode 0 {vdd}", f"vdiv_rstn div_rstn 0 {vdd}",
              f"vout_en out_en 0 {vdd}", "vpreset preset 0 0", "vpump_en pump_en 0 0",
              "vpump_c1 pump_c1 0 0", f"vpump_c0 pump_c0 0 {vdd}",
              "vup up 0 0", f"vupb upb 0 {vdd}", "vdn dn 0 0", f"vdnb dnb 0 {vdd}"]
@@ -154,10 +156,11 @@ def ring_deck(bench, name, points):
               oscillator_lines(run="out_rstn")]
     lines += [f"c{phase} {phase} vss {LOAD}" for phase in PHASES]
     lines += divider_lines()
-    lines += [ring_ic(vdd, "xringtaps."), ".option method=trap klu",
+    lines += [".option method=trap klu",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for index, (band, voltage, rate, (settle, counted, steps, _)) in enumerate(points):
         period = 1 / rate
+        settle += START_PERIODS
         lines.append(f"alter vtune dc={voltage:.6f}")
         lines += [f"alter v{net} dc={vdd * bit}" for net, bit in band_bits(band).items()]
         lines += [f"tran 5p {(settle + counted + 2) * period:.9g} 0 {period / steps:.4g}",
@@ -167,6 +170,7 @@ def ring_deck(bench, name, points):
 
     frequencies = []
     for index, (band, voltage, rate, (settle, counted, _, tolerance)) in enumerate(points):
+        settle += START_PERIODS
         wave = bench.wave(f"{name}_{index}")
         stop = (settle + counted + 2) / rate
         if wave["time"][-1] < stop * (1 - 1e-6):
@@ -488,8 +492,8 @@ def settling_run(bench, ring, element, progress):
 
 def core_deck(bench, band, start_v, c1_node, reference, waves, stop, name, preset_until=None):
     vdd = bench.vdd
-    static = {"resetn": 1, "mode": 1, "pump_c1": 0, "pump_c0": 1, **band_bits(band)}
-    waves = dict(waves)
+    static = {"mode": 1, "pump_c1": 0, "pump_c0": 1, **band_bits(band)}
+    waves = {"resetn": ring_release(vdd), **waves}
     waves["preset"] = step_wave(vdd, preset_until, falling=True) if preset_until else step_wave(vdd)
     lines = [f"empex loop at /12 in band {band:04b}, every analog block on transistors (schematic)",
              bench.includes(),
@@ -501,8 +505,7 @@ def core_deck(bench, band, start_v, c1_node, reference, waves, stop, name, prese
     lines += [f"c{phase} {phase} 0 {LOAD}" for phase in PHASES]
     lines += [f"xin_{net} {net} 0 0 vlogic vlogic {net}_logic sky130_fd_sc_hd__buf_2"
               for net in ["ref_clk", "fb_clk", "aux_clk", "win_up", "win_dn", "bias_ok"]]
-    lines += [ring_ic(vdd, "xcore.xringtaps."),
-              f".ic v(vctrl)={start_v:.6f} v(xcore.xfilter.{c1_node})={start_v:.6f}",
+    lines += [f".ic v(vctrl)={start_v:.6f} v(xcore.xfilter.{c1_node})={start_v:.6f}",
               ".option method=trap klu"]
     vectors = ["v(ref_clk)", "v(fb_clk)", "v(xcore.tap0)", "v(vctrl)", "v(xcore.up)", "v(xcore.dn)",
                "i(vdd_ip)"] + [f"v({phase})" for phase in PHASES]
@@ -712,11 +715,16 @@ def split(bench):
     print(f"locked_cycles = {locked}")
     if not locked:
         raise BenchError("settling run: no locked cycle")
+    # an unsettled tail gives no static error, so its row fails, while the transistor run still
+    # reports the rows that it makes
     if static is None:
-        raise BenchError("settling run: the last 16 cycles are not settled, so there is no static error")
-    print("# settling run, behavioural ring and dividers (signed mean of the last 16 cycles "
-          f"{np.mean(errors[-16:]) * 1e12:+.1f} ps)")
-    print(f"phase_error_ps = {static * 1e12:.1f}")
+        message = "settling run: the last 16 cycles are not settled, so phase_error_ps is not printed"
+        print(f"# {message}")
+        print(f"loop: {message}", file=sys.stderr)
+    else:
+        print("# settling run, behavioural ring and dividers (signed mean of the last 16 cycles "
+              f"{np.mean(errors[-16:]) * 1e12:+.1f} ps)")
+        print(f"phase_error_ps = {static * 1e12:.1f}")
 
     signed = float(np.mean(errors[-16:]))
     run = transistor_run(bench, ring["band"], ring["lock"], element["c1_node"], signed,

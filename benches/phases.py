@@ -13,7 +13,7 @@ from empex.bench import Bench, BenchError, fail, oscillator_lines  # noqa: E402
 TARGET_HZ = 750e6
 SEARCH_CONTROL = 0.9
 SLOWER_BAND_COUNT = 33 / 32
-SEARCH = ((8, 36e-9), (0, 5e-9))
+SEARCH = ((8, 40e-9), (0, 5e-9))
 SEARCH_SETTLE = 0.8e-9
 SEARCH_PERIODS = 2
 SEARCH_STEP = 50e-12

@@ -235,7 +235,8 @@ def read_run(bench, name, stop):
 def start_times(bench):
     """Ring start-up on each supply ramp. A first run with resetn low finds when bias_ok rises,
     so that the run with the ring free stops a window after it and not at the end of the ramp."""
-    stops = [ramp * 1.2 for ramp in RAMPS]
+    # bias_ok can rise 250 ns after a fast ramp ends (ss 125 C), so the held run goes on 1 us past it
+    stops = [max(ramp * 1.2, ramp + 1e-6) for ramp in RAMPS]
     bench.run("vco_hold", start_deck(bench, "vco_hold", RAMPS, stops, held=True))
     releases = []
     for number, (ramp, stop) in enumerate(zip(RAMPS, stops)):
@@ -325,9 +326,16 @@ def main():
         control, kvco = measure.local_slope(controls, curve, TARGET_HZ, points=SLOPE_POINTS)
         power = float(np.interp(TARGET_HZ, curve, [slope[point][2] for point in added]))
 
-        starts = start_times(bench)
     except (BenchError, measure.MeasureError) as error:
         fail("vco", error)
+
+    # a ring that does not start leaves start_ns unprinted, so its row fails, while the tuning
+    # rows keep their figures
+    try:
+        starts, stuck = start_times(bench), None
+    except (BenchError, measure.MeasureError) as error:
+        starts, stuck = [], str(error)
+        print(f"vco: {error}", file=sys.stderr)
 
     print(f"# ring tuning at {corner}, schematic, each point settled from a running ring; "
           "MHz at vctrl " + " / ".join(f"{c} V" for c in CONTROLS))
@@ -355,7 +363,10 @@ def main():
 
     print(f"cover_low_mhz = {lower / 1e6:.1f}")
     print(f"cover_high_mhz = {upper / 1e6:.1f}")
-    print(f"start_ns = {max(start for *_, start in starts) * 1e9:.1f}")
+    if stuck is None:
+        print(f"start_ns = {max(start for *_, start in starts) * 1e9:.1f}")
+    else:
+        print(f"# ring start: {stuck}, so start_ns is not printed")
 
 
 if __name__ == "__main__":

@@ -24,8 +24,8 @@ First review
      - high
      - The pfd samples UP about 1 ns after the ref_clk edge and DN about 1 ns after the fb_clk edge
        (win_up, win_dn). Lock also needs a count of 32 ± 1.
-     - pfd cell (built). The logic bench case with a fast ring after the search and the model's
-       cold_start and relock come with the logic and the model (not built yet).
+     - pfd cell. The logic bench's case with a fast ring after the search, and cold_start and relock
+       from the model bench.
    * - R2
      - A beta-multiplier pump current goes as 1/(µR²) while the filter R moves by +19 % and -15 %, so the
        bandwidth reached 2.4 to 2.8 MHz at the slow corner.
@@ -38,48 +38,47 @@ First review
        reference absent at start-up or lost during a mode change was never flagged.
      - high
      - An aux divider (ring tap /16, reset only by bias_ok) clocks a second detector.
-     - auxdiv (built). The logic bench cases come with the logic (not built yet).
+     - auxdiv. The logic bench's cases with a reference absent at start-up and lost in lock.
    * - R4
      - With the reference gone DN stays on, and the ref_clk-domain pump enable could not clear, so vctrl
        fell to ground within 1 µs.
      - high
      - An fb_clk-domain detector clears pump_en and resets the pfd after 2 cycles with no ref_clk/2
        toggle. The pump's en input tri-states it and also clears the pfd.
-     - pump and pfd (built, en and rstn inputs). The logic case comes with the logic (not built yet).
+     - pump and pfd (en and rstn inputs). The logic bench's case of a reference lost in lock.
    * - R5
      - The output enable latches had no reset, so the ring's build-up could reach a phase.
      - high
      - resetn and bias_ok clear the enable retimers asynchronously.
-     - outbuf (built). enable_runts comes with the outputs bench (not built yet). The loop bench counts
+     - outbuf. enable_runts from the outputs bench. The loop bench counts
        runts on all phases over the closed-loop run.
    * - R6
      - The enable latch closed on the edge that opened the gate, so every offset violated some phase.
      - high
      - Two flip-flops on the falling edge of their own phase retime the enable.
-     - outbuf (built). enable_runts over 32 offsets comes with the outputs bench (not built yet).
+     - outbuf. enable_runts over 32 offsets from the outputs bench.
    * - R7
      - The vctrl preset through R and C1 settles in 458 ns, which took relock to 6.6 µs.
      - medium
      - The preset ties both C1's top plate and vctrl to a buffered 0.9 V.
-     - filter (built). relock and cold_start come with the model (not built yet).
+     - filter. relock and cold_start from the model bench.
    * - R8
      - The divider was released before the ring could have started, which could clear the band MSB
        wrongly.
      - medium
      - The divider is released after 16 aux_clk cycles.
-     - ring_start in the vco bench (built). The release order is checked by the logic bench (not built
-       yet).
+     - ring_start in the vco bench, and the logic bench's case on the divider's release.
    * - R9
      - lol was cleared by a read, and a host parking the address at 3 cleared it at once.
      - medium
      - lol is write-one-to-clear.
-     - The logic bench (not built yet).
+     - The logic bench's case with the address parked at 3.
    * - R10
      - The transistor loop bench overran its CPU budget and its settling window.
      - medium
      - The loop bench characterises the band in use only, presets vctrl within 20 mV of lock, and allows
        48 cycles to settle and 32 to hold. A corner over 30 minutes uses the two-run split.
-     - The loop bench (built); its CPU time is recorded in the datasheet.
+     - The loop bench, now with the two-run split at every corner; its CPU time is in the datasheet.
 
 Second review
 -------------
@@ -100,7 +99,7 @@ Second review
      - high
      - The fb_clk detector also sets lor, so every trip clears lock and leads to the normal search when
        the reference returns.
-     - Not built yet: the logic bench gets cases with gaps of 2 to 8 reference cycles in both modes.
+     - The logic bench's cases with gaps of 2 to 8 reference cycles in both modes.
    * - S2
      - The four-stage ring has a stable state with both outputs of each stage equal, alternating around
        the ring, which only the latches oppose.
@@ -120,14 +119,14 @@ Second review
        toggle, so lor is flagged with a good reference and never clears.
      - medium
      - The timeout is 16 aux_clk cycles, and return needs two toggles within it.
-     - Not built yet: the logic bench gets a case at the fastest aux_clk.
+     - The logic bench's case at the fastest aux_clk, band override 0000 included.
    * - S5
      - The plan both stopped and kept the phases on loss of reference, and on return the band could
        switch under live outputs.
      - medium
      - lor holds the output enable as it is. On return the outputs are disabled, the retimers are let
        stop every phase, and only then is vctrl preset and the search started.
-     - Not built yet: the logic bench checks the order on return.
+     - The logic bench's case on the order of stops on reference return.
 
 Review of the first closed loop
 -------------------------------

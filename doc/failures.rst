@@ -243,3 +243,108 @@ Kick fit during settling
 refbuf noise from a saturated output
    refbuf's noise read +30 dBc/Hz because its output is saturated below the trip point. Its noise is
    taken at the trigger node 5 mV below the trip, and the estimate fails when the gain there is under 1.
+
+Oscillator benches
+------------------
+
+Operating point at ff_n40C_1v89
+   With the new ring started from a running snapshot, or left running, the DC operating point did not
+   converge at the fast corner (gmin stepping failed, then "timestep too small"), so no deck that held
+   the oscillator ran there. The ring is now held through resetn while the operating point is found and
+   released at 0.1 ns, and every measurement starts 12 ring periods after the release. The held start
+   moved the typical phase spacing from 0.19° to 0.39°, almost all of it after ph4, and 40 settle periods
+   still give 0.32°, so the start itself leaves a small lasting skew.
+
+Sweep points after a vctrl step
+   The ring took over 17 periods to follow a step from 0.5 V to 0.9 V, so the two half-windows of a
+   point differed by 0.6 %. Each vco sweep run now holds one vctrl and steps only the band.
+
+Half-windows and the divide-by-3 load
+   A steady ring read up to 0.3 % between two-period half-windows, because the prescaler's divide-by-3
+   load gives tap 0 a three-cycle pattern. The half-windows are three periods each.
+
+Ring start on a slow ramp
+   On the 10 µs ramp full swing was judged against the final vdd while vdd was still 1.6 V, which read
+   201 ns. The thresholds are fractions of the instantaneous supply, and the hold is checked only above
+   half the final supply.
+
+Sizing run at ss
+   Band 1111 runs at 333 MHz at ss, and the 8 ns sizing window gave two edges. The sizing windows are 24
+   and 32 ns.
+
+Tuning points sized from 0.9 V
+   The 0.5 V point counted 12 periods where 14 were needed, because its run was sized from the 0.9 V
+   frequency. The model bench sweeps from slow to fast and sizes its first run from a short probe.
+
+Loop model
+----------
+
+Tuning check at the preset voltage
+   The model refused the fast-corner parameters, because it checked the tuning ratio at the preset
+   voltage (vdd/2, 0.945 V at ff), where the table is normalised at 0.9 V. The check is made at 0.9 V.
+
+Closed-loop bench
+-----------------
+
+Ring frequency against the time step
+   The ring's frequency moved with the time step (753.6 MHz at 40 steps a period, 755.4 MHz at 50, band
+   0100, tt), which moves lock by about 3 mV. Every ring and core run uses 50 steps a ring period.
+
+Behavioural feedback edges
+   A B-source fb_clk snapped to the reference's time grid at a 500 ps step limit. The settling run uses
+   an XSPICE oscillator with a kit buffer as its output stage.
+
+Held transistor ring as the bias load
+   Keeping the held transistor ring as the bias load made the settling run 4.4 times slower. Its bias
+   inputs are loaded by copies of its own input devices.
+
+Frequency creep in the transistor run
+   At ss the core's ring creeps about 930 ppm above the ring level's lock voltage over the first 100 ns,
+   longer than the ring level's 56 ns secant runs, so the error drifts from -24 to -120 ps before the
+   step and the comparison with the model reads 32.9 %. Longer secant runs and a pump-off lead-in are the
+   fix, not yet made.
+
+Crossings
+---------
+
+Filter preset at ss -40 °C 1.71 V
+   The preset takes 115 to 157 ns to come within 10 mV at ss -40 °C 1.71 V (design-aid deck), against
+   100 ns. The enable switch in series with the buffer's tail reference acts as a source follower with
+   0.96 V of gate drive, which limits the tail to 7.5 µA and the output stage to about 150 µA. This is
+   not mended yet. The switch must leave the follower position (a PMOS switch on the mirror side, or a
+   wider low-Vt device).
+
+Phases bench at ss -40 °C 1.71 V
+   The bench stops with no band at 750 MHz at 0.9 V (band 0000 runs at 734.5 MHz), where the controller
+   would accept band 0000 with a count of 31 and lock near 0.95 V. The bench must take band 0000 as the
+   controller does. Not mended yet.
+
+Loop bench at ff_n40C_1v89
+   The loop bench's ring runs and core runs started from a running-ring snapshot, and at ff the first
+   ring run spent 17 minutes in ngspice's transient operating point without an answer. The ring is held
+   by resetn during the operating point and released at 0.1 ns in every ring and core run, and the ring
+   runs settle two more periods.
+
+Settling-run scatter at tt
+   In the sign-off run the settling run at tt reached 138 locked cycles and a signed mean of about 5 ps,
+   but its last 16 cycles spread over 12.6 ps, against the 10 ps settle check, with errors scattered by
+   ±8 ps from cycle to cycle. The bench then stopped before the transistor run, so power and runts had
+   no figure. The static error now goes unprinted when the check fails, so its row fails, while the
+   transistor run still reports its rows. The cause of the scatter is not found yet.
+
+Ring start on a 1 µs ramp at ss
+   The vco bench's held run ended at 1.2 times the ramp, before bias_ok rose at ss 125 °C (about 250 ns
+   after the ramp), and the bench stopped. The held run goes on 1 µs past the ramp.
+
+Ring stuck after a supply ramp at ss 125 °C
+   In the vco bench's start-up runs at ss_125C_1v71 the hold devices keep n0 at 1.12 V and n4 at
+   0.24 V while run is low, and when bias_ok rises n0 and n4 fall together to about 0.28 V, with n1 at
+   1.26 V, and stay there on both the 1 µs and the 10 µs ramp. This is the equal-pair state that the
+   latches must prevent. The ring starts at tt and ff. Not mended yet: the latch strength against the
+   doubled heads and feet, and the bias state at release, are the first things to check.
+
+Loop bench secant at ff
+   At ff_n40C_1v89 the loop bench stopped after its first secant run, because the set of coarse tuning
+   points and points around lock that the secant merges does not rise monotonically. The bench does not
+   print the points around lock, so the pair at fault is not known. Not mended yet: the secant must use
+   points settled alike, and the bench must print them.

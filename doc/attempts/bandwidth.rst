@@ -1,0 +1,34 @@
+bandwidth and Kvco/f
+====================
+
+The loop gain Icp·R·Kvco is held by pumpref (Icp·R) and by the ring's degenerated converter with a fixed
+share I0 from pumpref (Kvco/f). The aim is Kvco/f of 0.4 per volt within ±15 % over corners and
+crossings. The figures below are local slopes through five points in band 0100 (design-aid decks,
+schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Kvco/f at lock (per volt)
+   * - 1
+     - I0·R1 of about 2 V as planned (R1 39.6 kΩ, I0 50 µA)
+     - 0.20 at tt
+   * - 2
+     - R1 13.2 kΩ
+     - 0.34 at tt
+   * - 3
+     - R1 11 kΩ
+     - tt 0.405, ss 0.364, ff 0.439, ss -40 °C 0.271, ff 125 °C 0.303
+   * - 4
+     - heads and feet doubled with their references
+     - tt 0.430, ss -40 °C 0.303, ff 125 °C 0.339
+   * - 5
+     - pumpref regulated at vdd/8 on half its resistor
+     - ss -40 °C 0.487, ff 125 °C 0.333
+
+With the last change Kvco/f at 0.98 V is 0.374 to 0.449 over tt, ss and ff and 0.329 to 0.479 with the
+crossings, and 0.283 to 0.555 over the lock points 0.82 to 1.14 V. The ring's frequency follows about
+I^0.44 (125 °C) to I^0.56 (-40 °C) of its stage current, where the plan took it as proportional, so
+I0·R1 had to be about 0.7 V, which leaves the dependence on the lock point.
