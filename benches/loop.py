@@ -237,7 +237,13 @@ def characterise_ring(bench, progress, secant_runs=True):
     if secant_runs:
         points.append((band, estimate, TARGET_HZ, PRECISE))
     found = ring_deck(bench, "ring_near", points)
-    secant = {**curve, **dict(zip(near, found))}
+    for v, frequency in zip(near, found):
+        say(f"# ring level, band {band:04b} at {v:.4f} V: {frequency / 1e6:.3f} MHz", progress)
+
+    # coarse points inside the span of the runs around lock are dropped, because their shorter
+    # settling can put them out of order with those runs
+    secant = {v: f for v, f in curve.items() if not min(near) <= v <= max(near)}
+    secant.update(zip(near, found))
     if not secant_runs:
         lock = measure.secant_voltage(secant, TARGET_HZ)
         volts = sorted(secant)

@@ -40,6 +40,8 @@ RAMPS = (1e-6, 10e-6)
 SOURCE_OHMS = 2.0
 START_WINDOWS = (50e-9, 250e-9)
 START_STEP = 20e-9
+FINE_STEP = 20e-12
+FINE_LEAD = 10e-9
 RING_NODES = [f"xringtaps.n{k}" for k in range(8)]
 
 
@@ -199,7 +201,15 @@ def slope_points(band, crossing):
     return [(band, round(centre + offset, 4)) for offset in offsets]
 
 
-def start_deck(bench, name, ramps, stops, held):
+def fine_points(window):
+    # breakpoints every FINE_STEP over the window, because the default step of a long ramp run
+    # jumps over the ring's release and can leave it in the equal-pair state (ss 125 C)
+    first, last = window
+    count = int((last - first) / FINE_STEP) + 1
+    return " ".join(["0 0"] + [f"{first + k * FINE_STEP:.6e} 0" for k in range(count)])
+
+
+def start_deck(bench, name, ramps, stops, held, windows=None):
     vdd = bench.vdd
     supply = [f"vsupply supply 0 pwl(0 0 {ramps[0]:.4g} {vdd})", f"rsupply supply vdd {SOURCE_OHMS:g}"]
     lines = circuit(bench, "vco start-up from the supply ramp", supply) + [""]
@@ -213,10 +223,14 @@ def start_deck(bench, name, ramps, stops, held):
     for band, bit in zip(("band3", "band2", "band1", "band0"), bits(PRESET_BAND)):
         lines.append(f"v{band} {band} {'vdd' if bit else '0'} 0")
     vectors = ["supply", "ok"] + ([] if held else ["run"] + [f"n{k}" for k in range(8)])
+    if windows:
+        lines += [f"vfine fine 0 pwl({fine_points(windows[0])})", "rfine fine 0 1meg"]
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for number, (ramp, stop) in enumerate(zip(ramps, stops)):
         if number:
             lines.append(f"alter vsupply pwl = [ 0 0 {ramp:.4g} {vdd} ]")
+            if windows:
+                lines.append(f"alter vfine pwl = [ {fine_points(windows[number])} ]")
         lines += [f"tran {START_STEP:.4g} {stop:.9g}", "let supply = v(vdd)", "let ok = v(bias_ok)"]
         if not held:
             lines += ["let run = v(ring_run)"] + [f"let n{k} = v({node})" for k, node in enumerate(RING_NODES)]
@@ -248,8 +262,9 @@ def start_times(bench):
 
     for attempt, window in enumerate(START_WINDOWS):
         stops = [release + window for release in releases]
+        windows = [(release - FINE_LEAD, stop) for release, stop in zip(releases, stops)]
         name = f"vco_start{attempt}"
-        bench.run(name, start_deck(bench, name, RAMPS, stops, held=False))
+        bench.run(name, start_deck(bench, name, RAMPS, stops, held=False, windows=windows))
         results, missing = [], None
         for number, (ramp, stop) in enumerate(zip(RAMPS, stops)):
             wave = read_run(bench, f"{name}_{number}", stop)

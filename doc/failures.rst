@@ -337,14 +337,16 @@ Ring start on a 1 µs ramp at ss
    after the ramp), and the bench stopped. The held run goes on 1 µs past the ramp.
 
 Ring stuck after a supply ramp at ss 125 °C
-   In the vco bench's start-up runs at ss_125C_1v71 the hold devices keep n0 at 1.12 V and n4 at
-   0.24 V while run is low, and when bias_ok rises n0 and n4 fall together to about 0.28 V, with n1 at
-   1.26 V, and stay there on both the 1 µs and the 10 µs ramp. This is the equal-pair state that the
-   latches must prevent. The ring starts at tt and ff. Not mended yet: the latch strength against the
-   doubled heads and feet, and the bias state at release, are the first things to check.
+   In the vco bench's start-up runs at ss_125C_1v71 n0 and n4 settled together near 0.28 V after
+   bias_ok rose, which looked like the equal-pair state. The run had no step limit, so ngspice took
+   steps of up to 30 ns through the release. With breakpoints every 20 ps from 10 ns before the release
+   to the end of the window the ring starts in 4.3 ns (1 µs ramp) and 5.0 ns (10 µs ramp) at
+   ss_125C_1v71 (start-up runs alone, schematic). The bench now places those breakpoints.
 
 Loop bench secant at ff
-   At ff_n40C_1v89 the loop bench stopped after its first secant run, because the set of coarse tuning
-   points and points around lock that the secant merges does not rise monotonically. The bench does not
-   print the points around lock, so the pair at fault is not known. Not mended yet: the secant must use
-   points settled alike, and the bench must print them.
+   At ff_n40C_1v89 the loop bench stopped after its first secant run, because its ring runs do not rise
+   monotonically: 717.4, 725.3, 748.5, 755.9 and 748.4 MHz at 0.844, 0.864, 0.884, 0.904 and 0.924 V.
+   The operating point there is reached only by ngspice's transient operating point, and the I0
+   low-pass (4.1 MΩ, 3.24 pF, about 13 µs) is the likely node that it leaves unsettled, since preset is
+   low in those runs and the bypass is open. Not mended yet: the ring runs can hold preset high, which
+   bypasses the low-pass without changing its DC level, and the core runs need the same care.

@@ -32,8 +32,8 @@ Figures are schematic, with the kit's junction areas and estimated wire loads; m
 sampled loop model with parameters from block runs at the same corner. No block is drawn yet, so no
 figure is extracted. The loop rows and the vco rows at ss are from single-bench `signoff sim` runs after
 the last bench changes, the rest from a whole sign-off run on a clean clone (`doc/datasheet.rst` names
-each run). The sign-off run does not pass yet: the ring does not start on a supply ramp at the slow
-corner, and the loop bench stops at the fast corner, so ring_start, lock and loop_runts miss there.
+each run). The sign-off run does not pass yet: the loop bench stops at the fast corner, so lock and
+loop_runts have no figure there.
 `doc/datasheet.rst` has every row, the crossings, the open faults and the CPU of each bench, and
 `signoff/pending` lists the rows that may stay open.
 
@@ -41,7 +41,7 @@ corner, and the loop bench stops at the fast corner, so ring_start, lock and loo
 |---|---|---|---|---|---|
 | band_cover_low | at most 480 MHz | 305.9 | no figure | 409.3 | vco bench, schematic |
 | band_cover_high | at least 780 MHz | 1034.4 | no figure | 1341.0 | vco bench, schematic |
-| ring_start | at most 200 ns | 4.2 | no figure (ring stuck) | 3.5 | vco bench, schematic |
+| ring_start | at most 200 ns | 4.2 | 5.0 (start-up runs alone) | 3.5 | vco bench, schematic |
 | bias_start | at most 500 ns | 0.0 | 0.0 | 0.0 | bias bench, schematic |
 | divider_top | at least 1.1 | 2.42 or more | 2.42 or more | 2.42 or more | divider bench, schematic |
 | divider_bottom | at most 350 MHz | 105 or less | 105 or less | 105 or less | divider bench, schematic |
