@@ -27,6 +27,8 @@ model's.
 The next attempt settles the secant runs for about 80 ring periods and adds about 100 ns with the pump
 off before the transistor run, about 350 s more CPU a corner.
 
-On the degenerated ring, with the ring held through the operating point, the loop bench gives 7.0 % at
-tt_027C_1v80 and 15.4 % at ss_125C_1v71 (``signoff sim``, schematic), both within the limit. At
-ff_n40C_1v89 the bench stops in its secant step, so the row has no figure there.
+On the degenerated ring, with the ring held through the operating point, the loop bench gave 7.0 % at
+tt_027C_1v80 and 15.4 % at ss_125C_1v71 (``signoff sim``, schematic). With the secant taken on the runs
+around lock alone it gives 6.2 % and 21.3 %, so the slow corner misses again by 1.3 points; the ring
+level's lock voltage moved by 0.02 mV between the two runs, which shows how sensitive the comparison is
+to the start. At ff_n40C_1v89 the bench stops in its secant step, so the row has no figure there.

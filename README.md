@@ -54,10 +54,10 @@ loop_runts have no figure there.
 | relock | at most 6 µs | 3.44 | 4.03 | 3.77 | model bench, RTL against the model |
 | jitter (estimate) | at most 15 ps at ss | | no figure (unmet) | | model bench |
 | lock_typical, lock | at least 32 cycles | 142 | 123 | no figure | loop bench, settling run, schematic |
-| static_phase_error | at most 120 ps | not settled (unmet) | 1.6 | no figure | loop bench, settling run, schematic |
+| static_phase_error | at most 120 ps | not settled (unmet) | 1.2 | no figure | loop bench, settling run, schematic |
 | loop_runts | 0 | 0 | 0 | no figure | loop bench, transistor run, schematic |
 | power | at most 12 mW at tt | 7.49 | | | loop bench, transistor run, schematic |
-| model_agreement | at most 20 % | 7.0 | 15.4 | no figure | loop bench, transistor run and model |
+| model_agreement | at most 20 % | 6.2 | 21.3 (unmet) | no figure | loop bench, transistor run and model |
 | logic_failures, logic_cases, logic_reset_unknowns | 0, at least 8, 0 | 0, 17, 0 | | | logic bench, RTL in Icarus |
 
 The whole transistor loop from the preset at the typical corner (`make loop`) locked with 120
