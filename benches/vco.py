@@ -203,7 +203,7 @@ def slope_points(band, crossing):
 
 def fine_points(window):
     # breakpoints every FINE_STEP over the window, because the default step of a long ramp run
-    # jumps over the ring's release and can leave it in the equal-pair state (ss 125 C)
+    # jumps over the ring's release, and at ss 125 C the run then read the ring as stuck
     first, last = window
     count = int((last - first) / FINE_STEP) + 1
     return " ".join(["0 0"] + [f"{first + k * FINE_STEP:.6e} 0" for k in range(count)])
