@@ -143,11 +143,13 @@ def divider_lines():
 def ring_deck(bench, name, points):
     """Ring frequencies at (band, vctrl, expected frequency, run setting) points, one transient each."""
     vdd = bench.vdd
+    # preset high bypasses the I0 low-pass, whose 13 us node the transient operating point that ff
+    # needs leaves unsettled; its DC level is the same either way
     lines = [f"empex ring level with taps, buffers and dividers, {len(points)} runs (schematic)",
              bench.includes(),
              f"vdd vdd 0 {vdd}", "vground vss 0 0", "vtune vctrl 0 0.9",
              f"vresetn resetn 0 {ring_release(vdd)}", f"vmode mode 0 {vdd}", f"vdiv_rstn div_rstn 0 {vdd}",
-             f"vout_en out_en 0 {vdd}", "vpreset preset 0 0", "vpump_en pump_en 0 0",
+             f"vout_en out_en 0 {vdd}", f"vpreset preset 0 {vdd}", "vpump_en pump_en 0 0",
              "vpump_c1 pump_c1 0 0", f"vpump_c0 pump_c0 0 {vdd}",
              "vup up 0 0", f"vupb upb 0 {vdd}", "vdn dn 0 0", f"vdnb dnb 0 {vdd}"]
     lines += [f"v{net} {net} 0 0" for net in band_bits(0)]

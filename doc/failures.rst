@@ -348,5 +348,8 @@ Loop bench secant at ff
    monotonically: 717.4, 725.3, 748.5, 755.9 and 748.4 MHz at 0.844, 0.864, 0.884, 0.904 and 0.924 V.
    The operating point there is reached only by ngspice's transient operating point, and the I0
    low-pass (4.1 MΩ, 3.24 pF, about 13 µs) is the likely node that it leaves unsettled, since preset is
-   low in those runs and the bypass is open. Not mended yet: the ring runs can hold preset high, which
-   bypasses the low-pass without changing its DC level, and the core runs need the same care.
+   low in those runs and the bypass is open. The ring runs now hold preset high, which bypasses the
+   low-pass without changing its DC level. At ff the tuning points then read 603.6, 677.6, 754.7, 827.2
+   and 894.5 MHz from 0.5 to 1.3 V (585.5 and 813.7 MHz at 0.5 and 1.1 V before), the secant converges
+   and the settling run holds 105 locked cycles (``signoff sim``, ff_n40C_1v89, schematic). The core
+   runs keep preset low, so their I0 node still comes from that operating point.
