@@ -352,4 +352,5 @@ Loop bench secant at ff
    low-pass without changing its DC level. At ff the tuning points then read 603.6, 677.6, 754.7, 827.2
    and 894.5 MHz from 0.5 to 1.3 V (585.5 and 813.7 MHz at 0.5 and 1.1 V before), the secant converges
    and the settling run holds 105 locked cycles (``signoff sim``, ff_n40C_1v89, schematic). The core
-   runs keep preset low, so their I0 node still comes from that operating point.
+   runs keep preset low, so their I0 node still comes from that operating point, and the transistor run
+   at ff stops because the ring does not make 12 periods in cycles 1 to 6. Not mended yet.

@@ -32,8 +32,9 @@ Figures are schematic, with the kit's junction areas and estimated wire loads; m
 sampled loop model with parameters from block runs at the same corner. No block is drawn yet, so no
 figure is extracted. The loop rows and the vco rows at ss are from single-bench `signoff sim` runs after
 the last bench changes, the rest from a whole sign-off run on a clean clone (`doc/datasheet.rst` names
-each run). The loop bench at the fast corner has run with its last change only through the settling run and
-the figures that the table shows.
+each run). The sign-off run does not pass yet: at the fast corner the loop bench's transistor run stops (its
+ring's I0 node is left unsettled by the operating point), so lock and loop_runts have no figure there.
+The 105 locked cycles at ff are from the settling run of that bench run.
 `doc/datasheet.rst` has every row, the crossings, the open faults and the CPU of each bench, and
 `signoff/pending` lists the rows that may stay open.
 
