@@ -9,7 +9,9 @@ from empex import measure  # noqa: E402
 from empex.bench import Bench, BenchError, fail, oscillator_lines  # noqa: E402
 
 FAST_CONTROL = 1.3
-RING_STEP = 40e-12
+# At 40 ps the solver rejected 30 % of its points on the ring's edges, which cost more than
+# the finer step does.
+RING_STEP = 20e-12
 RING_STOP = 22e-9
 RING_SETTLE = 10
 
@@ -43,7 +45,7 @@ def ring_deck(bench):
             "band0": 0, "pump_en": 0, "pump_c1": 0, "pump_c0": vdd, "up": 0, "upb": vdd,
             "dn": 0, "dnb": vdd, "mode": vdd, "div_rstn": vdd, "ref_clk": 0}
     lines = [f"empex divider bench, ring in band 0000 at {FAST_CONTROL} V (schematic)",
-             bench.includes(), ".option method=trap klu", "",
+             bench.includes(), bench.options(), "",
              f"vdd vdd 0 {vdd}", "vss vss 0 0", f"vctrl vctrl 0 {FAST_CONTROL}"]
     lines += [f"v{net} {net} 0 {level}" for net, level in idle.items()]
     lines += ["", "* run from resetn and bias_ok, as in the core",
@@ -86,7 +88,7 @@ def divider_deck(bench, frequency, mode):
     stop = float(f"{release + (SETTLE_PERIODS + OUTPUT_PERIODS + 1.3) * ratio * period:.4g}")
     step = period / STEPS_PER_PERIOD
     lines = [f"empex divider at {frequency / 1e6:.1f} MHz, mode {mode} (schematic)",
-             bench.includes(levels=False), ".option method=trap klu", "",
+             bench.includes(levels=False), bench.options(), "",
              f"vdd vdd 0 {vdd}", "vss vss 0 0", "",
              "* clock with real edges through a source impedance, into a ring tap",
              f"vclock source 0 pulse(0 {vdd} {period / 4:.4g} {edge:.4g} {edge:.4g} "

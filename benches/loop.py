@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from empex import measure  # noqa: E402
 from empex.bench import Bench, BenchError, oscillator_lines  # noqa: E402
-from empex.model import ModelError, Parameters, phase_step  # noqa: E402
+from empex.model import ModelError, Parameters, fit_start_state, step_from_state  # noqa: E402
 
 REFERENCE_HZ = 62.5e6
 PERIOD = 1 / REFERENCE_HZ
@@ -46,11 +46,12 @@ PRESET_CYCLES = 3
 SETTLING_TIME_CONSTANTS = 5
 SETTLING_CYCLES_LEAST = 150
 SETTLING_MAX_STEP = 500e-12
+FINE_CYCLES = 32
+FINE_STEP = 50e-12
 SHARPNESS = 20
 
 # transistor run
 LOCKED_BEFORE_STEP = 10
-BASELINE_CYCLES = 4
 STEP = 500e-12
 AFTER_STEP = 20
 RELEASE = 10e-9
@@ -74,6 +75,12 @@ CORE_PORTS = ("ref_in resetn band3 band2 band1 band0 mode pump_c1 pump_c0 pump_e
               "out_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ref_clk fb_clk aux_clk win_up win_dn "
               "bias_ok vctrl vdd vss")
 WHOLE_CORNER = "tt_027C_1v80"
+
+# the ring's I0 low-pass node (4.1 Mohm, 6.5 pF, about 13 us), which the transient operating point
+# that ff needs leaves unsettled; runs with preset low hold it at the mirror gate's DC level through
+# the operating point
+I0_LOWPASS = "xringtaps.xring.i0f"
+I0_MATCH_V = 1e-3
 
 
 def say(text, progress=None):
@@ -158,7 +165,7 @@ def ring_deck(bench, name, points):
               oscillator_lines(run="out_rstn")]
     lines += [f"c{phase} {phase} vss {LOAD}" for phase in PHASES]
     lines += divider_lines()
-    lines += [".option method=trap klu",
+    lines += [bench.options(),
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for index, (band, voltage, rate, (settle, counted, steps, _)) in enumerate(points):
         period = 1 / rate
@@ -349,6 +356,8 @@ def characterise_pump_and_filter(bench, lock, progress):
               ".control", "set num_threads=1",
               "op", "let iup = i(vtune)", "let rfilter = 0.1/i(vrbottom)",
               "echo \"pump_up = $&iup\"", "echo \"filter_r = $&rfilter\"",
+              f"let lowpass = v({I0_LOWPASS})", "let mirror = v(i0)", "echo \"i0_level = $&mirror\"",
+              "echo \"i0_lowpass = $&lowpass\"",
               "alter vup dc=0", f"alter vupb dc={vdd}", f"alter vdn dc={vdd}", "alter vdnb dc=0",
               "op", "let idn = -i(vtune)", "echo \"pump_dn = $&idn\"",
               "alter vdn dc=0", f"alter vdnb dc={vdd}",
@@ -359,7 +368,8 @@ def characterise_pump_and_filter(bench, lock, progress):
               ".endc", ".end"]
     text = bench.run(name, "\n".join(lines))
     values = {}
-    for key in ["pump_up", "pump_dn", "pump_leak", "filter_r", "filter_c1", "filter_c2"]:
+    for key in ["pump_up", "pump_dn", "pump_leak", "filter_r", "filter_c1", "filter_c2", "i0_level",
+                "i0_lowpass"]:
         found = re.findall(rf"^{key} = (\S+)", text, re.MULTILINE)
         if len(found) != 1:
             raise BenchError(f"{name}: no {key} in the log")
@@ -367,6 +377,11 @@ def characterise_pump_and_filter(bench, lock, progress):
     if not (values["pump_up"] > 0 and values["pump_dn"] > 0 and values["filter_r"] > 0
             and values["filter_c1"] > values["filter_c2"] > 0):
         raise BenchError(f"{name}: pump or filter values out of sense: {values}")
+    # the I0 low-pass carries no DC current, so its node sits at the mirror's gate in a true DC
+    # operating point; a larger gap says that the operating point is not settled
+    if abs(values["i0_lowpass"] - values["i0_level"]) > I0_MATCH_V:
+        raise BenchError(f"{name}: the I0 low-pass sits at {values['i0_lowpass']:.4f} V against the "
+                         f"mirror's {values['i0_level']:.4f} V")
     values["c1_node"] = c1_node
     say(f"# pump at {lock:.4f} V: up {values['pump_up'] * 1e6:.2f} uA, down "
         f"{values['pump_dn'] * 1e6:.2f} uA, off {values['pump_leak'] * 1e9:.3f} nA", progress)
@@ -445,10 +460,19 @@ def settling_deck(bench, ring, element, cycles):
               "* wire loads and logic inputs"]
     lines += [f"cw_{net} {net} vss 2f" for net in ["ref_clk", "fb_clk", "up", "upb", "dn", "dnb",
                                                    "win_up", "win_dn", "pump_en", "preset"]]
+
+    # The oscillator's phase is integrated over the analog time steps, and steps of up to
+    # SETTLING_MAX_STEP scattered the locked error by about 12 ps at tt. Breakpoints every
+    # FINE_STEP over the last cycles, where the static error is read, brought it to 2 ps.
+    fine = stop - FINE_CYCLES * PERIOD
+    count = int((stop - fine) / FINE_STEP) + 1
+    lines += ["* breakpoints over the cycles that the static error reads",
+              "vfine fine 0 pwl(0 0 " + " ".join(f"{fine + k * FINE_STEP:.6e} 0" for k in range(count)) + ")",
+              "rfine fine 0 1meg"]
     lines += [f"xin_{net} {net} 0 0 vlogic vlogic {net}_logic sky130_fd_sc_hd__buf_2"
               for net in ["ref_clk", "fb_clk", "win_up", "win_dn"]]
     lines += [f".ic v(vctrl)={PRESET_V} v(xfilter.{element['c1_node']})={PRESET_V}",
-              ".option method=trap klu"]
+              bench.options()]
     vectors = ["v(ref_clk)", "v(fb_clk)", "v(vctrl)", f"v(xfilter.{element['c1_node']})"]
     lines.append(".save " + " ".join(vectors))
     lines += [bench.control(f"tran 10p {stop:.9g} 0 {SETTLING_MAX_STEP:g}", vectors, "settling.txt"),
@@ -498,7 +522,7 @@ def settling_run(bench, ring, element, progress):
 
 # transistor runs of the whole core
 
-def core_deck(bench, band, start_v, c1_node, reference, waves, stop, name, preset_until=None):
+def core_deck(bench, band, start_v, element, reference, waves, stop, name, preset_until=None):
     vdd = bench.vdd
     static = {"mode": 1, "pump_c1": 0, "pump_c0": 1, **band_bits(band)}
     waves = {"resetn": ring_release(vdd), **waves}
@@ -513,8 +537,10 @@ def core_deck(bench, band, start_v, c1_node, reference, waves, stop, name, prese
     lines += [f"c{phase} {phase} 0 {LOAD}" for phase in PHASES]
     lines += [f"xin_{net} {net} 0 0 vlogic vlogic {net}_logic sky130_fd_sc_hd__buf_2"
               for net in ["ref_clk", "fb_clk", "aux_clk", "win_up", "win_dn", "bias_ok"]]
-    lines += [f".ic v(vctrl)={start_v:.6f} v(xcore.xfilter.{c1_node})={start_v:.6f}",
-              ".option method=trap klu"]
+    c1_node = element["c1_node"]
+    lines += [f".ic v(vctrl)={start_v:.6f} v(xcore.xfilter.{c1_node})={start_v:.6f} "
+              f"v(xcore.{I0_LOWPASS})={element['i0_level']:.6f}",
+              bench.options()]
     vectors = ["v(ref_clk)", "v(fb_clk)", "v(xcore.tap0)", "v(vctrl)", "v(xcore.up)", "v(xcore.dn)",
                "i(vdd_ip)"] + [f"v({phase})" for phase in PHASES]
     lines.append(".save " + " ".join(vectors))
@@ -523,13 +549,13 @@ def core_deck(bench, band, start_v, c1_node, reference, waves, stop, name, prese
     return "\n".join(lines)
 
 
-def probe_feedback(bench, band, start_v, c1_node, preset):
+def probe_feedback(bench, band, start_v, element, preset):
     """The fb_clk edge that the loop compares first, and the delay from the reference source to ref_clk."""
     vdd = bench.vdd
     stop = RELEASE + 2.5 * PERIOD
     reference = pwl([(0, 0.0), (PROBE_EDGE, 0.0), (PROBE_EDGE + EDGE, vdd)])
     waves = {"pump_en": step_wave(vdd), "div_rstn": step_wave(vdd, RELEASE), "out_en": step_wave(vdd)}
-    deck = core_deck(bench, band, start_v, c1_node, reference, waves, stop, "probe",
+    deck = core_deck(bench, band, start_v, element, reference, waves, stop, "probe",
                      preset_until=stop + 1e-9 if preset else None)
     wave = bench.run("probe", deck, stop=stop, data="probe")
     feedback = measure.edges(wave["time"], wave["v(fb_clk)"], vdd / 2)
@@ -543,10 +569,10 @@ def probe_feedback(bench, band, start_v, c1_node, preset):
     return float(feedback[1]), float(references[0] - PROBE_EDGE)
 
 
-def transistor_run(bench, band, start_v, c1_node, error, before, after, name, preset=False,
+def transistor_run(bench, band, start_v, element, error, before, after, name, preset=False,
                    progress=None):
     vdd = bench.vdd
-    compared_fb, delay = probe_feedback(bench, band, start_v, c1_node, preset)
+    compared_fb, delay = probe_feedback(bench, band, start_v, element, preset)
     compared = compared_fb - error
     first = compared - delay
     skipped = 0
@@ -558,7 +584,7 @@ def transistor_run(bench, band, start_v, c1_node, error, before, after, name, pr
     waves = {"pump_en": step_wave(vdd, release), "div_rstn": step_wave(vdd, RELEASE),
              "out_en": step_wave(vdd, compared - PERIOD / 2)}
     reference = reference_wave(vdd, first, stop, skipped + before)
-    deck = core_deck(bench, band, start_v, c1_node, reference, waves, stop, name,
+    deck = core_deck(bench, band, start_v, element, reference, waves, stop, name,
                      preset_until=release if preset else None)
     if progress is None:
         wave = bench.run(name, deck, stop=stop, data=name)
@@ -646,32 +672,34 @@ def model_parameters(ring, element, reset, bench):
                 "ring_start_s": "not measured here; the step response starts in lock"})
 
 
-def model_step(params, band, cycles):
-    moved = phase_step(params, band, DIVIDE, STEP, cycles, PUMP_CODE)
-    still = phase_step(params, band, DIVIDE, 0.0, cycles, PUMP_CODE)
-    return np.asarray(moved) - np.asarray(still)
-
-
 def compare_step(bench, run, ring, element, reset, progress):
+    """The model from the transistor run's own state against the transistor run over the step.
+    The core's ring creeps after its release (the floating plates of the off band capacitors
+    charge for hundreds of ns), so the run starts a little off its lock and drifts. The model is
+    given a vctrl offset and an equivalent drift current fitted to the cycles before the step, and
+    both runs are taken from their first cycle."""
     before = run["before"]
-    errors = run["errors"]
-    baseline = float(np.mean(errors[before - BASELINE_CYCLES:before]))
-    measured = errors[before:before + AFTER_STEP] - baseline
+    errors = run["errors"][:before + AFTER_STEP]
+    measured = errors[before:] - errors[0]
     try:
         params = model_parameters(ring, element, reset, bench)
         params.dump(bench.folder / "model_parameters.toml")
-        model = model_step(params, ring["band"], AFTER_STEP)
+        offset, drift = fit_start_state(params, ring["band"], DIVIDE, errors[:before], PUMP_CODE)
+        model = step_from_state(params, ring["band"], DIVIDE, STEP, before, AFTER_STEP, offset, drift,
+                                PUMP_CODE)
     except ModelError as error:
         raise BenchError(f"model: {error}") from None
-    say(f"# step response, transistor run less the mean of the {BASELINE_CYCLES} cycles before it (ps): "
-        + " ".join(f"{value * 1e12:.0f}" for value in measured), progress)
-    say("# step response, model with this bench's parameters (ps): "
-        + " ".join(f"{value * 1e12:.0f}" for value in model), progress)
+    say(f"# start state fitted to the {before} cycles before the step: vctrl offset "
+        f"{offset * 1e3:+.3f} mV, drift {drift * 1e9:+.1f} nA into the filter", progress)
+    say(f"# transistor run from its first cycle (ps): "
+        + " ".join(f"{value * 1e12:.0f}" for value in errors - errors[0]), progress)
+    say("# model from the fitted state (ps): "
+        + " ".join(f"{value * 1e12:.0f}" for value in model - model[0]), progress)
     correction = measure.step_correction(measured, -STEP)
     if correction <= 0:
         raise BenchError(f"transistor run: the error moves {correction * 1e12:.0f} ps away from "
                          "lock after the step, a correction of the wrong sign")
-    return measure.step_difference(model, measured, STEP), correction
+    return measure.step_difference(model[before:] - model[0], measured, STEP), correction
 
 
 def plot(path, errors, vctrl, locked, title):
@@ -735,7 +763,7 @@ def split(bench):
         print(f"phase_error_ps = {static * 1e12:.1f}")
 
     signed = float(np.mean(errors[-16:]))
-    run = transistor_run(bench, ring["band"], ring["lock"], element["c1_node"], signed,
+    run = transistor_run(bench, ring["band"], ring["lock"], element, signed,
                          LOCKED_BEFORE_STEP, AFTER_STEP, "transistor")
     report_transistor(bench, run, ring, element, "transistor run", LOCKED_BEFORE_STEP)
 
@@ -793,7 +821,7 @@ def whole(bench):
     cycles = max(WHOLE_LEAST, math.ceil(WHOLE_TIME_CONSTANTS * rc * REFERENCE_HZ))
     say(f"# whole loop: the transistor run from the preset, {cycles} cycles to settle, then "
         f"{AFTER_STEP} after a {STEP * 1e12:.0f} ps step", progress)
-    run = transistor_run(bench, ring["band"], PRESET_V, element["c1_node"], START_ERROR, cycles,
+    run = transistor_run(bench, ring["band"], PRESET_V, element, START_ERROR, cycles,
                          AFTER_STEP, "whole", preset=True, progress=progress)
     errors, periods = run["errors"], run["periods"]
     settling = errors[:cycles]

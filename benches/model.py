@@ -86,7 +86,7 @@ def circuit(bench, title, band, vctrl, resetn=None, extra=()):
     vdd = bench.vdd
     # trtol=20 leaves the step at the 50 a period that tmax sets instead of refining each edge;
     # at tt in band 0100 it moved the frequency by 0.01 % and saved a fifth of the points
-    lines = [title, bench.includes(), ".option method=trap klu trtol=20", "",
+    lines = [title, bench.includes(), bench.options() + " trtol=20", "",
              "* supplies and controls",
              f"vdd vdd 0 {vdd}", "vvss vss 0 0",
              f"vresetn resetn 0 {resetn or vdd}",

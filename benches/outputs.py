@@ -15,13 +15,20 @@ SOURCE_OHMS = 10
 RAMP = 50e-9
 BIAS_STOP = 1e-6
 BIAS_STEP = 1e-9
-RING_WAIT = 80e-9
-STARTUP_STEP = 500e-12
+RING_WAIT = 40e-9
+
+# The start-up run steps the ramp as the bias run does, because the instant that bias_ok rises
+# moved with the step in runs at tt with bypass=1 (362 ns at 0.5 ns, 381 ns at 0.2 ns, 389 ns at
+# 2 ns). The ring sets its own step once it runs.
+STARTUP_STEP = BIAS_STEP
 FULL_SWING_CYCLES = 5
 EDGE = 100e-12
 
+# At 25 steps a period the solver rejected a quarter of the toggle run's points, which cost more
+# than the finer step does.
+STEPS_PER_PERIOD = 50
+RING_STEP = 40e-12
 RING_STOP = 46e-9
-STEPS_PER_PERIOD = 25
 
 # the ring is held while ngspice finds its operating point and released at once, because with
 # the ring running, or started from a running snapshot, it does not converge at ff_n40C_1v89
@@ -42,7 +49,7 @@ def deck(bench, title, supply, enable, step, stop, data, resetn="vdd"):
         tie = f"vresetn resetn 0 pwl(0 0 {RELEASE:g} 0 {RELEASE + EDGE:g} {vdd})"
     else:
         tie = f"vtie_resetn resetn {resetn} 0"
-    lines = [title, bench.includes(), ".option method=trap klu", "",
+    lines = [title, bench.includes(), bench.options(), "",
              "* supply through its source resistance",
              f"vsupply supply 0 {supply}", f"rsource supply vdd {SOURCE_OHMS}", "vss vss 0 0", "",
              "* start-up state: preset on, pump off, preset band",
@@ -74,7 +81,7 @@ def ring_period(bench):
     # The outputs run, as they do for part of the toggle run, because their current through the
     # source resistance slows the ring by about 0.2 %.
     text = deck(bench, "empex outputs bench, ring period in the preset band (schematic)",
-                f"{bench.vdd}", f"{bench.vdd}", 40e-12, RING_STOP, "period", resetn="release")
+                f"{bench.vdd}", f"{bench.vdd}", RING_STEP, RING_STOP, "period", resetn="release")
     wave = bench.run("period", text, stop=RING_STOP, data="period")
     rising = measure.edges(wave["time"], wave["v(tap0)"], bench.vdd / 2)
     rising = rising[rising > RELEASE]

@@ -13,10 +13,15 @@ from empex.bench import Bench, BenchError, fail, oscillator_lines  # noqa: E402
 TARGET_HZ = 750e6
 SEARCH_CONTROL = 0.9
 SLOWER_BAND_COUNT = 33 / 32
-SEARCH = ((8, 40e-9), (0, 5e-9))
+# The fastest band runs first, so the periods skipped after the release take the least time, and
+# the preset band follows the switch. The lengths hold them down to 720 and 370 MHz, and with band
+# 0000 under 750 MHz no band reaches the target anyway.
+SEARCH = ((0, 21e-9), (8, 9e-9))
 SEARCH_SETTLE = 0.8e-9
 SEARCH_PERIODS = 2
-SEARCH_STEP = 50e-12
+# At 50 ps the solver rejected a third of its points on the ring's edges, which cost more than
+# the finer step does.
+SEARCH_STEP = 25e-12
 SWITCH = 100e-12
 
 # the ring is held while ngspice finds its operating point and released at once, because with
@@ -49,15 +54,15 @@ def held(changes, level):
     return pwl(points)
 
 
-def deck(bench, title, bands, control, step, stop, data):
+def deck(bench, title, bands, control, step, stop, data, enable=True):
     vdd = bench.vdd
-    lines = [title, bench.includes(), ".option method=trap klu", "",
+    lines = [title, bench.includes(), bench.options(), "",
              f"vdd vdd 0 {vdd}", "vss vss 0 0", f"vctrl vctrl 0 {pwl(control)}"]
     for k, net in enumerate(["band3", "band2", "band1", "band0"]):
         lines.append(f"v{net} {net} 0 {held(bands, lambda band: bits(band, vdd)[k])}")
     release = f"pwl(0 0 {RELEASE:g} 0 {RELEASE + SWITCH:g} {vdd})"
-    idle = {"resetn": release, "preset": 0, "out_en": vdd, "pump_en": 0, "pump_c1": 0, "pump_c0": vdd,
-            "up": 0, "upb": vdd, "dn": 0, "dnb": vdd, "mode": vdd, "div_rstn": vdd}
+    idle = {"resetn": release, "preset": 0, "out_en": vdd if enable else 0, "pump_en": 0, "pump_c1": 0,
+            "pump_c0": vdd, "up": 0, "upb": vdd, "dn": 0, "dnb": vdd, "mode": vdd, "div_rstn": vdd}
     lines += [f"v{net} {net} 0 {level}" for net, level in idle.items()]
     lines += ["", "* run from resetn and bias_ok, as in the core",
               "xclear resetn bias_ok vss vss vdd vdd run sky130_fd_sc_hd__and2_1",
@@ -80,8 +85,9 @@ def search(bench):
     one, taking the period as linear in the switched capacitance."""
     stop = sum(length for _, length in SEARCH)
     bands = [(sum(length for _, length in SEARCH[:index]), band) for index, (band, _) in enumerate(SEARCH)]
+    # the outputs stay disabled, as they do in the IP until lock
     text = deck(bench, "empex phases bench, band search (schematic)", bands, [(0, SEARCH_CONTROL)],
-                SEARCH_STEP, stop, "search")
+                SEARCH_STEP, stop, "search", enable=False)
     wave = bench.run("search", text, stop=stop, data="search")
     rising = measure.edges(wave["time"], wave["v(tap0)"], bench.vdd / 2)
     started = rising[rising > RELEASE]
@@ -100,7 +106,7 @@ def search(bench):
                              f"need {SEARCH_PERIODS}")
         frequencies.append((band, SEARCH_PERIODS / (inside[-1] - inside[-1 - SEARCH_PERIODS])))
         begin += length
-    (slow, slow_hz), (fast, fast_hz) = frequencies
+    (fast, fast_hz), (slow, slow_hz) = sorted(frequencies)
     period = 1 / fast_hz + (1 / slow_hz - 1 / fast_hz) * (np.arange(16) - fast) / (slow - fast)
     if np.any(period <= 0):
         raise BenchError("the band periods do not grow with the code")

@@ -21,7 +21,10 @@ FEWEST_STEPS = 30
 SETTLE_PERIODS = 10
 MEASURED_PERIODS = 6
 START_PERIODS = 25
-MARGIN = 1.1
+MARGIN = 1.05
+RETRY_MARGIN = 1.3
+# an operating point of the ring deck costs about as much as 200 time steps
+OPERATING_POINT_STEPS = 200
 TOLERANCE = 3e-3
 HOLD = 1e-9
 EDGE = 100e-12
@@ -29,8 +32,8 @@ CONTROL_EDGE = 0.5e-9
 
 # The sizing run knows no frequency yet. It gives each point a fixed time and a coarse step,
 # and only sizes the sweep, so it reads the second half of each point without a settle check.
-PROBE_POINTS = ((0, 1.3), (15, 1.3), (15, 0.5))
-PROBE_TIMES = (14e-9, 24e-9, 32e-9)
+PROBE_POINTS = ((0, 1.3), (15, 1.3), (15, 0.5), (0, 0.5))
+PROBE_TIMES = (14e-9, 24e-9, 32e-9, 16e-9)
 PROBE_STEP = 40e-12
 
 SLOPE_STEP = 0.05
@@ -40,8 +43,12 @@ RAMPS = (1e-6, 10e-6)
 SOURCE_OHMS = 2.0
 START_WINDOWS = (50e-9, 250e-9)
 START_STEP = 20e-9
-FINE_STEP = 20e-12
-FINE_LEAD = 10e-9
+HOLD_STEP = 5e-9
+HOLD_TAIL = 1e-6
+FINE_STEP = 200e-12
+FINE_LEAD = 20e-9
+FINE_SPAN = 40e-9
+FINE_AFTER = 10e-9
 RING_NODES = [f"xringtaps.n{k}" for k in range(8)]
 
 
@@ -50,7 +57,9 @@ def bits(band):
 
 
 def circuit(bench, title, supply):
-    lines = [title, bench.includes(), ".option method=trap klu", "", "* supplies"] + supply
+    # Device bypass stays off. At ff -40 C it held the ring's current at 6.5 mA in band 1111 at
+    # 1.3 V, where the full evaluation gives 3.7 mA, and the ring then stopped after 33 ns.
+    lines = [title, bench.includes(), bench.options(), "", "* supplies"] + supply
     lines += ["vring vdd vdd_ring 0", "vss vss 0 0", "",
               oscillator_lines(run="ring_run", out_rstn="ring_run", ring_supply="vdd_ring"), "",
               "* ring run from resetn and bias_ok",
@@ -115,7 +124,7 @@ def continuous_runs(bench, name, plans):
     lines = circuit(bench, "vco tuning from a running ring", [f"vsupply vdd 0 {vdd}"])
     lines += [""] + fixed_sources(vdd, 0, f"pwl(0 0 {HOLD:.4g} 0 {HOLD + EDGE:.4g} {vdd})")
     lines += [f"{source} {source[1:]} 0 pwl({value})" for source, value in sources[0].items()]
-    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=15"]
     for number, (_, segments, step) in enumerate(plans):
         if number:
             lines += [f"alter {source} pwl = [ {value} ]" for source, value in sources[number].items()]
@@ -141,58 +150,103 @@ def probe(bench):
 
 
 def sizes(found, points):
-    """Estimated period of each point from the sizing run. The period is taken as linear in the
-    band code, every band is given band 1111's span, and between the ends of the control range the
-    period is interpolated linearly, which errs long because it is convex in vctrl."""
-    fast = 1 / found[(0, 1.3)]
-    slow = 1 / found[(15, 1.3)]
-    span = found[(15, 1.3)] / found[(15, 0.5)]
-    return {(band, control): (fast + (slow - fast) * band / 15) * np.interp(control, [0.5, 1.3], [span, 1.0])
+    """Estimated period of each point from the sizing run. At each end of the control range the
+    period is taken as linear in the band code, and between the ends it is interpolated linearly,
+    which errs long because it is convex in vctrl."""
+    ends = [(1 / found[(0, control)], 1 / found[(15, control)]) for control in (0.5, 1.3)]
+    return {(band, control): float(np.interp(control, [0.5, 1.3],
+                                             [fast + (slow - fast) * band / 15 for fast, slow in ends]))
             for band, control in points}
 
 
-def measure_runs(bench, name, runs, periods):
-    """Settled frequency, half-window mismatch and ring power of every point. Each run starts its
-    ring from the hold, so its first point settles longer."""
-    plans = []
-    for points in runs:
-        lengths = [MARGIN * ((START_PERIODS if index == 0 else SETTLE_PERIODS) + MEASURED_PERIODS + 1)
-                   * periods[point] for index, point in enumerate(points)]
-        step = min(periods[point] for point in points) / STEPS_PER_PERIOD
-        plans.append((points, schedule(lengths), step))
-    waves = continuous_runs(bench, name, plans)
+def plan(points, periods, margin, settle=SETTLE_PERIODS):
+    lengths = [margin * ((START_PERIODS if index == 0 else settle) + MEASURED_PERIODS + 1)
+               * periods[point] for index, point in enumerate(points)]
+    return points, schedule(lengths), min(periods[point] for point in points) / STEPS_PER_PERIOD
 
-    found = {}
-    for wave, (points, segments, _) in zip(waves, plans):
-        for index, (point, segment) in enumerate(zip(points, segments)):
-            settle = START_PERIODS if index == 0 else SETTLE_PERIODS
-            found[point] = measure_point(wave, point, segment, settle, bench.vdd)
+
+def partition(points, periods):
+    """Split the points, in order of period, into continuous runs with the fewest estimated time
+    steps. A run steps at the rate of its fastest point, which goes first so that the settling
+    from the hold costs least, and each run pays for its operating point."""
+    order = sorted(points, key=lambda point: periods[point])
+    best = [0.0] + [np.inf] * len(order)
+    first = [0] * (len(order) + 1)
+    for end in range(1, len(order) + 1):
+        for start in range(end):
+            _, segments, step = plan(order[start:end], periods, MARGIN)
+            cost = best[start] + OPERATING_POINT_STEPS + segments[-1][2] / step
+            if cost < best[end]:
+                best[end], first[end] = cost, start
+    runs, end = [], len(order)
+    while end:
+        runs.insert(0, order[first[end]:end])
+        end = first[end]
+    return runs
+
+
+def measure_runs(bench, name, runs, periods, settle=SETTLE_PERIODS):
+    """Settled frequency, half-window mismatch, ring power and time points a period of every point.
+    Each run starts its ring from the hold, so its first point settles longer."""
+    plans = [plan(points, periods, MARGIN, settle) for points in runs]
+    found, short = read_points(continuous_runs(bench, name, plans), plans, bench.vdd, settle)
+    if not short:
+        return found
+
+    # A point that ran out of periods was sized from a wrong estimate. It gets one run of its own,
+    # sized from the edges that it did make.
+    retries = [plan([point], {point: period or RETRY_MARGIN * periods[point]}, RETRY_MARGIN)
+               for point, period in short.items()]
+    again, still = read_points(continuous_runs(bench, f"{name}_retry", retries), retries, bench.vdd)
+    if still:
+        point = next(iter(still))
+        raise BenchError(f"band {point[0]:04b} at {point[1]:.3f} V: too few periods after the change "
+                         "in its own run")
+    found.update(again)
     return found
 
 
-def measure_point(wave, point, segment, settle, vdd):
-    band, control = point
+def read_points(waves, plans, vdd, settle=SETTLE_PERIODS):
+    found, short = {}, {}
+    for wave, (points, segments, _) in zip(waves, plans):
+        for index, (point, segment) in enumerate(zip(points, segments)):
+            count = START_PERIODS if index == 0 else settle
+            rising = edges_after_change(wave, point, segment, vdd)
+            if rising.size < count + MEASURED_PERIODS + 1:
+                short[point] = float(np.diff(rising).mean()) if rising.size >= 3 else None
+            else:
+                found[point] = measure_point(wave, point, rising[count:count + MEASURED_PERIODS + 1], vdd)
+    return found, short
+
+
+def label(point):
+    return f"band {point[0]:04b} at {point[1]:.3f} V"
+
+
+def edges_after_change(wave, point, segment, vdd):
     _, changed, stop = segment
-    time, tap = wave["time"], wave["tap"]
-    label = f"band {band:04b} at {control:.3f} V"
     try:
-        rising = measure.edges(time, tap, vdd / 2)
-        rising = rising[(rising > changed) & (rising <= stop)]
-        if rising.size < settle + MEASURED_PERIODS + 1:
-            raise measure.MeasureError(f"{rising.size - 1} periods after the change, need {settle} "
-                                       f"to settle and {MEASURED_PERIODS} to measure")
-        # Six periods make two halves of three, because the prescaler's divide-by-3 load gives
-        # tap 0 a period pattern of three cycles that would otherwise read as drift.
-        window = rising[settle:settle + MEASURED_PERIODS + 1]
+        rising = measure.edges(wave["time"], wave["tap"], vdd / 2)
+    except measure.MeasureError as error:
+        raise BenchError(f"{label(point)}: {error}") from None
+    return rising[(rising > changed) & (rising <= stop)]
+
+
+def measure_point(wave, point, window, vdd):
+    # Six periods make two halves of three, because the prescaler's divide-by-3 load gives
+    # tap 0 a period pattern of three cycles that would otherwise read as drift.
+    time, tap = wave["time"], wave["tap"]
+    try:
         frequency, mismatch = measure.settled_frequency(time, tap, vdd / 2, start=window[0],
                                                         stop=window[-1], tolerance=TOLERANCE)
     except measure.MeasureError as error:
-        raise BenchError(f"{label}: {error}") from None
+        raise BenchError(f"{label(point)}: {error}") from None
     inside = (time >= window[0]) & (time <= window[-1])
-    if np.count_nonzero(inside) < FEWEST_STEPS * (window.size - 1):
-        raise BenchError(f"{label}: under {FEWEST_STEPS} time points a period")
+    steps = np.count_nonzero(inside) / (window.size - 1)
+    if steps < FEWEST_STEPS:
+        raise BenchError(f"{label(point)}: under {FEWEST_STEPS} time points a period")
     power = vdd * np.trapezoid(wave["iring"][inside], time[inside]) / (window[-1] - window[0])
-    return frequency, mismatch, power
+    return frequency, mismatch, power, steps
 
 
 def slope_points(band, crossing):
@@ -202,14 +256,16 @@ def slope_points(band, crossing):
 
 
 def fine_points(window):
-    # breakpoints every FINE_STEP over the window, because the default step of a long ramp run
-    # jumps over the ring's release, and at ss 125 C the run then read the ring as stuck
+    # Breakpoints every FINE_STEP around the release, because the default step of a long ramp run
+    # jumps over it, and at ss 125 C the run then read the ring as stuck. Once the ring runs, its
+    # own edges keep the step short. An alter of a source with about 500 breakpoints or more left
+    # the source as it was at ss, so the window is held to 300.
     first, last = window
     count = int((last - first) / FINE_STEP) + 1
     return " ".join(["0 0"] + [f"{first + k * FINE_STEP:.6e} 0" for k in range(count)])
 
 
-def start_deck(bench, name, ramps, stops, held, windows=None):
+def start_deck(bench, name, ramps, stops, held, windows=None, step=START_STEP):
     vdd = bench.vdd
     supply = [f"vsupply supply 0 pwl(0 0 {ramps[0]:.4g} {vdd})", f"rsupply supply vdd {SOURCE_OHMS:g}"]
     lines = circuit(bench, "vco start-up from the supply ramp", supply) + [""]
@@ -225,13 +281,15 @@ def start_deck(bench, name, ramps, stops, held, windows=None):
     vectors = ["supply", "ok"] + ([] if held else ["run"] + [f"n{k}" for k in range(8)])
     if windows:
         lines += [f"vfine fine 0 pwl({fine_points(windows[0])})", "rfine fine 0 1meg"]
-    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    # Time is written to 16 digits, because ngspice can accept steps under a femtosecond near a
+    # breakpoint, and at 11 digits those rows read as a repeated time.
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=15"]
     for number, (ramp, stop) in enumerate(zip(ramps, stops)):
         if number:
             lines.append(f"alter vsupply pwl = [ 0 0 {ramp:.4g} {vdd} ]")
             if windows:
                 lines.append(f"alter vfine pwl = [ {fine_points(windows[number])} ]")
-        lines += [f"tran {START_STEP:.4g} {stop:.9g}", "let supply = v(vdd)", "let ok = v(bias_ok)"]
+        lines += [f"tran {step:.4g} {stop:.9g}", "let supply = v(vdd)", "let ok = v(bias_ok)"]
         if not held:
             lines += ["let run = v(ring_run)"] + [f"let n{k} = v({node})" for k, node in enumerate(RING_NODES)]
         lines += [f"wrdata {name}_{number}.txt {' '.join(vectors)}", "destroy all"]
@@ -248,10 +306,13 @@ def read_run(bench, name, stop):
 
 def start_times(bench):
     """Ring start-up on each supply ramp. A first run with resetn low finds when bias_ok rises,
-    so that the run with the ring free stops a window after it and not at the end of the ramp."""
-    # bias_ok can rise 250 ns after a fast ramp ends (ss 125 C), so the held run goes on 1 us past it
-    stops = [max(ramp * 1.2, ramp + 1e-6) for ramp in RAMPS]
-    bench.run("vco_hold", start_deck(bench, "vco_hold", RAMPS, stops, held=True))
+    so that the run with the ring free is finely stepped around that time and stops a window
+    after it, not at the end of the ramp."""
+    # bias_ok can rise 250 ns after a fast ramp ends (ss 125 C), so the held run goes on 1 us past it.
+    # Its step is held to 5 ns, because at ff -40 C longer steps failed to converge so often that
+    # the run took 437 s of CPU against 170 s (both with device bypass on).
+    stops = [ramp + HOLD_TAIL for ramp in RAMPS]
+    bench.run("vco_hold", start_deck(bench, "vco_hold", RAMPS, stops, held=True, step=HOLD_STEP))
     releases = []
     for number, (ramp, stop) in enumerate(zip(RAMPS, stops)):
         wave = read_run(bench, f"vco_hold_{number}", stop)
@@ -262,7 +323,8 @@ def start_times(bench):
 
     for attempt, window in enumerate(START_WINDOWS):
         stops = [release + window for release in releases]
-        windows = [(release - FINE_LEAD, stop) for release, stop in zip(releases, stops)]
+        windows = [(release - FINE_LEAD, min(release + FINE_SPAN, stop))
+                   for release, stop in zip(releases, stops)]
         name = f"vco_start{attempt}"
         bench.run(name, start_deck(bench, name, RAMPS, stops, held=False, windows=windows))
         results, missing = [], None
@@ -274,11 +336,18 @@ def start_times(bench):
             # little before bias_ok reaches half the supply.
             try:
                 release = measure.release_time(time, wave["ok"], wave["supply"])
+                first, last = windows[number]
+                if not first <= release <= last - FINE_AFTER:
+                    # bias_ok has risen up to 25 ns later here than in the held run, so the next
+                    # attempt is stepped finely around the release found here
+                    releases[number] = release
+                    raise measure.MeasureError(f"bias_ok rose at {release * 1e6:.4f} us, outside the finely "
+                                               f"stepped {first * 1e6:.4f} to {last * 1e6:.4f} us")
                 hold = min(release, measure.release_time(time, wave["run"], wave["supply"]))
                 start = measure.ring_start(time, nodes, hold, 0.1, 0.9, supply=wave["supply"]) + hold - release
             except measure.MeasureError as error:
-                missing = f"start-up on a {ramp * 1e6:g} us ramp: {error}"
-                break
+                missing = missing or f"start-up on a {ramp * 1e6:g} us ramp: {error}"
+                continue
             results.append((ramp, release, float(np.interp(release, time, wave["supply"])), start))
         if missing is None:
             return results
@@ -321,13 +390,14 @@ def main():
     try:
         points = [(band, control) for band in BANDS for control in CONTROLS]
         periods = sizes(probe(bench), points)
-        runs = [[(band, control) for band in half] for control in CONTROLS for half in (BANDS[:8], BANDS[8:])]
+        runs = [run for control in CONTROLS
+                for run in partition([(band, control) for band in BANDS], periods)]
         table = measure_runs(bench, "vco_sweep", runs, periods)
         frequency = np.array([[table[(band, control)][0] for control in CONTROLS] for band in BANDS])
         lower, upper = measure.band_cover(frequency[:, 0], frequency[:, -1], TARGET_HZ)
 
-        # The band that reaches 750 MHz nearest the middle of its range. Its slope points each get
-        # a run of their own, because the ring takes well over ten periods to follow a step of vctrl.
+        # The band that reaches 750 MHz nearest the middle of its range. Its slope points share one
+        # run in rising order of vctrl, and each settles as long as a point started from the hold.
         choices = [(abs(np.interp(TARGET_HZ, frequency[band], CONTROLS) - PRESET_CONTROL), band)
                    for band in BANDS if frequency[band, 0] <= TARGET_HZ <= frequency[band, -1]]
         if not choices:
@@ -335,7 +405,7 @@ def main():
         band = min(choices)[1]
         added = slope_points(band, float(np.interp(TARGET_HZ, frequency[band], CONTROLS)))
         estimate = {point: 1 / np.interp(point[1], CONTROLS, frequency[band]) for point in added}
-        slope = measure_runs(bench, "vco_slope", [[point] for point in added], estimate)
+        slope = measure_runs(bench, "vco_slope", [added], estimate, settle=START_PERIODS)
         controls = [control for _, control in added]
         curve = [slope[point][0] for point in added]
         control, kvco = measure.local_slope(controls, curve, TARGET_HZ, points=SLOPE_POINTS)
@@ -364,6 +434,9 @@ def main():
         print(f"# band step at {value} V: {100 * steps[:, column].min():.1f} to "
               f"{100 * steps[:, column].max():.1f} %")
     print(f"# worst half-window disagreement {100 * worst:.3f} %, limit {100 * TOLERANCE:.1f} %")
+    fewest = min(value[3] for value in list(table.values()) + list(slope.values()))
+    print(f"# fewest time points a period in a measured window {fewest:.1f}, "
+          "sweep in runs of " + ", ".join(str(len(run)) for run in runs) + " points")
     print(f"# band {band:04b} reaches {TARGET_HZ / 1e6:.0f} MHz at {control:.3f} V, kvco "
           f"{kvco / 1e6:.0f} MHz/V, kvco/f {kvco / TARGET_HZ:.3f} per volt, local fit through "
           + ", ".join(f"{c:.2f}" for c in controls) + " V")

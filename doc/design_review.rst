@@ -209,8 +209,8 @@ ff 125 °C 1.71 V.
    * - T9
      - The oscillator sweep read band 1000 at tt 1.7 % fast because the ring was still settling.
      - medium
-     - Each point starts from a running-ring snapshot, settles 10 periods and fails when its two
-       half-windows differ by more than 0.3 %.
+     - Each point settles at least 10 periods after the ring's release or its last band change and
+       fails when its two half-windows differ by more than 0.3 %.
      - band_cover_low and band_cover_high.
    * - T10
      - Smaller bench faults: a fixed 222 ps runt width, a power window that accepted a stopped phase,

@@ -201,6 +201,17 @@ Kvco/f low at the hot corners and at ss -40 °C
 Instance name clash
    The I0 low-pass capacitor was first named C1, which the band bank already used. It is C121 and C122.
 
+Ring noise from the bias chain
+   The jitter estimate read 52.6 ps at ss, 51.8 ps of it from the flicker noise of the nbias diode and
+   pbias mirror references (W = 4.8 µm, L = 0.3 µm), which set all four stages' currents at once.
+   Longer references did far more than more area at the same W/L, but the feet must keep their
+   reference's length, and with their larger saturation voltage Kvco/f at ss fell by 12 to 16 %.
+   The references now carry three times the current at L = 1.2 µm with feet and heads at 3.3 times,
+   and part of the ring current moved from I0 to the converter (M10 3.6 times M9, M7 8.4 times M2),
+   which restores Kvco/f. The estimate is 14.1 ps in a design-aid run at ss. The nbias pole from vctrl
+   moved from 125 to 47 MHz and the bias branches draw about 0.7 mW more at tt
+   (``doc/attempts/jitter.rst``).
+
 Pump reference
 --------------
 
@@ -276,6 +287,51 @@ Tuning points sized from 0.9 V
    The 0.5 V point counted 12 periods where 14 were needed, because its run was sized from the 0.9 V
    frequency. The model bench sweeps from slow to fast and sizes its first run from a short probe.
 
+Ring stopped at ff with device bypass
+   With bypass = 1 in the vco bench's sizing run at ff -40 °C, bias_ok fell at 32 ns and the ring
+   current read 6.5 to 7 mA where full evaluation gives 3.65 mA. The same deck without bypass ran all its
+   sizing points. No deck uses bypass (see Device bypass below).
+
+Start-up runs of 28,000 steps
+   The 20 ps breakpoints over the whole start-up window cost about 4.7 time points each, because ngspice
+   cuts its step to a tenth after every breakpoint. Breakpoints every 200 ps from 5 ns before to 40 ns
+   after the held run's release estimate read 4.3 and 4.8 ns at ss in 82 s, against 288 s.
+
+Release estimate early
+   The held run's bias_ok rise came 17.5 to 25 ns before that of the finely stepped run (ss, 1 µs ramp:
+   1.2409 against 1.2584 µs). The window reaches 40 ns past the estimate, and the bench checks that the
+   release lies inside it, or repeats the run around the release it found.
+
+Held run slow at ff
+   At ff -40 °C the held run took 29 Newton iterations a step at a 20 ns step limit (437 s). A 5 ns limit
+   takes 174 s.
+
+Sweep sized from one band
+   Every band was given band 1111's span, so band 0000 at 0.5 V was sized 8.5 % long and got 33 steps a
+   period. The sizing run also measures band 0000 at 0.5 V, and the period is taken as linear in the
+   band code at each control voltage (0 to 3 % long).
+
+Repeated time rows
+   Breakpoints gave time steps under 1 fs (the smallest 0.65 as), and at the default digits those rows
+   read as repeated times, which the data reader rejects. Decks write time with 15 digits.
+
+Coarse step limits in the short benches
+   Step limits coarser than the ring's own edge step made the solver reject 27 to 35 % of time points
+   (phases search at 50 ps, divider ring at 40 ps, outputs toggle run at a 25th of a period). Limits of
+   25 ps, 20 ps and a 50th of a period give 12 to 24 % fewer iterations.
+
+Period from the start-up run
+   After a supply-ramp start the ring's frequency still moved by 0.37 % within 64 ns of bias_ok, so the
+   outputs bench can't time its enable toggles from that run. The period keeps its own run from a held
+   release.
+
+Start-up window missed at ss
+   In the vco bench at ss_125C_1v71 bias_ok rose 36 ns after the held run's estimate on the 1 µs ramp,
+   outside the finely stepped window of 5 ns before to 40 ns after it. The second attempt widened the
+   window to 500 breakpoints, and ngspice left the source of the 10 µs ramp's window as it was after its
+   alter (2 time points in the 40 ns before the release), so the ring was stepped over and read as stuck.
+   The window is 20 ns before to 40 ns after the estimate, with 300 breakpoints.
+
 Loop model
 ----------
 
@@ -301,8 +357,16 @@ Held transistor ring as the bias load
 Frequency creep in the transistor run
    At ss the core's ring creeps about 930 ppm above the ring level's lock voltage over the first 100 ns,
    longer than the ring level's 56 ns secant runs, so the error drifts from -24 to -120 ps before the
-   step and the comparison with the model reads 32.9 %. Longer secant runs and a pump-off lead-in are the
-   fix, not yet made.
+   step and the comparison with the model reads 32.9 %. A 320 ns ring-level run at ss (band 0001,
+   0.906 V, design-aid deck, schematic) shows the cause: the frequency rises from 749.97 MHz at 34 ns to
+   751.19 MHz at 290 ns and is still rising, while the floating bottom plates of the off band
+   capacitors (sw0_1, sw0_3) climb from 0.36 V to 0.46 V on average and every bias node stays within
+   2 mV. Each negative swing of the ring node pumps the floating plate up through the switch's drain
+   junction, and only leakage pulls it back, so it settles over microseconds. Weak pull-ups from each
+   plate (pfet W = 0.42 µm, L = 10 µm, gated by the band bit) were tried in a copy of the ring: their
+   channel capacitance loaded every node by about 36 fF each and the ring fell from 750 MHz to
+   547 MHz, so they were dropped. The loop bench now fits a vctrl offset and an equivalent drift current
+   to the cycles before the step and starts the model from that state.
 
 Crossings
 ---------
@@ -328,9 +392,11 @@ Loop bench at ff_n40C_1v89
 Settling-run scatter at tt
    In the sign-off run the settling run at tt reached 138 locked cycles and a signed mean of about 5 ps,
    but its last 16 cycles spread over 12.6 ps, against the 10 ps settle check, with errors scattered by
-   ±8 ps from cycle to cycle. The bench then stopped before the transistor run, so power and runts had
-   no figure. The static error now goes unprinted when the check fails, so its row fails, while the
-   transistor run still reports its rows. The cause of the scatter is not found yet.
+   ±8 ps from cycle to cycle. The XSPICE oscillator integrates its phase over the analog time steps,
+   and at the 500 ps step limit it scattered the locked error. Rerunning the same deck at tt gave a
+   spread of 7.4 ps with a 100 ps limit (282 s), 0.3 ps with reltol = 1e-4 (448 s), and 2.1 ps with
+   breakpoints every 50 ps over the last 24 cycles alone (304 s, against 116 s before). The settling run
+   now places 50 ps breakpoints over its last 32 cycles.
 
 Ring start on a 1 µs ramp at ss
    The vco bench's held run ended at 1.2 times the ramp, before bias_ok rose at ss 125 °C (about 250 ns
@@ -346,11 +412,23 @@ Ring stuck after a supply ramp at ss 125 °C
 Loop bench secant at ff
    At ff_n40C_1v89 the loop bench stopped after its first secant run, because its ring runs do not rise
    monotonically: 717.4, 725.3, 748.5, 755.9 and 748.4 MHz at 0.844, 0.864, 0.884, 0.904 and 0.924 V.
-   The operating point there is reached only by ngspice's transient operating point, and the I0
-   low-pass (4.1 MΩ, 3.24 pF, about 13 µs) is the likely node that it leaves unsettled, since preset is
-   low in those runs and the bypass is open. The ring runs now hold preset high, which bypasses the
-   low-pass without changing its DC level. At ff the tuning points then read 603.6, 677.6, 754.7, 827.2
-   and 894.5 MHz from 0.5 to 1.3 V (585.5 and 813.7 MHz at 0.5 and 1.1 V before), the secant converges
-   and the settling run holds 105 locked cycles (``signoff sim``, ff_n40C_1v89, schematic). The core
-   runs keep preset low, so their I0 node still comes from that operating point, and the transistor run
-   at ff stops because the ring does not make 12 periods in cycles 1 to 6. Not mended yet.
+   The operating point there is reached only by ngspice's transient operating point, which leaves the
+   I0 low-pass (4.1 MΩ, 3.24 pF, about 13 µs) unsettled while preset is low. The ring runs hold preset
+   high, which bypasses the low-pass without changing its DC level, and the core runs, which keep
+   preset low, hold the low-pass node at the mirror's DC level through the operating point with .ic.
+   That level comes from the pump and filter deck, where a true DC operating point puts both within
+   1 mV (1.1768 V at ff). The operating point of the core run then converges by gmin stepping, and the
+   transistor run at ff holds 12 ring periods in every cycle (``signoff sim``, ff_n40C_1v89, schematic).
+
+Device bypass
+   bypass = 1 cut a ring-level run at tt from 35.3 s to 27.8 s with the same time points. With the
+   previous solution as its first guess, the operating point of the next run in the same deck then
+   converged falsely: the ring at ss read 1.1 GHz at 0.7 V, where it runs near 680 MHz, and drifted
+   by 2 % within its window, and a held ring in the outputs bench settled with vdd near 0.9 V. No deck
+   uses bypass.
+
+refbuf noise in the wrong state
+   The noise estimate stopped at its refbuf step at ss, with a trigger-node gain of 7e-5 at 5 mV below
+   the rising trip. Below that trip the Schmitt trigger has two states, and the .noise operating point
+   took the one after the trip. A .nodeset of the trigger node at vdd selects the state before the trip,
+   where the gain is 2.7 at ss.

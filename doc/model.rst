@@ -59,6 +59,14 @@ where the ring reaches N times the reference in that band.
 period by the step so that every later reference edge comes ``step_s`` late, and returns the phase
 error of the following periods. A positive step therefore starts with an error near ``-step_s``.
 
+``step_from_state`` does the same from a start moved off lock: vctrl raised by ``offset_v`` and a
+current ``drift_a`` into the filter, which stands for a ring whose frequency creeps at a fixed control
+voltage, since a loop sees both as a frequency ramp. It returns the cycles before the step as well.
+``fit_start_state`` finds the offset and drift that make the model follow a run's cycles in lock, each
+series taken from its first cycle. The loop bench uses the two to compare the model with the transistor
+run from the same start. A band table whose frequency does not fall with the code is refused, because
+the search takes a higher code as a slower ring.
+
 The band search follows the controller: binary, MSB first, counting fb_clk edges over 32 reference
 cycles at the preset voltage, a count of 32 or more keeps the bit set, and a final count of 33 or more
 takes one band slower when there is one.

@@ -17,6 +17,28 @@ FATAL = re.compile(r"^\s*(error|fatal)|timestep too small|singular matrix|aborte
                    r"simulation interrupted|no such vector", re.IGNORECASE)
 
 
+# the first Newton pass of an operating point can meet a singular matrix, which the gmin
+# stepping that follows resolves
+RECOVERED = re.compile(r"^\s*Note: Dynamic gmin stepping completed")
+RECOVERY_LINES = 4
+
+
+def recovered(lines, index):
+    """A singular-matrix warning that the next lines show resolved by gmin stepping."""
+    if not lines[index].lstrip().startswith("Warning: singular matrix"):
+        return False
+    return any(RECOVERED.search(line) for line in lines[index + 1:index + 1 + RECOVERY_LINES])
+
+
+def first_fatal(output):
+    """The first line of an ngspice log that voids its run, or None."""
+    lines = output.splitlines()
+    for index, line in enumerate(lines):
+        if FATAL.search(line) and not recovered(lines, index):
+            return line.strip()
+    return None
+
+
 class BenchError(RuntimeError):
     pass
 
@@ -62,9 +84,18 @@ class Bench:
         lines.append(f".temp {self.temp:g}")
         return "\n".join(lines)
 
+    @staticmethod
+    def options():
+        """Transient options. Device bypass (bypass=1) cut a ring-level run by a fifth, but with the
+        previous solution as the first guess it let the operating point of the next run in the same
+        deck converge falsely (a ring at ss read 1.1 GHz where it runs at 680 MHz), so it stays off."""
+        return ".option method=trap klu"
+
     def control(self, analysis, vectors, data):
+        # numdgt=15 keeps the time points that ngspice places within a femtosecond of a breakpoint
+        # distinct in the written table
         return "\n".join([".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-                          analysis, "rusage all", f"wrdata {data} {' '.join(vectors)}", ".endc"])
+                          "set numdgt=15", analysis, "rusage all", f"wrdata {data} {' '.join(vectors)}", ".endc"])
 
     def run(self, name, text, stop=None, data=None):
         """Run one deck; a failed or short run raises. stop and data check the end of a transient."""
@@ -86,9 +117,9 @@ class Bench:
             self.timepoints[name] = int(found[-1])
         if result.returncode != 0:
             raise BenchError(f"{name}: ngspice exit {result.returncode}, see {log}")
-        for line in output.splitlines():
-            if FATAL.search(line):
-                raise BenchError(f"{name}: {line.strip()} (see {log})")
+        fatal = first_fatal(output)
+        if fatal is not None:
+            raise BenchError(f"{name}: {fatal} (see {log})")
         if data is not None:
             wave = self.wave(data)
             if stop is not None and wave["time"][-1] < stop * (1 - 1e-6):

@@ -105,6 +105,11 @@ class Parameters:
             if not BAND_LIMITS[0] <= value <= BAND_LIMITS[1]:
                 raise ModelError(f"band_hz[{k}] = {value:g} is outside "
                                  f"{BAND_LIMITS[0]:g} to {BAND_LIMITS[1]:g}")
+        # the binary search takes a higher code as a slower ring
+        rising = [k for k in range(1, BANDS) if bands[k] >= bands[k - 1]]
+        if rising:
+            raise ModelError(f"band_hz[{rising[0]}] = {bands[rising[0]]:g} is not below "
+                             f"band_hz[{rising[0] - 1}] = {bands[rising[0] - 1]:g}")
         checked["band_hz"] = bands
 
         volts = _series("tuning_v", values["tuning_v"], least=5)
@@ -629,3 +634,42 @@ def phase_step(params, band, divide, step_s, cycles, pump_code=1):
     locked = loop.settle_locked(band, divide, pump_code)
     loop.cycle(locked, stretch_s=step_s)
     return np.array([loop.cycle(locked).phase_error_s for _ in range(int(cycles))])
+
+
+def step_from_state(params, band, divide, step_s, before, after, offset_v=0.0, drift_a=0.0,
+                    pump_code=1):
+    """Phase error per cycle from lock with vctrl moved by offset_v and drift_a flowing into the
+    filter, before cycles, then the reference delayed by step_s, then after cycles. drift_a stands
+    for a ring whose frequency creeps at a fixed control voltage, which a loop sees as a ramp."""
+    if before < 1 or after < 1:
+        raise ModelError("step_from_state needs at least one cycle before and after the step")
+    loop = Loop(params)
+    locked = loop.settle_locked(band, divide, pump_code)
+    values = {item.name: getattr(params, item.name) for item in fields(params)}
+    values["leakage_a"] = params.leakage_a - drift_a
+    loop.params = Parameters(**values)
+    loop.v1 += offset_v
+    loop.v2 += offset_v
+    errors = [loop.cycle(locked).phase_error_s for _ in range(int(before))]
+    loop.cycle(locked, stretch_s=step_s)
+    errors += [loop.cycle(locked).phase_error_s for _ in range(int(after))]
+    return np.array(errors)
+
+
+def fit_start_state(params, band, divide, errors, pump_code=1):
+    """offset_v and drift_a that make the model's errors follow the given cycles in lock, each
+    taken from its first cycle."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 4 or not np.isfinite(errors).all():
+        raise ModelError("fit_start_state needs four or more finite errors")
+
+    def residual(x):
+        model = step_from_state(params, band, divide, 0.0, errors.size, 1, x[0] * 1e-3, x[1] * 1e-9,
+                                pump_code)[:errors.size]
+        return 1e12 * ((model - model[0]) - (errors - errors[0]))
+
+    # offset in mV, drift in nA; the differencing step must be larger than the model's resolution
+    fit = least_squares(residual, [0.0, 0.0], diff_step=[0.1, 0.1])
+    if not fit.success:
+        raise ModelError(f"no start state fits the errors ({fit.message})")
+    return float(fit.x[0] * 1e-3), float(fit.x[1] * 1e-9)

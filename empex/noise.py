@@ -376,7 +376,9 @@ def _refbuf_deck(bench):
         "empex refbuf input noise below its trip point (schematic)", bench.includes(levels=False), "",
         f"vdd vdd 0 {vdd}", "vss vss 0 0", "vin source 0 dc 0 ac 1", "rsource source ref_in 50",
         "xrefbuf ref_in ref_clk vdd vss refbuf", "xload ref_clk load vdd vss refbuf", "cw ref_clk 0 2f",
-        ".nodeset v(ref_clk)=0",
+        # below its rising trip the Schmitt trigger has two states; the one before the trip has
+        # the trigger node high, and without this hint .noise took the other (gain 7e-5 at ss)
+        f".nodeset v(ref_clk)=0 v(xrefbuf.trig)={vdd}",
         ".control", "set num_threads=1", "set sqrnoise", "set wr_singlescale", "set wr_vecnames",
         f"dc vin 0 {vdd} 0.001",
         f"meas dc trip when v(ref_clk)={vdd / 2:.4f} rise=1",

@@ -20,6 +20,8 @@ from empex.model import (
     search,
     search_band,
     static_error,
+    step_from_state,
+    fit_start_state,
     tuning_gain,
 )
 
@@ -175,6 +177,42 @@ def test_phase_step_corrects_with_the_right_sign(nominal, step):
     assert abs(errors[1]) < abs(errors[0])
     assert abs(errors[12]) < 0.2 * abs(step)
     assert np.all(np.abs(errors[-20:]) < 2e-12)
+
+
+def test_band_table_that_does_not_fall_is_refused(nominal):
+    bands = list(nominal.band_hz)
+    bands[3], bands[4] = bands[4], bands[3]
+    with pytest.raises(ModelError, match="band_hz"):
+        Parameters(**fields(nominal, band_hz=bands))
+
+
+def test_step_from_lock_matches_phase_step(nominal):
+    errors = step_from_state(nominal, 6, 12, 500e-12, 5, 30)
+    assert np.allclose(errors[5:], phase_step(nominal, 6, 12, 500e-12, 30), atol=1e-15)
+    assert np.all(np.abs(errors[:5] - errors[0]) < 1e-13)
+
+
+@pytest.mark.parametrize("offset, drift", [(2e-3, 0.0), (0.0, 30e-9)])
+def test_faster_start_leaves_feedback_early(nominal, offset, drift):
+    # a ring above its lock frequency, or creeping upward, brings fb_clk early
+    errors = step_from_state(nominal, 6, 12, 0.0, 6, 1, offset, drift)
+    assert errors[3] < errors[0] - 5e-12
+    slower = step_from_state(nominal, 6, 12, 0.0, 6, 1, -offset, -drift)
+    assert slower[3] > slower[0] + 5e-12
+
+
+@pytest.mark.parametrize("offset, drift", [(1.5e-3, -20e-9), (-1e-3, 40e-9)])
+def test_start_state_fit_recovers_offset_and_drift(nominal, offset, drift):
+    errors = step_from_state(nominal, 6, 12, 0.0, 10, 1, offset, drift)[:10]
+    found = fit_start_state(nominal, 6, 12, errors)
+    assert found[0] == pytest.approx(offset, abs=0.05e-3)
+    assert found[1] == pytest.approx(drift, abs=2e-9)
+
+
+@pytest.mark.parametrize("errors", [[0.0, 1e-12, 2e-12], [0.0, 1e-12, float("nan"), 0.0, 1e-12]])
+def test_start_state_fit_refuses_short_or_garbled_runs(nominal, errors):
+    with pytest.raises(ModelError):
+        fit_start_state(nominal, 6, 12, errors)
 
 
 def test_pump_mismatch_sets_static_error(nominal):

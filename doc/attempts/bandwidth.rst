@@ -32,3 +32,13 @@ With the last change Kvco/f at 0.98 V is 0.374 to 0.449 over tt, ss and ff and 0
 crossings, and 0.283 to 0.555 over the lock points 0.82 to 1.14 V. The ring's frequency follows about
 I^0.44 (125 °C) to I^0.56 (-40 °C) of its stage current, where the plan took it as proportional, so
 I0·R1 had to be about 0.7 V, which leaves the dependence on the lock point.
+
+The bias-chain change for the jitter row (``doc/attempts/jitter.rst``, attempt 16) moved part of the
+ring current from I0 to the converter and put the feet at L = 1.2 µm. In the model bench it gives lock
+in band 0011 at 0.864 V with Kvco/f 0.501 per volt at tt, band 0001 at 0.895 V with 0.376 at ss and band
+1000 at 0.960 V with 0.531 at ff, so the bandwidth is 2.59, 1.83 and 2.92 MHz (``signoff sim``, model
+bench, schematic block runs). The typical corner now misses 2.5 MHz as well. Before that change the
+figures were 2.25, 1.76 and 2.85 MHz. The spread from ss to ff, 1.60, fits inside the 1.67 that the
+1.5 to 2.5 MHz window allows, so a loop gain lowered by about 15 % (a smaller pump unit) would put the
+three corners at about 2.19, 1.55 and 2.47 MHz, inside the window with little margin. That is the next
+attempt. It was not made, because it needs the pump, model and loop benches again.

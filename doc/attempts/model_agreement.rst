@@ -23,12 +23,21 @@ model's.
      - a fitted constant drift given to the model
      - 35.0 % (the drift accelerates), reverted
      - loop bench, ss_125C_1v71, first ring, schematic
+   * - 3
+     - the model started from the transistor run's own state: a vctrl offset and a drift current into
+       the filter, fitted to the ten cycles before the step, both runs taken from their first cycle
+     - 13.8 % at ss_125C_1v71, 10.3 % at tt_027C_1v80
+     - loop bench (``signoff sim``), degenerated ring before its bias-chain change, schematic
 
-The next attempt settles the secant runs for about 80 ring periods and adds about 100 ns with the pump
-off before the transistor run, about 350 s more CPU a corner.
+On the degenerated ring, with the ring held through the operating point and the baseline of attempt 1,
+the loop bench gave 7.0 % at tt_027C_1v80 and 15.4 % at ss_125C_1v71 (``signoff sim``, schematic). With
+the secant taken on the runs around lock alone it gave 6.2 % and 21.3 %, so the comparison moved by six
+points for a 0.02 mV change of the ring level's lock voltage.
 
-On the degenerated ring, with the ring held through the operating point, the loop bench gave 7.0 % at
-tt_027C_1v80 and 15.4 % at ss_125C_1v71 (``signoff sim``, schematic). With the secant taken on the runs
-around lock alone it gives 6.2 % and 21.3 %, so the slow corner misses again by 1.3 points; the ring
-level's lock voltage moved by 0.02 mV between the two runs, which shows how sensitive the comparison is
-to the start. At ff_n40C_1v89 the bench stops in its secant step, so the row has no figure there.
+The drift comes from the ring itself. In a 320 ns ring-level run at ss (band 0001 at 0.906 V, design-aid
+deck) the frequency rose from 749.97 MHz at 34 ns to 751.19 MHz at 290 ns and was still rising, while the
+floating bottom plates of the off band capacitors climbed and every bias node stayed within 2 mV. A
+loop sees such a creep as a frequency ramp, and the model sees the same ramp from a current into the
+filter, so attempt 3 gives the model an offset and a drift current. On the errors of the run that gave
+21.3 %, the fit gave +2.29 mV and 36 nA out of the filter at ss and 15.0 %, and a fit of the offset
+alone gave 19.8 % at ss and 5.3 % at tt (design-aid script on that run's printed errors).

@@ -1,0 +1,35 @@
+from empex.bench import first_fatal
+
+RECOVERED = """early = 8.386268e-09
+Warning: singular matrix:  check node q.xbias.xq3#emitter
+
+Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+"""
+
+UNRECOVERED = """Warning: singular matrix:  check node vctrl
+
+Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true source stepping
+"""
+
+
+def test_clean_log_passes():
+    assert first_fatal("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n") is None
+
+
+def test_singular_matrix_resolved_by_gmin_stepping_passes():
+    assert first_fatal(RECOVERED) is None
+
+
+def test_singular_matrix_left_unresolved_fails():
+    assert first_fatal(UNRECOVERED).startswith("Warning: singular matrix")
+
+
+def test_singular_matrix_outside_a_warning_fails():
+    assert first_fatal("Error: singular matrix\nNote: Dynamic gmin stepping completed\n") is not None
+
+
+def test_stopped_transient_fails():
+    assert first_fatal("doAnalyses: TRAN:  Timestep too small\n") is not None

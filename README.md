@@ -30,41 +30,38 @@ from the same reference through a 10 kHz low-pass, so Kvco/f at lock stays near 
 
 Figures are schematic, with the kit's junction areas and estimated wire loads; model rows use the
 sampled loop model with parameters from block runs at the same corner. No block is drawn yet, so no
-figure is extracted. The loop rows and the vco rows at ss are from single-bench `signoff sim` runs after
-the last bench changes, the rest from a whole sign-off run on a clean clone (`doc/datasheet.rst` names
-each run). The sign-off run does not pass yet: at the fast corner the loop bench's transistor run stops (its
-ring's I0 node is left unsettled by the operating point), so lock and loop_runts have no figure there.
-The 105 locked cycles at ff are from the settling run of that bench run.
-`doc/datasheet.rst` has every row, the crossings, the open faults and the CPU of each bench, and
-`signoff/pending` lists the rows that may stay open.
+figure is extracted. Every figure is from `signoff sim` runs of the final benches on the final cells
+(`doc/datasheet.rst` names each run); the vco bench's ring start at ss is from its start-up step alone,
+after its breakpoint window was changed. `signoff/pending` lists the rows that are not met.
 
 | Row | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run |
 |---|---|---|---|---|---|
-| band_cover_low | at most 480 MHz | 305.9 | no figure | 409.3 | vco bench, schematic |
-| band_cover_high | at least 780 MHz | 1034.4 | no figure | 1341.0 | vco bench, schematic |
-| ring_start | at most 200 ns | 4.2 | 5.0 (start-up runs alone) | 3.5 | vco bench, schematic |
+| band_cover_low | at most 480 MHz | 294.4 | 228.8 | 409.1 | vco bench, schematic |
+| band_cover_high | at least 780 MHz | 1055.5 | 837.4 | 1397.0 | vco bench, schematic |
+| ring_start | at most 200 ns | 4.1 | 4.9 | 3.5 | vco bench, schematic |
 | bias_start | at most 500 ns | 0.0 | 0.0 | 0.0 | bias bench, schematic |
 | divider_top | at least 1.1 | 2.42 or more | 2.42 or more | 2.42 or more | divider bench, schematic |
 | divider_bottom | at most 350 MHz | 105 or less | 105 or less | 105 or less | divider bench, schematic |
-| phase_spacing | at most 4° | 0.28 | 0.41 | 0.27 | phases bench, schematic |
-| phase_spacing_mismatch | at most 4° | 6.01 (unmet) | | | phases bench, 20 seeds, schematic |
+| phase_spacing | at most 4° | 0.31 | 0.37 | 0.22 | phases bench, schematic |
+| phase_spacing_mismatch | at most 4° | 4.48 (unmet, 1 of 20) | | | phases bench, 20 seeds, schematic |
 | enable_runts, enable_toggles | 0, at least 32 | 0, 32 | 0, 32 | 0, 32 | outputs bench, schematic |
-| bandwidth | 1.5 to 2.5 MHz | 2.25 | 1.76 | 2.85 (unmet) | model bench, model |
-| phase_margin | at least 50° | 60.8 | 61.0 | 60.5 | model bench, model |
-| cold_start | at most 10 µs | 3.81 | 4.56 | 4.00 | model bench, RTL against the model |
-| relock | at most 6 µs | 3.44 | 4.03 | 3.77 | model bench, RTL against the model |
-| jitter (estimate) | at most 15 ps at ss | | no figure (unmet) | | model bench |
-| lock_typical, lock | at least 32 cycles | 142 | 123 | 105 | loop bench, settling run, schematic |
-| static_phase_error | at most 120 ps | not settled (unmet) | 1.2 | not settled (unmet) | loop bench, settling run, schematic |
-| loop_runts | 0 | 0 | 0 | no figure | loop bench, transistor run, schematic |
-| power | at most 12 mW at tt | 7.49 | | | loop bench, transistor run, schematic |
-| model_agreement | at most 20 % | 6.2 | 21.3 (unmet) | no figure | loop bench, transistor run and model |
+| bandwidth | 1.5 to 2.5 MHz | 2.59 (unmet) | 1.83 | 2.92 (unmet) | model bench, model |
+| phase_margin | at least 50° | 60.4 | 60.9 | 60.5 | model bench, model |
+| cold_start | at most 10 µs | 4.30 | 4.03 | 3.98 | model bench, RTL against the model |
+| relock | at most 6 µs | 3.93 | 3.49 | 3.39 | model bench, RTL against the model |
+| jitter (estimate) | at most 15 ps at ss | | 14.30 | | model bench, estimate |
+| lock_typical, lock | at least 32 cycles | 97 | 132 | 98 | loop bench, settling run, schematic |
+| static_phase_error | at most 120 ps | 2.1 | 3.3 | 1.1 | loop bench, settling run, schematic |
+| loop_runts | 0 | 0 | 0 | 0 | loop bench, transistor run, schematic |
+| power | at most 12 mW at tt | 8.11 | | | loop bench, transistor run, schematic |
+| model_agreement | at most 20 % | 10.1 | 9.5 | 10.9 | loop bench, transistor run and model |
 | logic_failures, logic_cases, logic_reset_unknowns | 0, at least 8, 0 | 0, 17, 0 | | | logic bench, RTL in Icarus |
 
-The whole transistor loop from the preset at the typical corner (`make loop`) locked with 120
-consecutive locked cycles, 5.1 ps of static error, no runt and 7.48 mW. The jitter estimate of a
-design-aid run at the slow corner is 55.7 ps rms, dominated by flicker noise in the ring's bias mirrors.
-The controller's OpenROAD flow, the reference spur and the divider's layout are not built yet.
+What sets the design apart is a loop gain held by ratios of like resistors and a ring whose shared bias
+is built against flicker noise: its long-channel references brought the jitter estimate at the slow
+corner from 58.0 ps to 14.3 ps. That change raised the ring's gain, so the bandwidth now misses 2.5 MHz
+at tt and ff. The whole CI takes about twice its 10,000 CPU-second budget. The controller's OpenROAD
+flow, the reference spur and the divider's layout are not built yet.
 
 ## Set-up and use
 
@@ -72,7 +69,8 @@ The project needs the tools of this machine image on the PATH: ngspice, xschem, 
 vvp), and `signoff`, the project's sign-off command. Two commands do all the set-up on a fresh machine.
 The first runs the main job, the whole closed loop on transistors from the preset at the typical corner.
 It prints a line at each stage and a progress line every minute, ends with the lock figures, writes
-`doc/plots/lock_tt.png`, and exits 0 whenever the loop locks (about 75 minutes and 4,400 s of CPU):
+`doc/plots/lock_tt.png`, and exits 0 whenever the loop locks (about 75 minutes and 4,400 s of CPU on the
+ring before its bias-chain change; not run since):
 
     make loop
 
