@@ -46,8 +46,8 @@ START_STEP = 20e-9
 HOLD_STEP = 5e-9
 HOLD_TAIL = 1e-6
 FINE_STEP = 200e-12
-FINE_LEAD = 20e-9
-FINE_SPAN = 40e-9
+FINE_LEAD = 60e-9
+FINE_SPAN = 60e-9
 FINE_AFTER = 10e-9
 RING_NODES = [f"xringtaps.n{k}" for k in range(8)]
 
@@ -258,8 +258,8 @@ def slope_points(band, crossing):
 def fine_points(window):
     # Breakpoints every FINE_STEP around the release, because the default step of a long ramp run
     # jumps over it, and at ss 125 C the run then read the ring as stuck. Once the ring runs, its
-    # own edges keep the step short. An alter of a source with about 500 breakpoints or more left
-    # the source as it was at ss, so the window is held to 300.
+    # own edges keep the step short. An alter of a source with about 500 breakpoints left the
+    # source as it was at ss, so each free run has a deck of its own.
     first, last = window
     count = int((last - first) / FINE_STEP) + 1
     return " ".join(["0 0"] + [f"{first + k * FINE_STEP:.6e} 0" for k in range(count)])
@@ -325,11 +325,12 @@ def start_times(bench):
         stops = [release + window for release in releases]
         windows = [(release - FINE_LEAD, min(release + FINE_SPAN, stop))
                    for release, stop in zip(releases, stops)]
-        name = f"vco_start{attempt}"
-        bench.run(name, start_deck(bench, name, RAMPS, stops, held=False, windows=windows))
         results, missing = [], None
         for number, (ramp, stop) in enumerate(zip(RAMPS, stops)):
-            wave = read_run(bench, f"{name}_{number}", stop)
+            # one deck a ramp, so that each breakpoint window is in its netlist and never altered
+            name = f"vco_start{attempt}_{number}"
+            bench.run(name, start_deck(bench, name, [ramp], [stop], held=False, windows=[windows[number]]))
+            wave = read_run(bench, f"{name}_0", stop)
             time = wave["time"]
             nodes = [wave[f"n{k}"] for k in range(8)]
             # The hold ends where the and gate passes run on, which its own threshold can put a
@@ -338,8 +339,8 @@ def start_times(bench):
                 release = measure.release_time(time, wave["ok"], wave["supply"])
                 first, last = windows[number]
                 if not first <= release <= last - FINE_AFTER:
-                    # bias_ok has risen up to 25 ns later here than in the held run, so the next
-                    # attempt is stepped finely around the release found here
+                    # bias_ok has risen from 24 ns earlier to 36 ns later here than in the held
+                    # run at ss, so the next attempt is stepped finely around the release found here
                     releases[number] = release
                     raise measure.MeasureError(f"bias_ok rose at {release * 1e6:.4f} us, outside the finely "
                                                f"stepped {first * 1e6:.4f} to {last * 1e6:.4f} us")

@@ -330,7 +330,11 @@ Start-up window missed at ss
    outside the finely stepped window of 5 ns before to 40 ns after it. The second attempt widened the
    window to 500 breakpoints, and ngspice left the source of the 10 µs ramp's window as it was after its
    alter (2 time points in the 40 ns before the release), so the ring was stepped over and read as stuck.
-   The window is 20 ns before to 40 ns after the estimate, with 300 breakpoints.
+   A window of 20 ns before to 40 ns after with 300 breakpoints then missed in a clean-clone run, where
+   bias_ok rose 24 ns before the estimate of the second attempt. The release moves by tens of
+   nanoseconds with the time steps, because bias_ok's comparator meets a slowly rising supply. Each
+   free run now has a deck of its own, with its window of 60 ns either side of the estimate in the
+   netlist and never altered.
 
 Loop model
 ----------
