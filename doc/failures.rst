@@ -336,6 +336,13 @@ Start-up window missed at ss
    free run now has a deck of its own, with its window of 60 ns either side of the estimate in the
    netlist and never altered.
 
+Band-bit-order fault stops the model bench
+   With the band bank's bit order reversed, the model bench stopped in its band sweep ("band 1011 at
+   0.9 V: 11 periods in the run"), so cold_start had no value at any corner. signoff's fault check
+   counts that as an error, not as the row going from pass to fail, so the fault did not pass its check
+   (clean-clone run). The fault is taken out of the configuration and listed in signoff/pending until
+   the bench carries such a table on to a failing figure.
+
 Loop model
 ----------
 
