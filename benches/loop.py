@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from empex import measure  # noqa: E402
-from empex.bench import Bench, BenchError, oscillator_lines  # noqa: E402
+from empex.bench import Bench, BenchError, breakpoints, oscillator_lines  # noqa: E402
 from empex.model import ModelError, Parameters, fit_start_state, step_from_state  # noqa: E402
 
 REFERENCE_HZ = 62.5e6
@@ -464,10 +464,8 @@ def settling_deck(bench, ring, element, cycles):
     # The oscillator's phase is integrated over the analog time steps, and steps of up to
     # SETTLING_MAX_STEP scattered the locked error by about 12 ps at tt. Breakpoints every
     # FINE_STEP over the last cycles, where the static error is read, brought it to 2 ps.
-    fine = stop - FINE_CYCLES * PERIOD
-    count = int((stop - fine) / FINE_STEP) + 1
     lines += ["* breakpoints over the cycles that the static error reads",
-              "vfine fine 0 pwl(0 0 " + " ".join(f"{fine + k * FINE_STEP:.6e} 0" for k in range(count)) + ")",
+              f"vfine fine 0 pwl({breakpoints(stop - FINE_CYCLES * PERIOD, stop, FINE_STEP)})",
               "rfine fine 0 1meg"]
     lines += [f"xin_{net} {net} 0 0 vlogic vlogic {net}_logic sky130_fd_sc_hd__buf_2"
               for net in ["ref_clk", "fb_clk", "win_up", "win_dn"]]

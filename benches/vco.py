@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from empex import measure  # noqa: E402
-from empex.bench import Bench, BenchError, fail, oscillator_lines  # noqa: E402
+from empex.bench import Bench, BenchError, breakpoints, fail, oscillator_lines  # noqa: E402
 
 BANDS = range(16)
 CONTROLS = (0.5, 1.3)
@@ -260,9 +260,7 @@ def fine_points(window):
     # jumps over it, and at ss 125 C the run then read the ring as stuck. Once the ring runs, its
     # own edges keep the step short. An alter of a source with about 500 breakpoints left the
     # source as it was at ss, so each free run has a deck of its own.
-    first, last = window
-    count = int((last - first) / FINE_STEP) + 1
-    return " ".join(["0 0"] + [f"{first + k * FINE_STEP:.6e} 0" for k in range(count)])
+    return breakpoints(*window, FINE_STEP)
 
 
 def start_deck(bench, name, ramps, stops, held, windows=None, step=START_STEP):

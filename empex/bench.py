@@ -39,6 +39,13 @@ def first_fatal(output):
     return None
 
 
+def breakpoints(first, last, step):
+    """PWL points of a source that holds 0 V, with a breakpoint every step from first to last, so
+    that ngspice steps no longer than that over the window."""
+    count = int((last - first) / step) + 1
+    return " ".join(["0 0"] + [f"{first + k * step:.6e} 0" for k in range(count)])
+
+
 class BenchError(RuntimeError):
     pass
 

@@ -630,10 +630,7 @@ def phase_margin_deg(params, divide, pump_code=1, band=None):
 
 def phase_step(params, band, divide, step_s, cycles, pump_code=1):
     """Phase error per reference cycle after the reference is delayed by step_s, started in lock."""
-    loop = Loop(params)
-    locked = loop.settle_locked(band, divide, pump_code)
-    loop.cycle(locked, stretch_s=step_s)
-    return np.array([loop.cycle(locked).phase_error_s for _ in range(int(cycles))])
+    return step_from_state(params, band, divide, step_s, 0, cycles, pump_code=pump_code)
 
 
 def step_from_state(params, band, divide, step_s, before, after, offset_v=0.0, drift_a=0.0,
@@ -641,8 +638,8 @@ def step_from_state(params, band, divide, step_s, before, after, offset_v=0.0, d
     """Phase error per cycle from lock with vctrl moved by offset_v and drift_a flowing into the
     filter, before cycles, then the reference delayed by step_s, then after cycles. drift_a stands
     for a ring whose frequency creeps at a fixed control voltage, which a loop sees as a ramp."""
-    if before < 1 or after < 1:
-        raise ModelError("step_from_state needs at least one cycle before and after the step")
+    if before < 0 or after < 1:
+        raise ModelError("step_from_state needs at least one cycle after the step")
     loop = Loop(params)
     locked = loop.settle_locked(band, divide, pump_code)
     values = {item.name: getattr(params, item.name) for item in fields(params)}

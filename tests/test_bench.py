@@ -1,4 +1,4 @@
-from empex.bench import first_fatal
+from empex.bench import breakpoints, first_fatal
 
 RECOVERED = """early = 8.386268e-09
 Warning: singular matrix:  check node q.xbias.xq3#emitter
@@ -33,3 +33,12 @@ def test_singular_matrix_outside_a_warning_fails():
 
 def test_stopped_transient_fails():
     assert first_fatal("doAnalyses: TRAN:  Timestep too small\n") is not None
+
+
+def test_breakpoints_cover_the_window_at_the_step():
+    points = breakpoints(1e-6, 1.0004e-6, 100e-12).split()
+    times = [float(value) for value in points[0::2]]
+    assert points[:2] == ["0", "0"]
+    assert set(points[1::2]) == {"0"}
+    assert times[1] == 1e-6 and abs(times[-1] - 1.0004e-6) < 1e-18
+    assert len(times) == 6
