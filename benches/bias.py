@@ -21,7 +21,12 @@ SOURCE_OHMS = 10
 RAMPS = [1e-6, 10e-6]
 HOLD_V = 1.4
 HOLD_TIME = 5e-6
-AFTER_RAMP = 2e-6
+
+# The currents settle within 0.15 us of the end of a ramp at tt, so 1 us after it still leaves the
+# final window quiet. With the ring held the step alone sets the run's points, and 250 steps a ramp
+# in place of 500 moved the bias_ok rise by at most 1 mV at tt, ss and ff.
+AFTER_RAMP = 1e-6
+RAMP_STEPS = 250
 FINAL_WINDOW = 300e-9
 SUPPLY_FLOOR = 0.1
 SUPPLY_FRACTION = 0.99
@@ -89,14 +94,14 @@ def deck(bench, title, points, stop, step):
 def ramp_run(bench, ramp):
     title = f"ramp_{ramp * 1e6:g}us"
     stop = round(ramp + AFTER_RAMP, 9)
-    wave = deck(bench, title, [(0, 0), (ramp, bench.vdd)], stop, ramp / 500)
+    wave = deck(bench, title, [(0, 0), (ramp, bench.vdd)], stop, ramp / RAMP_STEPS)
     return title, wave
 
 
 def hold_run(bench):
     ramp = round(RAMPS[-1] * HOLD_V / bench.vdd, 9)
     stop = round(ramp + HOLD_TIME, 9)
-    return deck(bench, "hold_1v4", [(0, 0), (ramp, HOLD_V)], stop, RAMPS[-1] / 500)
+    return deck(bench, "hold_1v4", [(0, 0), (ramp, HOLD_V)], stop, RAMPS[-1] / RAMP_STEPS)
 
 
 def final(wave, name):

@@ -19,6 +19,8 @@ CASES = ["cold_start", "relock", "fast_ring", "lol_write_one_to_clear", "referen
          "search_fail", "slower_band", "lowest_lock", "mode_during_search", "divider_release",
          "reference_lost_in_search", "bias_dip"]
 MODEL_FIGURES = {"cold_start": "cold_start_us", "relock": "relock_us"}
+MODEL_EXTRAS = {"cold_start": ("cold_start_unlocked", "cold_start_horizon_us"),
+                "relock": ("relock_unlocked", "relock_horizon_us")}
 
 
 def fail(message):
@@ -165,6 +167,10 @@ def main():
             if value is None:
                 fail(f"case {case} reached no lock, so it gives no {name}")
             figures[name] = value
+            for extra in MODEL_EXTRAS.get(case, ()):
+                if extra not in records[case]["figures"]:
+                    fail(f"case {case} gives no {extra}")
+                figures[extra] = records[case]["figures"][extra]
         figures["logic_failures"] = failures
         options.report.write_text(json.dumps(figures, indent=1) + "\n")
         return

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from empex import measure  # noqa: E402
-from empex.bench import Bench, BenchError, breakpoints, oscillator_lines  # noqa: E402
+from empex.bench import Bench, BenchError, oscillator_lines  # noqa: E402
 from empex.model import ModelError, Parameters, fit_start_state, step_from_state  # noqa: E402
 
 REFERENCE_HZ = 62.5e6
@@ -32,9 +32,12 @@ PHASES = [f"ph{k}" for k in range(8)]
 # difference allowed between the two halves of the count
 TUNING_V = (0.5, 0.7, 0.9, 1.1, 1.3)
 AROUND_LOCK_V = (-0.04, -0.02, 0.02, 0.04)
-ROUGH = (10, 8, 50, 4e-3)
+ROUGH = (10, 8, 50, 3e-3)
 AROUND = (10, 8, 50, 3e-3)
 PRECISE = (12, 30, 50, 1e-3)
+# runs are sized from an expected rate that can be up to a tenth fast
+RUN_MARGIN = 1.15
+AGAIN_RATE = 0.9
 STEPS_PER_PERIOD = 50
 LOCK_TOLERANCE_V = 0.2e-3
 SECANT_RUNS = 4
@@ -48,6 +51,8 @@ SETTLING_CYCLES_LEAST = 150
 SETTLING_MAX_STEP = 500e-12
 FINE_CYCLES = 32
 FINE_STEP = 50e-12
+FINE_BEFORE = 1e-9
+FINE_AFTER = 4e-9
 SHARPNESS = 20
 
 # transistor run
@@ -147,8 +152,22 @@ def divider_lines():
 
 # ring level alone
 
-def ring_deck(bench, name, points):
-    """Ring frequencies at (band, vctrl, expected frequency, run setting) points, one transient each."""
+def operating_point(log):
+    try:
+        return measure.operating_point(log)
+    except measure.MeasureError as error:
+        raise BenchError(str(error)) from None
+
+
+def nodeset_lines(solution, driven):
+    names = [name for name in solution if name not in driven]
+    return [".nodeset " + " ".join(f"v({name})={solution[name]:.6g}" for name in names[k:k + 8])
+            for k in range(0, len(names), 8)]
+
+
+def ring_deck(bench, name, points, solution=None, again=False):
+    """Ring frequencies at (band, vctrl, expected frequency, run setting) points, one transient
+    each, and the node voltages of the first operating point."""
     vdd = bench.vdd
     # preset high bypasses the I0 low-pass, whose 13 us node the transient operating point that ff
     # needs leaves unsettled; its DC level is the same either way
@@ -165,6 +184,14 @@ def ring_deck(bench, name, points):
               oscillator_lines(run="out_rstn")]
     lines += [f"c{phase} {phase} vss {LOAD}" for phase in PHASES]
     lines += divider_lines()
+
+    # Without a first guess every operating point here needs dynamic gmin stepping, 1,100 to 1,500
+    # iterations at tt and ss. Node voltages from the first ring run at the corner cut that to about
+    # ten near the same control voltage. At ff_n40C_1v89 Newton, gmin and source stepping fail from
+    # that guess too, and ngspice's transient op finds the point in about 4,500 iterations.
+    if solution is not None:
+        driven = {line.split()[1] for line in lines if line.startswith("v")}
+        lines += nodeset_lines(solution, driven)
     lines += [bench.options(),
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for index, (band, voltage, rate, (settle, counted, steps, _)) in enumerate(points):
@@ -172,25 +199,43 @@ def ring_deck(bench, name, points):
         settle += START_PERIODS
         lines.append(f"alter vtune dc={voltage:.6f}")
         lines += [f"alter v{net} dc={vdd * bit}" for net, bit in band_bits(band).items()]
-        lines += [f"tran 5p {(settle + counted + 2) * period:.9g} 0 {period / steps:.4g}",
+        lines += [f"tran 5p {(settle + counted + 2) * period * RUN_MARGIN:.9g} 0 {period / steps:.4g}",
                   f"wrdata {name}_{index}.txt v(tap0)", "destroy all"]
     lines += ["rusage all", ".endc", ".end"]
-    bench.run(name, "\n".join(lines))
+    log = bench.run(name, "\n".join(lines))
 
     frequencies = []
     for index, (band, voltage, rate, (settle, counted, _, tolerance)) in enumerate(points):
         settle += START_PERIODS
         wave = bench.wave(f"{name}_{index}")
-        stop = (settle + counted + 2) / rate
+        stop = (settle + counted + 2) / rate * RUN_MARGIN
         if wave["time"][-1] < stop * (1 - 1e-6):
             raise BenchError(f"{name}: run {index} ends at {wave['time'][-1]:.4g} s, before {stop:.4g} s")
+
+        # settle and count by the ring's own edges; a ring slower than its expected rate runs
+        # again on its own, sized from the periods it made
         try:
+            rising = measure.edges(wave["time"], wave["v(tap0)"], vdd / 2)
+            rising = rising[rising > RING_RELEASE]
+            if rising.size < settle + counted + 1:
+                if rising.size < 3 or again:
+                    raise measure.MeasureError(f"{rising.size - 1} periods in the run, need "
+                                               f"{settle + counted}")
+                slower = 2 / (rising[-1] - rising[-3]) * AGAIN_RATE
+                point = (band, voltage, slower, points[index][3])
+                frequencies += ring_deck(bench, f"{name}_{index}_again", [point], solution,
+                                         again=True)[0]
+                continue
             frequency, _ = measure.settled_frequency(wave["time"], wave["v(tap0)"], vdd / 2,
-                                                     settle / rate, tolerance=tolerance)
+                                                     rising[settle], rising[settle + counted],
+                                                     tolerance=tolerance)
             frequencies.append(frequency)
         except measure.MeasureError as error:
             raise BenchError(f"{name}: band {band:04b} at {voltage:.4f} V: {error}") from None
-    return frequencies
+    try:
+        return frequencies, operating_point(log)
+    except BenchError as error:
+        raise BenchError(f"{name}: {error}") from None
 
 
 def band_table(measured):
@@ -215,11 +260,21 @@ def band_table(measured):
 
 def characterise_ring(bench, progress, secant_runs=True):
     measured = {}
+    first = {}
+
+    def run(name, points):
+        frequencies, solution = ring_deck(bench, name, points, first.get("solution"))
+        first.setdefault("solution", solution)
+        return frequencies
 
     def at_preset(code):
         if code not in measured:
+            # after the first band, guesses follow the nearest measured band
             guess = 1.0e9 / (1 + 0.06 * code)
-            measured[code], = ring_deck(bench, f"ring_band{code:02d}", [(code, PRESET_V, guess, ROUGH)])
+            if measured:
+                nearest = min(measured, key=lambda known: abs(known - code))
+                guess = measured[nearest] * (1 + 0.06 * nearest) / (1 + 0.06 * code)
+            measured[code], = run(f"ring_band{code:02d}", [(code, PRESET_V, guess, ROUGH)])
             say(f"# ring level, band {code:04b} at {PRESET_V} V: {measured[code] / 1e6:.2f} MHz", progress)
         return measured[code]
 
@@ -231,7 +286,9 @@ def characterise_ring(bench, progress, secant_runs=True):
 
     curve = {PRESET_V: base}
     volts = [v for v in TUNING_V if v != PRESET_V]
-    for v, frequency in zip(volts, ring_deck(bench, "ring_tuning", [(band, v, base, ROUGH) for v in volts])):
+    # below the preset voltage the ring is slower than base, by about half of Kvco/f per volt
+    slower = {v: base * (1 - 0.6 * max(0.0, PRESET_V - v)) for v in volts}
+    for v, frequency in zip(volts, run("ring_tuning", [(band, v, slower[v], ROUGH) for v in volts])):
         curve[v] = frequency
     for v in sorted(curve):
         say(f"# ring level, band {band:04b} at {v:.2f} V: {curve[v] / 1e6:.2f} MHz", progress)
@@ -245,7 +302,7 @@ def characterise_ring(bench, progress, secant_runs=True):
     points = [(band, v, TARGET_HZ, AROUND) for v in near]
     if secant_runs:
         points.append((band, estimate, TARGET_HZ, PRECISE))
-    found = ring_deck(bench, "ring_near", points)
+    found = run("ring_near", points)
     for v, frequency in zip(near, found):
         say(f"# ring level, band {band:04b} at {v:.4f} V: {frequency / 1e6:.3f} MHz", progress)
 
@@ -263,16 +320,16 @@ def characterise_ring(bench, progress, secant_runs=True):
     secant[estimate] = found[-1]
     say(f"# secant run 1: {estimate:.5f} V gives {found[-1] / 1e6:.3f} MHz", progress)
     voltage = estimate
-    for run in range(2, SECANT_RUNS + 2):
+    for index in range(2, SECANT_RUNS + 2):
         following = measure.secant_voltage(secant, TARGET_HZ)
         if abs(following - voltage) <= LOCK_TOLERANCE_V:
             break
-        if run > SECANT_RUNS:
+        if index > SECANT_RUNS:
             raise BenchError(f"band {band:04b}: no lock voltage within {LOCK_TOLERANCE_V * 1e3:.1f} mV "
                              f"after {SECANT_RUNS} secant runs")
         voltage = following
-        secant[voltage], = ring_deck(bench, f"ring_secant{run}", [(band, voltage, TARGET_HZ, PRECISE)])
-        say(f"# secant run {run}: {voltage:.5f} V gives {secant[voltage] / 1e6:.3f} MHz", progress)
+        secant[voltage], = run(f"ring_secant{index}", [(band, voltage, TARGET_HZ, PRECISE)])
+        say(f"# secant run {index}: {voltage:.5f} V gives {secant[voltage] / 1e6:.3f} MHz", progress)
     lock = voltage
 
     # runs closer than NEAREST_V to a kept one would bend the fit by their own noise
@@ -397,6 +454,16 @@ def frequency_table(curve):
     return ", ".join(f"{v:.6f}, {curve[v] / 1e6:.6f}" for v in volts)
 
 
+def edge_breakpoints(edges, before, after, step):
+    """PWL points of a source that holds 0 V, with a breakpoint every step from before each edge
+    to after it."""
+    count = int(round((before + after) / step)) + 1
+    points = ["0 0"]
+    for edge in edges:
+        points += [f"{edge - before + k * step:.6e} 0" for k in range(count)]
+    return " ".join(points)
+
+
 def without_ring(lines):
     """The shared oscillator lines with the ring level taken out and its bias inputs loaded."""
     kept, ports, inside = [], None, False
@@ -461,11 +528,15 @@ def settling_deck(bench, ring, element, cycles):
     lines += [f"cw_{net} {net} vss 2f" for net in ["ref_clk", "fb_clk", "up", "upb", "dn", "dnb",
                                                    "win_up", "win_dn", "pump_en", "preset"]]
 
-    # The oscillator's phase is integrated over the analog time steps, and steps of up to
-    # SETTLING_MAX_STEP scattered the locked error by about 12 ps at tt. Breakpoints every
-    # FINE_STEP over the last cycles, where the static error is read, brought it to 2 ps.
-    lines += ["* breakpoints over the cycles that the static error reads",
-              f"vfine fine 0 pwl({breakpoints(stop - FINE_CYCLES * PERIOD, stop, FINE_STEP)})",
+    # Steps of up to SETTLING_MAX_STEP scatter the ref_clk edges of the transistor refbuf by up to
+    # 8 ps from cycle to cycle, and the locked error with them. Breakpoints every FINE_STEP around
+    # each reference edge of the last cycles, where the static error is read, hold that scatter
+    # under 1 ps. The window runs on FINE_AFTER past the edge because the pump is still settling a
+    # few ns after its pulses. Ending it 1 ns after the edge put the static error at ss 1.0 ps below
+    # the run with breakpoints across the whole cycles, and 4 ns brought it within 0.1 ps.
+    edges = [first + k * PERIOD for k in range(math.ceil((stop - first) / PERIOD))][-FINE_CYCLES - 1:]
+    lines += ["* breakpoints around the reference edges that the static error reads",
+              f"vfine fine 0 pwl({edge_breakpoints(edges, FINE_BEFORE, FINE_AFTER, FINE_STEP)})",
               "rfine fine 0 1meg"]
     lines += [f"xin_{net} {net} 0 0 vlogic vlogic {net}_logic sky130_fd_sc_hd__buf_2"
               for net in ["ref_clk", "fb_clk", "win_up", "win_dn"]]
@@ -520,7 +591,8 @@ def settling_run(bench, ring, element, progress):
 
 # transistor runs of the whole core
 
-def core_deck(bench, band, start_v, element, reference, waves, stop, name, preset_until=None):
+def core_deck(bench, band, start_v, element, reference, waves, stop, name, preset_until=None,
+              solution=None):
     vdd = bench.vdd
     static = {"mode": 1, "pump_c1": 0, "pump_c0": 1, **band_bits(band)}
     waves = {"resetn": ring_release(vdd), **waves}
@@ -536,9 +608,13 @@ def core_deck(bench, band, start_v, element, reference, waves, stop, name, prese
     lines += [f"xin_{net} {net} 0 0 vlogic vlogic {net}_logic sky130_fd_sc_hd__buf_2"
               for net in ["ref_clk", "fb_clk", "aux_clk", "win_up", "win_dn", "bias_ok"]]
     c1_node = element["c1_node"]
-    lines += [f".ic v(vctrl)={start_v:.6f} v(xcore.xfilter.{c1_node})={start_v:.6f} "
-              f"v(xcore.{I0_LOWPASS})={element['i0_level']:.6f}",
-              bench.options()]
+    lines.append(f".ic v(vctrl)={start_v:.6f} v(xcore.xfilter.{c1_node})={start_v:.6f} "
+                 f"v(xcore.{I0_LOWPASS})={element['i0_level']:.6f}")
+    if solution is not None:
+        held = {line.split()[1] for line in lines if line.startswith("v")}
+        held |= {"vctrl", f"xcore.xfilter.{c1_node}", f"xcore.{I0_LOWPASS}"}
+        lines += nodeset_lines(solution, held)
+    lines.append(bench.options())
     vectors = ["v(ref_clk)", "v(fb_clk)", "v(xcore.tap0)", "v(vctrl)", "v(xcore.up)", "v(xcore.dn)",
                "i(vdd_ip)"] + [f"v({phase})" for phase in PHASES]
     lines.append(".save " + " ".join(vectors))
@@ -548,9 +624,11 @@ def core_deck(bench, band, start_v, element, reference, waves, stop, name, prese
 
 
 def probe_feedback(bench, band, start_v, element, preset):
-    """The fb_clk edge that the loop compares first, and the delay from the reference source to ref_clk."""
+    """The fb_clk edge that the loop compares first, the delay from the reference source to ref_clk
+    and the node voltages of the operating point."""
     vdd = bench.vdd
-    stop = RELEASE + 2.5 * PERIOD
+    # the second fb_clk edge comes within 24 ring periods of the release
+    stop = RELEASE + 2 * PERIOD + 2e-9
     reference = pwl([(0, 0.0), (PROBE_EDGE, 0.0), (PROBE_EDGE + EDGE, vdd)])
     waves = {"pump_en": step_wave(vdd), "div_rstn": step_wave(vdd, RELEASE), "out_en": step_wave(vdd)}
     deck = core_deck(bench, band, start_v, element, reference, waves, stop, "probe",
@@ -563,14 +641,22 @@ def probe_feedback(bench, band, start_v, element, preset):
         raise BenchError(f"probe: {feedback.size} fb_clk edges after the release and "
                          f"{references.size} ref_clk edges")
 
+    try:
+        solution = operating_point((bench.folder / "probe.log").read_text(errors="replace"))
+    except (OSError, BenchError) as error:
+        raise BenchError(f"probe: {error}") from None
+
     # the first fb_clk period after the release can be short, so the loop compares from the second edge
-    return float(feedback[1]), float(references[0] - PROBE_EDGE)
+    return float(feedback[1]), float(references[0] - PROBE_EDGE), solution
 
 
 def transistor_run(bench, band, start_v, element, error, before, after, name, preset=False,
                    progress=None):
     vdd = bench.vdd
-    compared_fb, delay = probe_feedback(bench, band, start_v, element, preset)
+    # The probe's operating point is the run's first guess, so the run's own converges in a few
+    # iterations and not through gmin stepping. A probe rerun from that guess at tt put its fb_clk
+    # edges within a femtosecond of the first.
+    compared_fb, delay, solution = probe_feedback(bench, band, start_v, element, preset)
     compared = compared_fb - error
     first = compared - delay
     skipped = 0
@@ -583,7 +669,7 @@ def transistor_run(bench, band, start_v, element, error, before, after, name, pr
              "out_en": step_wave(vdd, compared - PERIOD / 2)}
     reference = reference_wave(vdd, first, stop, skipped + before)
     deck = core_deck(bench, band, start_v, element, reference, waves, stop, name,
-                     preset_until=release if preset else None)
+                     preset_until=release if preset else None, solution=solution)
     if progress is None:
         wave = bench.run(name, deck, stop=stop, data=name)
     else:

@@ -32,6 +32,8 @@ SLOWEST_GUESS_HZ = 300e6
 NEXT_RUN_MARGIN = 1.05
 PROBE_PERIODS = 12
 SIZING_EDGES = (6, 10)
+AGAIN_LEAST = 2
+AGAIN_GUESS = 0.8
 
 # the ring is held while ngspice finds its operating point and is released at once, because
 # with the ring running, or started from a running snapshot, the operating point does not
@@ -123,8 +125,9 @@ def idle_pump(vdd, enable=0.0):
 
 def ring_sweep(bench, name, settings, guess_hz):
     """Ring frequency at each (band, vctrl) in one ngspice process. Each run is sized from the
-    early periods of the run before it, so the settings must go from slow to fast, and guess_hz
-    must lie below the first setting's frequency."""
+    early periods of the run before it, so the settings should go from slow to fast, and guess_hz
+    must lie below the first setting's frequency. A setting slower than the one before it is run
+    again on its own."""
     vdd = bench.vdd
     band, control = settings[0]
     release = f"pwl(0 0 {RELEASE:g} 0 {RELEASE + EDGE:g} {vdd})"
@@ -156,21 +159,37 @@ def ring_sweep(bench, name, settings, guess_hz):
     frequencies = []
     for index, (band, control) in enumerate(settings):
         wave = bench.wave(f"{name}_{index}")
+        skipped = START_PERIODS + SETTLE_PERIODS
         try:
             rising = measure.edges(wave["time"], wave["tap"], vdd / 2)
             rising = rising[rising > RELEASE]
-            skipped = START_PERIODS + SETTLE_PERIODS
             if rising.size < skipped + MEASURED_PERIODS + 1:
-                raise measure.MeasureError(f"{rising.size - 1} periods in the run, need "
-                                           f"{skipped + MEASURED_PERIODS}")
+                raise ShortRun(rising)
             frequency, _ = measure.settled_frequency(wave["time"], wave["tap"], vdd / 2,
                                                      start=rising[skipped],
                                                      tolerance=MISMATCH)
+        except ShortRun as short:
+            frequency = again(bench, f"{name}_{index}", band, control, short.rising)
         except measure.MeasureError as error:
-            raise BenchError(f"band {band:04b} at {control:g} V: {error} (runs are sized for "
-                             "settings that go from slow to fast)") from None
+            raise BenchError(f"band {band:04b} at {control:g} V: {error}") from None
         frequencies.append(frequency)
     return np.array(frequencies)
+
+
+class ShortRun(Exception):
+    def __init__(self, rising):
+        super().__init__(f"{rising.size - 1} periods in the run")
+        self.rising = rising
+
+
+def again(bench, name, band, control, rising):
+    """A setting slower than the one before it, run once more on its own and sized from the
+    periods of the short run; a ring with fewer than two periods there has no estimate."""
+    if rising.size < AGAIN_LEAST + 1:
+        raise BenchError(f"band {band:04b} at {control:g} V: {rising.size - 1} periods in the "
+                         f"run, too few to size a second run")
+    estimate = AGAIN_LEAST / (rising[-1] - rising[-1 - AGAIN_LEAST])
+    return ring_sweep(bench, f"{name}_again", [(band, control)], AGAIN_GUESS * estimate)[0]
 
 
 def read_columns(path, names):
@@ -327,6 +346,14 @@ def logic_figures(bench, path):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             return None, f"the logic report has no number for {case}_us"
         figures[case] = float(value)
+    figures["unlocked"] = []
+    for case in LOGIC_CASES.split(","):
+        unlocked = data.get(f"{case}_unlocked")
+        horizon = data.get(f"{case}_horizon_us")
+        if not isinstance(unlocked, list) or isinstance(horizon, bool) or \
+                not isinstance(horizon, (int, float)):
+            return None, f"the logic report gives no horizon or no list of runs without lock for {case}"
+        figures["unlocked"] += [(case, str(label), float(horizon)) for label in unlocked]
     return figures, None
 
 
@@ -387,9 +414,12 @@ def main():
     params.dump(path)
 
     # the sampled loop at both divides
+    # /8 is printed beside /12 only, so a /8 band that can't lock is reported and cold_start
+    # shows its effect
     figures = {}
-    try:
-        for divide in (12, 8):
+    unlocked = {}
+    for divide in (12, 8):
+        try:
             chosen = model.search_band(params, divide)
             vlock = model.lock_voltage(params, chosen, divide)
             gain = model.tuning_gain(params, chosen, vlock)
@@ -399,8 +429,10 @@ def main():
                 bandwidth=model.bandwidth_hz(params, divide, band=chosen),
                 margin=model.phase_margin_deg(params, divide, band=chosen),
                 crossover=model.crossover_hz(params, divide, band=chosen))
-    except model.ModelError as error:
-        fail(f"loop model at {bench.corner}: {error}")
+        except model.ModelError as error:
+            if divide == 12:
+                fail(f"loop model at {bench.corner}: {error}")
+            unlocked[divide] = str(error)
 
     icp = (params.pump_up_a + params.pump_dn_a) / 2
     main_loop = figures[12]
@@ -423,6 +455,8 @@ def main():
               f"Kvco {figure['gain'] / 1e6:.0f} MHz/V, Kvco/f {figure['ratio']:.3f} /V, "
               f"crossover {figure['crossover'] / 1e6:.2f} MHz, bandwidth "
               f"{figure['bandwidth'] / 1e6:.2f} MHz, phase margin {figure['margin']:.1f} deg")
+    for divide, reason in unlocked.items():
+        print(f"# /{divide}: no lock in the searched band ({reason})")
     print(f"# Icp.R {icp * params.filter_r:.3f} V")
     print(f"bandwidth_mhz = {main_loop['bandwidth'] / 1e6:.3f}")
     print(f"phase_margin_deg = {main_loop['margin']:.2f}")
@@ -436,6 +470,9 @@ def main():
     if logic is None:
         print(f"model: no cold_start_us or relock_us: {reason}", file=sys.stderr)
     else:
+        for case, label, horizon in logic["unlocked"]:
+            print(f"# {label}: no lock flag within {horizon:g} us, so {case}_us is that horizon, "
+                  "a lower bound")
         print(f"cold_start_us = {logic['cold_start']:.3f}")
         print(f"relock_us = {logic['relock']:.3f}")
 

@@ -14,12 +14,12 @@ PRESET_BAND = ("vdd", "vss", "vss", "vss")
 SOURCE_OHMS = 10
 RAMP = 50e-9
 BIAS_STOP = 1e-6
-BIAS_STEP = 1e-9
+BIAS_STEP = 2e-9
 RING_WAIT = 40e-9
 
 # The start-up run steps the ramp as the bias run does, because the instant that bias_ok rises
-# moved with the step in runs at tt with bypass=1 (362 ns at 0.5 ns, 381 ns at 0.2 ns, 389 ns at
-# 2 ns). The ring sets its own step once it runs.
+# moves with the step (382 ns at 1 ns, 389 ns at 2 ns and 392 ns at 4 ns at tt). At 1 ns the run
+# took twice the iterations of a 2 ns one. The ring sets its own step once it runs.
 STARTUP_STEP = BIAS_STEP
 FULL_SWING_CYCLES = 5
 EDGE = 100e-12
@@ -36,21 +36,39 @@ RELEASE = 0.1e-9
 START_PERIODS = 2
 SETTLE_PERIODS = 10
 
-# A step a little under one bin and enough toggles to wrap the cycle keep every bin covered
-# while the ring runs within 0.25 % of the period measured beforehand.
+# A step a little under one bin and enough toggles to wrap the cycle keep every bin covered. The
+# ring is still settling while the toggles run. At ff_n40C_1v89 it ran 0.7 % fast at the first
+# toggles against the period measured beforehand, so the first steps reached 0.035 of a cycle and
+# 40 toggles left a bin out. 48 toggles wrap the cycle about 1.3 times and meet such a bin again.
+# Steps of 1/40 stopped ngspice at ss_125C_1v71 (timestep too small at xout4.rst, 1.2 ns after an
+# enable fall), so the step stays at the 1/36 that ran at every corner.
 BINS = 32
-TOGGLES = 40
+TOGGLES = 48
 OFFSET_STEP = 1 / 36
 
 
-def deck(bench, title, supply, enable, step, stop, data, resetn="vdd"):
+DRIVEN = {"supply", "vss", "resetn", "enable_in", "up", "upb", "dn", "dnb"}
+
+
+def seeded(voltages):
+    """.nodeset lines from an earlier operating point, leaving out the nets that sources drive."""
+    pairs = [f"v({node})={volts:.6g}" for node, volts in voltages.items() if node not in DRIVEN]
+    return [".nodeset " + " ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)]
+
+
+def deck(bench, title, supply, enable, step, stop, data, resetn="vdd", seed=None):
     vdd = bench.vdd
     if resetn == "release":
         tie = f"vresetn resetn 0 pwl(0 0 {RELEASE:g} 0 {RELEASE + EDGE:g} {vdd})"
     else:
         tie = f"vtie_resetn resetn {resetn} 0"
-    lines = [title, bench.includes(), bench.options(), "",
-             "* supply through its source resistance",
+    lines = [title, bench.includes(), bench.options()]
+
+    # Without a seed ngspice needs about 1,400 iterations of gmin stepping for the dividers'
+    # TSPC nodes, so the toggle run starts from the period run's operating point.
+    if seed is not None:
+        lines += seeded(seed)
+    lines += ["", "* supply through its source resistance",
              f"vsupply supply 0 {supply}", f"rsource supply vdd {SOURCE_OHMS}", "vss vss 0 0", "",
              "* start-up state: preset on, pump off, preset band",
              tie, "vtie_up up vss 0", "vtie_upb upb vdd 0",
@@ -71,7 +89,14 @@ def deck(bench, title, supply, enable, step, stop, data, resetn="vdd"):
              "cw_bias_ok bias_ok vss 2f"]
     lines += [f"csampler{k} ph{k} vss 50f" for k in range(8)]
     vectors = ["v(tap0)", "v(out_en)", "v(bias_ok)", "v(vdd)"] + [f"v(ph{k})" for k in range(8)]
-    lines.append(bench.control(f"tran {step:.4g} {stop:.4g} 0 {step:.4g}", vectors, f"{data}.txt"))
+    analysis = f"tran {step:.4g} {stop:.4g} 0 {step:.4g}"
+
+    # At ff_n40C_1v89 the seeded first iteration failed in some runs, and gmin and source stepping
+    # then failed too after about 4,000 iterations before ngspice's transient fallback succeeded, so
+    # a seeded run goes straight to that fallback.
+    if seed is not None:
+        analysis = "optran 1 0 0 100n 10u 0\n" + analysis
+    lines.append(bench.control(analysis, vectors, f"{data}.txt"))
     return "\n".join(lines) + "\n.end\n"
 
 
@@ -139,7 +164,7 @@ def startup(bench, period, ready):
     return phase_runts(bench, wave, period)
 
 
-def toggles(bench, period):
+def toggles(bench, period, seed):
     """Enable toggles on the running ring, counted against its tap 0 cycle."""
     vdd = bench.vdd
     # the first toggle waits one period more than the skipped ones, for the ring's start
@@ -148,7 +173,7 @@ def toggles(bench, period):
     stop = float(f"{stop:.4g}")
     enable = "pwl(" + " ".join(f"{time:.5g} {level * vdd:.4g}" for time, level in points) + ")"
     text = deck(bench, "empex outputs bench, enable toggles across the ring cycle (schematic)",
-                f"{vdd}", enable, period / STEPS_PER_PERIOD, stop, "toggles", resetn="release")
+                f"{vdd}", enable, period / STEPS_PER_PERIOD, stop, "toggles", resetn="release", seed=seed)
     wave = bench.run("toggles", text, stop=stop, data="toggles")
     time = wave["time"]
     reference = measure.edges(time, wave["v(tap0)"], vdd / 2)
@@ -174,8 +199,9 @@ def main():
         period = ring_period(bench)
         print(f"# ring in the preset band at {bench.corner}: {1e-6 / period:.1f} MHz (schematic)")
         early = startup(bench, period, bias_ready(bench))
-        late, covered = toggles(bench, period)
-    except (BenchError, measure.MeasureError) as error:
+        seed = measure.operating_point((bench.folder / "period.log").read_text(errors="replace"))
+        late, covered = toggles(bench, period, seed)
+    except (BenchError, measure.MeasureError, OSError) as error:
         fail("outputs", error)
 
     print("# runts on ph0 to ph7 through start-up: " + " ".join(map(str, early)))

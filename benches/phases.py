@@ -13,9 +13,9 @@ from empex.bench import Bench, BenchError, fail, oscillator_lines  # noqa: E402
 TARGET_HZ = 750e6
 SEARCH_CONTROL = 0.9
 SLOWER_BAND_COUNT = 33 / 32
+LOWEST_COUNT = 28 / 32
 # The fastest band runs first, so the periods skipped after the release take the least time, and
-# the preset band follows the switch. The lengths hold them down to 720 and 370 MHz, and with band
-# 0000 under 750 MHz no band reaches the target anyway.
+# the preset band follows the switch. The lengths hold them down to 720 and 370 MHz.
 SEARCH = ((0, 21e-9), (8, 9e-9))
 SEARCH_SETTLE = 0.8e-9
 SEARCH_PERIODS = 2
@@ -30,10 +30,14 @@ RELEASE = 0.1e-9
 START_PERIODS = 2
 SETTLE_PERIODS = 10
 
-# the ramp is centred on a guess from this tuning slope, and wide enough for the plan's range of it
+# The ramp is centred on a guess from this tuning slope. The linear period model reads about 1 %
+# fast, and a 14-period ramp centred on the guess crossed the target 0.019 to 0.022 V above it at
+# tt, ss, ff and a mismatch sample, so a 9-period ramp centred 0.02 V higher runs first. When it
+# misses the target the 14-period ramp follows. Both move at the same rate, in volts a period.
 GUESS_SLOPE = 0.5
-RAMP_SPAN = 0.08
-RAMP_PERIODS = 14
+GUESS_OFFSET = 0.02
+RAMP_RATE = 0.16 / 14
+RAMP_PERIODS = (9, 14)
 STEPS_PER_PERIOD = 50
 TOLERANCE = 0.02
 
@@ -54,15 +58,33 @@ def held(changes, level):
     return pwl(points)
 
 
-def deck(bench, title, bands, control, step, stop, data, enable=True):
+def seeded(voltages, driven):
+    """.nodeset lines from an earlier operating point, leaving out the nets that sources drive."""
+    pairs = [f"v({node})={volts:.6g}" for node, volts in voltages.items() if node not in driven]
+    return [".nodeset " + " ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)]
+
+
+def deck(bench, title, bands, control, step, stop, data, enable=True, seed=None):
     vdd = bench.vdd
-    lines = [title, bench.includes(), bench.options(), "",
-             f"vdd vdd 0 {vdd}", "vss vss 0 0", f"vctrl vctrl 0 {pwl(control)}"]
-    for k, net in enumerate(["band3", "band2", "band1", "band0"]):
-        lines.append(f"v{net} {net} 0 {held(bands, lambda band: bits(band, vdd)[k])}")
     release = f"pwl(0 0 {RELEASE:g} 0 {RELEASE + SWITCH:g} {vdd})"
-    idle = {"resetn": release, "preset": 0, "out_en": vdd if enable else 0, "pump_en": 0, "pump_c1": 0,
-            "pump_c0": vdd, "up": 0, "upb": vdd, "dn": 0, "dnb": vdd, "mode": vdd, "div_rstn": vdd}
+
+    # Preset bypasses the ring's I0 low-pass through the operating point and the hold, as at
+    # start-up. At ff_n40C_1v89 only ngspice's transient fallback finds an operating point, and
+    # without the bypass it left the low-pass 5.5 mV from its input and the ring 2 % slow.
+    preset = f"pwl(0 {vdd} {RELEASE:g} {vdd} {RELEASE + SWITCH:g} 0)"
+    idle = {"resetn": release, "preset": preset, "out_en": vdd if enable else 0, "pump_en": 0,
+            "pump_c1": 0, "pump_c0": vdd, "up": 0, "upb": vdd, "dn": 0, "dnb": vdd, "mode": vdd,
+            "div_rstn": vdd}
+    band_nets = ["band3", "band2", "band1", "band0"]
+    lines = [title, bench.includes(), bench.options()]
+
+    # Without a seed ngspice needs 1,500 to 1,700 iterations of gmin stepping for the dividers'
+    # TSPC nodes, so the ramp run starts from the search run's operating point.
+    if seed is not None:
+        lines += seeded(seed, set(idle) | set(band_nets) | {"vdd", "vss", "vctrl"})
+    lines += ["", f"vdd vdd 0 {vdd}", "vss vss 0 0", f"vctrl vctrl 0 {pwl(control)}"]
+    for k, net in enumerate(band_nets):
+        lines.append(f"v{net} {net} 0 {held(bands, lambda band: bits(band, vdd)[k])}")
     lines += [f"v{net} {net} 0 {level}" for net, level in idle.items()]
     lines += ["", "* run from resetn and bias_ok, as in the core",
               "xclear resetn bias_ok vss vss vdd vdd run sky130_fd_sc_hd__and2_1",
@@ -76,7 +98,14 @@ def deck(bench, title, bands, control, step, stop, data, enable=True):
               "cw_aux_clk aux_clk vss 2f", "cw_run run vss 2f"]
     lines += [f"csampler{k} ph{k} vss 50f" for k in range(8)]
     vectors = ["v(tap0)", "v(vctrl)"] + [f"v(ph{k})" for k in range(8)]
-    lines.append(bench.control(f"tran {step:.4g} {stop:.4g} 0 {step:.4g}", vectors, f"{data}.txt"))
+    analysis = f"tran {step:.4g} {stop:.4g} 0 {step:.4g}"
+
+    # At ff_n40C_1v89 the seeded first iteration failed in some runs, and gmin and source stepping
+    # then failed too after about 4,000 iterations before ngspice's transient fallback succeeded, so
+    # a seeded run goes straight to that fallback.
+    if seed is not None:
+        analysis = "optran 1 0 0 100n 10u 0\n" + analysis
+    lines.append(bench.control(analysis, vectors, f"{data}.txt"))
     return "\n".join(lines) + "\n.end\n"
 
 
@@ -112,11 +141,15 @@ def search(bench):
         raise BenchError("the band periods do not grow with the code")
     predicted = 1 / period
 
-    # as the search does: the slowest band that still counts 32, then one slower if it counts 33
+    # as the search does: the slowest band that still counts 32, then one slower if it counts 33;
+    # with none at 32 the search ends in band 0000, which it accepts from a count of 28
     reaching = np.flatnonzero(predicted >= TARGET_HZ)
     if reaching.size == 0:
-        raise BenchError(f"no band reaches {TARGET_HZ / 1e6:.0f} MHz at {SEARCH_CONTROL} V "
-                         f"(band 0000 runs at {fast_hz / 1e6:.1f} MHz)")
+        if predicted[0] < LOWEST_COUNT * TARGET_HZ:
+            raise BenchError(f"no band reaches {TARGET_HZ / 1e6:.0f} MHz at {SEARCH_CONTROL} V "
+                             f"(band 0000 runs at {predicted[0] / 1e6:.1f} MHz), and the search "
+                             "fails")
+        reaching = np.array([0])
     band = int(reaching[-1])
     if predicted[band] >= SLOWER_BAND_COUNT * TARGET_HZ and band < 15:
         band += 1
@@ -125,17 +158,18 @@ def search(bench):
     return band, SEARCH_CONTROL + (TARGET_HZ / predicted[band] - 1) / GUESS_SLOPE
 
 
-def ramp(bench, band, centre):
+def ramp(bench, band, centre, seed, periods, name):
     """Phases while vctrl ramps through the guess, measured over the cycles near the target."""
     vdd = bench.vdd
     period = 1 / TARGET_HZ
     # one period more than the skipped ones, because the ramp's low end runs below the target
     hold = RELEASE + (START_PERIODS + SETTLE_PERIODS + 1) * period
-    stop = float(f"{hold + (RAMP_PERIODS + 1) * period:.4g}")
-    low, high = centre - RAMP_SPAN, centre + RAMP_SPAN
+    stop = float(f"{hold + (periods + 1) * period:.4g}")
+    low, high = centre - RAMP_RATE * periods / 2, centre + RAMP_RATE * periods / 2
     text = deck(bench, f"empex phases bench, band {band:04b}, vctrl {low:.3f} to {high:.3f} V (schematic)",
-                [(0, band)], [(0, low), (hold, low), (stop, high)], period / STEPS_PER_PERIOD, stop, "phases")
-    wave = bench.run("phases", text, stop=stop, data="phases")
+                [(0, band)], [(0, low), (hold, low), (stop, high)], period / STEPS_PER_PERIOD, stop, name,
+                seed=seed)
+    wave = bench.run(name, text, stop=stop, data=name)
 
     # The ramp moves the frequency under 1 % a cycle, which adds the same small amount (0.1 to
     # 0.15 deg at the typical corner) to every spacing, so the eight spacings sum a little over 360.
@@ -155,11 +189,20 @@ def ramp(bench, band, centre):
 def main():
     try:
         bench = Bench()
-        band, centre = search(bench)
-        spacing, duty, control, cycles = ramp(bench, band, centre)
+        band, guess = search(bench)
+        seed = measure.operating_point((bench.folder / "search.log").read_text(errors="replace"))
+        for index, periods in enumerate(RAMP_PERIODS):
+            try:
+                spacing, duty, control, cycles = ramp(bench, band, guess + GUESS_OFFSET, seed, periods,
+                                                      "phases" if index == 0 else "phases_long")
+                break
+            except measure.MeasureError as error:
+                if index == len(RAMP_PERIODS) - 1:
+                    raise
+                print(f"# the {periods}-period ramp gave no measurement ({error}), the long one follows")
         worst_spacing, spacing_error = measure.worst_error(spacing, 45.0)
         worst_duty, duty_error = measure.worst_error(duty, 50.0)
-    except (BenchError, measure.MeasureError) as error:
+    except (BenchError, measure.MeasureError, OSError) as error:
         fail("phases", error)
 
     sample = f"sample {bench.seed}" if bench.seed else "nominal devices"

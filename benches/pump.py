@@ -17,7 +17,16 @@ FIRST_EDGE = 4e-9
 CYCLES = 6
 MEASURED = 3
 STEP = 5e-12
-MAX_STEP = 10e-12
+
+# The net charge is the small difference of the UP and DN pulses, about 1.5 fC each, and a 50 ps
+# step across them moved it by 0.3 fC at tt. The rest of the cycle is quiet, so the step is short
+# only from each rising edge through its pulses. Each breakpoint restarts the integration at first
+# order, and at 0.5 V at tt breakpoints every 10, 14 and 20 ps read 0.009, 0.019 and 0.030 fC off
+# a run at 10 ps throughout.
+FINE_STEP = 10e-12
+FINE_BEFORE = 50e-12
+FINE_AFTER = 2e-9
+MAX_STEP = 500e-12
 SETTLED_FC = 0.05
 PUMP_CODE = (0, 1)
 
@@ -45,6 +54,15 @@ def neighbours():
             "cw_bias_ok bias_ok vss 2f", "cw_vctrl vctrl vss 10f"]
 
 
+def fine_windows(period):
+    points = ["0 0"]
+    for cycle in range(CYCLES):
+        first = FIRST_EDGE + cycle * period - FINE_BEFORE
+        count = round((FINE_BEFORE + FINE_AFTER) / FINE_STEP)
+        points += [f"{first + k * FINE_STEP:.6e} 0" for k in range(count + 1)]
+    return "pwl(" + " ".join(points) + ")"
+
+
 def charge_deck(bench):
     period = 1 / REFERENCE_HZ
     stop = FIRST_EDGE + CYCLES * period
@@ -62,6 +80,7 @@ def charge_deck(bench):
         "xpump up upb dn dnb en c1 c0 iref ib_pump vctrl vdd vss pump", ""] + neighbours()
     lines += [f"cw_{net} {net} vss 2f" for net in
               ("ref_clk", "fb_clk", "up", "upb", "dn", "dnb", "win_up", "win_dn")]
+    lines += ["", "* breakpoints over the edges", f"vfine fine 0 {fine_windows(period)}"]
 
     # integrate over windows that open 8 ns after a ref edge, where nothing switches
     lines += ["", ".control", "set num_threads=1", "echo > charge.txt"]

@@ -41,13 +41,12 @@ SLOPE_POINTS = 5
 
 RAMPS = (1e-6, 10e-6)
 SOURCE_OHMS = 2.0
-START_WINDOWS = (50e-9, 250e-9)
-START_STEP = 20e-9
-HOLD_STEP = 5e-9
-HOLD_TAIL = 1e-6
+START_WINDOWS = (30e-9, 250e-9)
+HOLD_STEP = 2.5e-9
+HOLD_TAIL = 0.5e-6
 FINE_STEP = 200e-12
-FINE_LEAD = 60e-9
-FINE_SPAN = 60e-9
+FINE_LEAD = 30e-9
+FINE_SPAN = 40e-9
 FINE_AFTER = 10e-9
 RING_NODES = [f"xringtaps.n{k}" for k in range(8)]
 
@@ -263,7 +262,7 @@ def fine_points(window):
     return breakpoints(*window, FINE_STEP)
 
 
-def start_deck(bench, name, ramps, stops, held, windows=None, step=START_STEP):
+def start_deck(bench, name, ramps, stops, held, step, windows=None):
     vdd = bench.vdd
     supply = [f"vsupply supply 0 pwl(0 0 {ramps[0]:.4g} {vdd})", f"rsupply supply vdd {SOURCE_OHMS:g}"]
     lines = circuit(bench, "vco start-up from the supply ramp", supply) + [""]
@@ -306,9 +305,10 @@ def start_times(bench):
     """Ring start-up on each supply ramp. A first run with resetn low finds when bias_ok rises,
     so that the run with the ring free is finely stepped around that time and stops a window
     after it, not at the end of the ramp."""
-    # bias_ok can rise 250 ns after a fast ramp ends (ss 125 C), so the held run goes on 1 us past it.
-    # Its step is held to 5 ns, because at ff -40 C longer steps failed to converge so often that
-    # the run took 437 s of CPU against 170 s (both with device bypass on).
+    # bias_ok can rise 250 ns after a fast ramp ends (ss 125 C), so the held run goes on 0.5 us past it.
+    # Both runs step at most 2.5 ns up to the fine window, so that bias_ok rises at the same time in
+    # both. A shorter step costs fewer Newton iterations here, not more: the held 1 us ramp to 1.5 us
+    # at ff -40 C took 2,048 iterations at 2.5 ns and 4,059 at 5 ns.
     stops = [ramp + HOLD_TAIL for ramp in RAMPS]
     bench.run("vco_hold", start_deck(bench, "vco_hold", RAMPS, stops, held=True, step=HOLD_STEP))
     releases = []
@@ -327,7 +327,8 @@ def start_times(bench):
         for number, (ramp, stop) in enumerate(zip(RAMPS, stops)):
             # one deck a ramp, so that each breakpoint window is in its netlist and never altered
             name = f"vco_start{attempt}_{number}"
-            bench.run(name, start_deck(bench, name, [ramp], [stop], held=False, windows=[windows[number]]))
+            bench.run(name, start_deck(bench, name, [ramp], [stop], held=False, step=HOLD_STEP,
+                                       windows=[windows[number]]))
             wave = read_run(bench, f"{name}_0", stop)
             time = wave["time"]
             nodes = [wave[f"n{k}"] for k in range(8)]

@@ -65,12 +65,12 @@ C {devices/lab_pin.sym} 1520 170 0 1 {name=l36 lab=vdd}
 C {devices/lab_pin.sym} 1520 200 0 1 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 1520 230 0 1 {name=l38 lab=tailin}
 T {40 uA tail reference} 1540 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=M5 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 400 0 0 {name=M5 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l39 lab=preset}
 C {devices/lab_pin.sym} 220 370 0 1 {name=l40 lab=nb}
 C {devices/lab_pin.sym} 220 400 0 1 {name=l41 lab=vss}
 C {devices/lab_pin.sym} 220 430 0 1 {name=l42 lab=tailin}
-T {enable} 240 380 0 0 0.2 0.2 {}
+T {enable, low vt and wide: its source sits a vgs up, which starved the tail at ss -40 C} 240 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 460 400 0 0 {name=M6 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 400 0 0 {name=l43 lab=presetb}
 C {devices/lab_pin.sym} 480 370 0 1 {name=l44 lab=nb}

@@ -207,8 +207,9 @@ whenever lor is high, that no lock is flagged with a phase error over the window
 before it, and that the phases are enabled one cycle after lock. ``benches/logic.py`` runs every case
 and the reset test and prints the counts of failed checks, cases and unknown outputs. Given a parameter
 file, a list of cases and a report file (``--parameters``, ``--cases cold_start,relock``, ``--report``),
-it runs only those cases with that set and writes cold_start_us and relock_us as JSON for the model
-bench.
+it runs only those cases with that set and writes cold_start_us (the slower mode) and relock_us (/8 to
+/12) as JSON for the model bench, with the runs that reached no lock within three times their limit.
+The relock case makes its mode change even when the first mode reached no lock.
 
 .. list-table::
    :header-rows: 1

@@ -109,6 +109,14 @@ Power per phase
 Ring oscillator
 ---------------
 
+Phase alternation blamed on the shared bias
+   The long-short alternation of the phase spacings under mismatch was taken for a mismatch of the
+   shared bias references, and attempt 1 enlarged them. A sensitivity deck showed that the references
+   move no spacing by more than 0.08° for 10 mV, while each stage's own head and foot and the phase
+   buffers' input pfets set it (``doc/attempts/phase_mismatch.rst``). Wider heads also sped the ring by
+   12 % and wider feet by 29 % with their DC currents unchanged, through their drain capacitance, so
+   later attempts lengthen at fixed width.
+
 Bands that did not oscillate
    Band 1111 did not oscillate at 0.5 V and 0.9 V, and the range was three times too wide, because the
    starving current was far too small and the fixed node capacitance (about 5 unit capacitors) far short
@@ -338,13 +346,26 @@ Start-up window missed at ss
 
 Band-bit-order fault stops the model bench
    With the band bank's bit order reversed, the model bench stopped in its band sweep ("band 1011 at
-   0.9 V: 11 periods in the run"), so cold_start had no value at any corner. signoff's fault check
-   counts that as an error, not as the row going from pass to fail, so the fault did not pass its check
-   (clean-clone run). The fault is taken out of the configuration and listed in signoff/pending until
-   the bench carries such a table on to a failing figure.
+   0.9 V: 11 periods in the run"), so cold_start had no value at any corner, and signoff's fault check
+   counts a stopped bench as an error, not as a caught fault (clean-clone run of 6d7d734). Three things
+   stood between the fault and a failing figure. The sweep sized each run from the one before it,
+   which only works while the bands go from slow to fast; a setting that runs short is now run again
+   on its own, sized from its own periods. The model refused a band table that does not fall with the
+   code; it now keeps the table as measured, because the controller's search is what must show the
+   effect. And a cold start without a lock flag gave no figure at all. cold_start_us is now the slower
+   of the two modes, and a mode with no lock flag within three times the limit gives that horizon as a
+   lower bound, said so in the output; relock_us does the same with its own horizon.
 
 Loop model
 ----------
+
+Whole loop's model comparison out of range
+   ``make loop`` on commit 27e7090 (a clean clone, about 3,350 s of ngspice CPU) locked in 75 cycles with
+   a static error of 6.8 ps, no runts and 8.10 mW, and then exited 1: the drift current fitted to its
+   cycles before the step was -1.06 µA, and the model refused it as leakage_a outside ±1 µA. Started from
+   the preset, the whole run reaches its step about 2 µs after release, while the band capacitors'
+   floating plates still charge. The model's range for leakage_a is now ±5 µA, since it also carries
+   that fitted drift.
 
 Tuning check at the preset voltage
    The model refused the fast-corner parameters, because it checked the tuning ratio at the preset
@@ -383,16 +404,21 @@ Crossings
 ---------
 
 Filter preset at ss -40 °C 1.71 V
-   The preset takes 115 to 157 ns to come within 10 mV at ss -40 °C 1.71 V (design-aid deck), against
-   100 ns. The enable switch in series with the buffer's tail reference acts as a source follower with
-   0.96 V of gate drive, which limits the tail to 7.5 µA and the output stage to about 150 µA. This is
-   not mended yet. The switch must leave the follower position (a PMOS switch on the mirror side, or a
-   wider low-Vt device).
+   The preset took 115 to 157 ns to come within 10 mV at ss -40 °C 1.71 V (design-aid deck), against
+   100 ns. The enable switch M5 in series with the buffer's tail reference sits with its source a Vgs
+   above ground, so with 0.96 V of gate drive and body effect it passed only about 7.5 µA of the
+   mirror's current. M5 is now a low-Vt device of W = 4 µm. The deck (benches/dev/filter.sp with the
+   sign-off headers, C1 the later of the two nodes) gives 66 to 77 ns at ss -40 °C 1.71 V, 33 to 38 ns
+   at ff 125 °C 1.71 V, 35 to 43 ns at tt and 19 to 27 ns at ff_n40C_1v89, from starts at 0.4 to 1.4 V,
+   against 121 to 162, 43 to 49, 45 to 55 and 21 to 30 ns before. With preset low the filter draws
+   10 nA more at ff 125 °C 1.71 V, and the leakage into vctrl is unchanged.
 
 Phases bench at ss -40 °C 1.71 V
-   The bench stops with no band at 750 MHz at 0.9 V (band 0000 runs at 734.5 MHz), where the controller
-   would accept band 0000 with a count of 31 and lock near 0.95 V. The bench must take band 0000 as the
-   controller does. Not mended yet.
+   The bench stopped with no band at 750 MHz at 0.9 V (band 0000 ran at 734.5 MHz on the ring before
+   its bias-chain change), where the controller accepts band 0000 from a count of 28 and locks above
+   0.9 V. The bench now takes band 0000 as the search does. On the present ring band 0000 runs at
+   748.5 MHz there, and the bench gives 0.754° and 2.71 % at 0.932 V (``signoff sim``, ss_125C_1v71 at
+   -40 °C, schematic).
 
 Loop bench at ff_n40C_1v89
    The loop bench's ring runs and core runs started from a running-ring snapshot, and at ff the first
@@ -443,3 +469,74 @@ refbuf noise in the wrong state
    the rising trip. Below that trip the Schmitt trigger has two states, and the .noise operating point
    took the one after the trip. A .nodeset of the trigger node at vdd selects the state before the trip,
    where the gain is 2.7 at ss.
+
+Bench run time
+--------------
+
+Pump charge with a coarse step
+   The net charge is the small difference of two 1.5 fC pulses, and a 50 ps step moved it by 0.3 fC
+   (1 fC at 100 ps). The pump bench now places 10 ps breakpoints over each edge and a 500 ps limit
+   elsewhere. 20 ps breakpoints still read 0.030 fC off at 0.5 V, because each breakpoint restarts the
+   integration at first order.
+
+Operating points of the oscillator decks
+   The first operating point of a deck with the whole oscillator took 1,400 to 1,700 iterations of
+   gmin stepping at tt, set by the dynamic nodes of the prescaler and the divide-by-2 stages. The
+   phases and outputs benches seed their later decks from the first deck's operating point (8 to 35
+   iterations).
+
+Ring I0 low-pass at ff in the phases bench
+   At ff_n40C_1v89 every DC method failed, and ngspice's transient fallback left the I0 low-pass gate
+   at 1.1825 V against 1.1770 V on its source side, so the ring ran 2 % slow. The phases bench holds
+   preset high through its operating point, which bypasses the low-pass.
+
+Outputs bench at ff with 40 toggles
+   The ring still settled through the toggles (0.7 % fast at the first ones), so one offset bin was
+   skipped and 31 were met. The bench makes 48 toggles, which wrap the cycle about 1.3 times. A step
+   of 1/40 of a cycle stopped ngspice at ss with a time step too small, so 1/36 stays.
+
+Settling-run breakpoints near the reference edges only
+   With 50 ps breakpoints only within 1 ns of each reference edge of the last 32 cycles, the pump's
+   settling after each edge ran at coarse steps, and the static error at ss read 2.2 ps against 3.2 ps
+   with breakpoints across whole cycles. The window now runs to 4 ns after each edge (3.28 ps at ss).
+   A 40-cycle test also showed that the scatter at 500 ps steps comes from the transistor refbuf, whose
+   ref_clk periods scattered by up to 8 ps, and not from the XSPICE oscillator.
+
+Operating points at ff in the loop bench
+   At ff_n40C_1v89 the ring-level operating points fail Newton, gmin and source stepping even from a
+   close .nodeset, and ngspice's transient operating point finds them in about 4,500 iterations.
+   Skipping gmin and source stepping cut that to 942 iterations but left the aux divider in another
+   state and moved the ring by 1.3e-4, so it is not used.
+
+Ring points of the loop bench settled by time
+   The loop bench's ring runs were sized and settled from an expected rate, which for band 1000 and
+   the 0.5 V point at tt is faster than the ring, so they settled 9 periods and counted 7. The rough
+   points also allowed 0.4 % between half-windows. The runs are now 15 % longer, settle and count by
+   the ring's own edges, and hold every point to 0.3 %.
+
+Ring locked to the step grid
+   At 32 steps a period the vco bench's ring ran at exactly 32.000 steps a period: band 0011 at
+   0.9715 V read 0.3 % under the trend, so Kvco at tt read 354 against 366 MHz/V, and band 0000 at
+   0.5 V failed its settle check at ss. The vco bench stays at 36 steps a period, where 35.999 and 36.48
+   steps read within 0.02 % of each other. Every ring bench whose step is a period divided by a whole
+   number carries the same risk.
+
+Both control voltages in one sweep run
+   After a step of vctrl from 1.3 to 0.5 V the ring's periods 9 to 12 still read 553.1 MHz against
+   550.6 MHz settled (tt), so one continuous run for both ends of a band fails the settle rule. Each
+   sweep run keeps one control voltage.
+
+Held and free start-up runs apart
+   With 20 ns steps before its fine window, the free start-up run's bias_ok rose 75 ns before the held
+   run's at ss, outside the window. Both runs now step at most 2.5 ns up to the window, and their
+   releases agree within 7 ns at ss and 0.2 ns at ff. After bias_ok rose at ff_n40C_1v89, nodes of the
+   aux divider alternated from step to step, which cost 13 Newton iterations a step at 5 ns and 30 at
+   20 ns; at 2.5 ns the 1 µs ramp takes half the iterations.
+
+Ring I0 low-pass at ff in the vco bench
+   In the vco bench at ff_n40C_1v89 the probe, the slope runs and three sweep runs start from ngspice's
+   transient operating point with preset low, which leaves the I0 low-pass gate at 1.1825 V against
+   1.1770 V, so those points run about 2 % slow. The cover figures at ff (409.1 and 1397.0 MHz against
+   480 and 780 MHz) keep their margin. Not mended yet: holding preset high through the operating point,
+   as the phases and loop benches do, also turns on the filter's preset buffer against the bench's
+   vctrl source, which the vco bench's power reading would then include.

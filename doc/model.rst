@@ -203,12 +203,18 @@ reason goes to stderr.
      - closed-loop -3 dB bandwidth at /12 and pump code 01
    * - phase_margin_deg
      - phase margin of the sampled loop at /12 and pump code 01
-   * - cold_start_us, relock_us
-     - from the logic's cocotb bench against the model
+   * - cold_start_us
+     - from the logic's cocotb bench against the model, the slower of /12 and /8
+   * - relock_us
+     - from the logic's cocotb bench against the model, /8 to /12, timed from the mode change
    * - rj_ps
      - random jitter estimate, slow corner only
 
-The /8 bandwidth and margin, Kvco, Kvco/f and Icp·R are printed as comment lines beside them. The /8
+The /8 bandwidth and margin, Kvco, Kvco/f and Icp·R are printed as comment lines beside them. A mode
+with no lock flag within three times its limit (30 µs for a cold start, 18 µs for a relock) gives that
+horizon as its figure, which fails the row, and a comment line says that it is a lower bound. A band
+table that does not fall with the code is kept as measured, so that the controller's search shows what
+it does with it. The /8
 figures use the tuning curve of the /12 band, scaled by the /8 band's frequency.
 
 Results

@@ -817,3 +817,37 @@ def step_correction(errors, jump, cycles=3):
         raise MeasureError(f"the first error after the step is {errors[0] * 1e12:.0f} ps, "
                            f"not near {jump * 1e12:.0f} ps")
     return float(np.sign(jump) * (errors[0] - errors[cycles]))
+
+
+# operating points
+
+def operating_point(text):
+    """Node voltages of the initial transient solution that ngspice prints in its log, by node
+    name, with the branch currents left out. A log without the table, or with a row that does not
+    read as a name and a number, raises."""
+    lines = text.splitlines()
+    start = next((number for number, line in enumerate(lines)
+                  if line.strip() == "Initial Transient Solution"), None)
+    if start is None:
+        raise MeasureError("the log holds no initial transient solution")
+    header = next((number for number in range(start + 1, len(lines))
+                   if lines[number].split()[:2] == ["Node", "Voltage"]), None)
+    if header is None or header + 1 >= len(lines) or not lines[header + 1].lstrip().startswith("----"):
+        raise MeasureError(f"no node table follows line {start + 1}")
+
+    voltages = {}
+    for number in range(header + 2, len(lines)):
+        fields = lines[number].split()
+        if not fields:
+            break
+        try:
+            name, volts = fields[0], float(fields[1]) if len(fields) == 2 else None
+        except ValueError:
+            volts = None
+        if volts is None or not math.isfinite(volts):
+            raise MeasureError(f"line {number + 1} of the node table does not read: {lines[number].strip()}")
+        if "#" not in name:
+            voltages[name] = volts
+    if not voltages:
+        raise MeasureError("the node table is empty")
+    return voltages

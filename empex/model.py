@@ -29,7 +29,8 @@ LIMITS = {
     "filter_c2": (0.05e-12, 100e-12),
     "pfd_reset_s": (10e-12, 2e-9),
     "window_s": (50e-12, 5e-9),
-    "leakage_a": (-1e-6, 1e-6),
+    # also carries the drift current fitted to a transistor run (1.06 uA in the whole run at tt)
+    "leakage_a": (-5e-6, 5e-6),
     "aux_divide": (2, 256),
     "ring_start_s": (0.0, 10e-6),
 }
@@ -105,11 +106,7 @@ class Parameters:
             if not BAND_LIMITS[0] <= value <= BAND_LIMITS[1]:
                 raise ModelError(f"band_hz[{k}] = {value:g} is outside "
                                  f"{BAND_LIMITS[0]:g} to {BAND_LIMITS[1]:g}")
-        # the binary search takes a higher code as a slower ring
-        rising = [k for k in range(1, BANDS) if bands[k] >= bands[k - 1]]
-        if rising:
-            raise ModelError(f"band_hz[{rising[0]}] = {bands[rising[0]]:g} is not below "
-                             f"band_hz[{rising[0] - 1}] = {bands[rising[0] - 1]:g}")
+        # kept as measured, also out of order, because the search then shows what it does
         checked["band_hz"] = bands
 
         volts = _series("tuning_v", values["tuning_v"], least=5)

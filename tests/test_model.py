@@ -179,11 +179,21 @@ def test_phase_step_corrects_with_the_right_sign(nominal, step):
     assert np.all(np.abs(errors[-20:]) < 2e-12)
 
 
-def test_band_table_that_does_not_fall_is_refused(nominal):
-    bands = list(nominal.band_hz)
-    bands[3], bands[4] = bands[4], bands[3]
-    with pytest.raises(ModelError, match="band_hz"):
-        Parameters(**fields(nominal, band_hz=bands))
+def test_band_table_out_of_order_is_searched_as_measured(nominal):
+    # bit order reversed: code k runs as band reverse(k)
+    def reverse(code):
+        return int(f"{code:04b}"[::-1], 2)
+
+    ordered = [1000e6 * 0.92 ** code for code in range(16)]
+    reversed_bits = [ordered[reverse(code)] for code in range(16)]
+    assert search(ordered, 12, 62.5e6) == 4
+    assert search(reversed_bits, 12, 62.5e6) == 13
+
+    bands = [nominal.band_hz[reverse(code)] for code in range(16)]
+    params = Parameters(**fields(nominal, band_hz=bands))
+    assert params.band_hz == tuple(bands)
+    assert search_band(params, 12) == search(
+        [float(params.frequency(code, params.preset_v)) for code in range(16)], 12, 62.5e6)
 
 
 def test_step_from_lock_matches_phase_step(nominal):

@@ -42,3 +42,39 @@ figures were 2.25, 1.76 and 2.85 MHz. The spread from ss to ff, 1.60, fits insid
 1.5 to 2.5 MHz window allows, so a loop gain lowered by about 15 % (a smaller pump unit) would put the
 three corners at about 2.19, 1.55 and 2.47 MHz, inside the window with little margin. That is the next
 attempt. It was not made, because it needs the pump, model and loop benches again.
+
+A uniform cut of the loop gain was then evaluated on the model rather than on transistors, because
+the jitter row at the slow corner bounds it from below. The model of ss_125C_1v71 from the model
+bench's sign-off run (schematic blocks) was rerun with both pump currents scaled, and the jitter of
+each source was rescaled through the new loop: the ring and bias-chain sources as 1/f² (ring thermal)
+or 1/f³ (the flicker-driven ones) through the high-pass, the pump and refbuf through the low-pass,
+the pump's phase noise with 1/Icp. Each source starts from its figure in that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pump current
+     - Bandwidth at ss (MHz)
+     - rj_ps at ss, estimate
+   * - 1.00 (today)
+     - 1.83
+     - 14.29
+   * - 0.95
+     - 1.74
+     - 14.86
+   * - 0.90
+     - 1.65
+     - 15.48
+   * - 0.85
+     - 1.56
+     - 16.17
+
+The bias chain gives 13.2 of the 14.3 ps, and its flicker-driven phase noise falls as 1/f³, so the
+jitter grows about as fast as the bandwidth falls. The jitter row holds down to about 1.74 MHz at ss,
+where the fast corner would sit at 2.77 MHz. Both rows hold together only if the ratio of the fast
+corner's bandwidth to the slow corner's falls from 1.60 to below 1.44. Of that ratio, 1.41 is the
+spread of Kvco/f (0.376 at ss, 0.531 at ff, in different bands and at different lock points) and
+1.11 is Icp·R, which follows the supply through pumpref's vdd/8 reference (0.338 V at ss, 0.374 V at
+ff). A pump reference independent of the supply would take the ratio to about 1.44, the limit itself,
+and the ring's Kvco/f spread must shrink as well, or the bias chain's flicker noise must fall, before
+the row can be met. bandwidth_high stays open with its best figures, 2.59 MHz at tt and 2.92 MHz at ff.

@@ -79,17 +79,23 @@ async def relock_after(loop, since, label, budget_us=RELOCK_US):
 @cocotb.test()
 async def cold_start(dut):
     checks = Checks("cold_start", dut._log)
+    horizon = HORIZON * COLD_START_US
+    unlocked = []
     for name, params in parameter_sets().items():
+        # the figure is the slower of the two modes; a mode without lock gives the horizon,
+        # a lower bound
+        slowest = 0.0
         for mode in (1, 0):
             label = f"{name} /{DIVIDE[mode]}"
             loop, locked = await locked_loop(dut, params, checks, label, mode)
-            if locked is not None:
+            if locked is None:
+                unlocked.append(label)
+                slowest = horizon
+            else:
                 elapsed = (locked - loop.reset_release) * 1e-6
                 checks.check(elapsed <= COLD_START_US,
                              f"{label}: lock {elapsed:.2f} us after reset")
-                if mode == 1:
-                    checks.figure("cold_start_us" if single_set() else f"cold_start_us_{name}",
-                                  round(elapsed, 3))
+                slowest = max(slowest, elapsed)
                 band = loop.outputs["band"]
                 expected = search_band(params, DIVIDE[mode])
                 checks.check(abs(band - expected) <= 1,
@@ -104,28 +110,36 @@ async def cold_start(dut):
                          f"{label}: lor or lol raised during a clean cold start")
             checks.check(loop.internal("sequencer.search_fail") == 0, f"{label}: search_fail set")
             finish(loop)
+        checks.figure("cold_start_us" if single_set() else f"cold_start_us_{name}",
+                      round(slowest, 3))
+    checks.figure("cold_start_unlocked", unlocked)
+    checks.figure("cold_start_horizon_us", horizon)
     checks.finish()
 
 
 @cocotb.test()
 async def relock(dut):
     checks = Checks("relock", dut._log)
+    horizon = HORIZON * RELOCK_US
+    unlocked = []
     for name, params in parameter_sets().items():
         for start, target in ((0, 1), (1, 0)):
             label = f"{name} /{DIVIDE[start]} to /{DIVIDE[target]}"
+            # without a lock before it the change is still made, and the relock is timed
+            # from the change as the row defines it
             loop, locked = await locked_loop(dut, params, checks, label, start)
-            if locked is None:
-                finish(loop)
-                continue
             await loop.run(16)
             loop.mode = target
             await loop.run(1)
             changed = loop.mode_changes[-1]
             elapsed = await relock_after(loop, changed, label)
+            if start == 0:
+                # no lock within the horizon gives the horizon, a lower bound
+                if elapsed is None:
+                    unlocked.append(label)
+                checks.figure("relock_us" if single_set() else f"relock_us_{name}",
+                              horizon if elapsed is None else round(elapsed, 3))
             if elapsed is not None:
-                if start == 0:
-                    checks.figure("relock_us" if single_set() else f"relock_us_{name}",
-                                  round(elapsed, 3))
                 checks.check(loop.internal("div_mode") == target,
                              f"{label}: prescaler mode not switched")
             stop = loop.change_time("out_en", 0, after=changed)
@@ -136,6 +150,8 @@ async def relock(dut):
                          f"preset at {preset} ps")
             await loop.run(16)
             finish(loop)
+    checks.figure("relock_unlocked", unlocked)
+    checks.figure("relock_horizon_us", horizon)
     checks.finish()
 
 

@@ -69,8 +69,8 @@ The project needs the tools of this machine image on the PATH: ngspice, xschem, 
 vvp), and `signoff`, the project's sign-off command. Two commands do all the set-up on a fresh machine.
 The first runs the main job, the whole closed loop on transistors from the preset at the typical corner.
 It prints a line at each stage and a progress line every minute, ends with the lock figures, writes
-`doc/plots/lock_tt.png`, and exits 0 whenever the loop locks (about 75 minutes and 4,400 s of CPU on the
-ring before its bias-chain change; not run since):
+`doc/plots/lock_tt.png`, and exits 0 whenever the loop locks (about 60 minutes and 3,500 s of ngspice
+CPU; 75 locked cycles, 6.8 ps of static error and 8.10 mW in its last run, schematic):
 
     make loop
 
