@@ -211,7 +211,8 @@ ff 125 °C 1.71 V.
      - medium
      - Each point settles at least 10 periods after the ring's release or its last band change and
        fails when its two half-windows differ by more than 0.3 %.
-     - band_cover_low and band_cover_high.
+     - band_cover_low and band_cover_high, and the ring points of the model and loop benches, which
+       settle and count by the ring's own edges.
    * - T10
      - Smaller bench faults: a fixed 222 ps runt width, a power window that accepted a stopped phase,
        unloaded divider outputs, diode stand-ins for bias consumers, two runners that disagreed, an

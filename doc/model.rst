@@ -220,13 +220,8 @@ figures use the tuning curve of the /12 band, scaled by the /8 band's frequency.
 Results
 -------
 
-The figures below come from the model bench on the schematic with the ring that has the fully
-degenerated V-to-I converter and the fixed share I0 from pumpref, each printed by ``signoff sim
-signoff/empex.toml model`` at one corner. The tt and ss runs were made while the bench still started
-every ring run from a running snapshot. The ff run, made with the ring released from its hold, stopped
-after the tuning sweep at a parameter check that has since been corrected (the tuning curve was
-checked against 1 at the preset voltage, 0.945 V there, instead of at 0.9 V), so ff has no loop
-figures yet.
+The figures below are from the model bench in the sign-off run of ``.ci/run`` on a clean clone of
+commit 0d650d2 (schematic block runs).
 
 .. list-table:: Model bench, schematic
    :header-rows: 1
@@ -234,38 +229,44 @@ figures yet.
    * - Figure
      - tt_027C_1v80
      - ss_125C_1v71
+     - ff_n40C_1v89
    * - band at /12, lock voltage
-     - 0011, 0.909 V
-     - 0001, 0.920 V
+     - 0011, 0.864 V
+     - 0001, 0.895 V
+     - 1000, 0.960 V
    * - Kvco, Kvco/f at lock
-     - 318 MHz/V, 0.425 /V
-     - 272 MHz/V, 0.362 /V
+     - 376 MHz/V, 0.501 /V
+     - 282 MHz/V, 0.376 /V
+     - 398 MHz/V, 0.531 /V
    * - Icp·R
-     - 0.353 V
+     - 0.356 V
      - 0.338 V
+     - 0.374 V
    * - filter R, C1, C2
-     - 17.63 kΩ, 26.03 pF, 1.80 pF
+     - 17.66 kΩ, 26.02 pF, 1.84 pF
      - 21.01 kΩ, 29.21 pF, 2.04 pF
+     - 14.84 kΩ, 23.01 pF, 1.65 pF
    * - preset voltage, settled within 10 mV after
-     - 0.899 V, 32 ns
-     - 0.854 V, 53 ns
-   * - bandwidth_mhz (/12)
-     - 2.18
-     - 1.77
-   * - phase_margin_deg (/12)
-     - 61.1
-     - 61.0
+     - 0.900 V, 26 ns
+     - 0.855 V, 38 ns
+     - 0.945 V, 18 ns
+   * - bandwidth_mhz, phase_margin_deg (/12)
+     - 2.59, 60.4
+     - 1.83, 60.9
+     - 2.92, 60.5
    * - bandwidth, margin at /8
-     - 2.16 MHz, 61.1°
-     - 1.91 MHz, 60.8°
-   * - cold_start_us
-     - 3.90
-     - 4.37
-   * - relock_us
-     - 3.53
-     - 3.84
+     - 2.26 MHz, 60.8°
+     - 1.86 MHz, 60.9°
+     - 3.35 MHz, 60.1°
+   * - cold_start_us, relock_us
+     - 4.35, 3.98
+     - 3.95, 3.41
+     - 3.98, 3.39
+   * - rj_ps, estimate
+     -
+     - 14.30
+     -
 
-At ss_125C_1v71 no rj_ps was printed, because the noise estimate stopped at its check of the
-reference buffer's gain. The ff band sweep and tuning sweep did complete. With the preset taken as
-vdd/2 (it was not measured in that run) they put the /12 lock in band 0111 near 0.89 V with Kvco about
-390 MHz/V and Kvco/f about 0.52 per volt, above the 0.4 per volt ±15 % that the ring was sized for.
+At ss the bias chain gives 13.20 ps of the jitter estimate, ring flicker 3.95 ps, pumpref and the I0
+mirror 3.05 ps, ring thermal noise 1.93 ps, the pump 1.21 ps and refbuf 0.04 ps. The bandwidth misses
+2.5 MHz at tt and ff (``doc/attempts/bandwidth.rst``).

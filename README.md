@@ -30,9 +30,8 @@ from the same reference through a 10 kHz low-pass, so Kvco/f at lock stays near 
 
 Figures are schematic, with the kit's junction areas and estimated wire loads; model rows use the
 sampled loop model with parameters from block runs at the same corner. No block is drawn yet, so no
-figure is extracted. Every figure is from `signoff sim` runs of the final benches on the final cells
-(`doc/datasheet.rst` names each run); the vco bench's ring start at ss is from its start-up step alone,
-after its breakpoint window was changed. `signoff/pending` lists the rows that are not met.
+figure is extracted. Every figure is from the sign-off run of `.ci/run` on a clean clone of commit
+0d650d2 (`doc/datasheet.rst` gives the runs). `signoff/pending` lists the rows that are not met.
 
 | Row | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run |
 |---|---|---|---|---|---|
@@ -42,19 +41,19 @@ after its breakpoint window was changed. `signoff/pending` lists the rows that a
 | bias_start | at most 500 ns | 0.0 | 0.0 | 0.0 | bias bench, schematic |
 | divider_top | at least 1.1 | 2.42 or more | 2.42 or more | 2.42 or more | divider bench, schematic |
 | divider_bottom | at most 350 MHz | 105 or less | 105 or less | 105 or less | divider bench, schematic |
-| phase_spacing | at most 4° | 0.31 | 0.37 | 0.22 | phases bench, schematic |
-| phase_spacing_mismatch | at most 4° | 4.48 (unmet, 1 of 20) | | | phases bench, 20 seeds, schematic |
+| phase_spacing | at most 4° | 0.29 | 0.31 | 0.28 | phases bench, schematic |
+| phase_spacing_mismatch | at most 4° | 4.07 (unmet, 2 of 20) | | | phases bench, 20 seeds, schematic |
 | enable_runts, enable_toggles | 0, at least 32 | 0, 32 | 0, 32 | 0, 32 | outputs bench, schematic |
 | bandwidth | 1.5 to 2.5 MHz | 2.59 (unmet) | 1.83 | 2.92 (unmet) | model bench, model |
 | phase_margin | at least 50° | 60.4 | 60.9 | 60.5 | model bench, model |
-| cold_start | at most 10 µs | 4.30 | 4.03 | 3.98 | model bench, RTL against the model |
-| relock | at most 6 µs | 3.93 | 3.49 | 3.39 | model bench, RTL against the model |
+| cold_start | at most 10 µs | 4.35 | 3.95 | 3.98 | model bench, RTL against the model |
+| relock | at most 6 µs | 3.98 | 3.41 | 3.39 | model bench, RTL against the model |
 | jitter (estimate) | at most 15 ps at ss | | 14.30 | | model bench, estimate |
-| lock_typical, lock | at least 32 cycles | 97 | 132 | 98 | loop bench, settling run, schematic |
-| static_phase_error | at most 120 ps | 2.1 | 3.3 | 1.1 | loop bench, settling run, schematic |
+| lock_typical, lock | at least 32 cycles | 97 | 131 | 98 | loop bench, settling run, schematic |
+| static_phase_error | at most 120 ps | 2.2 | 3.9 | 1.4 | loop bench, settling run, schematic |
 | loop_runts | 0 | 0 | 0 | 0 | loop bench, transistor run, schematic |
 | power | at most 12 mW at tt | 8.11 | | | loop bench, transistor run, schematic |
-| model_agreement | at most 20 % | 10.1 | 9.5 | 10.9 | loop bench, transistor run and model |
+| model_agreement | at most 20 % | 10.6 | 13.2 | 10.3 | loop bench, transistor run and model |
 | logic_failures, logic_cases, logic_reset_unknowns | 0, at least 8, 0 | 0, 17, 0 | | | logic bench, RTL in Icarus |
 
 What sets the design apart is a loop gain held by ratios of like resistors and a ring whose shared bias
