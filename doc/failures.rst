@@ -355,6 +355,12 @@ Band-bit-order fault stops the model bench
    effect. And a cold start without a lock flag gave no figure at all. cold_start_us is now the slower
    of the two modes, and a mode with no lock flag within three times the limit gives that horizon as a
    lower bound, said so in the output; relock_us does the same with its own horizon.
+   In the clean-clone run of 0d650d2 the fault made cold_start fail at tt, but the bench still stopped
+   at ss, where the sizing measure of the band sweep (rising edges 6 and 10) finds too few edges in a
+   run after a band twice as fast, and at ff, where the model's search leaves band 1111 at /12 and the
+   /12 lock voltage has no answer. The fault is listed in signoff/pending again. The sizing must come
+   from edges that a slower band still reaches, and a /12 band without lock must give its figures as
+   /8 does.
 
 Loop model
 ----------
