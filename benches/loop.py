@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from empex import measure  # noqa: E402
-from empex.bench import Bench, BenchError, oscillator_lines  # noqa: E402
+from empex.bench import Bench, BenchError, nodeset_lines, oscillator_lines  # noqa: E402
 from empex.model import ModelError, Parameters, fit_start_state, step_from_state  # noqa: E402
 
 REFERENCE_HZ = 62.5e6
@@ -157,12 +157,6 @@ def operating_point(log):
         return measure.operating_point(log)
     except measure.MeasureError as error:
         raise BenchError(str(error)) from None
-
-
-def nodeset_lines(solution, driven):
-    names = [name for name in solution if name not in driven]
-    return [".nodeset " + " ".join(f"v({name})={solution[name]:.6g}" for name in names[k:k + 8])
-            for k in range(0, len(names), 8)]
 
 
 def ring_deck(bench, name, points, solution=None, again=False):

@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from empex import measure  # noqa: E402
-from empex.bench import Bench, BenchError, fail, oscillator_lines  # noqa: E402
+from empex.bench import Bench, BenchError, fail, nodeset_lines, oscillator_lines  # noqa: E402
 
 PRESET_BAND = ("vdd", "vss", "vss", "vss")
 SOURCE_OHMS = 10
@@ -50,12 +50,6 @@ OFFSET_STEP = 1 / 36
 DRIVEN = {"supply", "vss", "resetn", "enable_in", "up", "upb", "dn", "dnb"}
 
 
-def seeded(voltages):
-    """.nodeset lines from an earlier operating point, leaving out the nets that sources drive."""
-    pairs = [f"v({node})={volts:.6g}" for node, volts in voltages.items() if node not in DRIVEN]
-    return [".nodeset " + " ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)]
-
-
 def deck(bench, title, supply, enable, step, stop, data, resetn="vdd", seed=None):
     vdd = bench.vdd
     if resetn == "release":
@@ -67,7 +61,7 @@ def deck(bench, title, supply, enable, step, stop, data, resetn="vdd", seed=None
     # Without a seed ngspice needs about 1,400 iterations of gmin stepping for the dividers'
     # TSPC nodes, so the toggle run starts from the period run's operating point.
     if seed is not None:
-        lines += seeded(seed)
+        lines += nodeset_lines(seed, DRIVEN)
     lines += ["", "* supply through its source resistance",
              f"vsupply supply 0 {supply}", f"rsource supply vdd {SOURCE_OHMS}", "vss vss 0 0", "",
              "* start-up state: preset on, pump off, preset band",

@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from empex import measure  # noqa: E402
-from empex.bench import Bench, BenchError, fail, oscillator_lines  # noqa: E402
+from empex.bench import Bench, BenchError, fail, nodeset_lines, oscillator_lines  # noqa: E402
 
 TARGET_HZ = 750e6
 SEARCH_CONTROL = 0.9
@@ -58,12 +58,6 @@ def held(changes, level):
     return pwl(points)
 
 
-def seeded(voltages, driven):
-    """.nodeset lines from an earlier operating point, leaving out the nets that sources drive."""
-    pairs = [f"v({node})={volts:.6g}" for node, volts in voltages.items() if node not in driven]
-    return [".nodeset " + " ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)]
-
-
 def deck(bench, title, bands, control, step, stop, data, enable=True, seed=None):
     vdd = bench.vdd
     release = f"pwl(0 0 {RELEASE:g} 0 {RELEASE + SWITCH:g} {vdd})"
@@ -81,7 +75,7 @@ def deck(bench, title, bands, control, step, stop, data, enable=True, seed=None)
     # Without a seed ngspice needs 1,500 to 1,700 iterations of gmin stepping for the dividers'
     # TSPC nodes, so the ramp run starts from the search run's operating point.
     if seed is not None:
-        lines += seeded(seed, set(idle) | set(band_nets) | {"vdd", "vss", "vctrl"})
+        lines += nodeset_lines(seed, set(idle) | set(band_nets) | {"vdd", "vss", "vctrl"})
     lines += ["", f"vdd vdd 0 {vdd}", "vss vss 0 0", f"vctrl vctrl 0 {pwl(control)}"]
     for k, net in enumerate(band_nets):
         lines.append(f"v{net} {net} 0 {held(bands, lambda band: bits(band, vdd)[k])}")

@@ -168,3 +168,9 @@ def oscillator_lines(run="run", preset="preset", out_en="out_en", out_rstn="out_
         "cw_ib_filt ib_filt vss 2f", "cw_iref iref vss 2f", "cw_i0 i0 vss 2f",
         f"cw_{vctrl} {vctrl} vss 10f",
     ])
+
+
+def nodeset_lines(voltages, driven):
+    """.nodeset lines from an earlier operating point, leaving out the nets that sources drive."""
+    pairs = [f"v({node})={volts:.6g}" for node, volts in voltages.items() if node not in driven]
+    return [".nodeset " + " ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)]

@@ -1,4 +1,4 @@
-from empex.bench import breakpoints, first_fatal
+from empex.bench import breakpoints, first_fatal, nodeset_lines
 
 RECOVERED = """early = 8.386268e-09
 Warning: singular matrix:  check node q.xbias.xq3#emitter
@@ -42,3 +42,13 @@ def test_breakpoints_cover_the_window_at_the_step():
     assert set(points[1::2]) == {"0"}
     assert times[1] == 1e-6 and abs(times[-1] - 1.0004e-6) < 1e-18
     assert len(times) == 6
+
+
+def test_nodeset_lines_leave_out_driven_nets_and_group_by_eight():
+    voltages = {f"n{k}": 0.1 * k for k in range(10)}
+    voltages["vdd"] = 1.8
+    lines = nodeset_lines(voltages, {"vdd", "n3"})
+    assert lines[0] == (".nodeset v(n0)=0 v(n1)=0.1 v(n2)=0.2 v(n4)=0.4 v(n5)=0.5 v(n6)=0.6 "
+                        "v(n7)=0.7 v(n8)=0.8")
+    assert lines[1:] == [".nodeset v(n9)=0.9"]
+    assert nodeset_lines({"vdd": 1.8}, {"vdd"}) == []
