@@ -34,6 +34,7 @@ PROBE_PERIODS = 12
 SIZING_EDGES = (6, 10)
 AGAIN_LEAST = 2
 AGAIN_GUESS = 0.8
+SIZING_MEASURES = ("early", "late", "rose", "fell")
 
 # the ring is held while ngspice finds its operating point and is released at once, because
 # with the ring running, or started from a running snapshot, the operating point does not
@@ -86,8 +87,10 @@ def bits(band, vdd):
 def circuit(bench, title, band, vctrl, resetn=None, extra=()):
     """The oscillator level with its lane loads and first divider stages, and the bench's sources."""
     vdd = bench.vdd
-    # trtol=20 leaves the step at the 50 a period that tmax sets instead of refining each edge;
-    # at tt in band 0100 it moved the frequency by 0.01 % and saved a fifth of the points
+    # trtol=20 leaves the step at the 50 a period that tmax sets instead of refining each edge.
+    # It saves a fifth to a third of the time points, and reads the ring slow against the default
+    # trtol by 0.01 % at tt in band 0100 and by 0.2 and 0.4 % at ss in bands 1111 and 0111, which
+    # moves the model's lock voltage by up to about 10 mV and its gain ratios by far less
     lines = [title, bench.includes(), bench.options() + " trtol=20", "",
              "* supplies and controls",
              f"vdd vdd 0 {vdd}", "vvss vss 0 0",
@@ -134,16 +137,33 @@ def ring_sweep(bench, name, settings, guess_hz):
     lines = circuit(bench, f"empex {name}, ring released from its hold (schematic)", band, control,
                     resetn=release, extra=idle_pump(vdd))
 
-    # sizing of the next run only; a failed meas leaves no vector and stops the deck
-    sizing = [f"meas tran early when v(tap0)={vdd / 2:g} rise={SIZING_EDGES[0]}",
-              f"meas tran late when v(tap0)={vdd / 2:g} rise={SIZING_EDGES[1]}",
-              f"let period = (late - early) / {SIZING_EDGES[1] - SIZING_EDGES[0]}",
+    # sizing of the next run only. A setting much slower than the one before it (a band table
+    # out of order) may not reach the sizing edges in its run: a failed meas keeps the zero set
+    # before it, and the period then comes from the last rising and falling edges (half a period
+    # apart), lengthened by AGAIN_GUESS; with no edge at all the period stays as it was. The
+    # setting itself is run again on its own below.
+    half = vdd / 2
+    sizing = ["let early = 0", "let late = 0", "let rose = 0", "let fell = 0",
+              f"meas tran early when v(tap0)={half:g} rise={SIZING_EDGES[0]}",
+              f"meas tran late when v(tap0)={half:g} rise={SIZING_EDGES[1]}",
+              "if late > early",
+              f"  let period = (late - early) / {SIZING_EDGES[1] - SIZING_EDGES[0]}",
+              "else",
+              f"  meas tran rose when v(tap0)={half:g} rise=LAST",
+              f"  meas tran fell when v(tap0)={half:g} fall=LAST",
+              "  if abs(rose - fell) > 0",
+              f"    let period = 2 * abs(rose - fell) / {AGAIN_GUESS:g}",
+              "  else",
+              "    let period = $period",
+              "  end",
+              "end",
               "set period = \"$&period\"", "destroy all", "let period = $period"]
 
     # a short probe from the guess, which is slower than the ring, sizes the first run
     step = 1 / (guess_hz * STEPS_PER_PERIOD)
     probe = START_ALLOWANCE + PROBE_PERIODS / guess_hz
-    steps = [f"tran {step:.4g} {probe:.4g} 0 {step:.4g}"] + sizing
+    steps = [f"set period = \"{1 / guess_hz:.6g}\"", f"tran {step:.4g} {probe:.4g} 0 {step:.4g}"]
+    steps += sizing
 
     periods = (START_PERIODS + SETTLE_PERIODS + MEASURED_PERIODS + 1) * NEXT_RUN_MARGIN
     for index, (band, control) in enumerate(settings):
@@ -154,7 +174,7 @@ def ring_sweep(bench, name, settings, guess_hz):
                   "set stop = \"$&stop\"", "set step = \"$&step\"",
                   "tran $step $stop 0 $step",
                   "let tap = v(tap0)", f"wrdata {name}_{index}.txt tap"] + sizing
-    bench.run(name, "\n".join(lines + control_block(steps)))
+    bench.run(name, "\n".join(lines + control_block(steps)), may_fail=SIZING_MEASURES)
 
     frequencies = []
     for index, (band, control) in enumerate(settings):
@@ -395,13 +415,22 @@ def main():
                                       TUNING_SLOWEST * bands[band])
                 tuning.update({(band, v): f for v, f in zip(wanted, measured)})
             curve = tuning_curve(tuning, bands, band)
-            vlock = model.lock_voltage(parameters(bench, bands, curve, found), band, 12)
+            try:
+                vlock = model.lock_voltage(parameters(bench, bands, curve, found), band, 12)
+            except model.ModelError as error:
+                # the search leaves a band that can't reach 750 MHz (a band table out of
+                # order): the blocks are measured at the preset voltage, the loop figures below
+                # report the missing lock, and cold_start shows it
+                unreachable = str(error)
+                vlock = BAND_CONTROL
+            else:
+                unreachable = None
             if found is None or abs(found["vlock"] - vlock) > VLOCK_TOLERANCE:
                 found = blocks(bench, vlock, bands[PRESET_BAND])
                 found["vlock"] = vlock
             params = parameters(bench, bands, curve, found)
             searched = model.search_band(params, 12)
-            if searched == band and abs(found["vlock"] - vlock) <= VLOCK_TOLERANCE:
+            if searched == band and (unreachable or abs(found["vlock"] - vlock) <= VLOCK_TOLERANCE):
                 break
             band = searched
         else:
@@ -413,9 +442,10 @@ def main():
     path = bench.folder / f"model_{bench.corner}.toml"
     params.dump(path)
 
-    # the sampled loop at both divides
-    # /8 is printed beside /12 only, so a /8 band that can't lock is reported and cold_start
-    # shows its effect
+    # the sampled loop at both divides. A divide whose searched band can't lock is a failure
+    # of the design, not of the bench: it is reported, its figures get no value (so signoff fails
+    # bandwidth_mhz and phase_margin_deg for /12), and cold_start and relock, run from the
+    # measured band table, show its effect
     figures = {}
     unlocked = {}
     for divide in (12, 8):
@@ -430,12 +460,10 @@ def main():
                 margin=model.phase_margin_deg(params, divide, band=chosen),
                 crossover=model.crossover_hz(params, divide, band=chosen))
         except model.ModelError as error:
-            if divide == 12:
-                fail(f"loop model at {bench.corner}: {error}")
             unlocked[divide] = str(error)
 
     icp = (params.pump_up_a + params.pump_dn_a) / 2
-    main_loop = figures[12]
+    main_loop = figures.get(12)
     print(f"# model of {bench.corner} from block runs on the schematic, written to {path.name}")
     for k in BANDS:
         print(f"# band {k:04b} runs at {bands[k] / 1e6:.1f} MHz at {BAND_CONTROL} V")
@@ -458,8 +486,12 @@ def main():
     for divide, reason in unlocked.items():
         print(f"# /{divide}: no lock in the searched band ({reason})")
     print(f"# Icp.R {icp * params.filter_r:.3f} V")
-    print(f"bandwidth_mhz = {main_loop['bandwidth'] / 1e6:.3f}")
-    print(f"phase_margin_deg = {main_loop['margin']:.2f}")
+    if main_loop is None:
+        print(f"model: no bandwidth_mhz or phase_margin_deg: the loop at /12 does not lock in "
+              f"band {model.search_band(params, 12):04b} ({unlocked[12]})", file=sys.stderr)
+    else:
+        print(f"bandwidth_mhz = {main_loop['bandwidth'] / 1e6:.3f}")
+        print(f"phase_margin_deg = {main_loop['margin']:.2f}")
 
     problems = []
     if found["preset_error"] > PRESET_LIMIT or found["preset_settle"] > PRESET_WAIT:
@@ -476,7 +508,9 @@ def main():
         print(f"cold_start_us = {logic['cold_start']:.3f}")
         print(f"relock_us = {logic['relock']:.3f}")
 
-    if bench.corner == JITTER_CORNER:
+    if bench.corner == JITTER_CORNER and main_loop is None:
+        print("model: no rj_ps: the loop at /12 does not lock", file=sys.stderr)
+    elif bench.corner == JITTER_CORNER:
         result, reason = jitter_figure(bench, params)
         if result is None:
             print(f"model: no rj_ps: {reason}", file=sys.stderr)

@@ -74,12 +74,10 @@ def deck(bench, title, supply, enable, step, stop, data, resetn="vdd", seed=None
              f"venable enable_in 0 {enable}",
              "xenable enable_in vss vss vdd vdd out_en sky130_fd_sc_hd__buf_2", "",
              "* tap loads as in the core, the divider held in reset, and the lane samplers",
+             # only the first stage of each divider loads its tap
              "xprescaler tap0 vdd vss pre vdd vss prescaler",
-             "xdiv1 pre vss div1 div1b vdd vss div2",
-             "xdiv2 div1 vss fb_clk fb_clkb vdd vss div2",
-             "xauxdiv tap4 bias_ok aux_clk vdd vss auxdiv",
-             "cw_pre pre vss 2f", "cw_div1 div1 vss 2f", "cw_fb_clk fb_clk vss 2f",
-             "cw_aux_clk aux_clk vss 2f", "cw_run run vss 2f", "cw_out_en out_en vss 2f",
+             "xaux tap4 bias_ok aux aux_b vdd vss div2",
+             "cw_pre pre vss 2f", "cw_aux aux vss 2f", "cw_run run vss 2f", "cw_out_en out_en vss 2f",
              "cw_bias_ok bias_ok vss 2f"]
     lines += [f"csampler{k} ph{k} vss 50f" for k in range(8)]
     vectors = ["v(tap0)", "v(out_en)", "v(bias_ok)", "v(vdd)"] + [f"v(ph{k})" for k in range(8)]

@@ -84,12 +84,10 @@ def deck(bench, title, bands, control, step, stop, data, enable=True, seed=None)
               "xclear resetn bias_ok vss vss vdd vdd run sky130_fd_sc_hd__and2_1",
               oscillator_lines(run="run", out_rstn="run"), "",
               "* tap loads as in the core, and the lane samplers",
+              # only the first stage of each divider loads its tap
               "xprescaler tap0 mode div_rstn pre vdd vss prescaler",
-              "xdiv1 pre div_rstn div1 div1b vdd vss div2",
-              "xdiv2 div1 div_rstn fb_clk fb_clkb vdd vss div2",
-              "xauxdiv tap4 bias_ok aux_clk vdd vss auxdiv",
-              "cw_pre pre vss 2f", "cw_div1 div1 vss 2f", "cw_fb_clk fb_clk vss 2f",
-              "cw_aux_clk aux_clk vss 2f", "cw_run run vss 2f"]
+              "xaux tap4 bias_ok aux aux_b vdd vss div2",
+              "cw_pre pre vss 2f", "cw_aux aux vss 2f", "cw_run run vss 2f"]
     lines += [f"csampler{k} ph{k} vss 50f" for k in range(8)]
     vectors = ["v(tap0)", "v(vctrl)"] + [f"v(ph{k})" for k in range(8)]
     analysis = f"tran {step:.4g} {stop:.4g} 0 {step:.4g}"

@@ -63,15 +63,14 @@ def circuit(bench, title, supply):
               oscillator_lines(run="ring_run", out_rstn="ring_run", ring_supply="vdd_ring"), "",
               "* ring run from resetn and bias_ok",
               "xclear resetn bias_ok vss vss vdd vdd ring_run sky130_fd_sc_hd__and2_1", "",
-              "* feedback divider at /12 on tap 0 and aux divider on tap 4",
+              "* first divider stages behind tap 0 and tap 4",
+              # the later stages load nothing that the ring sees, and held a fifth of the transistors
               "xprescaler tap0 mode div_rstn pre vdd vss prescaler",
-              "xdiv1 pre div_rstn div1 div1b vdd vss div2",
-              "xdiv2 div1 div_rstn fb_clk fb_clkb vdd vss div2",
-              "xauxdiv tap4 bias_ok aux_clk vdd vss auxdiv", "", "* lane samplers"]
+              "xaux tap4 bias_ok aux aux_b vdd vss div2", "", "* lane samplers"]
     lines += [f"cph{k} ph{k} vss 50f" for k in range(8)]
     lines += ["", "* estimated wire loads"]
     lines += [f"cw_{net} {net} vss 2f" for net in
-              ("pre", "div1", "fb_clk", "aux_clk", "ring_run", "bias_ok", "up", "upb", "dn", "dnb",
+              ("pre", "aux", "ring_run", "bias_ok", "up", "upb", "dn", "dnb",
                "resetn")]
     return lines
 

@@ -358,9 +358,13 @@ Band-bit-order fault stops the model bench
    In the clean-clone run of 0d650d2 the fault made cold_start fail at tt, but the bench still stopped
    at ss, where the sizing measure of the band sweep (rising edges 6 and 10) finds too few edges in a
    run after a band twice as fast, and at ff, where the model's search leaves band 1111 at /12 and the
-   /12 lock voltage has no answer. The fault is listed in signoff/pending again. The sizing must come
-   from edges that a slower band still reaches, and a /12 band without lock must give its figures as
-   /8 does.
+   /12 lock voltage has no answer. The sizing measure now starts from zero, and where it finds too
+   few edges the next run is sized from the last rising and falling edges, half a period apart; the
+   bench's ngspice runner accepts the failure of those measures alone. A /12 band without lock is
+   reported as /8 is, the blocks are then measured at the preset voltage, and bandwidth_mhz,
+   phase_margin_deg and rj_ps get no value, which signoff fails. On a patched copy the model bench
+   gives cold_start_us 30 and relock_us 18 at ss_125C_1v71 (search ends in band 0001) and at
+   ff_n40C_1v89 (band 1111), with 989 and 1,499 s of ngspice CPU (``signoff sim``, schematic).
 
 Loop model
 ----------

@@ -214,8 +214,12 @@ The /8 bandwidth and margin, Kvco, Kvco/f and Icp·R are printed as comment line
 with no lock flag within three times its limit (30 µs for a cold start, 18 µs for a relock) gives that
 horizon as its figure, which fails the row, and a comment line says that it is a lower bound. A band
 table that does not fall with the code is kept as measured, so that the controller's search shows what
-it does with it. The /8
-figures use the tuning curve of the /12 band, scaled by the /8 band's frequency.
+it does with it. Where the band that the search leaves at /12 can't reach 750 MHz, the bench says so
+on stderr and prints no bandwidth_mhz, phase_margin_deg or rj_ps, so signoff fails those rows, while
+cold_start_us and relock_us still show the effect. It exits 0 in that case alone, because the missing
+lock is the design's failure, and signoff takes a command bench that exits non-zero as a failed
+simulation, which catches no planted fault. The /8 figures use the tuning curve of the /12 band,
+scaled by the /8 band's frequency.
 
 Results
 -------

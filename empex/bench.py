@@ -22,6 +22,9 @@ FATAL = re.compile(r"^\s*(error|fatal)|timestep too small|singular matrix|aborte
 RECOVERED = re.compile(r"^\s*Note: Dynamic gmin stepping completed")
 RECOVERY_LINES = 4
 
+# ngspice's line for a measure that finds no answer
+MEASURE_MISS = re.compile(r"^\s*Error: measure\s+(\S+)\s")
+
 
 def recovered(lines, index):
     """A singular-matrix warning that the next lines show resolved by gmin stepping."""
@@ -30,11 +33,18 @@ def recovered(lines, index):
     return any(RECOVERED.search(line) for line in lines[index + 1:index + 1 + RECOVERY_LINES])
 
 
-def first_fatal(output):
-    """The first line of an ngspice log that voids its run, or None."""
+def expected_miss(line, may_fail):
+    """The error line of a measure that the deck expects may fail and has a fallback for."""
+    found = MEASURE_MISS.match(line)
+    return found is not None and found.group(1) in may_fail
+
+
+def first_fatal(output, may_fail=()):
+    """The first line of an ngspice log that voids its run, or None. may_fail names measures
+    whose failure the deck handles itself."""
     lines = output.splitlines()
     for index, line in enumerate(lines):
-        if FATAL.search(line) and not recovered(lines, index):
+        if FATAL.search(line) and not recovered(lines, index) and not expected_miss(line, may_fail):
             return line.strip()
     return None
 
@@ -104,8 +114,9 @@ class Bench:
         return "\n".join([".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                           "set numdgt=15", analysis, "rusage all", f"wrdata {data} {' '.join(vectors)}", ".endc"])
 
-    def run(self, name, text, stop=None, data=None):
-        """Run one deck; a failed or short run raises. stop and data check the end of a transient."""
+    def run(self, name, text, stop=None, data=None, may_fail=()):
+        """Run one deck; a failed or short run raises. stop and data check the end of a transient;
+        may_fail names measures that the deck expects may fail and handles itself."""
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
         deck.write_text(text if text.endswith("\n") else text + "\n")
@@ -124,7 +135,7 @@ class Bench:
             self.timepoints[name] = int(found[-1])
         if result.returncode != 0:
             raise BenchError(f"{name}: ngspice exit {result.returncode}, see {log}")
-        fatal = first_fatal(output)
+        fatal = first_fatal(output, may_fail)
         if fatal is not None:
             raise BenchError(f"{name}: {fatal} (see {log})")
         if data is not None:

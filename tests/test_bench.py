@@ -35,6 +35,21 @@ def test_stopped_transient_fails():
     assert first_fatal("doAnalyses: TRAN:  Timestep too small\n") is not None
 
 
+MISSED = """Error: measure  late  when(WHEN) : out of interval
+ meas tran late when v(tap0)=0.9 rise=10 failed!
+"""
+
+
+def test_failed_measure_voids_the_run_unless_the_deck_expects_it():
+    assert first_fatal(MISSED).startswith("Error: measure  late")
+    assert first_fatal(MISSED, may_fail=("early", "late")) is None
+    assert first_fatal(MISSED, may_fail=("lat", "early")) is not None
+
+
+def test_expected_measure_miss_does_not_hide_a_later_error():
+    assert first_fatal(MISSED + "Error: no such vector period\n", may_fail=("late",)) is not None
+
+
 def test_breakpoints_cover_the_window_at_the_step():
     points = breakpoints(1e-6, 1.0004e-6, 100e-12).split()
     times = [float(value) for value in points[0::2]]
