@@ -141,13 +141,11 @@ def logic_drives(vdd, static, waves):
 
 
 def divider_lines():
-    return ["* feedback and aux dividers as in the core",
+    # only the first stage of each divider loads its tap, and the later ones held a fifth of the transistors
+    return ["* first stages of the feedback and aux dividers",
             "xprescaler tap0 mode div_rstn pre vdd vss prescaler",
-            "xdiv1 pre div_rstn div1 div1b vdd vss div2",
-            "xdiv2 div1 div_rstn fb_clk fb_clkb vdd vss div2",
-            "xauxdiv tap4 bias_ok aux_clk vdd vss auxdiv",
-            "cw_pre pre vss 2f", "cw_div1 div1 vss 2f", "cw_fb_clk fb_clk vss 2f",
-            "cw_aux_clk aux_clk vss 2f"]
+            "xaux tap4 bias_ok aux aux_b vdd vss div2",
+            "cw_pre pre vss 2f", "cw_aux aux vss 2f"]
 
 
 # ring level alone
@@ -165,7 +163,7 @@ def ring_deck(bench, name, points, solution=None, again=False):
     vdd = bench.vdd
     # preset high bypasses the I0 low-pass, whose 13 us node the transient operating point that ff
     # needs leaves unsettled; its DC level is the same either way
-    lines = [f"empex ring level with taps, buffers and dividers, {len(points)} runs (schematic)",
+    lines = [f"empex ring level with taps, buffers and first divider stages, {len(points)} runs (schematic)",
              bench.includes(),
              f"vdd vdd 0 {vdd}", "vground vss 0 0", "vtune vctrl 0 0.9",
              f"vresetn resetn 0 {ring_release(vdd)}", f"vmode mode 0 {vdd}", f"vdiv_rstn div_rstn 0 {vdd}",
