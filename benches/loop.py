@@ -602,6 +602,18 @@ def core_deck(bench, band, start_v, element, reference, waves, stop, name, prese
     c1_node = element["c1_node"]
     lines.append(f".ic v(vctrl)={start_v:.6f} v(xcore.xfilter.{c1_node})={start_v:.6f} "
                  f"v(xcore.{I0_LOWPASS})={element['i0_level']:.6f}")
+
+    # At ff_n40C_1v89 every DC method can fail, and ngspice's transient fallback ignores .ic, which
+    # left vctrl at 0.70 V and the ring at 550 MHz. Bench sources hold the three nodes through
+    # switches that open 1 ps into the run; with them the DC operating point converges there.
+    lines += ["* bench hold of vctrl, C1 and the I0 low-pass through the operating point",
+              "vhold hold 0 pwl(0 1 1p 1 2p 0)",
+              f"vhold_vctrl hold_vctrl 0 {start_v:.6f}",
+              "shold_vctrl hold_vctrl vctrl hold 0 bench_hold",
+              f"shold_c1 hold_vctrl xcore.xfilter.{c1_node} hold 0 bench_hold",
+              f"vhold_i0 hold_i0 0 {element['i0_level']:.6f}",
+              f"shold_i0 hold_i0 xcore.{I0_LOWPASS} hold 0 bench_hold",
+              ".model bench_hold sw vt=0.5 vh=0.1 ron=100 roff=1e13"]
     if solution is not None:
         held = {line.split()[1] for line in lines if line.startswith("v")}
         held |= {"vctrl", f"xcore.xfilter.{c1_node}", f"xcore.{I0_LOWPASS}"}

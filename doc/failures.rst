@@ -430,11 +430,38 @@ Phases bench at ss -40 °C 1.71 V
    748.5 MHz there, and the bench gives 0.754° and 2.71 % at 0.932 V (``signoff sim``, ss_125C_1v71 at
    -40 °C, schematic).
 
+Band cover at ss -40 °C 1.71 V
+   The vco bench at ss -40 °C 1.71 V covers 187.0 to 770.0 MHz with two adjacent bands, against the
+   780 MHz of band_cover_high, because band 0001 tops out at 770.0 MHz at 1.3 V (band 0000 reaches
+   866.5 MHz and 750 MHz at 0.906 V). The ring is at its slowest there, cold and at the low supply.
+   Not mended: a faster top pair of bands needs a smaller fixed capacitance or a larger ring current,
+   which moves every corner's band table and the loop gain (``signoff sim`` of commit 9019cf4,
+   schematic).
+
+Pump mismatch with low resistors at ss 125 °C
+   The pump bench at ss with low resistor and capacitor sections, 125 °C and 1.71 V gives -5.0 % of
+   UP/DN mismatch at 1.3 V, against 3 %. UP falls from 21.25 to 20.44 µA between 0.9 and 1.3 V while
+   DN stays at 21.47 to 21.49 µA. Low resistors raise the pump current to about 21 µA, and the slow UP
+   sources then run short of headroom at the top of the range. The cause is read from the printed
+   currents and was not probed further. Not mended: the lock points there sit near 0.93 V, where the
+   mismatch is -1.0 % (bench script with an edited header, commit 9019cf4, schematic).
+
 Loop bench at ff_n40C_1v89
    The loop bench's ring runs and core runs started from a running-ring snapshot, and at ff the first
    ring run spent 17 minutes in ngspice's transient operating point without an answer. The ring is held
    by resetn during the operating point and released at 0.1 ns in every ring and core run, and the ring
    runs settle two more periods.
+
+Transistor run at ff_n40C_1v89 without a DC operating point
+   In the clean-clone run of commit 9a42d2f the loop bench stopped at ff_n40C_1v89 with "8 reference
+   edges have no fb_clk edge within half a period". Dynamic gmin, true gmin and source stepping all
+   failed for the core deck there, and ngspice's transient fallback does not apply .ic, so the probe
+   and the transistor run started with vctrl at 0.703 V against the ring level's lock at 0.850 V and the
+   ring at about 550 MHz. The earlier sign-off runs had converged there by gmin stepping, and this
+   run's lock point (band 0111 at 0.850 V, after the ring level lost its later divider stages) did not.
+   The core deck now holds vctrl, C1 and the I0 low-pass node from bench
+   sources through switches (100 ohm on, 10 Tohm off) that open 1 ps into the run. With them the probe
+   of that run converges by true gmin stepping, starts at 0.850118 V and runs at 746 to 751 MHz.
 
 Settling-run scatter at tt
    In the sign-off run the settling run at tt reached 138 locked cycles and a signed mean of about 5 ps,
