@@ -182,7 +182,8 @@ ff 125 °C 1.71 V.
      - The whole CI is held to 10,000 CPU seconds by the two-run split, shared decks, sweeps sized from
        the measured frequency, the impulse sensitivity at the slow corner only and faults aimed at short
        benches.
-     - The bench CPU table of the datasheet, from the sign-off run.
+     - The bench CPU table of the datasheet, from the sign-off run. The budget is not met: the whole CI
+       takes about 17,800 CPU seconds (``doc/attempts/cpu.rst``).
    * - T6
      - bias_ok read high from vdd 0.5 to 0.75 V on a 10 µs ramp and released the ring, and ring_start was
        measured from an ideal 100 ps release.

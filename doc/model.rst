@@ -225,7 +225,7 @@ Results
 -------
 
 The figures below are from the model bench in the sign-off run of ``.ci/run`` on a clean clone of
-commit 0d650d2 (schematic block runs).
+commit 11da60a (schematic block runs).
 
 .. list-table:: Model bench, schematic
    :header-rows: 1

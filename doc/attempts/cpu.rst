@@ -1,0 +1,48 @@
+CI CPU time
+===========
+
+The whole CI (``.ci/run``, which calls ``make test``, on a clean clone) is held to 10,000 CPU seconds, so
+that a 2-core machine finishes it within the 120-minute limit with margin. The totals below are user
+plus system time of ``.ci/run`` as ``time`` printed it, with eight simulations sharing the eight cores
+of this machine. Sharing raises the CPU time of a run by up to a fifth against a quiet machine, and
+the same run repeated on a loaded machine differs by about a tenth, so a saving smaller than that can
+only be seen in the time points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Whole CI (CPU s)
+   * - 1
+     - Seeded operating points in the loop, phases and outputs benches, pump breakpoints over the
+       edges only, shorter start-up windows, settling-run breakpoints near the reference edges
+       (commit 0d650d2)
+     - 19,600 (the spec check down from about 21,000 to 16,500, with two faults)
+   * - 2
+     - The ring decks of the vco, loop, phases and outputs benches carry only the first stage of each
+       divider, which is all that loads a tap, and drop a fifth of their transistors (commit 9a42d2f,
+       with the third fault back)
+     - 19,650 (vco bench 4,035 against 4,559, phases samples 1,384 against 1,534; the band-bit-order
+       fault adds the model bench at three corners, 2,254 s of wall time for all three faults)
+   * - 3
+     - trtol=20 in the ring runs, evaluated on two bands of the model bench's sweep at ss (patched
+       copy, bands 1111 and 0111): 3,214 time points and 56 s against 5,526 and 89 s, but the rings
+       read 0.19 and 0.41 % slow against the default. Kept in the model bench alone, where it moves
+       the lock voltage by up to about 10 mV; device bypass, which cut a fifth, gave false operating
+       points and is not used anywhere
+     - not adopted in the other benches
+
+The sign-off run of 11da60a, which adds the loop bench's operating-point hold, took 17,760 CPU
+seconds and 78.6 minutes on a less busy machine, with the spec check at about 13,900 s and the
+three faults at 2,290 s of wall time. The budget is not met. The rest of the time is set by ring periods that the rules fix. A ring
+period costs 160 to 260 Newton iterations at tt whatever the step count, because fewer steps a period
+are rejected at the ring's edges, and every ring deck holds the ring level with its eight loaded
+buffers (about 500 transistors, half of them in the buffers). Each point settles at least 10 periods
+and is counted over at least four. The vco bench simulates about 800 periods a corner (32 cover points,
+five slope points and the start-up runs), the model bench about 400 (16 bands, six tuning points), the
+loop bench's ring level about 400 and its transistor run 360 with every block on transistors, and the
+phases bench 20 mismatch samples at tt. The planted faults rerun the model bench and the divider
+bench at every corner. A CI within 10,000 CPU seconds needs fewer transistors in the ring runs or
+fewer runs, which the rules of the benches do not allow, or a faster simulator, which is not on this
+machine.

@@ -31,17 +31,17 @@ from the same reference through a 10 kHz low-pass, so Kvco/f at lock stays near 
 Figures are schematic, with the kit's junction areas and estimated wire loads; model rows use the
 sampled loop model with parameters from block runs at the same corner. No block is drawn yet, so no
 figure is extracted. Every figure is from the sign-off run of `.ci/run` on a clean clone of commit
-0d650d2 (`doc/datasheet.rst` gives the runs). `signoff/pending` lists the rows that are not met.
+11da60a (`doc/datasheet.rst` gives the runs). `signoff/pending` lists the rows that are not met.
 
 | Row | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run |
 |---|---|---|---|---|---|
-| band_cover_low | at most 480 MHz | 294.4 | 228.8 | 409.1 | vco bench, schematic |
-| band_cover_high | at least 780 MHz | 1055.5 | 837.4 | 1397.0 | vco bench, schematic |
-| ring_start | at most 200 ns | 4.1 | 4.9 | 3.5 | vco bench, schematic |
+| band_cover_low | at most 480 MHz | 294.4 | 228.8 | 409.2 | vco bench, schematic |
+| band_cover_high | at least 780 MHz | 1055.5 | 837.4 | 1412.1 | vco bench, schematic |
+| ring_start | at most 200 ns | 4.1 | 4.9 | 3.4 | vco bench, schematic |
 | bias_start | at most 500 ns | 0.0 | 0.0 | 0.0 | bias bench, schematic |
 | divider_top | at least 1.1 | 2.42 or more | 2.42 or more | 2.42 or more | divider bench, schematic |
 | divider_bottom | at most 350 MHz | 105 or less | 105 or less | 105 or less | divider bench, schematic |
-| phase_spacing | at most 4° | 0.29 | 0.31 | 0.28 | phases bench, schematic |
+| phase_spacing | at most 4° | 0.29 | 0.31 | 0.29 | phases bench, schematic |
 | phase_spacing_mismatch | at most 4° | 4.07 (unmet, 2 of 20) | | | phases bench, 20 seeds, schematic |
 | enable_runts, enable_toggles | 0, at least 32 | 0, 32 | 0, 32 | 0, 32 | outputs bench, schematic |
 | bandwidth | 1.5 to 2.5 MHz | 2.59 (unmet) | 1.83 | 2.92 (unmet) | model bench, model |
@@ -49,17 +49,18 @@ figure is extracted. Every figure is from the sign-off run of `.ci/run` on a cle
 | cold_start | at most 10 µs | 4.35 | 3.95 | 3.98 | model bench, RTL against the model |
 | relock | at most 6 µs | 3.98 | 3.41 | 3.39 | model bench, RTL against the model |
 | jitter (estimate) | at most 15 ps at ss | | 14.30 | | model bench, estimate |
-| lock_typical, lock | at least 32 cycles | 97 | 131 | 98 | loop bench, settling run, schematic |
-| static_phase_error | at most 120 ps | 2.2 | 3.9 | 1.4 | loop bench, settling run, schematic |
+| lock_typical, lock | at least 32 cycles | 97 | 132 | 98 | loop bench, settling run, schematic |
+| static_phase_error | at most 120 ps | 2.4 | 3.8 | 1.3 | loop bench, settling run, schematic |
 | loop_runts | 0 | 0 | 0 | 0 | loop bench, transistor run, schematic |
 | power | at most 12 mW at tt | 8.11 | | | loop bench, transistor run, schematic |
-| model_agreement | at most 20 % | 10.6 | 13.2 | 10.3 | loop bench, transistor run and model |
+| model_agreement | at most 20 % | 11.1 | 13.3 | 11.4 | loop bench, transistor run and model |
 | logic_failures, logic_cases, logic_reset_unknowns | 0, at least 8, 0 | 0, 17, 0 | | | logic bench, RTL in Icarus |
 
 What sets the design apart is a loop gain held by ratios of like resistors and a ring whose shared bias
 is built against flicker noise: its long-channel references brought the jitter estimate at the slow
 corner from 58.0 ps to 14.3 ps. That change raised the ring's gain, so the bandwidth now misses 2.5 MHz
-at tt and ff. The whole CI takes about twice its 10,000 CPU-second budget. The controller's OpenROAD
+at tt and ff. The whole CI takes about 1.8 times its 10,000 CPU-second budget (17,760 s in the last
+clean-clone run). The controller's OpenROAD
 flow, the reference spur and the divider's layout are not built yet.
 
 ## Set-up and use
