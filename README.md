@@ -60,8 +60,8 @@ What sets the design apart is a loop gain held by ratios of like resistors and a
 is built against flicker noise: its long-channel references brought the jitter estimate at the slow
 corner from 58.0 ps to 14.3 ps. That change raised the ring's gain, so the bandwidth now misses 2.5 MHz
 at tt and ff. The whole CI takes about 1.8 times its 10,000 CPU-second budget (17,760 s in the last
-clean-clone run). The controller's OpenROAD
-flow, the reference spur and the divider's layout are not built yet.
+clean-clone run). The controller's OpenROAD flow, the reference spur and the divider's layout are not
+built yet.
 
 ## Set-up and use
 
