@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from empex import measure  # noqa: E402
-from empex.bench import Bench, BenchError, nodeset_lines, oscillator_lines  # noqa: E402
+from empex.bench import Bench, BenchError, nodeset_lines, oscillator_lines, tap_loads  # noqa: E402
 from empex.model import ModelError, Parameters, fit_start_state, step_from_state  # noqa: E402
 
 REFERENCE_HZ = 62.5e6
@@ -141,10 +141,7 @@ def logic_drives(vdd, static, waves):
 
 
 def divider_lines():
-    # only the first stage of each divider loads its tap, and the later ones held a fifth of the transistors
-    return ["* first stages of the feedback and aux dividers",
-            "xprescaler tap0 mode div_rstn pre vdd vss prescaler",
-            "xaux tap4 bias_ok aux aux_b vdd vss div2",
+    return ["* first stages of the feedback and aux dividers", *tap_loads(),
             "cw_pre pre vss 2f", "cw_aux aux vss 2f"]
 
 

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from empex import measure, model  # noqa: E402
-from empex.bench import Bench, BenchError, oscillator_lines  # noqa: E402
+from empex.bench import Bench, BenchError, oscillator_lines, tap_loads  # noqa: E402
 
 REFERENCE_HZ = 62.5e6
 BANDS = range(16)
@@ -109,8 +109,7 @@ def circuit(bench, title, band, vctrl, resetn=None, extra=()):
     # that the ring sees and would double the time of every run
     lines += ["", "* first divider stages behind tap 0 and tap 4",
               f"vmode mode 0 {vdd}", f"vdiv_rstn div_rstn 0 {vdd}",
-              "xprescaler tap0 mode div_rstn pre vdd vss prescaler",
-              "xaux tap4 bias_ok aux aux_b vdd vss div2"]
+              *tap_loads()]
     lines += [f"cw_{net} {net} vss 2f" for net in ("pre", "aux", "out_rstn", "bias_ok", "resetn",
                                                     "preset", "pump_en", "up", "upb", "dn", "dnb")]
     return lines

@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from empex import measure  # noqa: E402
-from empex.bench import Bench, BenchError, fail, nodeset_lines, oscillator_lines  # noqa: E402
+from empex.bench import Bench, BenchError, fail, nodeset_lines, oscillator_lines, tap_loads  # noqa: E402
 
 PRESET_BAND = ("vdd", "vss", "vss", "vss")
 SOURCE_OHMS = 10
@@ -74,9 +74,7 @@ def deck(bench, title, supply, enable, step, stop, data, resetn="vdd", seed=None
              f"venable enable_in 0 {enable}",
              "xenable enable_in vss vss vdd vdd out_en sky130_fd_sc_hd__buf_2", "",
              "* tap loads as in the core, the divider held in reset, and the lane samplers",
-             # only the first stage of each divider loads its tap
-             "xprescaler tap0 vdd vss pre vdd vss prescaler",
-             "xaux tap4 bias_ok aux aux_b vdd vss div2",
+             *tap_loads(mode="vdd", rstn="vss"),
              "cw_pre pre vss 2f", "cw_aux aux vss 2f", "cw_run run vss 2f", "cw_out_en out_en vss 2f",
              "cw_bias_ok bias_ok vss 2f"]
     lines += [f"csampler{k} ph{k} vss 50f" for k in range(8)]

@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from empex import measure  # noqa: E402
-from empex.bench import Bench, BenchError, fail, nodeset_lines, oscillator_lines  # noqa: E402
+from empex.bench import Bench, BenchError, fail, nodeset_lines, oscillator_lines, tap_loads  # noqa: E402
 
 TARGET_HZ = 750e6
 SEARCH_CONTROL = 0.9
@@ -84,9 +84,7 @@ def deck(bench, title, bands, control, step, stop, data, enable=True, seed=None)
               "xclear resetn bias_ok vss vss vdd vdd run sky130_fd_sc_hd__and2_1",
               oscillator_lines(run="run", out_rstn="run"), "",
               "* tap loads as in the core, and the lane samplers",
-              # only the first stage of each divider loads its tap
-              "xprescaler tap0 mode div_rstn pre vdd vss prescaler",
-              "xaux tap4 bias_ok aux aux_b vdd vss div2",
+              *tap_loads(),
               "cw_pre pre vss 2f", "cw_aux aux vss 2f", "cw_run run vss 2f"]
     lines += [f"csampler{k} ph{k} vss 50f" for k in range(8)]
     vectors = ["v(tap0)", "v(vctrl)"] + [f"v(ph{k})" for k in range(8)]

@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from empex import measure  # noqa: E402
-from empex.bench import Bench, BenchError, breakpoints, fail, oscillator_lines  # noqa: E402
+from empex.bench import Bench, BenchError, breakpoints, fail, oscillator_lines, tap_loads  # noqa: E402
 
 BANDS = range(16)
 CONTROLS = (0.5, 1.3)
@@ -64,9 +64,7 @@ def circuit(bench, title, supply):
               "* ring run from resetn and bias_ok",
               "xclear resetn bias_ok vss vss vdd vdd ring_run sky130_fd_sc_hd__and2_1", "",
               "* first divider stages behind tap 0 and tap 4",
-              # the later stages load nothing that the ring sees, and held a fifth of the transistors
-              "xprescaler tap0 mode div_rstn pre vdd vss prescaler",
-              "xaux tap4 bias_ok aux aux_b vdd vss div2", "", "* lane samplers"]
+              *tap_loads(), "", "* lane samplers"]
     lines += [f"cph{k} ph{k} vss 50f" for k in range(8)]
     lines += ["", "* estimated wire loads"]
     lines += [f"cw_{net} {net} vss 2f" for net in

@@ -181,6 +181,14 @@ def oscillator_lines(run="run", preset="preset", out_en="out_en", out_rstn="out_
     ])
 
 
+def tap_loads(mode="mode", rstn="div_rstn"):
+    """The first stage of the feedback divider on tap 0 and of the aux divider on tap 4. They are
+    all that the ring sees of the dividers, and the later stages held a fifth of a ring deck's
+    transistors."""
+    return [f"xprescaler tap0 {mode} {rstn} pre vdd vss prescaler",
+            "xaux tap4 bias_ok aux aux_b vdd vss div2"]
+
+
 def nodeset_lines(voltages, driven):
     """.nodeset lines from an earlier operating point, leaving out the nets that sources drive."""
     pairs = [f"v({node})={volts:.6g}" for node, volts in voltages.items() if node not in driven]
