@@ -19,22 +19,35 @@ REFERENCE_HZ = 62.5e6
 BANDS = range(16)
 BAND_CONTROL = 0.9
 TUNING_CONTROLS = (0.5, 0.8, 1.0, 1.1, 1.3)
-TUNING_SLOWEST = 0.6
 PRESET_BAND = 8
 JITTER_CORNER = "ss_125C_1v71"
 
-# ring runs
+# ring runs: each sweep is one continuous transient of a running ring, released once from its
+# hold, with its band and vctrl sources stepped between settings
 SETTLE_PERIODS = 10
-MEASURED_PERIODS = 4
+# after a step of its sources the ring settles within a few periods of a band step, but a vctrl
+# step moves its bias, which settles over about ten periods (3 per mille after 8 at ss)
+BAND_SETTLE_PERIODS = 4
+CONTROL_SETTLE_PERIODS = 12
+# six periods make two halves of three, because the prescaler's divide-by-3 load gives tap 0 a
+# period pattern of three cycles (2 per mille at ss) that would otherwise read as drift
+MEASURED_PERIODS = 6
 STEPS_PER_PERIOD = 50
-MISMATCH = 3e-3
-SLOWEST_GUESS_HZ = 300e6
-NEXT_RUN_MARGIN = 1.05
-PROBE_PERIODS = 12
-SIZING_EDGES = (6, 10)
+STEP_MARGIN = 1.05
+LENGTH_MARGIN = 1.08
+RETRY_MARGIN = 1.3
 AGAIN_LEAST = 2
-AGAIN_GUESS = 0.8
-SIZING_MEASURES = ("early", "late", "rose", "fell")
+MISMATCH = 3e-3
+CONTROL_EDGE = 0.5e-9
+
+# the probe sizes the band sweep from the slowest and fastest bands, whose periods are taken as
+# linear in the code between them, because the code counts switched capacitance
+SLOWEST_GUESS_HZ = 300e6
+PROBE_BANDS = (15, 0)
+PROBE_PERIODS = 8
+PROBE_SPEEDUP = 2
+# Kvco/f that sizes the tuning sweep from the band's frequency at BAND_CONTROL
+TUNING_GUESS = 0.5
 
 # the ring is held while ngspice finds its operating point and is released at once, because
 # with the ring running, or started from a running snapshot, the operating point does not
@@ -61,7 +74,20 @@ EDGE = 100e-12
 START_DELAY = 5e-9
 START_WINDOW = 25e-9
 
-PFD_RESET = 250e-12
+# pfd reset width: ref and fb rise together through 50 ohm, the pump's switches as the load
+PFD_EDGE = 200e-12
+PFD_FIRST = 2e-9
+PFD_CYCLES = 9
+PFD_SKIPPED = 1
+PFD_LEAST = 8
+# Breakpoints every 20 ps from each edge to 1 ns after it read the width within 0.1 ps of a run
+# at 2 ps steps at ss. Windows that end 0.6 ns after the edge scattered it by up to 14 ps, and a
+# 200 ps step without breakpoints read it 45 ps long.
+PFD_FINE_STEP = 20e-12
+PFD_FINE_BEFORE = 50e-12
+PFD_FINE_AFTER = 1e-9
+PFD_MAX_STEP = 200e-12
+
 LOCK_WINDOW = 1e-9
 AUX_DIVIDE = 16
 LOGIC_CASES = "cold_start,relock"
@@ -84,24 +110,24 @@ def bits(band, vdd):
     return {bit: vdd * ((band >> bit) & 1) for bit in (3, 2, 1, 0)}
 
 
-def circuit(bench, title, band, vctrl, resetn=None, extra=()):
-    """The oscillator level with its lane loads and first divider stages, and the bench's sources."""
+def circuit(bench, title, band, vctrl, resetn=None, extra=(), waves=None):
+    """The oscillator level with its lane loads and first divider stages, and the bench's sources.
+    waves gives a transient wave (pwl) to vctrl and the band sources by source name."""
     vdd = bench.vdd
-    # trtol=20 leaves the step at the 50 a period that tmax sets instead of refining each edge.
-    # It saves a fifth to a third of the time points, and reads the ring slow against the default
-    # trtol by 0.01 % at tt in band 0100 and by 0.2 and 0.4 % at ss in bands 1111 and 0111, which
-    # moves the model's lock voltage by up to about 10 mV and its gain ratios by far less
-    lines = [title, bench.includes(), bench.options() + " trtol=20", "",
+    waves = waves or {}
+    lines = [title, bench.includes(), bench.options(), "",
              "* supplies and controls",
              f"vdd vdd 0 {vdd}", "vvss vss 0 0",
              f"vresetn resetn 0 {resetn or vdd}",
              "xclear resetn bias_ok vss vss vdd vdd out_rstn sky130_fd_sc_hd__and2_1",
              f"vout_en out_en 0 {vdd}", "vpump_c1 pump_c1 0 0", f"vpump_c0 pump_c0 0 {vdd}"]
-    lines += [f"vband{bit} band{bit} 0 {value:g}" for bit, value in bits(band, vdd).items()]
+    lines += [f"vband{bit} band{bit} 0 dc {value:g} {waves.get(f'vband{bit}', '')}".rstrip()
+              for bit, value in bits(band, vdd).items()]
     lines += list(extra)
 
     # the bench drives vctrl through a series resistor that the preset run opens
-    lines += [f"vctrl vsource 0 dc {vctrl} ac 1", "rsource vsource vctrl 1m"]
+    lines += [f"vctrl vsource 0 dc {vctrl} ac 1 {waves.get('vctrl', '')}".rstrip(),
+              "rsource vsource vctrl 1m"]
     lines += ["", oscillator_lines(run="out_rstn", out_rstn="out_rstn"), ""]
 
     lines += ["* lane samplers"] + [f"cph{k} ph{k} vss 50f" for k in range(8)]
@@ -125,90 +151,210 @@ def idle_pump(vdd, enable=0.0):
             "vup up 0 0", f"vupb upb 0 {vdd}", "vdn dn 0 0", f"vdnb dnb 0 {vdd}"]
 
 
-def ring_sweep(bench, name, settings, guess_hz):
-    """Ring frequency at each (band, vctrl) in one ngspice process. Each run is sized from the
-    early periods of the run before it, so the settings should go from slow to fast, and guess_hz
-    must lie below the first setting's frequency. A setting slower than the one before it is run
-    again on its own."""
+def stepped(values, changes, edge):
+    """pwl of a source that holds each value until the next change and ramps over edge."""
+    points = [(0.0, values[0])]
+    for value, time in zip(values[1:], changes):
+        points += [(time, points[-1][1]), (time + edge, value)]
+    return "pwl(" + " ".join(f"{time:.9g} {value:.6g}" for time, value in points) + ")"
+
+
+def segments(periods, settle):
+    """(start, stop) of each setting of a continuous run sized from its estimated periods, each
+    later setting settling over settle periods after its change."""
+    spans = []
+    time = 0.0
+    for index, period in enumerate(periods):
+        if index == 0:
+            length = START_ALLOWANCE + LENGTH_MARGIN * (START_PERIODS + SETTLE_PERIODS
+                                                        + MEASURED_PERIODS + 1) * period
+        else:
+            length = CONTROL_EDGE + LENGTH_MARGIN * (settle + MEASURED_PERIODS + 1) * period
+        spans.append((time, time + length))
+        time += length
+    return spans
+
+
+def running_ring(bench, name, settings, periods, settle, shortest=None):
+    """tap0 of one transient that releases the ring at the first (band, vctrl) setting and steps
+    its sources to each later one, with the (start, stop) of every setting. The time step holds
+    STEPS_PER_PERIOD in the shortest period (the shortest estimate unless given)."""
     vdd = bench.vdd
+    spans = segments(periods, settle)
+    step = (shortest or min(periods)) / (STEPS_PER_PERIOD * STEP_MARGIN)
+    changes = [start for start, _ in spans[1:]]
+    waves = {"vctrl": stepped([control for _, control in settings], changes, CONTROL_EDGE)}
+    for bit in (3, 2, 1, 0):
+        waves[f"vband{bit}"] = stepped([vdd * ((band >> bit) & 1) for band, _ in settings], changes, EDGE)
     band, control = settings[0]
     release = f"pwl(0 0 {RELEASE:g} 0 {RELEASE + EDGE:g} {vdd})"
-    lines = circuit(bench, f"empex {name}, ring released from its hold (schematic)", band, control,
-                    resetn=release, extra=idle_pump(vdd))
+    lines = circuit(bench, f"empex {name}, ring released once and stepped through {len(settings)} "
+                    "settings (schematic)", band, control, resetn=release, extra=idle_pump(vdd),
+                    waves=waves)
+    stop = spans[-1][1]
+    steps = [f"tran {step:.4g} {stop:.9g} 0 {step:.4g}", "let tap = v(tap0)", f"wrdata {name}.txt tap"]
+    bench.run(name, "\n".join(lines + control_block(steps)))
+    wave = bench.wave(name)
+    if wave["time"][-1] < stop * (1 - 1e-6):
+        raise BenchError(f"{name}: ends at {wave['time'][-1]:.4g} s, before {stop:.4g} s")
+    return wave, spans
 
-    # sizing of the next run only. A setting much slower than the one before it (a band table
-    # out of order) may not reach the sizing edges in its run: a failed meas keeps the zero set
-    # before it, and the period then comes from the last rising and falling edges (half a period
-    # apart), lengthened by AGAIN_GUESS; with no edge at all the period stays as it was. The
-    # setting itself is run again on its own below.
-    half = vdd / 2
-    sizing = ["let early = 0", "let late = 0", "let rose = 0", "let fell = 0",
-              f"meas tran early when v(tap0)={half:g} rise={SIZING_EDGES[0]}",
-              f"meas tran late when v(tap0)={half:g} rise={SIZING_EDGES[1]}",
-              "if late > early",
-              f"  let period = (late - early) / {SIZING_EDGES[1] - SIZING_EDGES[0]}",
-              "else",
-              f"  meas tran rose when v(tap0)={half:g} rise=LAST",
-              f"  meas tran fell when v(tap0)={half:g} fall=LAST",
-              "  if abs(rose - fell) > 0",
-              f"    let period = 2 * abs(rose - fell) / {AGAIN_GUESS:g}",
-              "  else",
-              "    let period = $period",
-              "  end",
-              "end",
-              "set period = \"$&period\"", "destroy all", "let period = $period"]
 
-    # a short probe from the guess, which is slower than the ring, sizes the first run
-    step = 1 / (guess_hz * STEPS_PER_PERIOD)
-    probe = START_ALLOWANCE + PROBE_PERIODS / guess_hz
-    steps = [f"set period = \"{1 / guess_hz:.6g}\"", f"tran {step:.4g} {probe:.4g} 0 {step:.4g}"]
-    steps += sizing
-
-    periods = (START_PERIODS + SETTLE_PERIODS + MEASURED_PERIODS + 1) * NEXT_RUN_MARGIN
-    for index, (band, control) in enumerate(settings):
-        steps.append(f"alter vctrl dc={control}")
-        steps += [f"alter vband{bit} dc={value:g}" for bit, value in bits(band, vdd).items()]
-        steps += [f"let stop = {START_ALLOWANCE:g} + {periods:g} * period",
-                  f"let step = period / {STEPS_PER_PERIOD}",
-                  "set stop = \"$&stop\"", "set step = \"$&step\"",
-                  "tran $step $stop 0 $step",
-                  "let tap = v(tap0)", f"wrdata {name}_{index}.txt tap"] + sizing
-    bench.run(name, "\n".join(lines + control_block(steps)), may_fail=SIZING_MEASURES)
-
+def ring_runs(bench, name, settings, periods, settle, shortest=None, again=True):
+    """Settled frequency at each (band, vctrl) setting of one continuous run, and the fewest time
+    points a period in a measured window. A setting whose span held too few edges (a period
+    estimate too short) is run again on its own, sized from the edges that it did make."""
+    wave, spans = running_ring(bench, name, settings, periods, settle, shortest)
+    try:
+        results = read_spans(wave["time"], wave["tap"], bench.vdd / 2, spans, settle)
+    except measure.MeasureError as error:
+        raise BenchError(f"{name}: {error}") from None
     frequencies = []
-    for index, (band, control) in enumerate(settings):
-        wave = bench.wave(f"{name}_{index}")
-        skipped = START_PERIODS + SETTLE_PERIODS
-        try:
-            rising = measure.edges(wave["time"], wave["tap"], vdd / 2)
-            rising = rising[rising > RELEASE]
-            if rising.size < skipped + MEASURED_PERIODS + 1:
-                raise ShortRun(rising)
-            frequency, _ = measure.settled_frequency(wave["time"], wave["tap"], vdd / 2,
-                                                     start=rising[skipped],
-                                                     tolerance=MISMATCH)
-        except ShortRun as short:
-            frequency = again(bench, f"{name}_{index}", band, control, short.rising)
-        except measure.MeasureError as error:
-            raise BenchError(f"band {band:04b} at {control:g} V: {error}") from None
+    fewest = np.inf
+    for index, ((band, control), (frequency, points)) in enumerate(zip(settings, results)):
+        if points is None and not again:
+            raise BenchError(f"{name}: band {band:04b} at {control:g} V: too few periods in a run "
+                             "of its own")
+        if points is None:
+            # too few edges: frequency is the estimate from those it made
+            rerun, points = ring_runs(bench, f"{name}_again{index}", [(band, control)],
+                                      [RETRY_MARGIN / frequency], settle,
+                                      shortest=1 / (RETRY_MARGIN * frequency), again=False)
+            frequency = rerun[0]
+        elif points < STEPS_PER_PERIOD:
+            raise BenchError(f"{name}: band {band:04b} at {control:g} V: {points:.1f} time points a "
+                             f"period in the measured window, under {STEPS_PER_PERIOD}")
         frequencies.append(frequency)
-    return np.array(frequencies)
+        fewest = min(fewest, points)
+    return np.array(frequencies), fewest
 
 
-class ShortRun(Exception):
-    def __init__(self, rising):
-        super().__init__(f"{rising.size - 1} periods in the run")
-        self.rising = rising
+def read_spans(time, tap, level, spans, settle):
+    """(frequency, time points a period) of each span of a continuous run. A span settles over
+    settle of the ring's own rising edges after its change (the first span over more, from the
+    release) and is measured over the next MEASURED_PERIODS, whose two halves must agree within
+    MISMATCH. A span with too few edges gives (frequency of its last edges, None)."""
+    rising = measure.edges(time, tap, level)
+    results = []
+    for index, (start, stop) in enumerate(spans):
+        changed = RELEASE if index == 0 else start + CONTROL_EDGE
+        inside = rising[(rising > changed) & (rising <= stop)]
+        skipped = START_PERIODS + SETTLE_PERIODS if index == 0 else settle
+        if inside.size < skipped + MEASURED_PERIODS + 1:
+            if inside.size < AGAIN_LEAST + 1:
+                raise measure.MeasureError(f"span {index}: {inside.size} rising edges, too few to size "
+                                           "a run of its own")
+            results.append((AGAIN_LEAST / (inside[-1] - inside[-1 - AGAIN_LEAST]), None))
+            continue
+        window = inside[skipped:skipped + MEASURED_PERIODS + 1]
+        try:
+            frequency, _ = measure.settled_frequency(time, tap, level, start=window[0], stop=window[-1],
+                                                     tolerance=MISMATCH)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"span {index}: {error}") from None
+        points = np.count_nonzero((time >= window[0]) & (time <= window[-1])) / MEASURED_PERIODS
+        results.append((frequency, float(points)))
+    return results
 
 
-def again(bench, name, band, control, rising):
-    """A setting slower than the one before it, run once more on its own and sized from the
-    periods of the short run; a ring with fewer than two periods there has no estimate."""
-    if rising.size < AGAIN_LEAST + 1:
-        raise BenchError(f"band {band:04b} at {control:g} V: {rising.size - 1} periods in the "
-                         f"run, too few to size a second run")
-    estimate = AGAIN_LEAST / (rising[-1] - rising[-1 - AGAIN_LEAST])
-    return ring_sweep(bench, f"{name}_again", [(band, control)], AGAIN_GUESS * estimate)[0]
+def probe_bands(bench):
+    """Periods of every band at BAND_CONTROL, estimated from a short coarse run of the slowest and
+    the fastest band; they only size the band sweep."""
+    vdd = bench.vdd
+    slow = START_ALLOWANCE + PROBE_PERIODS / SLOWEST_GUESS_HZ
+    fast = PROBE_PERIODS / (PROBE_SPEEDUP * SLOWEST_GUESS_HZ)
+    waves = {"vctrl": stepped([BAND_CONTROL] * 2, [slow], CONTROL_EDGE)}
+    for bit in (3, 2, 1, 0):
+        waves[f"vband{bit}"] = stepped([vdd * ((band >> bit) & 1) for band in PROBE_BANDS], [slow], EDGE)
+    release = f"pwl(0 0 {RELEASE:g} 0 {RELEASE + EDGE:g} {vdd})"
+    lines = circuit(bench, "empex band probe, slowest then fastest band (schematic)", PROBE_BANDS[0],
+                    BAND_CONTROL, resetn=release, extra=idle_pump(vdd), waves=waves)
+    step = 1 / (SLOWEST_GUESS_HZ * STEPS_PER_PERIOD)
+    stop = slow + fast
+    steps = [f"tran {step:.4g} {stop:.9g} 0 {step:.4g}", "let tap = v(tap0)", "wrdata probe.txt tap"]
+    bench.run("probe", "\n".join(lines + control_block(steps)))
+    wave = bench.wave("probe")
+    found = []
+    for band, (start, end) in zip(PROBE_BANDS, [(0.0, slow), (slow + EDGE, stop)]):
+        try:
+            found.append(1 / measure.frequency(wave["time"], wave["tap"], vdd / 2,
+                                               start=(start + end) / 2, stop=end))
+        except measure.MeasureError as error:
+            raise BenchError(f"probe, band {band:04b}: {error}") from None
+    slowest, fastest = found
+    return {band: fastest + (slowest - fastest) * band / 15 for band in BANDS}
+
+
+def pfd_deck(bench):
+    vdd = bench.vdd
+    period = 1 / REFERENCE_HZ
+    stop = PFD_FIRST + PFD_CYCLES * period
+    high = period / 2 - PFD_EDGE
+    clock = f"pulse(0 {vdd} {PFD_FIRST:g} {PFD_EDGE:g} {PFD_EDGE:g} {high:.6g} {period:.6g})"
+    fine = ["0 0"]
+    count = round((PFD_FINE_BEFORE + PFD_FINE_AFTER) / PFD_FINE_STEP)
+    for cycle in range(PFD_CYCLES):
+        first = PFD_FIRST + cycle * period - PFD_FINE_BEFORE
+        fine += [f"{first + k * PFD_FINE_STEP:.6e} 0" for k in range(count + 1)]
+    lines = ["empex pfd reset width, ref and fb rising together (schematic)",
+             bench.includes(levels=False), bench.options(), "",
+             f"vdd vdd 0 {vdd}", "vvss vss 0 0", f"vpump_en pump_en 0 {vdd}", "vpump_c1 pump_c1 0 0",
+             f"vpump_c0 pump_c0 0 {vdd}", "vpreset preset 0 0", f"vctrl vctrl 0 {BAND_CONTROL}", "",
+             "* ref and fb through 50 ohm, rising edges together",
+             f"vref ref_source 0 {clock}", f"vfb fb_source 0 {clock}",
+             "rref ref_source ref_clk 50", "rfb fb_source fb_clk 50",
+             "xpfd ref_clk fb_clk pump_en up upb dn dnb win_up win_dn vdd vss pfd", "",
+             "* the pump as the detector's load, with its bias; copies of the ring's input diodes",
+             "* take ib_ring and i0",
+             "xbias ib_ring ib_pref ib_pump ib_filt bias_ok vdd vss bias",
+             "xpumpref ib_pref iref i0 vdd vss pumpref",
+             "xpump up upb dn dnb pump_en pump_c1 pump_c0 iref ib_pump vctrl vdd vss pump",
+             "xfilter vctrl preset ib_filt vdd vss filter",
+             "xringbias ib_ring ib_ring vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1",
+             "xringi0 i0 i0 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=1"]
+    lines += [f"cw_{net} {net} vss 2f" for net in ("ref_clk", "fb_clk", "up", "upb", "dn", "dnb",
+                                                    "win_up", "win_dn", "ib_ring", "ib_pref",
+                                                    "ib_pump", "ib_filt", "iref", "i0", "bias_ok")]
+    lines += ["", "* breakpoints from each edge through its pulses",
+              f"vfine fine 0 pwl({' '.join(fine)})", "rfine fine 0 1meg", ""]
+    lines += [bench.control(f"tran {PFD_FINE_STEP:g} {stop:.6g} 0 {PFD_MAX_STEP:g}",
+                            ["v(up)", "v(dn)"], "pfd.txt"), ".end"]
+    return "\n".join(lines), stop
+
+
+def pfd_reset(bench):
+    """The pfd's reset width in the run with ref and fb rising together, and the cycles read."""
+    deck, stop = pfd_deck(bench)
+    wave = bench.run("pfd", deck, stop=stop, data="pfd")
+    edges = [PFD_FIRST + cycle * (1 / REFERENCE_HZ) for cycle in range(PFD_SKIPPED, PFD_CYCLES)]
+    try:
+        widths = reset_widths(wave["time"], wave["v(up)"], wave["v(dn)"], edges, bench.vdd / 2)
+    except measure.MeasureError as error:
+        raise BenchError(f"pfd: {error}") from None
+    return float(np.median(widths)), len(widths)
+
+
+def reset_widths(time, up, dn, edges, level, least=PFD_LEAST):
+    """The shorter of the UP and DN pulses that start at each reference edge. A cycle without
+    exactly one pulse on each output fails, and so do fewer than least cycles."""
+    time = np.asarray(time, dtype=float)
+    if len(edges) < least:
+        raise measure.MeasureError(f"{len(edges)} cycles, need {least}")
+    spacing = float(np.min(np.diff(edges))) if len(edges) > 1 else np.inf
+    widths = []
+    for cycle, edge in enumerate(edges):
+        inside = (time >= edge - spacing / 4) & (time <= edge + spacing / 2)
+        pair = []
+        for name, wave in (("UP", up), ("DN", dn)):
+            try:
+                found = measure.pulse_widths(time[inside], np.asarray(wave)[inside], level)
+            except measure.MeasureError as error:
+                raise measure.MeasureError(f"cycle {cycle}: {name}: {error}") from None
+            if found.size != 1:
+                raise measure.MeasureError(f"cycle {cycle}: {found.size} pulses on {name}, not one")
+            pair.append(float(found[0]))
+        widths.append(min(pair))
+    return np.array(widths)
 
 
 def read_columns(path, names):
@@ -397,11 +543,14 @@ def main():
     started = resource.getrusage(resource.RUSAGE_SELF)
 
     try:
+        reset, reset_cycles = pfd_reset(bench)
+
         # every band at 0.9 V, then the band the search leaves at 750 MHz; the first search
         # counts at 0.9 V and is repeated once the preset voltage and the tuning are known
-        # slowest band first, because the code counts switched capacitance
-        sweep = ring_sweep(bench, "bands", [(band, BAND_CONTROL) for band in reversed(BANDS)],
-                           SLOWEST_GUESS_HZ)
+        estimates = probe_bands(bench)
+        order = list(reversed(BANDS))
+        sweep, fewest = ring_runs(bench, "bands", [(band, BAND_CONTROL) for band in order],
+                                  [estimates[band] for band in order], BAND_SETTLE_PERIODS)
         bands = sweep[::-1]
         band = model.search(list(bands), 12, REFERENCE_HZ)
         tuning = {}
@@ -409,13 +558,15 @@ def main():
         for _ in range(SEARCH_PASSES):
             wanted = [control for control in TUNING_CONTROLS if (band, control) not in tuning]
             if wanted:
-                # the lowest vctrl first, sized from a floor on the curve
-                measured = ring_sweep(bench, f"tuning_b{band:04b}", [(band, v) for v in wanted],
-                                      TUNING_SLOWEST * bands[band])
+                periods = [1 / (bands[band] * (1 + TUNING_GUESS * (control - BAND_CONTROL)))
+                           for control in wanted]
+                measured, points = ring_runs(bench, f"tuning_b{band:04b}", [(band, v) for v in wanted],
+                                             periods, CONTROL_SETTLE_PERIODS)
+                fewest = min(fewest, points)
                 tuning.update({(band, v): f for v, f in zip(wanted, measured)})
             curve = tuning_curve(tuning, bands, band)
             try:
-                vlock = model.lock_voltage(parameters(bench, bands, curve, found), band, 12)
+                vlock = model.lock_voltage(parameters(bench, bands, curve, reset, found), band, 12)
             except model.ModelError as error:
                 # the search leaves a band that can't reach 750 MHz (a band table out of
                 # order): the blocks are measured at the preset voltage, the loop figures below
@@ -427,7 +578,7 @@ def main():
             if found is None or abs(found["vlock"] - vlock) > VLOCK_TOLERANCE:
                 found = blocks(bench, vlock, bands[PRESET_BAND])
                 found["vlock"] = vlock
-            params = parameters(bench, bands, curve, found)
+            params = parameters(bench, bands, curve, reset, found)
             searched = model.search_band(params, 12)
             if searched == band and (unreachable or abs(found["vlock"] - vlock) <= VLOCK_TOLERANCE):
                 break
@@ -477,6 +628,10 @@ def main():
           f"{found['preset_settle'] * 1e9:.1f} ns, {found['preset_error'] * 1e3:.2f} mV off after "
           f"{PRESET_WAIT * 1e9:.0f} ns and after sharing with C1")
     print(f"# ring start {params.ring_start_s * 1e9:.2f} ns after run in band {PRESET_BAND:04b}")
+    print(f"# pfd reset width {reset * 1e12:.1f} ps, the shorter of UP and DN, median of {reset_cycles} "
+          "cycles with ref and fb rising together; it sets the pump's on-time in the noise estimate")
+    print(f"# ring sweeps each one continuous run, fewest {fewest:.1f} time points a period in a "
+          "measured window")
     for divide, figure in figures.items():
         print(f"# /{divide}: band {figure['band']:04b}, lock {figure['vlock']:.3f} V, "
               f"Kvco {figure['gain'] / 1e6:.0f} MHz/V, Kvco/f {figure['ratio']:.3f} /V, "
@@ -514,8 +669,22 @@ def main():
         if result is None:
             print(f"model: no rj_ps: {reason}", file=sys.stderr)
         else:
+            details = result.details
             for name, value in result.source_jitter().items():
                 print(f"# jitter from {name} {value * 1e12:.2f} ps rms, estimate")
+            print(f"# noise parts add up to onoise_spectrum within {100 * details['sum_error']:.3f} % "
+                  f"in every noise run; devices outside the ring's groups carry up to "
+                  f"{100 * details['snapshot_unplaced']:.2f} % of the snapshot runs' noise")
+            print(f"# kick run {details['isf_steps_per_period']:.0f} time points a period; pump on "
+                  f"{100 * details['pump_on_time']:.2f} % of the reference period; loop filter noise "
+                  f"at vctrl through Kvco {details['kvco_hz_per_v'] / 1e6:.0f} MHz/V, "
+                  f"{100 * details['filter_cell_share']:.0f} % of it from the filter cell at 10 kHz")
+            print("# ring resistors by group: " + "; ".join(
+                f"{group} {' '.join(names) or 'none'}" for group, names in details["ring_resistors"].items()))
+            for name, rows in details["devices"].items():
+                print(f"# largest single parts of {name} (of {len(rows)}), jitter and share of its variance:")
+                for device, kind, jitter, share in rows[:10]:
+                    print(f"#   {device} {kind} {jitter * 1e12:.2f} ps {100 * share:.1f} %")
             print("# rj_ps is an estimate from the ring's impulse sensitivity and simulated noise")
             print(f"rj_ps = {result.rj_s * 1e12:.3f}")
 
@@ -530,7 +699,7 @@ def main():
         fail("; ".join(problems))
 
 
-def parameters(bench, bands, curve, found=None):
+def parameters(bench, bands, curve, reset, found=None):
     """The corner's parameter set; before the block runs, the pump, filter and preset take
     design values, which play no part in the search or the lock voltage."""
     found = found or DESIGN_BLOCKS
@@ -539,7 +708,7 @@ def parameters(bench, bands, curve, found=None):
         band_hz=tuple(float(f) for f in bands), **curve,
         pump_up_a=found["pump_up_a"], pump_dn_a=found["pump_dn_a"],
         filter_r=found["filter_r"], filter_c1=found["filter_c1"], filter_c2=found["filter_c2"],
-        pfd_reset_s=PFD_RESET, window_s=LOCK_WINDOW, leakage_a=found["leakage_a"],
+        pfd_reset_s=reset, window_s=LOCK_WINDOW, leakage_a=found["leakage_a"],
         aux_divide=AUX_DIVIDE, ring_start_s=found["ring_start_s"],
         source={"corner": bench.corner, "run": "model bench, schematic"})
 

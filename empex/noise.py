@@ -19,7 +19,7 @@ KICK_CHARGE = 4e-15
 KICK_WIDTH = 10e-12
 KICK_EDGE = 2e-12
 WARM_UP = 15e-9
-STEPS_PER_PERIOD = 100
+STEPS_PER_PERIOD = 200
 
 # frozen bias points across the cycle for .noise
 SNAPSHOTS = 16
@@ -28,8 +28,33 @@ CYCLE_GRID = 256
 
 EDGE = 200e-12
 TRIP_MARGIN = 0.005
-SOURCES = ("ring thermal", "ring flicker", "bias chain", "pumpref and I0 mirror", "pump", "refbuf")
+SOURCES = ("ring thermal", "ring flicker", "bias chain", "pumpref and I0 mirror", "pump", "refbuf",
+           "loop filter")
 SUPPLIES = {"vdd", "vss", "0", "gnd"}
+
+SUM_TOLERANCE = 0.01
+
+# ngspice writes a MOSFET's parts as onoise.<element>.<part> and those of resistors, bipolars and
+# diodes as onoise_<element>_<part>, each beside the element's total
+MOSFET_PARTS = {"1overf": "flicker", **{part: "white" for part in (
+    "id", "rd", "rs", "rg", "igs", "igd", "igb", "rbdb", "rbpb", "rbpd", "rbps", "rbsb")}}
+SUFFIX_PARTS = {
+    "r": {"1overf": "flicker", "thermal": "white"},
+    "q": {"1overf": "flicker", "ib": "white", "ic": "white", "rb": "white", "rc": "white", "re": "white"},
+    "d": {"1overf": "flicker", "id": "white", "rs": "white"},
+}
+NOT_PARTS = {"frequency", "inoise_spectrum", "onoise_spectrum"}
+
+# loop filter run
+FILTER_PATH = "rpath"
+FILTER_PATH_OHMS = 1e10
+FILTER_BRACKET_V = 1000
+FILTER_BISECTIONS = 60
+FILTER_SETTLE_V = 2e-3
+
+# ring groups and the source names of the estimate
+GROUP_NAMES = {"stage": "ring stages", "bias": "bias chain", "pumpref": "pumpref and I0 mirror"}
+LISTED_GROUPS = ("bias", "pumpref")
 
 
 class NoiseError(ValueError):
@@ -134,12 +159,13 @@ def periodic(phase, values, grid):
 
 def read_spectra(path):
     """Frequency and every noise vector of a wrdata file of a noise plot (sqrnoise, so A^2/Hz
-    or V^2/Hz)."""
+    or V^2/Hz). Lines that start with '#' are comments."""
     path = Path(path)
     try:
-        lines = [line for line in path.read_text().splitlines() if line.strip()]
+        text = path.read_text()
     except OSError as error:
         raise NoiseError(f"{path}: cannot read ({error.strerror or error})") from None
+    lines = [line for line in text.splitlines() if line.strip() and not line.lstrip().startswith("#")]
     if len(lines) < 3:
         raise NoiseError(f"{path}: no noise data")
     names = lines[0].split()
@@ -165,30 +191,78 @@ def read_spectra(path):
     return frequency, spectra
 
 
-def contributions(spectra):
-    """Each device's noise mechanisms as {(device path, mechanism): spectrum}; mechanism is
-    'flicker' or 'white'. Device totals are skipped so nothing is counted twice."""
-    names = [name for name in spectra if name.startswith("onoise.")]
-    parents = set()
-    for name in names:
-        parts = name.split(".")
-        parents.update(".".join(parts[:end]) for end in range(1, len(parts)))
+def noise_part(name):
+    """(element, mechanism) of one noise vector, with mechanism None where the name can only be
+    an element's total."""
+    if name.startswith("onoise."):
+        element, _, part = name[len("onoise."):].rpartition(".")
+        if element and part in MOSFET_PARTS:
+            return element, MOSFET_PARTS[part]
+        return name[len("onoise."):], None
+    if name.startswith("onoise_"):
+        element = name[len("onoise_"):]
+        head, _, part = element.rpartition("_")
+        kinds = SUFFIX_PARTS.get(element[:1].lower(), {})
+        if head and part in kinds:
+            return head, kinds[part]
+        return element, None
+    raise NoiseError(f"{name} is not a noise vector this reader knows")
+
+
+def device_of(element):
+    """Instance path of the device that holds a noise element: m.xringtaps.xring.xm1.msky130_...
+    and r.xringtaps.xring.xr2.rbody both give xringtaps.xring.x... A top-level element of the
+    bench (rsource) is its own device."""
+    parts = element.split(".")
+    return ".".join(parts[1:-1]) if len(parts) > 2 else parts[-1]
+
+
+def contributions(spectra, tolerance=SUM_TOLERANCE):
+    """Each device's noise as {(device path, mechanism): spectrum}; mechanism is 'flicker' or
+    'white'. Every part is read and every total skipped, so nothing is counted twice, and the
+    parts must add up to onoise_spectrum within tolerance at every frequency."""
+    found = {}
+    for name in spectra:
+        if name not in NOT_PARTS:
+            found[name] = noise_part(name)
+    elements = {element for element, kind in found.values() if kind is not None}
     result = {}
-    for name in names:
-        if name in parents:
-            continue
-        parts = name.split(".")[2:]
-        device = ".".join(part for part in parts if part.startswith("x"))
-        if not device:
+    for name, (element, kind) in found.items():
+        if kind is None:
+            if element not in elements:
+                raise NoiseError(f"{name} is neither a noise part nor the total of one")
             continue
         if np.any(spectra[name] < 0):
             raise NoiseError(f"{name} is negative, so its model's noise can't be trusted here")
-        kind = "flicker" if parts[-1] == "1overf" else "white"
-        key = (device, kind)
+        key = (device_of(element), kind)
         result[key] = result.get(key, 0) + spectra[name]
     if not result:
         raise NoiseError("no device noise in the spectra (is sqrnoise set and the summary on?)")
+    error = sum_mismatch(spectra, result)
+    if error > tolerance:
+        raise NoiseError(f"the noise parts add up to within {100 * error:.2f} % of onoise_spectrum, "
+                         f"not {100 * tolerance:g} %")
     return result
+
+
+def sum_mismatch(spectra, parts):
+    """Largest relative difference over frequency between the sum of the parts and onoise_spectrum."""
+    reference = np.asarray(spectra["onoise_spectrum"], dtype=float)
+    total = sum(parts.values())
+    difference = np.abs(total - reference)
+    if np.any(difference[reference <= 0] > 0):
+        return math.inf
+    return float(np.max(difference / np.where(reference > 0, reference, 1.0)))
+
+
+def read_parts(path):
+    """The checked parts of one noise run's wrdata file, with its frequency and spectra."""
+    axis, spectra = read_spectra(path)
+    try:
+        parts = contributions(spectra)
+    except NoiseError as error:
+        raise NoiseError(f"{Path(path).name}: {error}") from None
+    return axis, spectra, parts
 
 
 def subcircuit(netlist_text, name):
@@ -298,21 +372,32 @@ def _ring_nodes():
     return [f"xringtaps.n{k}" for k in range(8)]
 
 
-def _fixed_lines(bench, vctrl, band, running, pump=False):
+def _fixed_lines(bench, vctrl, band, running, pump="off", hold=True):
+    """Bench sources of the oscillator level. pump is 'off' (disabled), 'idle' (enabled with both
+    paths off, as in lock between pulses) or 'on' (both paths on, as during the detector's reset)."""
     vdd = bench.vdd
     bits = [(band >> bit) & 1 for bit in (3, 2, 1, 0)]
-    lines = [f"vdd vdd 0 {vdd}", "vss vss 0 0", f"vhold vctrl 0 {vctrl:.6f}",
-             f"vrun run 0 {vdd if running else 0}", "vpreset preset 0 0", f"vouten out_en 0 {vdd}",
-             f"voutrstn out_rstn 0 {vdd}", "vc1 pump_c1 0 0", f"vc0 pump_c0 0 {vdd}"]
+    lines = [f"vdd vdd 0 {vdd}", "vss vss 0 0"]
+    if hold:
+        lines.append(f"vhold vctrl 0 {vctrl:.6f}")
+    lines += [f"vrun run 0 {vdd if running else 0}", "vpreset preset 0 0", f"vouten out_en 0 {vdd}",
+              f"voutrstn out_rstn 0 {vdd}", "vc1 pump_c1 0 0", f"vc0 pump_c0 0 {vdd}"]
     lines += [f"vband{3 - k} band{3 - k} 0 {vdd * bit}" for k, bit in enumerate(bits)]
-    if pump:
-        # both pump paths on, as during the detector's reset pulse
+    if pump == "on":
         lines += [f"vpumpen pump_en 0 {vdd}", f"vup up 0 {vdd}", "vupb upb 0 0",
                   f"vdn dn 0 {vdd}", "vdnb dnb 0 0"]
-    else:
-        lines += ["vpumpen pump_en 0 0", "vup up 0 0", f"vupb upb 0 {vdd}",
+    elif pump in ("off", "idle"):
+        enable = vdd if pump == "idle" else 0
+        lines += [f"vpumpen pump_en 0 {enable}", "vup up 0 0", f"vupb upb 0 {vdd}",
                   "vdn dn 0 0", f"vdnb dnb 0 {vdd}"]
+    else:
+        raise NoiseError(f"pump state {pump!r}")
     return lines
+
+
+def _noise_control(analysis, data):
+    return [".control", "set num_threads=1", "set sqrnoise", "set wr_singlescale", "set wr_vecnames",
+            analysis, "setplot noise1", f"wrdata {data} all", "rusage all", "quit", ".endc", ".end"]
 
 
 def _isf_deck(bench, oscillator, vctrl, band, period_guess):
@@ -329,8 +414,9 @@ def _isf_deck(bench, oscillator, vctrl, band, period_guess):
         points += [f"{begin:.6e} 0", f"{begin + KICK_EDGE:.6e} {current:.6e}",
                    f"{end:.6e} {current:.6e}", f"{end + KICK_EDGE:.6e} 0"]
     snapshot = [vdd * (0.5 + 0.45 * math.cos(math.pi * k / 4)) for k in range(8)]
+    # a transient, so it takes the bench's solver (KLU), which breaks only .noise
     lines = ["empex ring impulse sensitivity, charge kicks on n0 (schematic)", bench.includes(),
-             ".option method=trap", ""] + _fixed_lines(bench, vctrl, band, True) + [
+             bench.options(), ""] + _fixed_lines(bench, vctrl, band, True) + [
         "", oscillator, "", "* charge kicks into n0",
         "ikick 0 xringtaps.n0 pwl(" + " ".join(points) + ")", "",
         ".ic " + " ".join(f"v({node})={value:.3f}" for node, value in zip(_ring_nodes(), snapshot))]
@@ -360,12 +446,33 @@ def _snapshot_deck(bench, oscillator, vctrl, band, states):
 
 def _pump_deck(bench, oscillator, vctrl, band):
     lines = ["empex pump noise with both paths on (schematic)", bench.includes(), ""]
-    lines += _fixed_lines(bench, vctrl, band, False, pump=True)
-    lines = [line for line in lines if not line.startswith("vhold")]
+    lines += _fixed_lines(bench, vctrl, band, False, pump="on", hold=False)
     lines += ["", oscillator, "", "* vctrl held through a sense source",
-              "vsense vctrl held 0", f"vhold held 0 dc {vctrl:.6f} ac 1", "hsense sensed 0 vsense 1",
+              "vsense vctrl held 0", f"vhold held 0 dc {vctrl:.6f} ac 1", "hsense sensed 0 vsense 1"]
+    lines += _noise_control(f"noise v(sensed) vhold {NOISE_POINTS} 1", "pump_noise.txt")
+    return "\n".join(lines)
+
+
+def _filter_deck(bench, oscillator, vctrl, band):
+    # The bench resistor is the only DC path that sets vctrl, and it is far above the filter's
+    # impedance over the offsets. The leakage into vctrl is strongly nonlinear (the node rests near
+    # 0.1 V with no path at ss), so its source is found by bisection until vctrl sits at vlock.
+    lines = ["empex loop filter noise at vctrl in lock, pump idle and ring held (schematic)",
+             bench.includes(), ""]
+    lines += _fixed_lines(bench, vctrl, band, False, pump="idle", hold=False)
+    lines += ["", oscillator, "", "* operating point of vctrl through a bench resistor",
+              f"vpath pathset 0 dc {vctrl:.6f} ac 1", f"{FILTER_PATH} pathset vctrl {FILTER_PATH_OHMS:g}",
               ".control", "set num_threads=1", "set sqrnoise", "set wr_singlescale", "set wr_vecnames",
-              f"noise v(sensed) vhold {NOISE_POINTS} 1", "setplot noise1", "wrdata pump_noise.txt all",
+              f"set low = {vctrl - FILTER_BRACKET_V:.6f}", f"set high = {vctrl + FILTER_BRACKET_V:.6f}",
+              f"repeat {FILTER_BISECTIONS}",
+              "  let middle = ($low + $high) / 2", "  alter vpath dc=$&middle", "  op",
+              f"  let error = v(vctrl) - {vctrl:.6f}", "  let settled = v(vctrl)",
+              f"  if abs(error) < {FILTER_SETTLE_V / 10:g}", "    break", "  end",
+              "  if error < 0", "    set low = \"$&middle\"", "  else", "    set high = \"$&middle\"", "  end",
+              "end",
+              "echo settled $&settled > filter_op.txt",
+              # each op leaves a plot, so the spectra are the plot before the integrated noise
+              f"noise v(vctrl) vpath {NOISE_POINTS} 1", "setplot previous", "wrdata filter_noise.txt all",
               "rusage all", "quit", ".endc", ".end"]
     return "\n".join(lines)
 
@@ -411,8 +518,23 @@ def _group_of(device, stage, mirror):
     return None
 
 
+def _on_offsets(axis, spectra):
+    """Spectra (one a row) interpolated in log-log onto OFFSETS."""
+    spectra = np.atleast_2d(spectra)
+    return np.array([np.exp(np.interp(np.log(OFFSETS), np.log(axis), np.log(row + 1e-60)))
+                     for row in spectra])
+
+
+def _cycle_weights(phase, grid):
+    """Matrix that carries values at the snapshot phases onto the periodic grid, so that
+    weights @ values equals periodic(phase, values, grid)."""
+    unit = np.eye(phase.size)
+    return np.column_stack([periodic(phase, unit[k], grid) for k in range(phase.size)])
+
+
 def _ring_noise(bench, oscillator, vctrl, band, params, netlist_text):
-    """Free-running ring phase noise S_phi (rad^2/Hz, one-sided) at the offsets, by source."""
+    """Free-running ring phase noise S_phi (rad^2/Hz, one-sided) at the offsets, by source, with
+    the part of each device of the listed groups."""
     period_guess = 1 / CARRIER_HZ
     deck, kicks, stop = _isf_deck(bench, oscillator, vctrl, band, period_guess)
     wave = bench.run("noise_isf", deck, stop=stop, data="isf.txt")
@@ -428,6 +550,7 @@ def _ring_noise(bench, oscillator, vctrl, band, params, netlist_text):
         raise NoiseError(f"the ring runs at {frequency / 1e6:.1f} MHz in band {band} at "
                          f"{vctrl:.3f} V, not within 5 % of 750 MHz")
     sensitivity = shift / KICK_CHARGE
+    steps = np.count_nonzero((time > crossings[0]) & (time <= crossings[-1])) / (crossings.size - 1)
 
     # node voltages at the snapshot phases, in the cycle before the first kick
     reference = crossings[crossings < kicks[0] - period][-1]
@@ -439,58 +562,73 @@ def _ring_noise(bench, oscillator, vctrl, band, params, netlist_text):
     stage, mirror = ring_groups(netlist_text, [f"n{k}" for k in range(8)])
     fine = np.linspace(0, 2 * math.pi, CYCLE_GRID, endpoint=False)
     h = periodic(phase, sensitivity, fine)
-    snapshot_phase = 2 * math.pi * grid
-    per_group = {"stage": [], "bias": [], "pumpref": []}
-    white = []
+    weights = _cycle_weights(2 * math.pi * grid, fine)
+    # white noise near the harmonics: eight nodes, each on its own
+    thermal_weight = 8 * (h ** 2 @ weights) / CYCLE_GRID
+    # slow noise moves the stage current, which speeds up both edges, so it is weighted with |h|
+    slow_weight = (np.abs(h) @ weights) / CYCLE_GRID
+
+    groups = {"stage": {}, "bias": {}, "pumpref": {}}
     frequency_axis = None
+    worst = 0.0
+    unplaced = 0.0
     for index in range(SNAPSHOTS):
-        axis, spectra = read_spectra(bench.folder / f"snapshot{index}.txt")
-        frequency_axis = axis if frequency_axis is None else frequency_axis
-        parts = contributions(spectra)
-        sums = {group: {"flicker": np.zeros(axis.size), "white": np.zeros(axis.size)} for group in per_group}
-        for (device, kind), spectrum in parts.items():
-            group = _group_of(device, stage, mirror)
-            if group is not None:
-                sums[group][kind] += spectrum
-        for group in per_group:
-            per_group[group].append(sums[group])
-        white.append(float(np.interp(CARRIER_HZ, axis, sums["stage"]["white"])))
-
-    def on_offsets(spectrum):
-        return np.exp(np.interp(np.log(OFFSETS), np.log(frequency_axis), np.log(spectrum + 1e-60)))
-
-    def weighted(values):
-        return periodic(snapshot_phase, np.array(values), fine)
+        axis, spectra, parts = read_parts(bench.folder / f"snapshot{index}.txt")
+        if frequency_axis is None:
+            frequency_axis = axis
+        elif axis.size != frequency_axis.size or np.any(axis != frequency_axis):
+            raise NoiseError(f"snapshot{index}.txt has a frequency axis of its own")
+        worst = max(worst, sum_mismatch(spectra, parts))
+        rest = np.zeros(axis.size)
+        for key, spectrum in parts.items():
+            group = _group_of(key[0], stage, mirror)
+            if group is None:
+                rest += spectrum
+                continue
+            groups[group].setdefault(key, np.zeros((SNAPSHOTS, axis.size)))[index] = spectrum
+        unplaced = max(unplaced, float(np.max(rest / np.maximum(spectra["onoise_spectrum"], 1e-60))))
 
     radians = (2 * math.pi * OFFSETS) ** 2
-    # white noise near the harmonics: eight nodes, each on its own
-    thermal = 8 * np.mean(h ** 2 * weighted(white)) / radians
+    white = sum((np.array([np.interp(CARRIER_HZ, frequency_axis, row) for row in spectrum])
+                 for (device, kind), spectrum in groups["stage"].items() if kind == "white"),
+                np.zeros(SNAPSHOTS))
+    thermal = float(thermal_weight @ white) / radians
 
-    # Slow noise moves the stage current, which speeds up both edges, so it is weighted with |h|.
     # A stage's two nodes share head and foot and add in amplitude; shared bias adds over all eight.
-    def modulation(group, kinds, coherent):
-        amplitude = np.array([np.sqrt(sum(on_offsets(item[kind]) for kind in kinds))
-                              for item in per_group[group]])
-        mean = np.array([np.mean(np.abs(h) * weighted(amplitude[:, j])) for j in range(OFFSETS.size)])
-        return coherent * mean ** 2 / radians
+    def modulation(spectra, coherent):
+        amplitude = np.sqrt(_on_offsets(frequency_axis, spectra))
+        return coherent * (slow_weight @ amplitude) ** 2 / radians
 
-    flicker = modulation("stage", ["flicker"], 16)
-    bias = modulation("bias", ["flicker", "white"], 64)
-    pumpref = modulation("pumpref", ["flicker", "white"], 64)
+    def summed(group, kinds):
+        return sum((spectrum for (device, kind), spectrum in groups[group].items() if kind in kinds),
+                   np.zeros((SNAPSHOTS, frequency_axis.size)))
+
     scale = (CARRIER_HZ / frequency) ** 2
+    flicker = modulation(summed("stage", ["flicker"]), 16)
+    bias = modulation(summed("bias", ["flicker", "white"]), 64)
+    pumpref = modulation(summed("pumpref", ["flicker", "white"]), 64)
+    devices = {GROUP_NAMES[group]: {key: modulation(spectrum, 64) * scale
+                                    for key, spectrum in groups[group].items()}
+               for group in LISTED_GROUPS}
+    resistors = {GROUP_NAMES[group]: sorted({device.split(".")[2] for device, kind in groups[group]
+                                             if device.startswith("xringtaps.xring.xr")},
+                                            key=lambda name: (len(name), name))
+                 for group in groups}
     return ({"ring thermal": thermal * scale, "ring flicker": flicker * scale,
              "bias chain": bias * scale, "pumpref and I0 mirror": pumpref * scale},
             {"ring_hz": frequency, "isf_phase": phase, "isf_rad_per_c": sensitivity,
-             "stage_devices": len(stage), "mirror_devices": len(mirror)})
+             "isf_steps_per_period": steps, "stage_devices": len(stage), "mirror_devices": len(mirror),
+             "snapshot_sum_error": worst, "snapshot_unplaced": unplaced, "device_parts": devices,
+             "ring_resistors": resistors})
 
 
 def _pump_noise(bench, oscillator, vctrl, band, params):
     _run_noise(bench, "noise_pump", _pump_deck(bench, oscillator, vctrl, band))
-    axis, spectra = read_spectra(bench.folder / "pump_noise.txt")
+    axis, spectra, parts = read_parts(bench.folder / "pump_noise.txt")
     on_time = params.pfd_reset_s * params.reference_hz
     white = np.zeros(axis.size)
     flicker = np.zeros(axis.size)
-    for (device, kind), spectrum in contributions(spectra).items():
+    for (device, kind), spectrum in parts.items():
         if device.split(".")[0] in ("xpump", "xpumpref", "xbias"):
             if kind == "flicker":
                 flicker += spectrum
@@ -498,12 +636,38 @@ def _pump_noise(bench, oscillator, vctrl, band, params):
                 white += spectrum
     # white noise passes for the on-time only, slow noise is chopped by it
     current = on_time * white + on_time ** 2 * flicker
-    return np.exp(np.interp(np.log(OFFSETS), np.log(axis), np.log(current + 1e-60))), on_time
+    return _on_offsets(axis, current)[0], on_time, sum_mismatch(spectra, parts)
+
+
+def _filter_noise(bench, oscillator, vctrl, band):
+    """Noise voltage at vctrl (V^2/Hz) with the filter as in lock, and its share from the filter
+    cell itself."""
+    (bench.folder / "filter_op.txt").unlink(missing_ok=True)
+    _run_noise(bench, "noise_filter", _filter_deck(bench, oscillator, vctrl, band))
+    try:
+        fields = (bench.folder / "filter_op.txt").read_text().split()
+        settled = float(fields[1])
+    except (OSError, IndexError, ValueError):
+        raise NoiseError("filter_op.txt gives no vctrl of the operating point") from None
+    if not abs(settled - vctrl) <= FILTER_SETTLE_V:
+        raise NoiseError(f"the filter run sets vctrl to {settled:.4f} V, not within "
+                         f"{FILTER_SETTLE_V * 1e3:g} mV of {vctrl:.4f} V")
+    axis, spectra, parts = read_parts(bench.folder / "filter_noise.txt")
+    if (FILTER_PATH, "white") not in parts:
+        raise NoiseError(f"the filter run lists no noise of {FILTER_PATH}, so it can't be left out")
+    volts = sum((spectrum for (device, kind), spectrum in parts.items() if device != FILTER_PATH),
+                np.zeros(axis.size))
+    own = sum((spectrum for (device, kind), spectrum in parts.items()
+               if device.split(".")[0] == "xfilter"), np.zeros(axis.size))
+    at_offsets = _on_offsets(axis, volts)[0]
+    share = float(np.interp(math.log(OFFSET_LOW), np.log(axis), own / np.maximum(volts, 1e-60)))
+    return at_offsets, {"filter_settled_v": settled, "filter_cell_share": share,
+                        "filter_sum_error": sum_mismatch(spectra, parts)}
 
 
 def _refbuf_noise(bench, params):
     _run_noise(bench, "noise_refbuf", _refbuf_deck(bench))
-    axis, spectra = read_spectra(bench.folder / "refbuf_noise.txt")
+    axis, spectra, parts = read_parts(bench.folder / "refbuf_noise.txt")
     if "inoise_spectrum" not in spectra:
         raise NoiseError("refbuf_noise.txt: no inoise_spectrum")
     gain = spectra["inoise_spectrum"] / np.maximum(spectra["onoise_spectrum"], 1e-60)
@@ -511,16 +675,30 @@ def _refbuf_noise(bench, params):
         raise NoiseError(f"refbuf gain to its trigger node is {gain[0] ** -0.5:.3g} at "
                          f"{TRIP_MARGIN * 1e3:g} mV below the trip point, not above 1")
     own = np.zeros(axis.size)
-    for (device, kind), spectrum in contributions(spectra).items():
+    for (device, kind), spectrum in parts.items():
         if device.startswith("xrefbuf."):
             own += spectrum * gain
     slew = bench.vdd / EDGE
     variance = np.trapezoid(own, axis)
     reference = params.reference_hz
-    at_offsets = np.exp(np.interp(np.log(OFFSETS), np.log(axis), np.log(own + 1e-60)))
+    at_offsets = _on_offsets(axis, own)[0]
     # sampled once a reference edge, so the broadband part folds into half the reference
     timing = (at_offsets + 2 * variance / reference) / slew ** 2
-    return (2 * math.pi * reference) ** 2 * timing
+    return (2 * math.pi * reference) ** 2 * timing, sum_mismatch(spectra, parts)
+
+
+def phase_jitter(phase_noise):
+    """Rms jitter (s) of a one-sided phase noise S_phi (rad^2/Hz) at OFFSETS."""
+    return integrate_jitter(OFFSETS, 10 * np.log10(np.maximum(np.asarray(phase_noise) / 2, 1e-300)))
+
+
+def ranked(parts, shaping, group_jitter):
+    """(device, mechanism, jitter in s, share of the group's variance) of each part, largest first."""
+    rows = []
+    for (device, kind), phase_noise in parts.items():
+        jitter = phase_jitter(phase_noise * shaping)
+        rows.append((device, kind, jitter, (jitter / group_jitter) ** 2 if group_jitter > 0 else 0.0))
+    return sorted(rows, key=lambda row: (-row[2], row[0], row[1]))
 
 
 def estimate(bench, params, band=None, vctrl=None):
@@ -538,8 +716,10 @@ def estimate(bench, params, band=None, vctrl=None):
     oscillator = benches.oscillator_lines()
 
     ring, details = _ring_noise(bench, oscillator, vctrl, band, params, netlist_text)
-    pump_current, on_time = _pump_noise(bench, oscillator, vctrl, band, params)
-    reference = _refbuf_noise(bench, params)
+    pump_current, on_time, pump_error = _pump_noise(bench, oscillator, vctrl, band, params)
+    reference, refbuf_error = _refbuf_noise(bench, params)
+    filter_volts, filter_details = _filter_noise(bench, oscillator, vctrl, band)
+    kvco = model.tuning_gain(params, band, vctrl)
 
     gain = np.array([complex(loop(np.exp(2j * math.pi * f / params.reference_hz))) for f in OFFSETS])
     high_pass = np.abs(1 / (1 + gain)) ** 2
@@ -550,12 +730,20 @@ def estimate(bench, params, band=None, vctrl=None):
     shaped = {name: ring[name] * high_pass for name in ring}
     shaped["pump"] = pump_current * (2 * math.pi * DIVIDE / current) ** 2 * low_pass
     shaped["refbuf"] = reference * DIVIDE ** 2 * low_pass
+    # a vctrl noise moves the ring's frequency, so it enters as the ring's own sources do
+    shaped["loop filter"] = (kvco / OFFSETS) ** 2 * filter_volts * high_pass
 
     sources = {name: (OFFSETS.copy(), 10 * np.log10(shaped[name] / 2)) for name in SOURCES}
     total = sum(shaped.values())
     rj = integrate_jitter(OFFSETS, 10 * np.log10(total / 2))
     free = sum(ring.values())
-    details.update({"band": band, "vctrl": vctrl, "pump_on_time": on_time,
+    parts = details.pop("device_parts")
+    details["devices"] = {name: ranked(parts[name], high_pass, phase_jitter(shaped[name]))
+                          for name in parts}
+    details.update(filter_details)
+    details["sum_error"] = max(details["snapshot_sum_error"], pump_error, refbuf_error,
+                               filter_details["filter_sum_error"])
+    details.update({"band": band, "vctrl": vctrl, "kvco_hz_per_v": kvco, "pump_on_time": on_time,
                     "cpu_s": bench.cpu_total()})
     return Estimate(rj_s=rj, sources=sources, corner=bench.corner,
                     ring_free_dbc_1mhz=float(np.interp(np.log(1e6), np.log(OFFSETS),
