@@ -6,12 +6,13 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from empex import measure  # noqa: E402
-from empex.bench import Bench, BenchError, fail, oscillator_lines  # noqa: E402
+from empex.bench import FEWEST_STEPS, Bench, BenchError, fail, oscillator_lines  # noqa: E402
 
 FAST_CONTROL = 1.3
-# At 40 ps the solver rejected 30 % of its points on the ring's edges, which cost more than
-# the finer step does.
-RING_STEP = 20e-12
+# The ring run is stepped for the highest frequency expected of the fastest band, and run again
+# from its own measured period when it gets fewer than FEWEST_STEPS.
+RING_GUESS_HZ = 1.7e9
+RING_STEPS = 54
 RING_STOP = 22e-9
 RING_SETTLE = 10
 
@@ -33,12 +34,12 @@ MODES = ((1, 12), (0, 8))
 OUTPUT_PERIODS = 16
 SETTLE_PERIODS = 0.5
 RELEASE_PERIODS = 4.37
-STEPS_PER_PERIOD = 16
+STEPS_PER_PERIOD = 50
 SOURCE_OHMS = 50
 EDGE = 100e-12
 
 
-def ring_deck(bench):
+def ring_deck(bench, name, step):
     vdd = bench.vdd
     release = f"pwl(0 0 {RING_RELEASE:g} 0 {RING_RELEASE + EDGE:g} {vdd})"
     idle = {"resetn": release, "preset": 0, "out_en": vdd, "band3": 0, "band2": 0, "band1": 0,
@@ -60,22 +61,28 @@ def ring_deck(bench):
               "cw_pre pre vss 2f", "cw_div1 div1 vss 2f", "cw_fb_clk fb_clk vss 2f",
               "cw_aux_clk aux_clk vss 2f", "cw_run run vss 2f"]
     lines += [f"csampler{k} ph{k} vss 50f" for k in range(8)]
-    lines.append(bench.control(f"tran {RING_STEP:.3g} {RING_STOP:.3g} 0 {RING_STEP:.3g}",
-                               ["v(tap0)"], "ring.txt"))
+    lines.append(bench.control(f"tran {step:.4g} {RING_STOP:.3g} 0 {step:.4g}", ["v(tap0)"], f"{name}.txt"))
     return "\n".join(lines) + "\n.end\n"
 
 
 def fastest_band(bench):
-    wave = bench.run("ring", ring_deck(bench), stop=RING_STOP, data="ring")
-    rising = measure.edges(wave["time"], wave["v(tap0)"], bench.vdd / 2)
-    rising = rising[rising > RING_RELEASE]
-    skipped = START_PERIODS + RING_SETTLE
-    if rising.size < skipped + 5:
-        raise BenchError(f"tap 0 made {rising.size} periods in {RING_STOP * 1e9:.0f} ns, "
-                         f"too few to start, settle and measure")
-    frequency, _ = measure.settled_frequency(wave["time"], wave["v(tap0)"], bench.vdd / 2,
-                                             start=rising[skipped])
-    return frequency
+    step = 1 / (RING_GUESS_HZ * FEWEST_STEPS)
+    for name in ("ring", "ring_again"):
+        wave = bench.run(name, ring_deck(bench, name, step), stop=RING_STOP, data=name)
+        rising = measure.edges(wave["time"], wave["v(tap0)"], bench.vdd / 2)
+        rising = rising[rising > RING_RELEASE]
+        skipped = START_PERIODS + RING_SETTLE
+        if rising.size < skipped + 5:
+            raise BenchError(f"tap 0 made {rising.size} periods in {RING_STOP * 1e9:.0f} ns, "
+                             f"too few to start, settle and measure")
+        frequency, _ = measure.settled_frequency(wave["time"], wave["v(tap0)"], bench.vdd / 2,
+                                                 start=rising[skipped])
+        steps = measure.points_per_period(wave["time"], rising[skipped:])
+        if steps >= FEWEST_STEPS:
+            return frequency, steps
+        print(f"# ring run at {step * 1e12:.1f} ps: {steps:.1f} time points a period, under {FEWEST_STEPS}")
+        step = 1 / (frequency * RING_STEPS)
+    raise BenchError(f"ring run: {steps:.1f} time points a period after its rerun, under {FEWEST_STEPS}")
 
 
 def divider_deck(bench, frequency, mode):
@@ -117,12 +124,18 @@ class Sweep:
         self.bench = bench
         self.results = {}
         self.runs = 0
+        self.fewest = float("inf")
 
     def mode_passes(self, frequency, mode):
         name, deck, settle, stop = divider_deck(self.bench, frequency, mode)
         wave = self.bench.run(name, deck, stop=stop, data=name)
         self.runs += 1
         vdd = self.bench.vdd
+        clock = measure.edges(wave["time"], wave["v(tap0)"], vdd / 2)
+        steps = measure.points_per_period(wave["time"], clock[clock >= settle])
+        if steps < FEWEST_STEPS:
+            raise BenchError(f"{name}: {steps:.1f} time points a clock period, under {FEWEST_STEPS}")
+        self.fewest = min(self.fewest, steps)
         return measure.divides(wave["time"], wave["v(tap0)"], wave["v(fb_clk)"], dict(MODES)[mode],
                                OUTPUT_PERIODS, settle, 0.1 * vdd, 0.9 * vdd)
 
@@ -139,8 +152,9 @@ class Sweep:
 def main():
     try:
         bench = Bench()
-        ring = fastest_band(bench)
-        print(f"# ring band 0000 at {FAST_CONTROL} V, {bench.corner}: {ring / 1e6:.1f} MHz (schematic)")
+        ring, steps = fastest_band(bench)
+        print(f"# ring band 0000 at {FAST_CONTROL} V, {bench.corner}: {ring / 1e6:.1f} MHz (schematic), "
+              f"{steps:.1f} time points a period")
 
         sweep = Sweep(bench)
         top, above = measure.search_boundary(sweep.passes, TOP_START * ring, TOP_STEP, BOTTOM_START,
@@ -164,7 +178,10 @@ def main():
     elif below is None:
         print(f"# still divides at {bottom / 1e6:.1f} MHz, the floor of the sweep, "
               "so bottom_mhz is an upper bound")
-    print(f"# {sweep.runs} divider runs, {bench.cpu_total():.1f} s of ngspice CPU")
+    print(f"# {sweep.runs} divider runs, fewest time points a clock period {sweep.fewest:.1f}")
+    print("# cpu " + ", ".join(f"{name} {seconds:.1f} s ({bench.timepoints.get(name, 0)} time points)"
+                               for name, seconds in bench.cpu.items()))
+    print(f"# {bench.cpu_total():.1f} s of ngspice CPU in all")
     print(f"top_ratio = {top / ring:.3f}")
     print(f"bottom_mhz = {bottom / 1e6:.1f}")
 

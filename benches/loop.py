@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from empex import measure  # noqa: E402
-from empex.bench import Bench, BenchError, nodeset_lines, oscillator_lines, tap_loads  # noqa: E402
+from empex.bench import FEWEST_STEPS, Bench, BenchError, nodeset_lines, oscillator_lines, tap_loads  # noqa: E402
 from empex.model import ModelError, Parameters, fit_start_state, step_from_state  # noqa: E402
 
 REFERENCE_HZ = 62.5e6
@@ -28,16 +28,25 @@ EDGE = 200e-12
 LOAD = "50f"
 PHASES = [f"ph{k}" for k in range(8)]
 
-# ring runs: settle periods, counted periods, time steps per period and the largest
-# difference allowed between the two halves of the count
+# ring runs: settle periods, counted periods and the largest difference allowed between the two
+# halves of the count
 TUNING_V = (0.5, 0.7, 0.9, 1.1, 1.3)
 AROUND_LOCK_V = (-0.04, -0.02, 0.02, 0.04)
-ROUGH = (10, 8, 50, 3e-3)
-AROUND = (10, 8, 50, 3e-3)
-PRECISE = (12, 30, 50, 1e-3)
-# runs are sized from an expected rate that can be up to a tenth fast
-RUN_MARGIN = 1.15
-AGAIN_RATE = 0.9
+ROUGH = (10, 8, 3e-3)
+AROUND = (10, 8, 3e-3)
+PRECISE = (12, 30, 1e-3)
+RING_STEPS = 52
+CONTROL_EDGE = 0.5e-9
+GROUP_SPREAD = 1.3
+RETRY_MARGIN = 1.3
+SEARCH_RUNS = 4
+
+# Bounds on bands 1000 and 0000 at the preset, before anything is measured at the corner, and on
+# the rest: the period is taken as linear in the band code, and Kvco/f between 0.25 and 0.7 per volt.
+FIRST_BANDS = {8: (0.3e9, 0.95e9), 0: (0.6e9, 1.5e9)}
+ESTIMATE_SPREAD = 1.05
+GAIN_RANGE = (0.25, 0.7)
+NEAR_SPREAD = 1.02
 STEPS_PER_PERIOD = 50
 LOCK_TOLERANCE_V = 0.2e-3
 SECANT_RUNS = 4
@@ -154,77 +163,166 @@ def operating_point(log):
         raise BenchError(str(error)) from None
 
 
-def ring_deck(bench, name, points, solution=None, again=False):
-    """Ring frequencies at (band, vctrl, expected frequency, run setting) points, one transient
-    each, and the node voltages of the first operating point."""
-    vdd = bench.vdd
-    # preset high bypasses the I0 low-pass, whose 13 us node the transient operating point that ff
-    # needs leaves unsettled; its DC level is the same either way
-    lines = [f"empex ring level with taps, buffers and first divider stages, {len(points)} runs (schematic)",
-             bench.includes(),
-             f"vdd vdd 0 {vdd}", "vground vss 0 0", "vtune vctrl 0 0.9",
-             f"vresetn resetn 0 {ring_release(vdd)}", f"vmode mode 0 {vdd}", f"vdiv_rstn div_rstn 0 {vdd}",
-             f"vout_en out_en 0 {vdd}", f"vpreset preset 0 {vdd}", "vpump_en pump_en 0 0",
-             "vpump_c1 pump_c1 0 0", f"vpump_c0 pump_c0 0 {vdd}",
-             "vup up 0 0", f"vupb upb 0 {vdd}", "vdn dn 0 0", f"vdnb dnb 0 {vdd}"]
-    lines += [f"v{net} {net} 0 0" for net in band_bits(0)]
-    lines += ["xclear resetn bias_ok vss vss vdd vdd out_rstn sky130_fd_sc_hd__and2_1",
-              "cw_out_rstn out_rstn vss 2f",
-              oscillator_lines(run="out_rstn")]
-    lines += [f"c{phase} {phase} vss {LOAD}" for phase in PHASES]
-    lines += divider_lines()
+def stepped(values, changes, edge):
+    points = [(0.0, values[0])]
+    for value, time in zip(values[1:], changes):
+        points += [(time, points[-1][1]), (time + edge, value)]
+    return " ".join(f"{time:.12g} {value:.6g}" for time, value in points)
 
-    # Without a first guess every operating point here needs dynamic gmin stepping, 1,100 to 1,500
-    # iterations at tt and ss. Node voltages from the first ring run at the corner cut that to about
-    # ten near the same control voltage. At ff_n40C_1v89 Newton, gmin and source stepping fail from
-    # that guess too, and ngspice's transient op finds the point in about 4,500 iterations.
-    if solution is not None:
-        driven = {line.split()[1] for line in lines if line.startswith("v")}
-        lines += nodeset_lines(solution, driven)
-    lines += [bench.options(),
-              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    for index, (band, voltage, rate, (settle, counted, steps, _)) in enumerate(points):
-        period = 1 / rate
-        settle += START_PERIODS
-        lines.append(f"alter vtune dc={voltage:.6f}")
-        lines += [f"alter v{net} dc={vdd * bit}" for net, bit in band_bits(band).items()]
-        lines += [f"tran 5p {(settle + counted + 2) * period * RUN_MARGIN:.9g} 0 {period / steps:.4g}",
-                  f"wrdata {name}_{index}.txt v(tap0)", "destroy all"]
-    lines += ["rusage all", ".endc", ".end"]
-    log = bench.run(name, "\n".join(lines))
 
-    frequencies = []
-    for index, (band, voltage, rate, (settle, counted, _, tolerance)) in enumerate(points):
-        settle += START_PERIODS
-        wave = bench.wave(f"{name}_{index}")
-        stop = (settle + counted + 2) / rate * RUN_MARGIN
-        if wave["time"][-1] < stop * (1 - 1e-6):
-            raise BenchError(f"{name}: run {index} ends at {wave['time'][-1]:.4g} s, before {stop:.4g} s")
+class RingLevel:
+    """Ring frequencies from a running ring. A point is (band, vctrl, slowest, fastest, setting),
+    where slowest and fastest bound its frequency: the time that it is given comes from the first and
+    its run's step from the second. Points close in period share a continuous run, in which the
+    sources step from one point to the next, and every run of one call shares one ngspice process.
+    With fresh set, each point has a run of its own from the hold."""
 
-        # settle and count by the ring's own edges; a ring slower than its expected rate runs
-        # again on its own, sized from the periods it made
-        try:
-            rising = measure.edges(wave["time"], wave["v(tap0)"], vdd / 2)
-            rising = rising[rising > RING_RELEASE]
-            if rising.size < settle + counted + 1:
-                if rising.size < 3 or again:
-                    raise measure.MeasureError(f"{rising.size - 1} periods in the run, need "
-                                               f"{settle + counted}")
-                slower = 2 / (rising[-1] - rising[-3]) * AGAIN_RATE
-                point = (band, voltage, slower, points[index][3])
-                frequencies += ring_deck(bench, f"{name}_{index}_again", [point], solution,
-                                         again=True)[0]
-                continue
-            frequency, _ = measure.settled_frequency(wave["time"], wave["v(tap0)"], vdd / 2,
-                                                     rising[settle], rising[settle + counted],
-                                                     tolerance=tolerance)
-            frequencies.append(frequency)
-        except measure.MeasureError as error:
-            raise BenchError(f"{name}: band {band:04b} at {voltage:.4f} V: {error}") from None
-    try:
-        return frequencies, operating_point(log)
-    except BenchError as error:
-        raise BenchError(f"{name}: {error}") from None
+    def __init__(self, bench):
+        self.bench = bench
+        self.solution = None
+        self.fewest = np.inf
+
+    def measure(self, name, points, fresh=False):
+        plans = self.plans(list(range(len(points))), points, fresh)
+        found, again = self.read(name, plans, points, self.run(name, plans, points))
+        if again:
+            # a point that ran out of periods or steps gets a run of its own, sized from the
+            # periods that it made
+            retried = {index: (*points[index][:2], rate / RETRY_MARGIN, rate * ESTIMATE_SPREAD, points[index][4])
+                       for index, rate in again.items()}
+            plans = [([index], self.timing([retried[index]]), self.step([retried[index]])) for index in retried]
+            more, still = self.read(f"{name}_again", plans, retried, self.run(f"{name}_again", plans, retried))
+            if still:
+                band, voltage = points[next(iter(still))][:2]
+                raise BenchError(f"{name}: band {band:04b} at {voltage:.4f} V: too few periods or time "
+                                 "points a period in its own run")
+            found.update(more)
+        return [found[index] for index in range(len(points))]
+
+    @staticmethod
+    def timing(points):
+        """(start, end of the change, stop) of each point of a continuous run from the release."""
+        segments, time = [], RING_RELEASE + EDGE
+        for number, (_, _, slowest, _, (settle, counted, _)) in enumerate(points):
+            change = CONTROL_EDGE if number else 0.0
+            periods = settle + counted + 1 + (0 if number else START_PERIODS)
+            segments.append((time, time + change, time + change + periods / slowest))
+            time = segments[-1][2]
+        return segments
+
+    @staticmethod
+    def step(points):
+        return 1 / (max(point[3] for point in points) * RING_STEPS)
+
+    def plans(self, indices, points, fresh=False):
+        """Runs of points in rising order of period, each holding periods within GROUP_SPREAD of
+        its first."""
+        order = sorted(indices, key=lambda index: 1 / points[index][3])
+        groups = []
+        for index in order:
+            if groups and not fresh and points[groups[-1][0]][3] <= GROUP_SPREAD * points[index][3]:
+                groups[-1].append(index)
+            else:
+                groups.append([index])
+        return [(group, self.timing([points[index] for index in group]),
+                 self.step([points[index] for index in group])) for group in groups]
+
+    def sources(self, plan, points):
+        vdd = self.bench.vdd
+        group, segments, _ = plan
+        changes = [segment[0] for segment in segments[1:]]
+        found = {"vtune": stepped([points[index][1] for index in group], changes, CONTROL_EDGE)}
+        for net in band_bits(0):
+            found[f"v{net}"] = stepped([vdd * band_bits(points[index][0])[net] for index in group], changes, EDGE)
+        return found
+
+    def run(self, name, plans, points):
+        bench = self.bench
+        vdd = bench.vdd
+        sources = [self.sources(plan, points) for plan in plans]
+
+        # preset high bypasses the I0 low-pass, whose 13 us node the transient operating point that ff
+        # needs leaves unsettled; its DC level is the same either way
+        lines = [f"empex ring level with taps, buffers and first divider stages, {len(plans)} runs (schematic)",
+                 bench.includes(),
+                 f"vdd vdd 0 {vdd}", "vground vss 0 0",
+                 f"vresetn resetn 0 {ring_release(vdd)}", f"vmode mode 0 {vdd}", f"vdiv_rstn div_rstn 0 {vdd}",
+                 f"vout_en out_en 0 {vdd}", f"vpreset preset 0 {vdd}", "vpump_en pump_en 0 0",
+                 "vpump_c1 pump_c1 0 0", f"vpump_c0 pump_c0 0 {vdd}",
+                 "vup up 0 0", f"vupb upb 0 {vdd}", "vdn dn 0 0", f"vdnb dnb 0 {vdd}",
+                 f"vtune vctrl 0 pwl({sources[0]['vtune']})"]
+        lines += [f"v{net} {net} 0 pwl({sources[0][f'v{net}']})" for net in band_bits(0)]
+        lines += ["xclear resetn bias_ok vss vss vdd vdd out_rstn sky130_fd_sc_hd__and2_1",
+                  "cw_out_rstn out_rstn vss 2f",
+                  oscillator_lines(run="out_rstn")]
+        lines += [f"c{phase} {phase} vss {LOAD}" for phase in PHASES]
+        lines += divider_lines()
+
+        # Without a first guess the operating point here needs gmin or source stepping, 500 iterations
+        # at tt and 5,600 at ff_n40C_1v89. Node voltages from the first run at the corner cut that to
+        # under a hundred.
+        if self.solution is not None:
+            driven = {line.split()[1] for line in lines if line.startswith("v")}
+            lines += nodeset_lines(self.solution, driven)
+        lines += [bench.options(), ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                  "set numdgt=15"]
+        for number, (plan, found) in enumerate(zip(plans, sources)):
+            if number:
+                lines += [f"alter {source} pwl = [ {value} ]" for source, value in found.items()]
+            _, segments, step = plan
+            lines += [f"tran {step:.4g} {segments[-1][2]:.9g} 0 {step:.4g}",
+                      f"wrdata {name}_{number}.txt v(tap0)", "destroy all"]
+        lines += ["rusage all", "quit", ".endc", ".end"]
+        log = bench.run(name, "\n".join(lines))
+        if self.solution is None:
+            try:
+                self.solution = operating_point(log)
+            except BenchError as error:
+                raise BenchError(f"{name}: {error}") from None
+        waves = []
+        for number, (_, segments, _) in enumerate(plans):
+            wave = bench.wave(f"{name}_{number}")
+            if wave["time"][-1] < segments[-1][2] * (1 - 1e-6):
+                raise BenchError(f"{name}: run {number} ends at {wave['time'][-1]:.4g} s, "
+                                 f"before {segments[-1][2]:.4g} s")
+            waves.append(wave)
+        return waves
+
+    def read(self, name, plans, points, waves):
+        """Settled frequencies by index, and the rates of the points to run again."""
+        vdd = self.bench.vdd
+        found, again = {}, {}
+        for (group, segments, _), wave in zip(plans, waves):
+            time, tap = wave["time"], wave["v(tap0)"]
+            try:
+                rising = measure.edges(time, tap, vdd / 2)
+            except measure.MeasureError as error:
+                raise BenchError(f"{name}: {error}") from None
+            for number, (index, (_, changed, stop)) in enumerate(zip(group, segments)):
+                band, voltage, _, _, (settle, counted, tolerance) = points[index]
+
+                # settle and count by the ring's own edges
+                skipped = settle + (0 if number else START_PERIODS)
+                inside = rising[(rising > changed) & (rising <= stop)]
+                if inside.size < skipped + counted + 1:
+                    if inside.size < 3:
+                        raise BenchError(f"{name}: band {band:04b} at {voltage:.4f} V: {inside.size} rising "
+                                         "edges after the change")
+                    again[index] = float((inside.size - 1) / (inside[-1] - inside[0]))
+                    continue
+                window = inside[skipped:skipped + counted + 1]
+                try:
+                    frequency, _ = measure.settled_frequency(time, tap, vdd / 2, window[0], window[-1],
+                                                             tolerance=tolerance)
+                    steps = measure.points_per_period(time, window)
+                except measure.MeasureError as error:
+                    raise BenchError(f"{name}: band {band:04b} at {voltage:.4f} V: {error}") from None
+                if steps < FEWEST_STEPS:
+                    again[index] = frequency
+                    continue
+                found[index] = frequency
+                self.fewest = min(self.fewest, steps)
+        return found, again
 
 
 def band_table(measured):
@@ -247,51 +345,86 @@ def band_table(measured):
     return table
 
 
+def band_estimate(measured, code):
+    """Frequency of a band at the preset from the measured ones, taking the period as linear in the
+    code between (or beyond) the two nearest."""
+    codes = sorted(measured, key=lambda known: (abs(known - code), known))[:2]
+    (first, second) = sorted(codes)
+    periods = [1 / measured[first], 1 / measured[second]]
+    return 1 / (periods[0] + (periods[1] - periods[0]) * (code - first) / (second - first))
+
+
+def tuning_bounds(slowest, fastest, voltage):
+    """Bounds on a band's frequency at voltage from bounds on it at the preset voltage."""
+    ratios = [1 + gain * (voltage - PRESET_V) for gain in GAIN_RANGE]
+    return slowest * min(ratios), fastest * max(ratios)
+
+
 def characterise_ring(bench, progress, secant_runs=True):
+    ring = RingLevel(bench)
+
+    # The search's first trial and the fastest band run first, from bounds alone, and the other
+    # trials are estimated from them, so that the trials that the search will make and the tuning
+    # points of the band that it will leave share one running ring. A trial or band that the
+    # estimates got wrong runs next.
     measured = {}
-    first = {}
+    first = [(code, PRESET_V, *FIRST_BANDS[code], ROUGH) for code in FIRST_BANDS]
+    for (code, *_), frequency in zip(first, ring.measure("ring_bands", first)):
+        measured[code] = frequency
+        say(f"# ring level, band {code:04b} at {PRESET_V} V: {frequency / 1e6:.2f} MHz", progress)
+    tuned, curve = None, {}
+    for attempt in range(1, SEARCH_RUNS + 1):
+        wanted = set()
 
-    def run(name, points):
-        frequencies, solution = ring_deck(bench, name, points, first.get("solution"))
-        first.setdefault("solution", solution)
-        return frequencies
+        def rate(code):
+            if code in measured:
+                return measured[code]
+            wanted.add(code)
+            return band_estimate(measured, code)
 
-    def at_preset(code):
-        if code not in measured:
-            # after the first band, guesses follow the nearest measured band
-            guess = 1.0e9 / (1 + 0.06 * code)
-            if measured:
-                nearest = min(measured, key=lambda known: abs(known - code))
-                guess = measured[nearest] * (1 + 0.06 * nearest) / (1 + 0.06 * code)
-            measured[code], = run(f"ring_band{code:02d}", [(code, PRESET_V, guess, ROUGH)])
-            say(f"# ring level, band {code:04b} at {PRESET_V} V: {measured[code] / 1e6:.2f} MHz", progress)
-        return measured[code]
+        band, steps, count = measure.band_search(rate, REFERENCE_HZ, DIVIDE)
+        rate(band)
+        if not wanted and tuned == band:
+            break
+        if attempt == SEARCH_RUNS:
+            raise BenchError(f"the band search still needs bands {sorted(wanted)} after {SEARCH_RUNS} runs")
+        points = [(code, PRESET_V, band_estimate(measured, code) / ESTIMATE_SPREAD,
+                   band_estimate(measured, code) * ESTIMATE_SPREAD, ROUGH) for code in sorted(wanted)]
+        tuning = [] if tuned == band else [v for v in TUNING_V if v != PRESET_V]
+        if band in measured:
+            slowest = fastest = measured[band]
+        else:
+            slowest, fastest = points[sorted(wanted).index(band)][2:4]
+        points += [(band, v, *tuning_bounds(slowest, fastest, v), ROUGH) for v in tuning]
+        found = ring.measure(f"ring_search{attempt}", points)
+        for (code, voltage, *_), frequency in zip(points, found):
+            if voltage == PRESET_V:
+                measured[code] = frequency
+                say(f"# ring level, band {code:04b} at {PRESET_V} V: {frequency / 1e6:.2f} MHz", progress)
+        if tuning:
+            tuned, curve = band, {v: frequency for (_, v, *_), frequency in zip(points, found) if v != PRESET_V}
 
-    band, steps, count = measure.band_search(at_preset, REFERENCE_HZ, DIVIDE)
     for code, counted, kept in steps:
         say(f"# search {code:04b}: count {counted}, {'kept' if kept else 'cleared'}", progress)
     say(f"# search leaves band {band:04b} (final count {count})", progress)
-    base = at_preset(band)
-
-    curve = {PRESET_V: base}
-    volts = [v for v in TUNING_V if v != PRESET_V]
-    # below the preset voltage the ring is slower than base, by about half of Kvco/f per volt
-    slower = {v: base * (1 - 0.6 * max(0.0, PRESET_V - v)) for v in volts}
-    for v, frequency in zip(volts, run("ring_tuning", [(band, v, slower[v], ROUGH) for v in volts])):
-        curve[v] = frequency
+    curve[PRESET_V] = measured[band]
     for v in sorted(curve):
         say(f"# ring level, band {band:04b} at {v:.2f} V: {curve[v] / 1e6:.2f} MHz", progress)
     if not curve[TUNING_V[0]] < TARGET_HZ < curve[TUNING_V[-1]]:
         raise BenchError(f"band {band:04b}: {TARGET_HZ / 1e6:.0f} MHz is outside the characterised "
                          f"{curve[TUNING_V[0]] / 1e6:.1f} to {curve[TUNING_V[-1]] / 1e6:.1f} MHz")
 
-    # runs around the first estimate, then secant runs of the ring level alone to its own lock
+    # Runs around the first estimate, then secant runs of the ring level alone to its own lock, each
+    # point from the hold. A point that followed another in a running ring read 0.07 % fast at tt
+    # against those from the hold, which threw the secant runs and the local gain off.
     estimate = measure.secant_voltage(curve, TARGET_HZ)
     near = [estimate + offset for offset in AROUND_LOCK_V]
-    points = [(band, v, TARGET_HZ, AROUND) for v in near]
+    volts, rates = sorted(curve), [curve[v] for v in sorted(curve)]
+    points = [(band, v, float(np.interp(v, volts, rates)) / NEAR_SPREAD,
+               float(np.interp(v, volts, rates)) * NEAR_SPREAD, AROUND) for v in near]
     if secant_runs:
-        points.append((band, estimate, TARGET_HZ, PRECISE))
-    found = run("ring_near", points)
+        points.append((band, estimate, TARGET_HZ / NEAR_SPREAD, TARGET_HZ * NEAR_SPREAD, PRECISE))
+    found = ring.measure("ring_near", points, fresh=True)
     for v, frequency in zip(near, found):
         say(f"# ring level, band {band:04b} at {v:.4f} V: {frequency / 1e6:.3f} MHz", progress)
 
@@ -304,6 +437,7 @@ def characterise_ring(bench, progress, secant_runs=True):
         volts = sorted(secant)
         _, gain = measure.local_slope(volts, [secant[v] for v in volts], TARGET_HZ)
         say(f"# ring level near {lock:.4f} V in band {band:04b}, local gain {gain / 1e6:.0f} MHz/V", progress)
+        say(f"# ring level, fewest time points a period in a measured window {ring.fewest:.1f}", progress)
         return {"table": band_table(measured), "measured": sorted(measured), "band": band,
                 "curve": secant, "lock": lock, "gain": gain}
     secant[estimate] = found[-1]
@@ -317,7 +451,8 @@ def characterise_ring(bench, progress, secant_runs=True):
             raise BenchError(f"band {band:04b}: no lock voltage within {LOCK_TOLERANCE_V * 1e3:.1f} mV "
                              f"after {SECANT_RUNS} secant runs")
         voltage = following
-        secant[voltage], = run(f"ring_secant{index}", [(band, voltage, TARGET_HZ, PRECISE)])
+        secant[voltage], = ring.measure(f"ring_secant{index}", [(band, voltage, TARGET_HZ / NEAR_SPREAD,
+                                                                  TARGET_HZ * NEAR_SPREAD, PRECISE)])
         say(f"# secant run {index}: {voltage:.5f} V gives {secant[voltage] / 1e6:.3f} MHz", progress)
     lock = voltage
 
@@ -330,6 +465,7 @@ def characterise_ring(bench, progress, secant_runs=True):
     _, gain = measure.local_slope(volts, [fitted[v] for v in volts], TARGET_HZ)
     say(f"# ring level lock voltage {lock:.5f} V in band {band:04b}, local gain "
         f"{gain / 1e6:.0f} MHz/V ({gain / TARGET_HZ:.2f} per volt)", progress)
+    say(f"# ring level, fewest time points a period in a measured window {ring.fewest:.1f}", progress)
     return {"table": band_table(measured), "measured": sorted(measured), "band": band,
             "curve": fitted, "lock": lock, "gain": gain}
 

@@ -8,7 +8,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from empex import measure  # noqa: E402
-from empex.bench import Bench, BenchError, fail, nodeset_lines, oscillator_lines, tap_loads  # noqa: E402
+from empex.bench import (BREAKPOINTS_PER_PERIOD, FEWEST_STEPS, Bench, BenchError,  # noqa: E402
+                         breakpoints, fail, nodeset_lines, oscillator_lines, tap_loads)
 
 PRESET_BAND = ("vdd", "vss", "vss", "vss")
 SOURCE_OHMS = 10
@@ -19,15 +20,21 @@ RING_WAIT = 40e-9
 
 # The start-up run steps the ramp as the bias run does, because the instant that bias_ok rises
 # moves with the step (382 ns at 1 ns, 389 ns at 2 ns and 392 ns at 4 ns at tt). At 1 ns the run
-# took twice the iterations of a 2 ns one. The ring sets its own step once it runs.
+# took twice the iterations of a 2 ns one. From FINE_LEAD before bias_ok rose in the bias run,
+# breakpoints step the running ring from its measured period.
 STARTUP_STEP = BIAS_STEP
+FINE_LEAD = 10e-9
 FULL_SWING_CYCLES = 5
 EDGE = 100e-12
 
 # At 25 steps a period the solver rejected a quarter of the toggle run's points, which cost more
-# than the finer step does.
-STEPS_PER_PERIOD = 50
-RING_STEP = 40e-12
+# than the finer step does. The toggle run is stepped from the period run, and the ring ran up to
+# 0.7 % faster there.
+STEPS_PER_PERIOD = 52
+
+# The period run is stepped for the highest frequency expected of the preset band, and run again
+# from its own measured period when it gets fewer than FEWEST_STEPS.
+RING_GUESS_HZ = 0.6e9
 RING_STOP = 46e-9
 
 # the ring is held while ngspice finds its operating point and released at once, because with
@@ -50,7 +57,7 @@ OFFSET_STEP = 1 / 36
 DRIVEN = {"supply", "vss", "resetn", "enable_in", "up", "upb", "dn", "dnb"}
 
 
-def deck(bench, title, supply, enable, step, stop, data, resetn="vdd", seed=None):
+def deck(bench, title, supply, enable, step, stop, data, resetn="vdd", seed=None, fine=None):
     vdd = bench.vdd
     if resetn == "release":
         tie = f"vresetn resetn 0 pwl(0 0 {RELEASE:g} 0 {RELEASE + EDGE:g} {vdd})"
@@ -78,6 +85,9 @@ def deck(bench, title, supply, enable, step, stop, data, resetn="vdd", seed=None
              "cw_pre pre vss 2f", "cw_aux aux vss 2f", "cw_run run vss 2f", "cw_out_en out_en vss 2f",
              "cw_bias_ok bias_ok vss 2f"]
     lines += [f"csampler{k} ph{k} vss 50f" for k in range(8)]
+    if fine is not None:
+        lines += ["* breakpoints over the running ring", f"vfine fine 0 pwl({breakpoints(*fine)})",
+                  "rfine fine 0 1meg"]
     vectors = ["v(tap0)", "v(out_en)", "v(bias_ok)", "v(vdd)"] + [f"v(ph{k})" for k in range(8)]
     analysis = f"tran {step:.4g} {stop:.4g} 0 {step:.4g}"
 
@@ -91,21 +101,29 @@ def deck(bench, title, supply, enable, step, stop, data, resetn="vdd", seed=None
 
 
 def ring_period(bench):
-    """Period of the ring in the preset band, released from its hold with the supply settled."""
+    """Period of the ring in the preset band, released from its hold with the supply settled, and
+    the time points a period of the run that measured it."""
 
     # The outputs run, as they do for part of the toggle run, because their current through the
     # source resistance slows the ring by about 0.2 %.
-    text = deck(bench, "empex outputs bench, ring period in the preset band (schematic)",
-                f"{bench.vdd}", f"{bench.vdd}", RING_STEP, RING_STOP, "period", resetn="release")
-    wave = bench.run("period", text, stop=RING_STOP, data="period")
-    rising = measure.edges(wave["time"], wave["v(tap0)"], bench.vdd / 2)
-    rising = rising[rising > RELEASE]
-    if rising.size <= START_PERIODS + SETTLE_PERIODS:
-        raise BenchError(f"tap 0 rose {rising.size} times in {RING_STOP * 1e9:.0f} ns, "
-                         f"{START_PERIODS + SETTLE_PERIODS} are skipped")
-    frequency, _ = measure.settled_frequency(wave["time"], wave["v(tap0)"], bench.vdd / 2,
-                                             start=rising[START_PERIODS + SETTLE_PERIODS])
-    return 1 / frequency
+    step = 1 / (RING_GUESS_HZ * FEWEST_STEPS)
+    for name in ("period", "period_again"):
+        text = deck(bench, "empex outputs bench, ring period in the preset band (schematic)",
+                    f"{bench.vdd}", f"{bench.vdd}", step, RING_STOP, name, resetn="release")
+        wave = bench.run(name, text, stop=RING_STOP, data=name)
+        rising = measure.edges(wave["time"], wave["v(tap0)"], bench.vdd / 2)
+        rising = rising[rising > RELEASE]
+        if rising.size <= START_PERIODS + SETTLE_PERIODS:
+            raise BenchError(f"tap 0 rose {rising.size} times in {RING_STOP * 1e9:.0f} ns, "
+                             f"{START_PERIODS + SETTLE_PERIODS} are skipped")
+        settled = rising[START_PERIODS + SETTLE_PERIODS:]
+        frequency, _ = measure.settled_frequency(wave["time"], wave["v(tap0)"], bench.vdd / 2, start=settled[0])
+        steps = measure.points_per_period(wave["time"], settled)
+        if steps >= FEWEST_STEPS:
+            return 1 / frequency, name, steps
+        print(f"# period run at {step * 1e12:.1f} ps: {steps:.1f} time points a period, under {FEWEST_STEPS}")
+        step = 1 / (frequency * STEPS_PER_PERIOD)
+    raise BenchError(f"period run: {steps:.1f} time points a period after its rerun, under {FEWEST_STEPS}")
 
 
 def enable_schedule(period, start):
@@ -138,19 +156,35 @@ def bias_ready(bench):
 def startup(bench, period, ready):
     """Supply ramp through ring start-up with resetn high and the outputs disabled."""
     vdd = bench.vdd
-    stop = float(f"{ready + RING_WAIT:.4g}")
-    text = deck(bench, "empex outputs bench, start-up from the supply ramp (schematic)",
-                f"pwl(0 0 {RAMP:.4g} {vdd})", "0", STARTUP_STEP, stop, "startup")
-    wave = bench.run("startup", text, stop=stop, data="startup")
-    time, tap = wave["time"], wave["v(tap0)"]
-    rising = measure.edges(time, tap, vdd / 2)
-    if rising.size < FULL_SWING_CYCLES + 1:
-        raise BenchError(f"tap 0 rose {rising.size} times in the {RING_WAIT * 1e9:.0f} ns after bias_ok")
+    for name in ("startup", "startup_again"):
+        stop = float(f"{ready + RING_WAIT:.4g}")
+        fine = (ready - FINE_LEAD, stop, period / BREAKPOINTS_PER_PERIOD)
+        text = deck(bench, "empex outputs bench, start-up from the supply ramp (schematic)",
+                    f"pwl(0 0 {RAMP:.4g} {vdd})", "0", STARTUP_STEP, stop, name, fine=fine)
+        wave = bench.run(name, text, stop=stop, data=name)
+        time, tap = wave["time"], wave["v(tap0)"]
+        rising = measure.edges(time, tap, vdd / 2)
+        if rising.size < FULL_SWING_CYCLES + 1:
+            raise BenchError(f"tap 0 rose {rising.size} times in the {RING_WAIT * 1e9:.0f} ns after bias_ok")
+        if rising[0] >= fine[0]:
+            break
+
+        # the ring started before the breakpoints, so they start from its first edge in the next run
+        print(f"# start-up: tap 0 first rose at {rising[0] * 1e9:.1f} ns, before the breakpoints from "
+              f"{fine[0] * 1e9:.1f} ns")
+        ready = rising[0]
+    else:
+        raise BenchError(f"tap 0 first rose at {rising[0] * 1e9:.1f} ns, before the breakpoints from "
+                         f"{fine[0] * 1e9:.1f} ns, in both start-up runs")
+    steps = measure.points_per_period(time, rising)
+    if steps < FEWEST_STEPS:
+        raise BenchError(f"start-up: {steps:.1f} time points a period while the ring ran, under {FEWEST_STEPS}")
     last = (time >= rising[-1 - FULL_SWING_CYCLES]) & (time <= rising[-1])
     if tap[last].min() > 0.1 * vdd or tap[last].max() < 0.9 * vdd:
         raise BenchError(f"tap 0 is not at full swing {RING_WAIT * 1e9:.0f} ns after bias_ok")
-    print(f"# start-up: bias_ok rose at {ready * 1e9:.1f} ns on a {RAMP * 1e9:.0f} ns ramp, "
-          f"tap 0 first rose at {rising[0] * 1e9:.1f} ns")
+    release = measure.release_time(time, wave["v(bias_ok)"], wave["v(vdd)"])
+    print(f"# start-up: bias_ok rose at {release * 1e9:.1f} ns on a {RAMP * 1e9:.0f} ns ramp, tap 0 first "
+          f"rose at {rising[0] * 1e9:.1f} ns, {steps:.1f} time points a period while the ring ran")
     return phase_runts(bench, wave, period)
 
 
@@ -178,25 +212,32 @@ def toggles(bench, period, seed):
                          f"{TOGGLES} of each were driven")
     covered = min(measure.distinct_offsets(rises, reference, BINS),
                   measure.distinct_offsets(falls, reference, BINS))
-    running = np.diff(reference[reference > settled]).mean()
-    print(f"# the ring ran at {1e-6 / running:.1f} MHz while out_en toggled")
+    running = reference[reference > settled]
+    steps = measure.points_per_period(time, running)
+    if steps < FEWEST_STEPS:
+        raise BenchError(f"toggles: {steps:.1f} time points a period, under {FEWEST_STEPS}")
+    print(f"# the ring ran at {1e-6 / np.diff(running).mean():.1f} MHz while out_en toggled, "
+          f"{steps:.1f} time points a period")
     return phase_runts(bench, wave, period), covered
 
 
 def main():
     try:
         bench = Bench()
-        period = ring_period(bench)
-        print(f"# ring in the preset band at {bench.corner}: {1e-6 / period:.1f} MHz (schematic)")
+        period, name, steps = ring_period(bench)
+        print(f"# ring in the preset band at {bench.corner}: {1e-6 / period:.1f} MHz (schematic), "
+              f"{steps:.1f} time points a period")
         early = startup(bench, period, bias_ready(bench))
-        seed = measure.operating_point((bench.folder / "period.log").read_text(errors="replace"))
+        seed = measure.operating_point((bench.folder / f"{name}.log").read_text(errors="replace"))
         late, covered = toggles(bench, period, seed)
     except (BenchError, measure.MeasureError, OSError) as error:
         fail("outputs", error)
 
     print("# runts on ph0 to ph7 through start-up: " + " ".join(map(str, early)))
     print("# runts on ph0 to ph7 while out_en toggled: " + " ".join(map(str, late)))
-    print(f"# {bench.cpu_total():.1f} s of ngspice CPU")
+    print("# cpu " + ", ".join(f"{name} {seconds:.1f} s ({bench.timepoints.get(name, 0)} time points)"
+                               for name, seconds in bench.cpu.items()))
+    print(f"# {bench.cpu_total():.1f} s of ngspice CPU in all")
     print(f"runts = {sum(early) + sum(late)}")
     print(f"toggles = {covered}")
 

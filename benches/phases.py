@@ -8,7 +8,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from empex import measure  # noqa: E402
-from empex.bench import Bench, BenchError, fail, nodeset_lines, oscillator_lines, tap_loads  # noqa: E402
+from empex.bench import (FEWEST_STEPS, Bench, BenchError, fail, nodeset_lines,  # noqa: E402
+                         oscillator_lines, tap_loads)
 
 TARGET_HZ = 750e6
 SEARCH_CONTROL = 0.9
@@ -19,9 +20,10 @@ LOWEST_COUNT = 28 / 32
 SEARCH = ((0, 21e-9), (8, 9e-9))
 SEARCH_SETTLE = 0.8e-9
 SEARCH_PERIODS = 2
-# At 50 ps the solver rejected a third of its points on the ring's edges, which cost more than
-# the finer step does.
-SEARCH_STEP = 25e-12
+# The search run is stepped for the highest frequency expected of band 0000 at the search control,
+# and run again from its own measured periods when a band gets fewer than FEWEST_STEPS.
+SEARCH_GUESS_HZ = 1.2e9
+SEARCH_STEPS = 54
 SWITCH = 100e-12
 
 # the ring is held while ngspice finds its operating point and released at once, because with
@@ -38,8 +40,9 @@ GUESS_SLOPE = 0.5
 GUESS_OFFSET = 0.02
 RAMP_RATE = 0.16 / 14
 RAMP_PERIODS = (9, 14)
-STEPS_PER_PERIOD = 50
 TOLERANCE = 0.02
+# the measured cycles run up to TOLERANCE fast of the target, whose period sets the step
+STEPS_PER_PERIOD = 52
 
 
 def bits(band, vdd):
@@ -99,15 +102,15 @@ def deck(bench, title, bands, control, step, stop, data, enable=True, seed=None)
     return "\n".join(lines) + "\n.end\n"
 
 
-def search(bench):
-    """Band for the target at the search control voltage, from the preset band and the fastest
-    one, taking the period as linear in the switched capacitance."""
+def search_run(bench, name, step):
+    """Frequency of each band of the search run over its last SEARCH_PERIODS periods, and the
+    fewest time points a period in those."""
     stop = sum(length for _, length in SEARCH)
     bands = [(sum(length for _, length in SEARCH[:index]), band) for index, (band, _) in enumerate(SEARCH)]
     # the outputs stay disabled, as they do in the IP until lock
     text = deck(bench, "empex phases bench, band search (schematic)", bands, [(0, SEARCH_CONTROL)],
-                SEARCH_STEP, stop, "search", enable=False)
-    wave = bench.run("search", text, stop=stop, data="search")
+                step, stop, name, enable=False)
+    wave = bench.run(name, text, stop=stop, data=name)
     rising = measure.edges(wave["time"], wave["v(tap0)"], bench.vdd / 2)
     started = rising[rising > RELEASE]
     if started.size <= START_PERIODS + SETTLE_PERIODS:
@@ -117,15 +120,31 @@ def search(bench):
     # the first band counts from the settled ring, the second from the band switch
     frequencies = []
     begin = 0.0
+    steps = np.inf
     settles = (started[START_PERIODS + SETTLE_PERIODS], SEARCH[0][1] + SEARCH_SETTLE)
     for (band, length), settled in zip(SEARCH, settles):
         inside = rising[(rising >= settled) & (rising <= begin + length)]
         if inside.size < SEARCH_PERIODS + 1:
             raise BenchError(f"band {band:04b} made {inside.size - 1} whole periods after settling, "
                              f"need {SEARCH_PERIODS}")
-        frequencies.append((band, SEARCH_PERIODS / (inside[-1] - inside[-1 - SEARCH_PERIODS])))
+        read = inside[-1 - SEARCH_PERIODS:]
+        frequencies.append((band, SEARCH_PERIODS / (read[-1] - read[0])))
+        steps = min(steps, measure.points_per_period(wave["time"], read))
         begin += length
-    (fast, fast_hz), (slow, slow_hz) = sorted(frequencies)
+    return sorted(frequencies), steps
+
+
+def search(bench):
+    """Band for the target at the search control voltage, from the preset band and the fastest
+    one, taking the period as linear in the switched capacitance."""
+    frequencies, steps = search_run(bench, "search", 1 / (SEARCH_GUESS_HZ * FEWEST_STEPS))
+    if steps < FEWEST_STEPS:
+        print(f"# search run: {steps:.1f} time points a period, under {FEWEST_STEPS}, so it runs again")
+        frequencies, steps = search_run(bench, "search_again", 1 / (frequencies[0][1] * SEARCH_STEPS))
+        if steps < FEWEST_STEPS:
+            raise BenchError(f"search run: {steps:.1f} time points a period after its rerun, "
+                             f"under {FEWEST_STEPS}")
+    (fast, fast_hz), (slow, slow_hz) = frequencies
     period = 1 / fast_hz + (1 / slow_hz - 1 / fast_hz) * (np.arange(16) - fast) / (slow - fast)
     if np.any(period <= 0):
         raise BenchError("the band periods do not grow with the code")
@@ -144,7 +163,8 @@ def search(bench):
     if predicted[band] >= SLOWER_BAND_COUNT * TARGET_HZ and band < 15:
         band += 1
     print(f"# search at {SEARCH_CONTROL} V: band {slow:04b} {slow_hz / 1e6:.1f} MHz, "
-          f"band {fast:04b} {fast_hz / 1e6:.1f} MHz, band {band:04b} taken")
+          f"band {fast:04b} {fast_hz / 1e6:.1f} MHz, band {band:04b} taken, "
+          f"fewest time points a period {steps:.1f}")
     return band, SEARCH_CONTROL + (TARGET_HZ / predicted[band] - 1) / GUESS_SLOPE
 
 
@@ -173,7 +193,11 @@ def ramp(bench, band, centre, seed, periods, name):
     spacing, duty = measure.spacing_and_duty(time[inside], phases, vdd / 2, start=start)
     control = float(np.interp(crossing, time, wave["v(vctrl)"]))
     cycles = round((end - start) * TARGET_HZ)
-    return spacing, duty, control, cycles
+    steps = measure.points_per_period(time, rising[(rising >= start) & (rising <= end)])
+    if steps < FEWEST_STEPS:
+        raise BenchError(f"{name}: {steps:.1f} time points a period in the measured cycles, "
+                         f"under {FEWEST_STEPS}")
+    return spacing, duty, control, cycles, steps
 
 
 def main():
@@ -183,7 +207,7 @@ def main():
         seed = measure.operating_point((bench.folder / "search.log").read_text(errors="replace"))
         for index, periods in enumerate(RAMP_PERIODS):
             try:
-                spacing, duty, control, cycles = ramp(bench, band, guess + GUESS_OFFSET, seed, periods,
+                spacing, duty, control, cycles, steps = ramp(bench, band, guess + GUESS_OFFSET, seed, periods,
                                                       "phases" if index == 0 else "phases_long")
                 break
             except measure.MeasureError as error:
@@ -197,11 +221,14 @@ def main():
 
     sample = f"sample {bench.seed}" if bench.seed else "nominal devices"
     print(f"# {bench.corner}, {sample}, schematic: band {band:04b}, {TARGET_HZ / 1e6:.0f} MHz at "
-          f"vctrl {control:.3f} V, {cycles} cycles within {100 * TOLERANCE:.0f} % of it")
+          f"vctrl {control:.3f} V, {cycles} cycles within {100 * TOLERANCE:.0f} % of it, "
+          f"{steps:.1f} time points a period in them")
     print("# spacing ph(k) to ph(k+1), deg: " + " ".join(f"{value:.2f}" for value in spacing))
     print("# duty, %: " + " ".join(f"{value:.2f}" for value in duty))
-    print(f"# worst spacing after ph{worst_spacing}, worst duty on ph{worst_duty}, "
-          f"{bench.cpu_total():.1f} s of ngspice CPU")
+    print(f"# worst spacing after ph{worst_spacing}, worst duty on ph{worst_duty}")
+    print("# cpu " + ", ".join(f"{name} {seconds:.1f} s ({bench.timepoints.get(name, 0)} time points)"
+                               for name, seconds in bench.cpu.items()))
+    print(f"# {bench.cpu_total():.1f} s of ngspice CPU in all")
     print(f"spacing_error_deg = {abs(spacing_error):.3f}")
     print(f"duty_error_pct = {abs(duty_error):.3f}")
 

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import sys
 from pathlib import Path
 
@@ -8,7 +9,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from empex import measure  # noqa: E402
-from empex.bench import Bench, BenchError, breakpoints, fail, oscillator_lines, tap_loads  # noqa: E402
+from empex.bench import (BREAKPOINTS_PER_PERIOD, FEWEST_STEPS, Bench, BenchError,  # noqa: E402
+                         breakpoints, fail, oscillator_lines, tap_loads)
 
 BANDS = range(16)
 CONTROLS = (0.5, 1.3)
@@ -16,8 +18,11 @@ PRESET_BAND = 0b1000
 PRESET_CONTROL = 0.9
 TARGET_HZ = 750e6
 
-STEPS_PER_PERIOD = 36
-FEWEST_STEPS = 30
+# Runs are sized at 54 steps a period from periods estimated by interpolation, so that a period up
+# to 7 % shorter than its estimate still gets the FEWEST_STEPS that every measured window is checked
+# for, and at 52 from periods measured at the same point or interpolated in band code between them.
+STEPS_PER_PERIOD = 54
+MEASURED_STEPS = 52
 SETTLE_PERIODS = 10
 MEASURED_PERIODS = 6
 START_PERIODS = 25
@@ -30,11 +35,12 @@ HOLD = 1e-9
 EDGE = 100e-12
 CONTROL_EDGE = 0.5e-9
 
-# The sizing run knows no frequency yet. It gives each point a fixed time and a coarse step,
-# and only sizes the sweep, so it reads the second half of each point without a settle check.
-PROBE_POINTS = ((0, 1.3), (15, 1.3), (15, 0.5), (0, 0.5))
-PROBE_TIMES = (14e-9, 24e-9, 32e-9, 16e-9)
-PROBE_STEP = 40e-12
+# The sizing run knows no frequency yet. Each group of points is one run, stepped for the highest
+# frequency expected of it and rerun from its own measured periods when a point gets fewer than
+# FEWEST_STEPS. It only sizes the later runs, so it reads the second half of each point without a
+# settle check.
+PROBE_GROUPS = ((((0, 1.3), (0, 0.5)), (14e-9, 16e-9), 1.7e9),
+                (((15, 1.3), (15, 0.5)), (24e-9, 32e-9), 0.65e9))
 
 SLOPE_STEP = 0.05
 SLOPE_POINTS = 5
@@ -42,13 +48,23 @@ SLOPE_POINTS = 5
 RAMPS = (1e-6, 10e-6)
 SOURCE_OHMS = 2.0
 START_WINDOWS = (30e-9, 250e-9)
+START_CHECKED = 5
 HOLD_STEP = 2.5e-9
 HOLD_TAIL = 0.5e-6
-FINE_STEP = 200e-12
 FINE_LEAD = 30e-9
-FINE_SPAN = 40e-9
 FINE_AFTER = 10e-9
 RING_NODES = [f"xringtaps.n{k}" for k in range(8)]
+
+# drift of the slowest and fastest bands at the preset control, from the 25th period after the release
+DRIFT_BANDS = (15, 0)
+DRIFT_TIME = 2e-6
+DRIFT_PARTS = 5
+DRIFT_PROBE = ((((0, PRESET_CONTROL), (15, PRESET_CONTROL)), (14e-9, 24e-9), 1.4e9),)
+DRIFT_MARGIN = 1.02
+SLICE_TIME = 1e-6
+SLICES = 10
+# the prescaler's divide-by-3 load repeats every three periods of tap 0
+PATTERN_PERIODS = 3
 
 
 def bits(band):
@@ -132,17 +148,39 @@ def continuous_runs(bench, name, plans):
             for number, (_, segments, _) in enumerate(plans)]
 
 
-def probe(bench):
-    segments = schedule(PROBE_TIMES)
-    wave, = continuous_runs(bench, "vco_probe", [(list(PROBE_POINTS), segments, PROBE_STEP)])
-    found = {}
-    for point, (_, changed, stop) in zip(PROBE_POINTS, segments):
-        try:
-            found[point] = measure.frequency(wave["time"], wave["tap"], bench.vdd / 2,
-                                             start=(changed + stop) / 2, stop=stop)
-        except measure.MeasureError as error:
-            raise BenchError(f"sizing run, band {point[0]:04b} at {point[1]} V: {error}") from None
+def probe(bench, name, groups):
+    """Frequency of each point of the groups, from the second half of its time."""
+    plans = [(list(points), schedule(times), 1 / (highest * STEPS_PER_PERIOD)) for points, times, highest in groups]
+    found, steps = read_probe(continuous_runs(bench, name, plans), plans, bench.vdd)
+    coarse = [plan for plan in plans if min(steps[point] for point in plan[0]) < FEWEST_STEPS]
+    if coarse:
+        again = [(points, segments, min(1 / found[point] for point in points) / STEPS_PER_PERIOD)
+                 for points, segments, _ in coarse]
+        print(f"# sizing run {name} rerun for " + ", ".join(label(plan[0][0]) for plan in coarse)
+              + f", under {FEWEST_STEPS} time points a period")
+        more, steps = read_probe(continuous_runs(bench, f"{name}_again", again), again, bench.vdd)
+        short = [point for point in more if steps[point] < FEWEST_STEPS]
+        if short:
+            raise BenchError(f"sizing run, {label(short[0])}: {steps[short[0]]:.1f} time points a period "
+                             f"in its rerun, under {FEWEST_STEPS}")
+        found.update(more)
     return found
+
+
+def read_probe(waves, plans, vdd):
+    found, steps = {}, {}
+    for wave, (points, segments, _) in zip(waves, plans):
+        for point, (_, changed, stop) in zip(points, segments):
+            try:
+                rising = measure.edges(wave["time"], wave["tap"], vdd / 2)
+                rising = rising[(rising >= (changed + stop) / 2) & (rising <= stop)]
+                if rising.size < 3:
+                    raise measure.MeasureError(f"{rising.size} rising edges in the second half, need 3")
+                found[point] = (rising.size - 1) / (rising[-1] - rising[0])
+                steps[point] = measure.points_per_period(wave["time"], rising)
+            except measure.MeasureError as error:
+                raise BenchError(f"sizing run, {label(point)}: {error}") from None
+    return found, steps
 
 
 def sizes(found, points):
@@ -155,10 +193,10 @@ def sizes(found, points):
             for band, control in points}
 
 
-def plan(points, periods, margin, settle=SETTLE_PERIODS):
+def plan(points, periods, margin, settle=SETTLE_PERIODS, steps=STEPS_PER_PERIOD):
     lengths = [margin * ((START_PERIODS if index == 0 else settle) + MEASURED_PERIODS + 1)
                * periods[point] for index, point in enumerate(points)]
-    return points, schedule(lengths), min(periods[point] for point in points) / STEPS_PER_PERIOD
+    return points, schedule(lengths), min(periods[point] for point in points) / steps
 
 
 def partition(points, periods):
@@ -170,7 +208,7 @@ def partition(points, periods):
     first = [0] * (len(order) + 1)
     for end in range(1, len(order) + 1):
         for start in range(end):
-            _, segments, step = plan(order[start:end], periods, MARGIN)
+            _, segments, step = plan(order[start:end], periods, MARGIN, steps=MEASURED_STEPS)
             cost = best[start] + OPERATING_POINT_STEPS + segments[-1][2] / step
             if cost < best[end]:
                 best[end], first[end] = cost, start
@@ -181,18 +219,18 @@ def partition(points, periods):
     return runs
 
 
-def measure_runs(bench, name, runs, periods, settle=SETTLE_PERIODS):
+def measure_runs(bench, name, runs, periods, settle=SETTLE_PERIODS, steps=STEPS_PER_PERIOD):
     """Settled frequency, half-window mismatch, ring power and time points a period of every point.
     Each run starts its ring from the hold, so its first point settles longer."""
-    plans = [plan(points, periods, MARGIN, settle) for points in runs]
+    plans = [plan(points, periods, MARGIN, settle, steps) for points in runs]
     found, short = read_points(continuous_runs(bench, name, plans), plans, bench.vdd, settle)
     if not short:
         return found
 
     # A point that ran out of periods was sized from a wrong estimate. It gets one run of its own,
     # sized from the edges that it did make.
-    retries = [plan([point], {point: period or RETRY_MARGIN * periods[point]}, RETRY_MARGIN)
-               for point, period in short.items()]
+    retries = [plan([point], {point: period or RETRY_MARGIN * periods[point]}, RETRY_MARGIN,
+                    steps=MEASURED_STEPS) for point, period in short.items()]
     again, still = read_points(continuous_runs(bench, f"{name}_retry", retries), retries, bench.vdd)
     if still:
         point = next(iter(still))
@@ -238,9 +276,10 @@ def measure_point(wave, point, window, vdd):
     except measure.MeasureError as error:
         raise BenchError(f"{label(point)}: {error}") from None
     inside = (time >= window[0]) & (time <= window[-1])
-    steps = np.count_nonzero(inside) / (window.size - 1)
+    steps = measure.points_per_period(time, window)
     if steps < FEWEST_STEPS:
-        raise BenchError(f"{label(point)}: under {FEWEST_STEPS} time points a period")
+        raise BenchError(f"{label(point)}: {steps:.1f} time points a period in the measured window, "
+                         f"under {FEWEST_STEPS}")
     power = vdd * np.trapezoid(wave["iring"][inside], time[inside]) / (window[-1] - window[0])
     return frequency, mismatch, power, steps
 
@@ -251,15 +290,15 @@ def slope_points(band, crossing):
     return [(band, round(centre + offset, 4)) for offset in offsets]
 
 
-def fine_points(window):
-    # Breakpoints every FINE_STEP around the release, because the default step of a long ramp run
-    # jumps over it, and at ss 125 C the run then read the ring as stuck. Once the ring runs, its
-    # own edges keep the step short. An alter of a source with about 500 breakpoints left the
-    # source as it was at ss, so each free run has a deck of its own.
-    return breakpoints(*window, FINE_STEP)
+def fine_points(window, period):
+    # Breakpoints from before the release to the end of the run, because the default step of a long
+    # ramp run jumps over the release, and at ss 125 C the run then read the ring as stuck. An alter
+    # of a source with about 500 breakpoints left the source as it was at ss, so each free run has a
+    # deck of its own.
+    return breakpoints(*window, period / BREAKPOINTS_PER_PERIOD)
 
 
-def start_deck(bench, name, ramps, stops, held, step, windows=None):
+def start_deck(bench, name, ramps, stops, held, step, windows=None, period=None):
     vdd = bench.vdd
     supply = [f"vsupply supply 0 pwl(0 0 {ramps[0]:.4g} {vdd})", f"rsupply supply vdd {SOURCE_OHMS:g}"]
     lines = circuit(bench, "vco start-up from the supply ramp", supply) + [""]
@@ -274,7 +313,7 @@ def start_deck(bench, name, ramps, stops, held, step, windows=None):
         lines.append(f"v{band} {band} {'vdd' if bit else '0'} 0")
     vectors = ["supply", "ok"] + ([] if held else ["run"] + [f"n{k}" for k in range(8)])
     if windows:
-        lines += [f"vfine fine 0 pwl({fine_points(windows[0])})", "rfine fine 0 1meg"]
+        lines += [f"vfine fine 0 pwl({fine_points(windows[0], period)})", "rfine fine 0 1meg"]
     # Time is written to 16 digits, because ngspice can accept steps under a femtosecond near a
     # breakpoint, and at 11 digits those rows read as a repeated time.
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=15"]
@@ -282,7 +321,7 @@ def start_deck(bench, name, ramps, stops, held, step, windows=None):
         if number:
             lines.append(f"alter vsupply pwl = [ 0 0 {ramp:.4g} {vdd} ]")
             if windows:
-                lines.append(f"alter vfine pwl = [ {fine_points(windows[number])} ]")
+                lines.append(f"alter vfine pwl = [ {fine_points(windows[number], period)} ]")
         lines += [f"tran {step:.4g} {stop:.9g}", "let supply = v(vdd)", "let ok = v(bias_ok)"]
         if not held:
             lines += ["let run = v(ring_run)"] + [f"let n{k} = v({node})" for k, node in enumerate(RING_NODES)]
@@ -298,10 +337,10 @@ def read_run(bench, name, stop):
     return wave
 
 
-def start_times(bench):
+def start_times(bench, period):
     """Ring start-up on each supply ramp. A first run with resetn low finds when bias_ok rises,
-    so that the run with the ring free is finely stepped around that time and stops a window
-    after it, not at the end of the ramp."""
+    so that the run with the ring free is finely stepped from just before that time, at the ring's
+    estimated period in the preset band, and stops a window after it, not at the end of the ramp."""
     # bias_ok can rise 250 ns after a fast ramp ends (ss 125 C), so the held run goes on 0.5 us past it.
     # Both runs step at most 2.5 ns up to the fine window, so that bias_ok rises at the same time in
     # both. A shorter step costs fewer Newton iterations here, not more: the held 1 us ramp to 1.5 us
@@ -318,14 +357,13 @@ def start_times(bench):
 
     for attempt, window in enumerate(START_WINDOWS):
         stops = [release + window for release in releases]
-        windows = [(release - FINE_LEAD, min(release + FINE_SPAN, stop))
-                   for release, stop in zip(releases, stops)]
+        windows = [(release - FINE_LEAD, stop) for release, stop in zip(releases, stops)]
         results, missing = [], None
         for number, (ramp, stop) in enumerate(zip(RAMPS, stops)):
             # one deck a ramp, so that each breakpoint window is in its netlist and never altered
             name = f"vco_start{attempt}_{number}"
             bench.run(name, start_deck(bench, name, [ramp], [stop], held=False, step=HOLD_STEP,
-                                       windows=[windows[number]]))
+                                       windows=[windows[number]], period=period))
             wave = read_run(bench, f"{name}_0", stop)
             time = wave["time"]
             nodes = [wave[f"n{k}"] for k in range(8)]
@@ -342,10 +380,15 @@ def start_times(bench):
                                                f"stepped {first * 1e6:.4f} to {last * 1e6:.4f} us")
                 hold = min(release, measure.release_time(time, wave["run"], wave["supply"]))
                 start = measure.ring_start(time, nodes, hold, 0.1, 0.9, supply=wave["supply"]) + hold - release
+                rising = measure.edges(time, nodes[0], wave["supply"][-1] / 2)
+                steps = measure.points_per_period(time, rising[-START_CHECKED - 1:])
             except measure.MeasureError as error:
                 missing = missing or f"start-up on a {ramp * 1e6:g} us ramp: {error}"
                 continue
-            results.append((ramp, release, float(np.interp(release, time, wave["supply"])), start))
+            if steps < FEWEST_STEPS:
+                raise BenchError(f"start-up on a {ramp * 1e6:g} us ramp: {steps:.1f} time points a period "
+                                 f"over the last {START_CHECKED} periods, under {FEWEST_STEPS}")
+            results.append((ramp, release, float(np.interp(release, time, wave["supply"])), start, steps))
         if missing is None:
             return results
     raise BenchError(f"{missing} ({START_WINDOWS[-1] * 1e9:.0f} ns after bias_ok)")
@@ -377,21 +420,95 @@ def plot(table, slope, corner, folder):
     return path
 
 
+def print_cpu(bench):
+    print("# cpu " + ", ".join(f"{name} {seconds:.0f} s ({bench.timepoints.get(name, 0)} time points)"
+                               for name, seconds in bench.cpu.items())
+          + f", {bench.cpu_total():.0f} s in all")
+
+
+def drift(bench):
+    """Frequency drift of the slowest and fastest bands at the preset control, each run from the
+    hold with the sweep's loads, sources and preset state and stepped from its probed period."""
+    found = probe(bench, "drift_probe", DRIFT_PROBE)
+    plans = []
+    for band in DRIFT_BANDS:
+        point = (band, PRESET_CONTROL)
+        period = 1 / found[point]
+        length = RETRY_MARGIN * (START_PERIODS + 2) * period + DRIFT_MARGIN * DRIFT_TIME
+        plans.append(([point], schedule([length]), period / MEASURED_STEPS))
+    results = {}
+    for wave, (points, segments, _) in zip(continuous_runs(bench, "drift", plans), plans):
+        point, segment = points[0], segments[0]
+        rising = edges_after_change(wave, point, segment, bench.vdd)
+        if rising.size <= START_PERIODS:
+            raise BenchError(f"{label(point)}: {rising.size} rising edges after the release")
+        start = rising[START_PERIODS]
+        stop = start + DRIFT_TIME
+        try:
+            fifths = measure.slice_frequencies(rising, start, stop, DRIFT_PARTS, PATTERN_PERIODS)
+            change = measure.frequency_drift(rising, start, stop, DRIFT_PARTS, PATTERN_PERIODS)
+            slices = measure.slice_frequencies(rising, start, start + SLICE_TIME, SLICES, PATTERN_PERIODS)
+            bounds = np.linspace(start, stop, DRIFT_PARTS + 1)
+            steps = min(measure.points_per_period(wave["time"], rising[(rising >= begin) & (rising < end)])
+                        for begin, end in zip(bounds[:-1], bounds[1:]))
+        except measure.MeasureError as error:
+            raise BenchError(f"{label(point)}: {error}") from None
+        if steps < FEWEST_STEPS:
+            raise BenchError(f"{label(point)}: {steps:.1f} time points a period in a fifth of the drift "
+                             f"window, under {FEWEST_STEPS}")
+        results[point[0]] = (fifths, change, slices / fifths[-1] - 1, steps, start - segment[1])
+    return results
+
+
+def main_drift(bench):
+    try:
+        results = drift(bench)
+        worst, change = measure.worst_error([results[band][1] for band in DRIFT_BANDS], 0.0)
+    except (BenchError, measure.MeasureError) as error:
+        fail("drift", error)
+
+    print(f"# drift at {bench.corner}, schematic: vctrl held at {PRESET_CONTROL} V by its source, preset "
+          f"low and loads as in the vco sweep; {DRIFT_TIME * 1e6:g} us from the {START_PERIODS}th "
+          f"period after the release, in fifths, by rising edges of tap 0 in whole groups of "
+          f"{PATTERN_PERIODS} periods")
+    for band in DRIFT_BANDS:
+        fifths, value, _, steps, start = results[band]
+        print(f"# band {band:04b}: " + " ".join(f"{hertz / 1e6:.3f}" for hertz in fifths)
+              + f" MHz, drift {100 * value:+.4f} %, window from {start * 1e9:.1f} ns after the release, "
+              f"fewest time points a period {steps:.1f}")
+    for band in DRIFT_BANDS:
+        print(f"# band {band:04b}, first {SLICE_TIME * 1e6:g} us in {SLICE_TIME / SLICES * 1e9:.0f} ns "
+              "slices, % from the last fifth: "
+              + " ".join(f"{100 * value:+.4f}" for value in results[band][2]))
+    print(f"# worst drift in band {DRIFT_BANDS[worst]:04b}")
+    print_cpu(bench)
+    print(f"drift_pct = {100 * abs(change):.4f}")
+
+
 def main():
+    parser = argparse.ArgumentParser(description="Ring tuning, band steps and start-up, or the drift "
+                                     "of the slowest and fastest bands.")
+    parser.add_argument("--drift", action="store_true", help="the drift runs alone")
+    arguments = parser.parse_args()
     try:
         bench = Bench()
     except BenchError as error:
-        fail("vco", error)
+        fail("drift" if arguments.drift else "vco", error)
+    if arguments.drift:
+        main_drift(bench)
+        return
     corner = bench.corner
 
     try:
         points = [(band, control) for band in BANDS for control in CONTROLS]
-        periods = sizes(probe(bench), points)
+        periods = sizes(probe(bench, "vco_probe", PROBE_GROUPS), points)
         runs = [run for control in CONTROLS
                 for run in partition([(band, control) for band in BANDS], periods)]
-        table = measure_runs(bench, "vco_sweep", runs, periods)
+        table = measure_runs(bench, "vco_sweep", runs, periods, steps=MEASURED_STEPS)
         frequency = np.array([[table[(band, control)][0] for control in CONTROLS] for band in BANDS])
         lower, upper = measure.band_cover(frequency[:, 0], frequency[:, -1], TARGET_HZ)
+        steps = measure.band_steps(frequency)
+        lowest, highest = measure.step_range(frequency)
 
         # The band that reaches 750 MHz nearest the middle of its range. Its slope points share one
         # run in rising order of vctrl, and each settles as long as a point started from the hold.
@@ -414,7 +531,8 @@ def main():
     # a ring that does not start leaves start_ns unprinted, so its row fails, while the tuning
     # rows keep their figures
     try:
-        starts, stuck = start_times(bench), None
+        preset = 1 / np.interp(PRESET_CONTROL, CONTROLS, frequency[PRESET_BAND])
+        starts, stuck = start_times(bench, preset), None
     except (BenchError, measure.MeasureError) as error:
         starts, stuck = [], str(error)
         print(f"vco: {error}", file=sys.stderr)
@@ -425,11 +543,13 @@ def main():
         print(f"# band {row:04b}: " + " ".join(f"{f / 1e6:7.1f}" for f in frequency[row])
               + f"  span {frequency[row, -1] / frequency[row, 0]:.3f}"
               + f"  ring, taps and buffers {table[(row, 1.3)][2] * 1e3:.2f} mW at 1.3 V")
-    steps = frequency[:-1] / frequency[1:] - 1
-    worst = max(abs(value[1]) for value in list(table.values()) + list(slope.values()))
+    print("# band steps f(code)/f(code + 1) - 1 in %, from 0000 to 0001 up to 1110 to 1111")
     for column, value in enumerate(CONTROLS):
-        print(f"# band step at {value} V: {100 * steps[:, column].min():.1f} to "
-              f"{100 * steps[:, column].max():.1f} %")
+        print(f"# at {value} V: " + " ".join(f"{100 * step:.2f}" for step in steps[:, column]))
+    print(f"# lowest band step {100 * lowest[0]:.2f} % ({lowest[1]:04b} to {lowest[1] + 1:04b} at "
+          f"{CONTROLS[lowest[2]]} V), highest {100 * highest[0]:.2f} % ({highest[1]:04b} to "
+          f"{highest[1] + 1:04b} at {CONTROLS[highest[2]]} V)")
+    worst = max(abs(value[1]) for value in list(table.values()) + list(slope.values()))
     print(f"# worst half-window disagreement {100 * worst:.3f} %, limit {100 * TOLERANCE:.1f} %")
     fewest = min(value[3] for value in list(table.values()) + list(slope.values()))
     print(f"# fewest time points a period in a measured window {fewest:.1f}, "
@@ -438,18 +558,19 @@ def main():
           f"{kvco / 1e6:.0f} MHz/V, kvco/f {kvco / TARGET_HZ:.3f} per volt, local fit through "
           + ", ".join(f"{c:.2f}" for c in controls) + " V")
     print(f"# ring, taps and eight loaded buffers at {TARGET_HZ / 1e6:.0f} MHz: {power * 1e3:.2f} mW")
-    for ramp, release, level, start in starts:
+    for ramp, release, level, start, steps in starts:
         print(f"# {ramp * 1e6:g} us supply ramp through {SOURCE_OHMS:g} ohm: bias_ok rises at "
               f"{release * 1e6:.3f} us with vdd at {level:.2f} V, ring nodes at full swing "
-              f"{start * 1e9:.1f} ns later")
+              f"{start * 1e9:.1f} ns later, {steps:.1f} time points a period over the last {START_CHECKED}")
     print(f"# tuning curves in {plot(table, slope, corner, bench.folder)}")
-    print("# cpu " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in bench.cpu.items())
-          + f", {bench.cpu_total():.0f} s in all")
+    print_cpu(bench)
 
     print(f"cover_low_mhz = {lower / 1e6:.1f}")
     print(f"cover_high_mhz = {upper / 1e6:.1f}")
+    print(f"band_step_min_pct = {100 * lowest[0]:.2f}")
+    print(f"band_step_max_pct = {100 * highest[0]:.2f}")
     if stuck is None:
-        print(f"start_ns = {max(start for *_, start in starts) * 1e9:.1f}")
+        print(f"start_ns = {max(result[3] for result in starts) * 1e9:.1f}")
     else:
         print(f"# ring start: {stuck}, so start_ns is not printed")
 

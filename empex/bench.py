@@ -49,6 +49,15 @@ def first_fatal(output, may_fail=()):
     return None
 
 
+# time points a period that every ring run needs wherever a frequency, period, phase or count is read
+FEWEST_STEPS = 50
+
+# After each breakpoint ngspice cuts the integration order to one and the step to a tenth of the
+# interval, so a breakpoint interval takes five to six time points. Twelve intervals a ring period
+# gave 64 to 81 points a period on the outputs bench's start-up at tt.
+BREAKPOINTS_PER_PERIOD = 12
+
+
 def breakpoints(first, last, step):
     """PWL points of a source that holds 0 V, with a breakpoint every step from first to last, so
     that ngspice steps no longer than that over the window."""

@@ -439,6 +439,75 @@ def local_slope(controls, frequencies, target, points=5):
     return guess + offset, float(slope(offset))
 
 
+def band_steps(table):
+    """Relative step between each band code and the next slower one, f(code) / f(code + 1) - 1, with
+    one row a band code (0000 first) and one column a control voltage."""
+    table = np.asarray(table, dtype=float)
+    if table.ndim == 1:
+        table = table[:, np.newaxis]
+    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] < 1:
+        raise MeasureError(f"band table of shape {table.shape}, need two or more bands")
+    if not np.isfinite(table).all():
+        raise MeasureError("nan or inf among band frequencies")
+    if np.any(table <= 0):
+        raise MeasureError("a band frequency is not positive")
+    return table[:-1] / table[1:] - 1
+
+
+def step_range(table):
+    """(lowest, highest) band step over every code and control voltage, each as (step, code,
+    column), where code is the faster of the two bands. A slower band running faster than the one
+    before it gives a negative step."""
+    steps = band_steps(table)
+    low = np.unravel_index(int(np.argmin(steps)), steps.shape)
+    high = np.unravel_index(int(np.argmax(steps)), steps.shape)
+    return ((float(steps[low]), int(low[0]), int(low[1])),
+            (float(steps[high]), int(high[0]), int(high[1])))
+
+
+def points_per_period(time, rising):
+    """Time points from the first to the last of the rising edges, over the periods between them."""
+    time = np.asarray(time, dtype=float)
+    rising = _series(rising, "rising edges")
+    if rising.size < 2 or np.any(np.diff(rising) <= 0):
+        raise MeasureError("need two or more rising edges in increasing order")
+    inside = np.count_nonzero((time >= rising[0]) & (time <= rising[-1]))
+    return inside / (rising.size - 1)
+
+
+def slice_frequencies(rising, start, stop, count, group=1):
+    """Frequency in each of count equal slices from start to stop, from the rising edges inside the
+    slice: the whole periods from its first edge, in multiples of group, over their time. group
+    keeps a load whose pattern repeats every few periods from reading as a change."""
+    rising = _series(rising, "rising edges")
+    if np.any(np.diff(rising) <= 0) or not np.isfinite(rising).all():
+        raise MeasureError("rising edges must be finite and in increasing order")
+    if not stop > start:
+        raise MeasureError(f"empty window {start} to {stop}")
+    if count < 1 or group < 1:
+        raise MeasureError(f"count {count} and group {group} must be 1 or more")
+    if rising[0] > start or rising[-1] < stop:
+        raise MeasureError(f"the edges span {rising[0]:.4g} to {rising[-1]:.4g} s, not the whole "
+                           f"window {start:.4g} to {stop:.4g} s")
+    bounds = np.linspace(start, stop, count + 1)
+    found = []
+    for index, (begin, end) in enumerate(zip(bounds[:-1], bounds[1:])):
+        inside = rising[(rising >= begin) & (rising < end)]
+        periods = (inside.size - 1) // group * group
+        if periods < 2:
+            raise MeasureError(f"slice {index + 1} of {count} holds {max(periods, 0)} whole periods, need 2")
+        found.append(periods / (inside[periods] - inside[0]))
+    return np.array(found)
+
+
+def frequency_drift(rising, start, stop, parts=5, group=1):
+    """Relative change of frequency from the first to the last of parts equal slices of start to stop."""
+    if parts < 2:
+        raise MeasureError(f"{parts} slices, need 2")
+    found = slice_frequencies(rising, start, stop, parts, group)
+    return float(found[-1] / found[0] - 1)
+
+
 def ring_start(time, nodes, release, low, high, cycles=5, supply=None):
     """Time from release until every ring node swings past low and high in every cycle. A node that
     crosses low or high more than once before release has toggled during the hold and raises. With
