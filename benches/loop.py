@@ -36,6 +36,9 @@ ROUGH = (10, 8, 3e-3)
 AROUND = (10, 8, 3e-3)
 PRECISE = (12, 30, 1e-3)
 RING_STEPS = 52
+# After a step of vctrl the converter's diode node (M9 against M10's gate) settles over about 15 ns,
+# so a point that follows a change of vctrl in a running ring settles this many periods at least
+CONTROL_SETTLE = 28
 CONTROL_EDGE = 0.5e-9
 GROUP_SPREAD = 1.3
 RETRY_MARGIN = 1.3
@@ -200,12 +203,22 @@ class RingLevel:
         return [found[index] for index in range(len(points))]
 
     @staticmethod
-    def timing(points):
+    def skipped(points, number):
+        """Periods skipped before the count of point number of a continuous run."""
+        settle = points[number][4][0]
+        if not number:
+            return settle + START_PERIODS
+        if points[number][1] != points[number - 1][1]:
+            return max(settle, CONTROL_SETTLE)
+        return settle
+
+    @classmethod
+    def timing(cls, points):
         """(start, end of the change, stop) of each point of a continuous run from the release."""
         segments, time = [], RING_RELEASE + EDGE
-        for number, (_, _, slowest, _, (settle, counted, _)) in enumerate(points):
+        for number, (_, _, slowest, _, (_, counted, _)) in enumerate(points):
             change = CONTROL_EDGE if number else 0.0
-            periods = settle + counted + 1 + (0 if number else START_PERIODS)
+            periods = cls.skipped(points, number) + counted + 1
             segments.append((time, time + change, time + change + periods / slowest))
             time = segments[-1][2]
         return segments
@@ -299,10 +312,10 @@ class RingLevel:
             except measure.MeasureError as error:
                 raise BenchError(f"{name}: {error}") from None
             for number, (index, (_, changed, stop)) in enumerate(zip(group, segments)):
-                band, voltage, _, _, (settle, counted, tolerance) = points[index]
+                band, voltage, _, _, (_, counted, tolerance) = points[index]
 
                 # settle and count by the ring's own edges
-                skipped = settle + (0 if number else START_PERIODS)
+                skipped = self.skipped([points[item] for item in group], number)
                 inside = rising[(rising > changed) & (rising <= stop)]
                 if inside.size < skipped + counted + 1:
                     if inside.size < 3:

@@ -63,7 +63,9 @@ def deck(bench, title, supply, enable, step, stop, data, resetn="vdd", seed=None
         tie = f"vresetn resetn 0 pwl(0 0 {RELEASE:g} 0 {RELEASE + EDGE:g} {vdd})"
     else:
         tie = f"vtie_resetn resetn {resetn} 0"
-    lines = [title, bench.includes(), bench.options()]
+    # With KLU the ring deck's operating point at ss_125C_1v71 was one that the transient could not
+    # leave (timestep too small 5 ps in); the default solver runs it, and as fast on this deck.
+    lines = [title, bench.includes(), bench.options(klu=False)]
 
     # Without a seed ngspice needs about 1,400 iterations of gmin stepping for the dividers'
     # TSPC nodes, so the toggle run starts from the period run's operating point.

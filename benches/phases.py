@@ -16,8 +16,9 @@ SEARCH_CONTROL = 0.9
 SLOWER_BAND_COUNT = 33 / 32
 LOWEST_COUNT = 28 / 32
 # The fastest band runs first, so the periods skipped after the release take the least time, and
-# the preset band follows the switch. The lengths hold them down to 720 and 370 MHz.
-SEARCH = ((0, 21e-9), (8, 9e-9))
+# the start of each quarter of the code follows a switch. The lengths hold them down to 720, 500,
+# 370 and 300 MHz.
+SEARCH = ((0, 21e-9), (4, 6.5e-9), (8, 9e-9), (12, 10.5e-9))
 SEARCH_SETTLE = 0.8e-9
 SEARCH_PERIODS = 2
 # The search run is stepped for the highest frequency expected of band 0000 at the search control,
@@ -117,11 +118,12 @@ def search_run(bench, name, step):
         raise BenchError(f"tap 0 rose {started.size} times in band {SEARCH[0][0]:04b}, "
                          f"{START_PERIODS + SETTLE_PERIODS} are skipped")
 
-    # the first band counts from the settled ring, the second from the band switch
+    # the first band counts from the settled ring, the others from their band switch
     frequencies = []
     begin = 0.0
     steps = np.inf
-    settles = (started[START_PERIODS + SETTLE_PERIODS], SEARCH[0][1] + SEARCH_SETTLE)
+    starts = np.cumsum([0.0] + [length for _, length in SEARCH[:-1]])
+    settles = [started[START_PERIODS + SETTLE_PERIODS]] + [start + SEARCH_SETTLE for start in starts[1:]]
     for (band, length), settled in zip(SEARCH, settles):
         inside = rising[(rising >= settled) & (rising <= begin + length)]
         if inside.size < SEARCH_PERIODS + 1:
@@ -135,8 +137,9 @@ def search_run(bench, name, step):
 
 
 def search(bench):
-    """Band for the target at the search control voltage, from the preset band and the fastest
-    one, taking the period as linear in the switched capacitance."""
+    """Band for the target at the search control voltage, from the first band of each quarter of
+    the code. The bank's steps are near-geometric, so the frequency is taken as log-linear in the
+    code within a quarter and over the last one."""
     frequencies, steps = search_run(bench, "search", 1 / (SEARCH_GUESS_HZ * FEWEST_STEPS))
     if steps < FEWEST_STEPS:
         print(f"# search run: {steps:.1f} time points a period, under {FEWEST_STEPS}, so it runs again")
@@ -144,11 +147,15 @@ def search(bench):
         if steps < FEWEST_STEPS:
             raise BenchError(f"search run: {steps:.1f} time points a period after its rerun, "
                              f"under {FEWEST_STEPS}")
-    (fast, fast_hz), (slow, slow_hz) = frequencies
-    period = 1 / fast_hz + (1 / slow_hz - 1 / fast_hz) * (np.arange(16) - fast) / (slow - fast)
-    if np.any(period <= 0):
-        raise BenchError("the band periods do not grow with the code")
-    predicted = 1 / period
+    codes = np.array([band for band, _ in frequencies], dtype=float)
+    measured = np.array([hertz for _, hertz in frequencies])
+    if np.any(np.diff(measured) >= 0):
+        raise BenchError("the measured bands do not slow down with the code")
+    slope = (np.log(measured[-1]) - np.log(measured[-2])) / (codes[-1] - codes[-2])
+    logs = np.interp(np.arange(16), codes, np.log(measured))
+    beyond = np.arange(16) > codes[-1]
+    logs[beyond] = np.log(measured[-1]) + slope * (np.arange(16)[beyond] - codes[-1])
+    predicted = np.exp(logs)
 
     # as the search does: the slowest band that still counts 32, then one slower if it counts 33;
     # with none at 32 the search ends in band 0000, which it accepts from a count of 28
@@ -162,9 +169,9 @@ def search(bench):
     band = int(reaching[-1])
     if predicted[band] >= SLOWER_BAND_COUNT * TARGET_HZ and band < 15:
         band += 1
-    print(f"# search at {SEARCH_CONTROL} V: band {slow:04b} {slow_hz / 1e6:.1f} MHz, "
-          f"band {fast:04b} {fast_hz / 1e6:.1f} MHz, band {band:04b} taken, "
-          f"fewest time points a period {steps:.1f}")
+    print(f"# search at {SEARCH_CONTROL} V: "
+          + ", ".join(f"band {code:04b} {hertz / 1e6:.1f} MHz" for code, hertz in frequencies)
+          + f", band {band:04b} taken, fewest time points a period {steps:.1f}")
     return band, SEARCH_CONTROL + (TARGET_HZ / predicted[band] - 1) / GUESS_SLOPE
 
 

@@ -185,11 +185,11 @@ def read_probe(waves, plans, vdd):
 
 def sizes(found, points):
     """Estimated period of each point from the sizing run. At each end of the control range the
-    period is taken as linear in the band code, and between the ends it is interpolated linearly,
-    which errs long because it is convex in vctrl."""
+    period is taken as geometric in the band code, as the bank's near-equal steps make it, and
+    between the ends it is interpolated linearly, which errs long because it is convex in vctrl."""
     ends = [(1 / found[(0, control)], 1 / found[(15, control)]) for control in (0.5, 1.3)]
     return {(band, control): float(np.interp(control, [0.5, 1.3],
-                                             [fast + (slow - fast) * band / 15 for fast, slow in ends]))
+                                             [fast * (slow / fast) ** (band / 15) for fast, slow in ends]))
             for band, control in points}
 
 
@@ -227,15 +227,15 @@ def measure_runs(bench, name, runs, periods, settle=SETTLE_PERIODS, steps=STEPS_
     if not short:
         return found
 
-    # A point that ran out of periods was sized from a wrong estimate. It gets one run of its own,
-    # sized from the edges that it did make.
+    # A point that ran out of periods or time points was sized from a wrong estimate. It gets one
+    # run of its own, sized from the edges that it did make.
     retries = [plan([point], {point: period or RETRY_MARGIN * periods[point]}, RETRY_MARGIN,
                     steps=MEASURED_STEPS) for point, period in short.items()]
     again, still = read_points(continuous_runs(bench, f"{name}_retry", retries), retries, bench.vdd)
     if still:
         point = next(iter(still))
-        raise BenchError(f"band {point[0]:04b} at {point[1]:.3f} V: too few periods after the change "
-                         "in its own run")
+        raise BenchError(f"band {point[0]:04b} at {point[1]:.3f} V: too few periods or time points a "
+                         "period after the change in its own run")
     found.update(again)
     return found
 
@@ -248,8 +248,13 @@ def read_points(waves, plans, vdd, settle=SETTLE_PERIODS):
             rising = edges_after_change(wave, point, segment, vdd)
             if rising.size < count + MEASURED_PERIODS + 1:
                 short[point] = float(np.diff(rising).mean()) if rising.size >= 3 else None
-            else:
-                found[point] = measure_point(wave, point, rising[count:count + MEASURED_PERIODS + 1], vdd)
+                continue
+            window = rising[count:count + MEASURED_PERIODS + 1]
+            if measure.points_per_period(wave["time"], window) < FEWEST_STEPS:
+                # stepped for a wrong estimate, so it is run again from its own periods
+                short[point] = float(np.diff(window).mean())
+                continue
+            found[point] = measure_point(wave, point, window, vdd)
     return found, short
 
 

@@ -111,11 +111,12 @@ class Bench:
         return "\n".join(lines)
 
     @staticmethod
-    def options():
+    def options(klu=True):
         """Transient options. Device bypass (bypass=1) cut a ring-level run by a fifth, but with the
         previous solution as the first guess it let the operating point of the next run in the same
-        deck converge falsely (a ring at ss read 1.1 GHz where it runs at 680 MHz), so it stays off."""
-        return ".option method=trap klu"
+        deck converge falsely (a ring at ss read 1.1 GHz where it runs at 680 MHz), so it stays off.
+        klu=False keeps ngspice's default solver."""
+        return ".option method=trap klu" if klu else ".option method=trap"
 
     def control(self, analysis, vectors, data):
         # numdgt=15 keeps the time points that ngspice places within a femtosecond of a breakpoint
