@@ -271,3 +271,195 @@ Review of the changed plan
      - medium
      - A supply detector referenced to a small bandgap on the kit's vertical pnp.
      - The bias bench at every corner and at the crossings.
+
+Review of the controller, the loop model and the three corners
+--------------------------------------------------------------
+
+The landed design with its controller, loop model and sign-off benches at three corners was reviewed
+by reading its code and its runs. Rows marked open stand in ``signoff/pending`` or come with a part
+that is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The loop gain spreads with the ring's current law (frequency as I^α, α 0.43 to 0.66), with the
+       supply through pumpref's vdd/8 and with the lock point, so the bandwidth was 2.59, 1.83 and
+       2.92 MHz at tt, ss and ff.
+     - high
+     - A pump unit copied from the ring's own bias current, with a PTAT share in its ratio, and the
+       bandwidth printed at both ends of the lock window.
+     - Open. bandwidth_low and bandwidth_high at every corner, with the window-end rows, once the
+       copied pump is built; bandwidth_high stands in ``signoff/pending``.
+   * - V2
+     - The jitter estimate kept only MOSFET noise, and its test fixture used a name that ngspice never
+       writes. At ss the counted parts gave 42 to 48 % of onoise_spectrum at 10 kHz.
+     - high
+     - Every part is read (resistor, bipolar and diode parts by their suffix), totals are skipped, a
+       noise run whose parts differ from onoise_spectrum by more than 1 % fails, the loop filter enters
+       through its impedance, the impulse run steps 200 a period and the pump's on-time is the pfd's
+       reset width measured at the corner.
+     - The jitter row at ss (model bench); ``tests/test_noise.py`` on a real ngspice output generated
+       by ``tests/cases/noise_spectra.sp``.
+   * - V3
+     - The shared nbias and pbias references were 1:13.3 of the area they feed and carried 13.4 of
+       about 14.9 ps.
+     - high
+     - Each shared reference at least a tenth of the area that it feeds, with the whole reference
+       branch scaled in width and current.
+     - The jitter row at ss and the phase noise by source (``doc/plots/phase_noise_ss.png``).
+   * - V4
+     - Fed the model's own response, a pump current ×1.25 or ×0.8 gives a step error of only 12 %, so
+       the 20 % row bounds the loop gain to about ±40 %.
+     - high
+     - One loop-gain factor fitted to the errors after the step, printed as a row within 20 %.
+     - Open. The project's loop-gain row in the loop bench is not built yet.
+   * - V5
+     - The search's count windows open before the band change settles and lose the first fb_clk edges,
+       so true counts of 32.0, 33.0 and 34.5 read 30, 31 and 33.
+     - high
+     - Windows after the two settle cycles and the count's pipeline, and an acquisition timeout.
+     - Open. Logic cases on exact bands are not built yet.
+   * - V6
+     - The logic bench passes eighteen real mutations of the RTL.
+     - medium
+     - A case or check that fails under each, with the mutations kept as patches.
+     - Open. logic_failures with the new cases is not built yet.
+   * - V7
+     - bias_start can't fail: it runs from the supply's 99 % point and is clamped at zero.
+     - medium
+     - A 50 ns ramp and the signed worst value.
+     - Open. The bias bench's row is not changed yet.
+   * - V8
+     - The outputs bench toggles the enable at the preset band, not at the 750 MHz lock point.
+     - medium
+     - The enable sweep at the 750 MHz lock point.
+     - Open. The outputs bench is not changed yet.
+   * - V9
+     - Ring runs stepped 36, 16 and 35 to 44 times a period, and band 0000 at 1.3 V read 0.33 % low.
+     - medium
+     - Every ring run steps from its measured period, at least 50 times a cycle for frequency and
+       200 for the impulse run, checked after the run. The model bench's trtol=20 is gone.
+     - band_cover_low, band_cover_high, band_step_low, band_step_high, band_drift and the jitter row;
+       each ring bench fails a measured window under 50 points a period.
+   * - V10
+     - Deciding code in the benches is untested, and six mutants of the measurement code survive.
+     - medium
+     - Each deciding expression a tested function.
+     - Open. The new band-step and drift functions have their tests; the others are not done yet.
+   * - V11
+     - The band bank's off plates float and creep for microseconds, which the loop bench's comparison
+       fitted away as a drift current.
+     - medium
+     - Each off plate held (see X1 for the form it takes).
+     - band_drift from the drift bench at every corner, and the drift current that the loop bench
+       fits before its step.
+   * - V12
+     - Datasheet figures from no run of this design.
+     - medium
+     - Each figure from a run of the present commit, named with it.
+     - Open in part. The figures that this change moved come from its clean-clone run; the ring's
+       power with the outputs enabled and a scripted synthesis are not done yet.
+
+Review of the changed plan, second round
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - A plate held through about the LSB's reactance keeps 50 to 74 % of its capacitance on the ring
+       and breaks the band steps.
+     - high
+     - No pull-up to an AC ground at all: the plate is tied to its own node (X1), so an off plate
+       carries no AC current whatever the hold's resistance.
+     - band_step_low and band_step_high at every corner.
+   * - W2
+     - A pump reference rising with temperature reaches the loop gain only at about 40 % of its
+       coefficient, because I0 shares it.
+     - high
+     - The pump unit copied from the ring's bias current.
+     - Open with V1.
+   * - W3
+     - The copied pump current follows vctrl, which the UP source's headroom and the behavioural
+       settling run must allow for.
+     - high
+     - UP source sized for 1.32 times the unit at 1.3 V; the ring's bias chain on transistors in the
+       settling run and the pump bench.
+     - Open with V1.
+   * - W4
+     - The longer count windows and the timeout were not in the cold-start and relock budgets.
+     - medium
+     - Budgets restated with 37-cycle steps and acquisition printed at both window ends.
+     - Open with V5.
+   * - W5
+     - The new evaluations would push CI over its budget.
+     - medium
+     - Window-end jitter at ss only, the window's slopes from one sweep, the enable sweep at 750 MHz
+       only.
+     - Open. The CI budget stands in ``signoff/pending``.
+
+Review of the band bank change
+------------------------------
+
+The band-step row (every step 4 to 9 %) could not be met by the binary bank: from the landed ring's
+tables the period is linear in the switched capacitance, T = T0 + δ·U within 1 %, and δ/T0 moves from
+0.083 (ff 125 °C 1.71 V, 1.3 V) to 0.155 (ss -40 °C, 0.5 V), while a bank linear in the four bits
+ties the LSB steps at 0000→0001 and 1110→1111 to T(14)/T(0) ≤ 9/4, which leaves a margin of -9 % at
+best. The plan was changed to a bank whose lower bits' plates are scaled by the upper bits, and to an
+off-plate hold tied to the plate's own node. A reviewer with no part in the change was given the
+requirements and the changed plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - The plan's hold, a weak PMOS to vdd, lets the plate swing about vdd ± 0.85 V. A hand deck at
+       ss (band 0000, PMOS W 0.42 µm, L 10 µm) showed plates up to 2.19 V, the PMOS's drain junction
+       forward biased, 2.19 V across the off switch's gate and drain, and the ring at 603 MHz against
+       831 MHz. The 10× rule would also ask for megohm resistors on the small plates, whose end
+       capacitance in the kit's model breaks the steps.
+     - high
+     - Each off plate is held at its own node's DC level by a minimum NMOS across its capacitor, gated
+       by the inverted control. Off plates stay within +0.07 to +1.61 V at ss and +0.04 to +1.75 V at
+       ff, and the 2 µs drift in bands 0000 and 1111 is 0.001 % or less (``benches/dev/ring_hold.sp``).
+     - band_drift at every corner; band_step_low and band_step_high.
+   * - X2
+     - The weights fitted to the landed tables leave out the holds and switches, and w0 has about ±5 %
+       of room, so the steps at ff 125 °C and 1.3 V and the carry at ss -40 °C fall outside 4 to 9 %.
+     - high
+     - The plates were sized from runs of the ring with every switch and hold in place, over the five
+       conditions, with the stage current raised a tenth.
+     - band_step_low and band_step_high at every corner; the crossings are recorded in the datasheet.
+   * - X3
+     - Plates of nine sizes have different perimeter shares, so their ratios move with the kit's MIM
+       corners, and the carry 0111→1000 is a difference of two large sums.
+     - medium
+     - Not changed. The plates stay square; the main corners carry the kit's high and low MIM corners,
+       which the band rows pass. The crossings with the passives against the transistors were not run.
+     - band_step_low and band_step_high at ss (high capacitance) and ff (low capacitance).
+   * - X4
+     - The plan's sentence on holding all eight nodes while run is low reads as forcing the plate holds
+       on, which would short the plates that are on.
+     - low
+     - The run-low hold acts on the ring's stage outputs, not on the plates; the plate holds follow the
+       band controls alone.
+     - ``benches/dev/ring_stuck.sp`` and ring_start.

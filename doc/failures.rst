@@ -147,6 +147,40 @@ Gain at lock
    limit. The converter was rebuilt fully degenerated with a fixed share from pumpref (see Ring
    oscillator, degenerated converter).
 
+Band steps of a binary bank
+   The binary bank gave band steps of 4.5 to 13.9 % at ss and 4.3 to 12.3 % at tt, against 4 to 9 %.
+   The period is linear in the switched capacitance, and δ/T0 moves 1.86 times over the corners,
+   crossings and control range, so no bank linear in the four bits can hold every step in the window.
+   The lower bits' plates are now scaled by the upper bits (nine plates a node, five AND terms
+   decoded in the cell), with steps of 4.0 to 8.9 % at the five conditions (vco bench, schematic).
+
+Plate weights from the landed tables
+   The first scaled bank, sized from the landed ring's tables, gave cover_high 773 MHz at ss -40 °C
+   and steps down to 3.3 % at ff 125 °C 1.71 V. The hold devices' channel capacitance and each plate's
+   own parasitic were not in the tables. The plates were refitted from runs with every switch and hold
+   in place, and the stage current was raised by a tenth.
+
+/8 at ff with the second bank
+   The model's cold start at ff never flagged lock at /8 (30 µs), because band 1111 ran at 585 MHz at
+   0.9 V and the search's count missed 32 by more than 4. The bank's range was widened, band 1111 runs
+   at 542.5 MHz, and cold start is 3.69 µs.
+
+Hold to vdd
+   A weak PMOS to vdd (W 0.42 µm, L 10 µm) let the off plates swing to 2.19 V at ss, forward biasing
+   its drain and putting 2.19 V across the off switch's gate and drain, and the clamped plates slowed
+   the ring from 831 to 603 MHz. A minimum NMOS across each capacitor, on the inverted control, holds
+   the plate at its node's DC level instead.
+
+Decoder sizing and the start-up deck
+   With wider decoder gates the ss start-up deck stopped on "timestep too small" at the band0 source.
+   Minimum-width gates pass it. An input-buffered variant passed that deck but stalled in the held
+   10 µs ramp at ff 125 °C 1.71 V and was dropped.
+
+I0 diode length
+   A single I0 diode of L 1.3 µm, large enough to be a tenth of M7's area, moved the I0 ratio from 1.99
+   to 2.21 times over the corners, because the threshold rolls off differently with L. Two L 1 µm
+   diodes in series hold it to 1.98 to 2.03 times.
+
 Feedback divider
 ----------------
 
@@ -262,6 +296,18 @@ Kick fit during settling
 refbuf noise from a saturated output
    refbuf's noise read +30 dBc/Hz because its output is saturated below the trip point. Its noise is
    taken at the trigger node 5 mV below the trip, and the estimate fails when the gain there is under 1.
+
+Resistors left out
+   The estimate kept only MOSFET parts (onoise.*), while ngspice writes resistor, bipolar and diode
+   parts as onoise_*, so at ss the counted parts were 42 to 48 % of the total at 10 kHz. Every part is
+   now read and the sum must match onoise_spectrum within 1 %. At ss on the landed ring the estimate
+   went from 14.26 to 14.83 ps. The kit's res_xhigh_po has a behavioural body that .noise leaves
+   silent, so the ring uses no such resistor.
+
+Loop filter operating point
+   With no DC path vctrl rests near 0.1 V in the filter's noise deck, and a secant search for the bench
+   resistor's source diverged on the node's strongly nonlinear leakage. A bisection settles vctrl
+   within 0.1 mV of the lock voltage.
 
 Oscillator benches
 ------------------
@@ -409,6 +455,26 @@ Frequency creep in the transistor run
    channel capacitance loaded every node by about 36 fF each and the ring fell from 750 MHz to
    547 MHz, so they were dropped. The loop bench now fits a vctrl offset and an equivalent drift current
    to the cycles before the step and starts the model from that state.
+
+Creep seen by the drift bench
+   On the landed ring the drift bench read 0.200 % at ss and 0.131 % at tt in band 0000, still rising
+   at 2 µs (-0.300 % in the first 100 ns against the last fifth), and 0.0001 % in band 1111, where no
+   plate is off. The off-plate holds remove it.
+
+Continuous tuning runs read fast
+   With the landed bank the model bench's continuous tuning run read 0.1 % fast after a vctrl step,
+   because the off plates drifted about 20 mV over 80 ns, and Kvco/f moved from 0.482 to 0.470 per volt.
+   The off-plate holds remove the drift.
+
+Loop points near lock in a running ring
+   Points near lock that followed other points in one running ring read 0.07 % fast against a run from
+   the hold, and the secant search took four runs instead of two. Those points each start from the
+   hold again.
+
+Phase bench's band choice
+   The phases bench took the period as linear in the code between bands 0000 and 1000, which the
+   scaled bank breaks: it picked band 0100 at tt and its ramp never crossed 750 MHz. It now measures
+   the first band of each quarter of the code and takes the frequency as log-linear within a quarter.
 
 Crossings
 ---------

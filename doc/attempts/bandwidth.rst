@@ -78,3 +78,11 @@ spread of Kvco/f (0.376 at ss, 0.531 at ff, in different bands and at different 
 ff). A pump reference independent of the supply would take the ratio to about 1.44, the limit itself,
 and the ring's Kvco/f spread must shrink as well, or the bias chain's flicker noise must fall, before
 the row can be met. bandwidth_high stays open with its best figures, 2.59 MHz at tt and 2.92 MHz at ff.
+
+On the ring with the scaled band bank
+-------------------------------------
+
+The ring with the scaled band bank and the larger shared references gives 2.08, 1.88 and 2.72 MHz at
+tt, ss and ff (model bench, schematic, Kvco/f 0.41 to 0.50 per volt at lock), so bandwidth_high is now
+met at tt and still missed at ff. The ff/ss ratio is 1.44 against the 1.60 of the landed ring. No
+further attempt was made on the loop gain here; the copied pump of the plan is the fix.

@@ -235,3 +235,57 @@ draw 574 µA instead of 189 µA at tt, about 0.7 mW more.
 
 The vco, model and loop benches, the crossings and the mismatch runs were not run on the changed
 ring.
+
+Every part counted, references at a tenth
+-----------------------------------------
+
+The estimate above kept only MOSFET noise. Read with every part (resistor, bipolar and diode parts
+too, the sum checked against ngspice's total within 1 %), the loop filter's noise through its impedance,
+the impulse run at 200 steps a period and the pump's on-time from the pfd's reset width at the corner
+(340 ps at ss against the 250 ps design value), the same ring gives 14.83 ps at ss (model bench,
+schematic, the ring of 82f1a76). Its bias chain is 13.41 ps, of which the nbias diode M11 (flicker 35 %,
+white 8 %), its mirror M12 (flicker 16 %, white 4 %) and the converter's diode M9 (white 10 %) are
+most.
+
+The shared references were then made at least a tenth of the area they feed, with the whole reference
+branch scaled in width and current: M11 26.2 µm (0.119 of the feet and M12), M12 28.8 µm, M13 86.4 µm
+(0.15 of the heads), M10 216 µm, M9 30 µm, M7 236 µm, and the I0 diode as two 32 µm devices in series,
+with the stage current raised a tenth for the new band bank. The reference currents rose from about
+290 to 580 µA (nbias) and 284 to 640 µA (pbias) at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Landed ring, every part
+     - Changed ring, every part
+   * - bias chain
+     - 13.41 ps
+     - 9.23 ps
+   * - ring flicker
+     - 3.92 ps
+     - 3.32 ps
+   * - pumpref and I0 mirror
+     - 4.14 ps
+     - 2.99 ps
+   * - ring thermal
+     - 1.92 ps
+     - 1.69 ps
+   * - loop filter
+     - 1.39 ps
+     - 1.45 ps
+   * - pump
+     - 1.38 ps
+     - 1.43 ps
+   * - refbuf
+     - 0.04 ps
+     - 0.04 ps
+   * - total
+     - 14.83 ps
+     - 10.59 ps
+
+Both columns are model bench runs at ss_125C_1v71 on the schematic (the second on the changed ring,
+band 0001 at 0.841 V, bandwidth 1.88 MHz). The changed ring meets the 12 ps aim and misses the 10 ps
+stretch row by 0.6 ps. In its bias chain M11 is still the largest part (flicker 30 %), then M9 (white
+20 %), which the wider M9 did not move. A branch scaled three times would reach about 10 ps at about
+1.2 mW more, which was not done.

@@ -69,3 +69,11 @@ The sensitivities point at a cheaper next attempt that leaves the ring alone: th
 inverter (``xip`` and ``xin`` of the outbuf) at four times its gate area. A linear estimate from the
 sensitivities puts the worst of 20 at about 3.1 to 3.2° on attempt 2's ring. It adds gate load to the
 ring nodes, so the tuning moves, and it has not been simulated.
+
+Outcome on the changed ring
+---------------------------
+
+The ring with the scaled band bank and the larger shared references (feet and heads at 1.83 times
+their references instead of 3.33) gives a worst spacing error of 3.48° over the 20 fixed-seed samples at
+tt, none over 4° (phases bench, ``signoff run`` on the working tree of this change, schematic). The row
+is met. The sensitivity study above was not repeated on this ring.
