@@ -454,8 +454,11 @@ requirements and the changed plan.
        corners, and the carry 0111→1000 is a difference of two large sums.
      - medium
      - Not changed. The plates stay square; the main corners carry the kit's high and low MIM corners,
-       which the band rows pass. The crossings with the passives against the transistors were not run.
-     - band_step_low and band_step_high at ss (high capacitance) and ff (low capacitance).
+       which the band rows pass. At the crossings with the passives against the transistors the steps
+       read 3.93 % and 9.24 %, outside 4 to 9 % (vco bench, clean clone of 5d4b299 with the crossings
+       added as corners, schematic), so the case stands: open, in ``doc/failures.rst``.
+     - band_step_low and band_step_high at ss (high capacitance) and ff (low capacitance); the
+       crossings table of the datasheet.
    * - X4
      - The plan's sentence on holding all eight nodes while run is low reads as forcing the plate holds
        on, which would short the plates that are on.

@@ -492,17 +492,28 @@ Filter preset at ss -40 °C 1.71 V
 Phases bench at ss -40 °C 1.71 V
    The bench stopped with no band at 750 MHz at 0.9 V (band 0000 ran at 734.5 MHz on the ring before
    its bias-chain change), where the controller accepts band 0000 from a count of 28 and locks above
-   0.9 V. The bench now takes band 0000 as the search does. On the present ring band 0000 runs at
-   748.5 MHz there, and the bench gives 0.754° and 2.71 % at 0.932 V (``signoff sim``, ss_125C_1v71 at
-   -40 °C, schematic).
+   0.9 V. The bench now takes band 0000 as the search does. On the ring with the scaled band bank band
+   0000 runs at 739.7 MHz there at 0.9 V, and the bench gives 0.085° and 2.67 % at 0.963 V
+   (``signoff sim`` on a clean clone of 5d4b299 with the crossing added as a corner, schematic).
 
 Band cover at ss -40 °C 1.71 V
    The vco bench at ss -40 °C 1.71 V covers 187.0 to 770.0 MHz with two adjacent bands, against the
    780 MHz of band_cover_high, because band 0001 tops out at 770.0 MHz at 1.3 V (band 0000 reaches
    866.5 MHz and 750 MHz at 0.906 V). The ring is at its slowest there, cold and at the low supply.
-   Not mended: a faster top pair of bands needs a smaller fixed capacitance or a larger ring current,
-   which moves every corner's band table and the loop gain (``signoff sim`` of commit 9019cf4,
-   schematic).
+   A faster top pair of bands needed a smaller fixed capacitance or a larger ring current (``signoff
+   sim`` of commit 9019cf4, schematic). The scaled band bank, sized with the ss -40 °C crossing among
+   its conditions, and the stage current raised a tenth mend it: the vco bench covers 208.9 to
+   789.3 MHz there (clean clone of 5d4b299 with the crossing added as a corner, schematic).
+
+Band steps with the passives against the transistors
+   The band steps stay within 4 to 9 % at the three corners and at ss -40 °C and ff 125 °C 1.71 V, but
+   read 3.93 % (0010 to 0011 at 1.3 V) at ss with low resistor and capacitor sections, 125 °C, 1.71 V,
+   and 9.24 % (0100 to 0101 at 0.5 V) at ff with high sections, -40 °C, 1.89 V (vco bench on a clean
+   clone of 5d4b299 with the crossings added as corners, schematic). The likely cause, not probed
+   further: the plates of nine sizes have different perimeter shares, so their ratios to each other
+   and to the ring's own capacitance move with the MIM corner, which at these two crossings runs
+   against the transistors' corner. Cover, lock at 750 MHz and the phases hold at both. Not mended: plates of one unit size in parallel would hold their
+   ratios over the MIM corners, at the cost of a bank redrawn and sized again.
 
 Pump mismatch with low resistors at ss 125 °C
    The pump bench at ss with low resistor and capacitor sections, 125 °C and 1.71 V gives -5.0 % of

@@ -103,7 +103,8 @@ Interface
      - fit of the admittance at vctrl
    * - pfd_reset_s
      - minimum UP and DN pulse
-     - 250 ps, the detector's design value
+     - pfd run: median over 8 cycles of the shorter of UP and DN with ref_clk and fb_clk rising
+       together
    * - window_s
      - lock window sampling delay
      - 1 ns, the detector's design value
@@ -169,14 +170,21 @@ Model bench
 
 The model bench runs at each corner on the schematic, through the shared oscillator level with the
 enabled phase buffers on 50 fF lane loads, the prescaler on tap 0 and the aux divider's first stage on
-tap 4. It uses three ngspice processes:
+tap 4. Its ngspice runs, in order:
 
-#. Every band at 0.9 V, slowest first. In each run the ring is held while the operating point is
-   found and released at once. The first 2 periods after the release (the start) and 10 more are
-   skipped, at least 4 are measured, and a point fails when the two halves of its window differ by
-   more than 0.3 %. A short probe sizes the first run and each run sizes the next.
-#. The band that the search leaves at 750 MHz at 0.5, 0.8, 1.0, 1.1 and 1.3 V, which with the 0.9 V
-   point from the band sweep gives the tuning curve.
+#. The pfd with ref and fb rising together through 50 Ω and the pump's switches as its load; the
+   median over 8 cycles of the shorter of the UP and DN pulses is ``pfd_reset_s``, which also sets
+   the pump's on-time in the noise estimate.
+#. A short probe of the slowest and the fastest band, which only sizes the band sweep.
+#. Every band at 0.9 V, slowest first, as one continuous transient: the ring is held while the
+   operating point is found, released at once, and its band sources step to each next band. The
+   first band skips 2 periods after the release and 10 more, each later band 4 periods after its
+   step, and 6 periods are measured, whose two halves must agree within 0.3 %. The time step holds
+   50 points in the shortest estimated period, and a measured window with fewer fails the run. A band
+   whose span held too few edges runs again on its own, sized from the edges that it made.
+#. The band that the search leaves at 750 MHz at 0.5, 0.8, 1.0, 1.1 and 1.3 V, one continuous run in
+   the same way with 12 periods of settling after each vctrl step, which with the 0.9 V point from the
+   band sweep gives the tuning curve.
 #. At the lock voltage, the pump's UP, DN and idle currents at code 01 as operating points, and the
    admittance at vctrl from 10 kHz to 30 MHz, fitted with R, C1 and C2. With the ring held, the preset
    is checked after DN has pulled vctrl down for 300 ns: vctrl must be within 10 mV of the preset
@@ -225,7 +233,7 @@ Results
 -------
 
 The figures below are from the model bench in the sign-off run of ``.ci/run`` on a clean clone of
-commit 11da60a (schematic block runs).
+commit 5d4b299 (schematic block runs).
 
 .. list-table:: Model bench, schematic
    :header-rows: 1
@@ -235,42 +243,47 @@ commit 11da60a (schematic block runs).
      - ss_125C_1v71
      - ff_n40C_1v89
    * - band at /12, lock voltage
-     - 0011, 0.864 V
-     - 0001, 0.895 V
-     - 1000, 0.960 V
+     - 0101, 0.943 V
+     - 0001, 0.841 V
+     - 1010, 0.964 V
    * - Kvco, Kvco/f at lock
-     - 376 MHz/V, 0.501 /V
-     - 282 MHz/V, 0.376 /V
-     - 398 MHz/V, 0.531 /V
+     - 301 MHz/V, 0.401 /V
+     - 290 MHz/V, 0.386 /V
+     - 371 MHz/V, 0.494 /V
    * - Icp·R
      - 0.356 V
      - 0.338 V
      - 0.374 V
    * - filter R, C1, C2
-     - 17.66 kΩ, 26.02 pF, 1.84 pF
-     - 21.01 kΩ, 29.21 pF, 2.04 pF
-     - 14.84 kΩ, 23.01 pF, 1.65 pF
+     - 17.65 kΩ, 26.02 pF, 1.84 pF
+     - 21.00 kΩ, 29.21 pF, 2.04 pF
+     - 14.83 kΩ, 23.01 pF, 1.64 pF
    * - preset voltage, settled within 10 mV after
      - 0.900 V, 26 ns
      - 0.855 V, 38 ns
      - 0.945 V, 18 ns
+   * - pfd reset width (pfd_reset_s)
+     - 269 ps
+     - 340 ps
+     - 214 ps
    * - bandwidth_mhz, phase_margin_deg (/12)
-     - 2.59, 60.4
-     - 1.83, 60.9
-     - 2.92, 60.5
+     - 2.08, 60.9
+     - 1.88, 60.8
+     - 2.72, 60.5
    * - bandwidth, margin at /8
-     - 2.26 MHz, 60.8°
-     - 1.86 MHz, 60.9°
-     - 3.35 MHz, 60.1°
+     - 2.10 MHz, 60.9°
+     - 1.86 MHz, 60.8°
+     - 3.40 MHz, 60.1°
    * - cold_start_us, relock_us
-     - 4.35, 3.98
-     - 3.95, 3.41
-     - 3.98, 3.39
+     - 3.52, 3.23
+     - 4.46, 4.03
+     - 3.65, 3.21
    * - rj_ps, estimate
      -
-     - 14.30
+     - 10.59
      -
 
-At ss the bias chain gives 13.20 ps of the jitter estimate, ring flicker 3.95 ps, pumpref and the I0
-mirror 3.05 ps, ring thermal noise 1.93 ps, the pump 1.21 ps and refbuf 0.04 ps. The bandwidth misses
-2.5 MHz at tt and ff (``doc/attempts/bandwidth.rst``).
+At ss the bias chain gives 9.23 ps of the jitter estimate, ring flicker 3.32 ps, pumpref and the I0
+mirror 2.99 ps, ring thermal noise 1.69 ps, the loop filter 1.45 ps, the pump 1.43 ps and refbuf
+0.04 ps, with every device and resistor counted. The bandwidth misses 2.5 MHz at ff
+(``doc/attempts/bandwidth.rst``).

@@ -83,6 +83,7 @@ On the ring with the scaled band bank
 -------------------------------------
 
 The ring with the scaled band bank and the larger shared references gives 2.08, 1.88 and 2.72 MHz at
-tt, ss and ff (model bench, schematic, Kvco/f 0.41 to 0.50 per volt at lock), so bandwidth_high is now
+tt, ss and ff (model bench in the sign-off run that ``.ci/run`` made on a clean clone of 5d4b299,
+schematic, Kvco/f 0.401, 0.386 and 0.494 per volt at lock), so bandwidth_high is now
 met at tt and still missed at ff. The ff/ss ratio is 1.44 against the 1.60 of the landed ring. No
 further attempt was made on the loop gain here; the copied pump of the plan is the fix.

@@ -32,6 +32,14 @@ only be seen in the time points.
        the lock voltage by up to about 10 mV; device bypass, which cut a fifth, gave false operating
        points and is not used anywhere
      - not adopted in the other benches
+   * - 4
+     - The loop bench's ring characterisation as running-ring runs, its band and vctrl sources stepped
+       within one transient instead of one released ring a point, and KLU against ngspice's default
+       sparse solver on the ring decks, each tried on one bench at one corner while the ring was
+       changed
+     - no saving that could be seen: the running rings cost about what the separate runs did, and
+       the two solvers ran the ring decks equally fast. The outputs bench went back to the default solver, because KLU's
+       operating point failed there at ss
 
 The sign-off run of 11da60a, which adds the loop bench's operating-point hold, took 17,760 CPU
 seconds and 78.6 minutes on a less busy machine, with the spec check at about 13,900 s and the
@@ -46,3 +54,12 @@ phases bench 20 mismatch samples at tt. The planted faults rerun the model bench
 bench at every corner. A CI within 10,000 CPU seconds needs fewer transistors in the ring runs or
 fewer runs, which the rules of the benches do not allow, or a faster simulator, which is not on this
 machine.
+
+The sign-off run of ``.ci/run`` on a clean clone of 5d4b299 took 14,785 CPU seconds and 58.7
+minutes. It adds the drift bench, which runs bands 1111 and 0000 for 2 µs each at 50 time points a
+period at every corner (4,854 s in all), and every ring run at 50 time points a period or more, on a
+ring cell of 264 MOSFETs instead of 113. Without the drift bench it would have taken about 9,930 s,
+against 10,088 s in a clean-clone run of 82f1a76 before these changes. The drift bench's 2 µs at
+every corner and the 50 time points a period are what the bench's rules ask for. The drift deck is
+the vco bench's, with the eight loaded phase buffers and the first divider stages on the taps; a
+deck with fewer of them would cost less, and has not been tried.

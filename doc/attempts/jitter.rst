@@ -285,7 +285,8 @@ with the stage current raised a tenth for the new band bank. The reference curre
      - 10.59 ps
 
 Both columns are model bench runs at ss_125C_1v71 on the schematic (the second on the changed ring,
-band 0001 at 0.841 V, bandwidth 1.88 MHz). The changed ring meets the 12 ps aim and misses the 10 ps
+band 0001 at 0.841 V, bandwidth 1.88 MHz); the sign-off run that ``.ci/run`` made on a clean clone
+of 5d4b299 printed the same 10.591 ps and the same parts. The changed ring meets the 12 ps aim and misses the 10 ps
 stretch row by 0.6 ps. In its bias chain M11 is still the largest part (flicker 30 %), then M9 (white
 20 %), which the wider M9 did not move. A branch scaled three times would reach about 10 ps at about
 1.2 mW more, which was not done.

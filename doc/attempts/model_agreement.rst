@@ -41,3 +41,15 @@ loop sees such a creep as a frequency ramp, and the model sees the same ramp fro
 filter, so attempt 3 gives the model an offset and a drift current. On the errors of the run that gave
 21.3 %, the fit gave +2.29 mV and 36 nA out of the filter at ss and 15.0 %, and a fit of the offset
 alone gave 19.8 % at ss and 5.3 % at tt (design-aid script on that run's printed errors).
+
+With the band bank's off plates held (drift bench 0.0001 to 0.0040 % over 2 µs), the split runs of
+the sign-off run of 5d4b299 fit 108.4, 134.1 and 110.5 nA out of the filter at tt, ss and ff, 0.44 to
+0.84 % of the pump current, and give 6.9, 7.1 and 7.7 %. The whole run from the preset (``make loop``
+on a clean clone of 5d4b299, schematic) fits -41.5 mV and 1,249 nA into the filter and gives 4.9 %.
+That drift is not a creep: the fit starts the model in lock with vctrl moved, and takes both runs from
+their first cycle, while the whole run's first cycle carries 1,001 ps of phase error that falls to
+20.6 ps before the step. The model can only follow that 0.98 ns walk as a static error, which needs
+0.98 ns / 16 ns of the 20.18 µA pump, 1.24 µA. The model run from that run's saved parameters
+(``step_from_state``, band 0101, 130 cycles) ends 5 ps from its first cycle with the fitted offset
+alone and -980 ps with the fitted drift too, the transistor run's -980 ps. A start state that carries the first cycle's phase is
+not built yet.

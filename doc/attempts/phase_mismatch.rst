@@ -75,5 +75,5 @@ Outcome on the changed ring
 
 The ring with the scaled band bank and the larger shared references (feet and heads at 1.83 times
 their references instead of 3.33) gives a worst spacing error of 3.48° over the 20 fixed-seed samples at
-tt, none over 4° (phases bench, ``signoff run`` on the working tree of this change, schematic). The row
-is met. The sensitivity study above was not repeated on this ring.
+tt, none over 4° (phases bench, ``signoff run`` on the working tree of this change, schematic), and the
+sign-off run that ``.ci/run`` made on a clean clone of 5d4b299 printed the same 3.480°. The row is met. The sensitivity study above was not repeated on this ring.

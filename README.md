@@ -31,37 +31,42 @@ from the same reference through a 10 kHz low-pass, so Kvco/f at lock stays near 
 Figures are schematic, with the kit's junction areas and estimated wire loads; model rows use the
 sampled loop model with parameters from block runs at the same corner. No block is drawn yet, so no
 figure is extracted. Every figure is from the sign-off run of `.ci/run` on a clean clone of commit
-11da60a (`doc/datasheet.rst` gives the runs). `signoff/pending` lists the rows that are not met.
+5d4b299 (`doc/datasheet.rst` gives the runs). `signoff/pending` lists the rows that are not met.
 
 | Row | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run |
 |---|---|---|---|---|---|
-| band_cover_low | at most 480 MHz | 294.4 | 228.8 | 409.2 | vco bench, schematic |
-| band_cover_high | at least 780 MHz | 1055.5 | 837.4 | 1412.1 | vco bench, schematic |
-| ring_start | at most 200 ns | 4.1 | 4.9 | 3.4 | vco bench, schematic |
+| band_cover_low | at most 480 MHz | 315.5 | 247.3 | 435.5 | vco bench, schematic |
+| band_cover_high | at least 780 MHz | 1070.7 | 848.0 | 1441.2 | vco bench, schematic |
+| band_step_low, band_step_high (project) | 4 to 9 % | 5.30 to 8.36 | 5.42 to 8.78 | 4.54 to 8.44 | vco bench, schematic |
+| band_drift (project) | at most 0.1 % | 0.0001 | 0.0001 | 0.0040 | drift bench, schematic |
+| ring_start | at most 200 ns | 3.9 | 4.6 | 3.3 | vco bench, schematic |
 | bias_start | at most 500 ns | 0.0 | 0.0 | 0.0 | bias bench, schematic |
 | divider_top | at least 1.1 | 2.42 or more | 2.42 or more | 2.42 or more | divider bench, schematic |
 | divider_bottom | at most 350 MHz | 105 or less | 105 or less | 105 or less | divider bench, schematic |
-| phase_spacing | at most 4° | 0.29 | 0.31 | 0.29 | phases bench, schematic |
-| phase_spacing_mismatch | at most 4° | 4.07 (unmet, 2 of 20) | | | phases bench, 20 seeds, schematic |
+| phase_spacing | at most 4° | 0.07 | 0.08 | 0.11 | phases bench, schematic |
+| phase_spacing_mismatch | at most 4° | 3.48 (worst of 20) | | | phases bench, 20 seeds, schematic |
 | enable_runts, enable_toggles | 0, at least 32 | 0, 32 | 0, 32 | 0, 32 | outputs bench, schematic |
-| bandwidth | 1.5 to 2.5 MHz | 2.59 (unmet) | 1.83 | 2.92 (unmet) | model bench, model |
-| phase_margin | at least 50° | 60.4 | 60.9 | 60.5 | model bench, model |
-| cold_start | at most 10 µs | 4.35 | 3.95 | 3.98 | model bench, RTL against the model |
-| relock | at most 6 µs | 3.98 | 3.41 | 3.39 | model bench, RTL against the model |
-| jitter (estimate) | at most 15 ps at ss | | 14.30 | | model bench, estimate |
-| lock_typical, lock | at least 32 cycles | 97 | 132 | 98 | loop bench, settling run, schematic |
-| static_phase_error | at most 120 ps | 2.4 | 3.8 | 1.3 | loop bench, settling run, schematic |
+| bandwidth | 1.5 to 2.5 MHz | 2.08 | 1.88 | 2.72 (unmet) | model bench, model |
+| phase_margin | at least 50° | 60.9 | 60.8 | 60.5 | model bench, model |
+| cold_start | at most 10 µs | 3.52 | 4.46 | 3.65 | model bench, RTL against the model |
+| relock | at most 6 µs | 3.23 | 4.03 | 3.21 | model bench, RTL against the model |
+| jitter (estimate) | at most 15 ps at ss (stretch 10) | | 10.59 | | model bench, estimate, every device and resistor |
+| lock_typical, lock | at least 32 cycles | 101 | 131 | 130 | loop bench, settling run, schematic |
+| static_phase_error | at most 120 ps | 1.7 | 2.2 | 0.7 | loop bench, settling run, schematic |
 | loop_runts | 0 | 0 | 0 | 0 | loop bench, transistor run, schematic |
-| power | at most 12 mW at tt | 8.11 | | | loop bench, transistor run, schematic |
-| model_agreement | at most 20 % | 11.1 | 13.3 | 11.4 | loop bench, transistor run and model |
+| power | at most 12 mW at tt | 9.65 | | | loop bench, transistor run, schematic |
+| model_agreement | at most 20 % | 6.9 | 7.1 | 7.7 | loop bench, transistor run and model |
 | logic_failures, logic_cases, logic_reset_unknowns | 0, at least 8, 0 | 0, 17, 0 | | | logic bench, RTL in Icarus |
 
-What sets the design apart is a loop gain held by ratios of like resistors and a ring whose shared bias
-is built against flicker noise: its long-channel references brought the jitter estimate at the slow
-corner from 58.0 ps to 14.3 ps. That change raised the ring's gain, so the bandwidth now misses 2.5 MHz
-at tt and ff. The whole CI takes about 1.8 times its 10,000 CPU-second budget (17,760 s in the last
-clean-clone run). The controller's OpenROAD flow, the reference spur and the divider's layout are not
-built yet.
+What sets the design apart is a loop gain held by ratios of like resistors and a ring built against
+the noise and the creep that a shared bias and a switched band bank bring. Its shared bias references
+are each at least a tenth of the area they feed, which with every device and resistor counted brought
+the jitter estimate at the slow corner from 14.8 ps to 10.6 ps, and every off band plate is held at
+its node's level, so the ring holds its frequency within 0.004 % over 2 µs at a held control. The
+bandwidth still misses 2.5 MHz at ff, because Kvco/f and Icp·R still spread over the corners. The
+whole CI took 14,785 CPU seconds in its last clean-clone run against its 10,000 budget, 4,854 of them
+in the drift bench. The controller's OpenROAD flow, the
+reference spur and the divider's layout are not built yet.
 
 ## Set-up and use
 
@@ -69,8 +74,9 @@ The project needs the tools of this machine image on the PATH: ngspice, xschem, 
 vvp), and `signoff`, the project's sign-off command. Two commands do all the set-up on a fresh machine.
 The first runs the main job, the whole closed loop on transistors from the preset at the typical corner.
 It prints a line at each stage and a progress line every minute, ends with the lock figures, writes
-`doc/plots/lock_tt.png`, and exits 0 whenever the loop locks (about 60 minutes and 3,500 s of ngspice
-CPU; 75 locked cycles, 6.8 ps of static error and 8.10 mW in its last run, schematic):
+`doc/plots/lock_tt.png`, and exits 0 whenever the loop locks (about 36 minutes and 2,100 s of ngspice
+CPU; 79 locked cycles, 20.6 ps of static error, 9.65 mW and 4.9 % against the model in its last
+run, on a clean clone of 5d4b299, schematic):
 
     make loop
 
@@ -96,7 +102,7 @@ header to `build/corners/`, where the design-aid decks of `benches/dev/` find it
 | `cells/` | leaf cells, xschem schematics of kit devices, netlisted by `make netlists` |
 | `spice/` | hand-written levels above the leaves (`ring_taps`, `auxdiv`, `empex_core`) |
 | `rtl/` | the controller `empex_ctrl` in SystemVerilog, one block a file |
-| `benches/` | sign-off benches (`vco`, `bias`, `pump`, `divider`, `phases`, `outputs`, `model`, `loop`, `logic`) and design-aid decks in `benches/dev/` |
+| `benches/` | sign-off benches (`vco`, whose `--drift` run is the `drift` bench, `bias`, `pump`, `divider`, `phases`, `outputs`, `model`, `loop`, `logic`) and design-aid decks in `benches/dev/` |
 | `empex/` | measurement code, the shared bench runner, the sampled loop model and the noise estimate |
 | `tests/` | pytest tests, the cocotb bench and reset test of the logic (`tests/logic/`), test inputs written here (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
