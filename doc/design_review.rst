@@ -275,8 +275,8 @@ Review of the changed plan
 Review of the controller, the loop model and the three corners
 --------------------------------------------------------------
 
-The landed design with its controller, loop model and sign-off benches at three corners was reviewed
-by reading its code and its runs. Rows marked open stand in ``signoff/pending`` or come with a part
+The findings below are on the landed design with its controller, loop model and sign-off benches at
+three corners, each with the test or run that covers it. Rows marked open stand in ``signoff/pending`` or come with a part
 that is not built yet.
 
 .. list-table::
