@@ -311,11 +311,12 @@ class RingLevel:
                 rising = measure.edges(time, tap, vdd / 2)
             except measure.MeasureError as error:
                 raise BenchError(f"{name}: {error}") from None
+            members = [points[item] for item in group]
             for number, (index, (_, changed, stop)) in enumerate(zip(group, segments)):
                 band, voltage, _, _, (_, counted, tolerance) = points[index]
 
                 # settle and count by the ring's own edges
-                skipped = self.skipped([points[item] for item in group], number)
+                skipped = self.skipped(members, number)
                 inside = rising[(rising > changed) & (rising <= stop)]
                 if inside.size < skipped + counted + 1:
                     if inside.size < 3:

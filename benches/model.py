@@ -252,7 +252,7 @@ def read_spans(time, tap, level, spans, settle):
                                                      tolerance=MISMATCH)
         except measure.MeasureError as error:
             raise measure.MeasureError(f"span {index}: {error}") from None
-        points = np.count_nonzero((time >= window[0]) & (time <= window[-1])) / MEASURED_PERIODS
+        points = measure.points_per_period(time, window)
         results.append((frequency, float(points)))
     return results
 
