@@ -41,7 +41,8 @@ MISMATCH = 3e-3
 CONTROL_EDGE = 0.5e-9
 
 # the probe sizes the band sweep from the slowest and fastest bands, whose periods are taken as
-# linear in the code between them, because the code counts switched capacitance
+# linear in the code between them; the scaled bank's steps are near-geometric, so this errs long
+# and a span holds more periods than it needs
 SLOWEST_GUESS_HZ = 300e6
 PROBE_BANDS = (15, 0)
 PROBE_PERIODS = 8
