@@ -15,7 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from empex import measure  # noqa: E402
-from empex.bench import FEWEST_STEPS, Bench, BenchError, nodeset_lines, oscillator_lines, tap_loads  # noqa: E402
+from empex.bench import (FEWEST_STEPS, STAGE_FEET, STAGE_HEADS, Bench, BenchError,  # noqa: E402
+                         nodeset_lines, oscillator_lines, tap_loads)
 from empex.model import ModelError, Parameters, fit_start_state, step_from_state  # noqa: E402
 
 REFERENCE_HZ = 62.5e6
@@ -82,11 +83,11 @@ WHOLE_TIME_CONSTANTS = 4.5
 WINDOW_S = 1e-9
 AUX_DIVIDE = 16
 
-# the ring is behavioural in the settling run, so its bias inputs are loaded by copies of the
-# ring's own input devices; a new ring input must be added here
-RING_INPUTS = {"ib_ring": "xring_ib_ring ib_ring ib_ring vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1",
-               "i0": "xring_i0 i0 i0 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=1"}
-RING_OTHER_PORTS = {"vctrl", "run", "preset", "out_en", "out_rstn", "vdd", "vss"}
+# the ring's stages are behavioural in the settling run, while its bias chain, which sets the pump
+# unit, stays on transistors; the stages' feet and heads load nbias and pbias as gates
+RING_INPUTS = {"nbias": f"xring_feet vss nbias vss vss {STAGE_FEET}",
+               "pbias": f"xring_heads vdd pbias vdd vdd {STAGE_HEADS}"}
+RING_OTHER_PORTS = {"run", "out_en", "out_rstn", "vdd", "vss"}
 
 CORE_PORTS = ("ref_in resetn band3 band2 band1 band0 mode pump_c1 pump_c0 pump_en preset div_rstn "
               "out_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ref_clk fb_clk aux_clk win_up win_dn "
@@ -96,7 +97,7 @@ WHOLE_CORNER = "tt_027C_1v80"
 # the ring's I0 low-pass node (4.1 Mohm, 6.5 pF, about 13 us), which the transient operating point
 # that ff needs leaves unsettled; runs with preset low hold it at the mirror gate's DC level through
 # the operating point
-I0_LOWPASS = "xringtaps.xring.i0f"
+I0_LOWPASS = "xringbias.i0f"
 I0_MATCH_V = 1e-3
 
 
@@ -625,7 +626,7 @@ def without_ring(lines):
     if unknown:
         raise BenchError("the ring level has inputs with no stand-in in the settling run: "
                          + " ".join(unknown))
-    return "\n".join(kept + ["* the ring's own bias input devices, as the load of its bias lines"] + loads)
+    return "\n".join(kept + ["* the stages' gates, as the load of the ring's bias lines"] + loads)
 
 
 def settling_deck(bench, ring, element, cycles):
@@ -641,7 +642,7 @@ def settling_deck(bench, ring, element, cycles):
     static = {"pump_c1": 0, "pump_c0": 1}
     waves = {"pump_en": step_wave(vdd, release), "preset": step_wave(vdd, release, falling=True)}
     lines = [f"empex settling run at /12 in band {ring['band']:04b}, behavioural ring and dividers, "
-             "refbuf, pfd, pump, pumpref, filter and bias on transistors (schematic)",
+             "refbuf, pfd, pump, pumpref, filter, bias and the ring's bias chain on transistors (schematic)",
              bench.includes(),
              f"vdd_ip vdd 0 {vdd}", f"vdd_logic vlogic 0 {vdd}", "vground vss 0 0"]
     lines += logic_drives(vdd, static, waves)

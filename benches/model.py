@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from empex import measure, model  # noqa: E402
-from empex.bench import Bench, BenchError, oscillator_lines, tap_loads  # noqa: E402
+from empex.bench import Bench, BenchError, oscillator_lines, pump_neighbours, tap_loads  # noqa: E402
 
 REFERENCE_HZ = 62.5e6
 BANDS = range(16)
@@ -305,17 +305,11 @@ def pfd_deck(bench):
              f"vref ref_source 0 {clock}", f"vfb fb_source 0 {clock}",
              "rref ref_source ref_clk 50", "rfb fb_source fb_clk 50",
              "xpfd ref_clk fb_clk pump_en up upb dn dnb win_up win_dn vdd vss pfd", "",
-             "* the pump as the detector's load, with its bias; copies of the ring's input diodes",
-             "* take ib_ring and i0",
-             "xbias ib_ring ib_pref ib_pump ib_filt bias_ok vdd vss bias",
-             "xpumpref ib_pref iref i0 vdd vss pumpref",
-             "xpump up upb dn dnb pump_en pump_c1 pump_c0 iref ib_pump vctrl vdd vss pump",
-             "xfilter vctrl preset ib_filt vdd vss filter",
-             "xringbias ib_ring ib_ring vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1",
-             "xringi0 i0 i0 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=1"]
+             "* the pump as the detector's load, with its bias chain",
+             "xpump up upb dn dnb pump_en pump_c1 pump_c0 icp ib_pump vctrl vdd vss pump",
+             pump_neighbours()]
     lines += [f"cw_{net} {net} vss 2f" for net in ("ref_clk", "fb_clk", "up", "upb", "dn", "dnb",
-                                                    "win_up", "win_dn", "ib_ring", "ib_pref",
-                                                    "ib_pump", "ib_filt", "iref", "i0", "bias_ok")]
+                                                    "win_up", "win_dn")]
     lines += ["", "* breakpoints from each edge through its pulses",
               f"vfine fine 0 pwl({' '.join(fine)})", "rfine fine 0 1meg", ""]
     lines += [bench.control(f"tran {PFD_FINE_STEP:g} {stop:.6g} 0 {PFD_MAX_STEP:g}",

@@ -5,10 +5,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from empex.bench import Bench, BenchError, fail  # noqa: E402
-
-# kept apart because pumpref's port list is changing
-PUMPREF = "xpumpref ib_pref iref i0 vdd vss pumpref"
+from empex.bench import Bench, BenchError, fail, pump_neighbours  # noqa: E402
 
 CONTROLS = (0.5, 0.9, 1.3)
 REFERENCE_HZ = 62.5e6
@@ -29,6 +26,7 @@ FINE_AFTER = 2e-9
 MAX_STEP = 500e-12
 SETTLED_FC = 0.05
 PUMP_CODE = (0, 1)
+OFF_FRACTION = 0.01
 
 
 def label(control):
@@ -42,16 +40,7 @@ def supplies(vdd):
 
 
 def neighbours():
-    # copies of the ring's input diodes take ib_ring and i0, since the ring is not simulated here
-    return ["* bias, pump reference and filter",
-            "xbias ib_ring ib_pref ib_pump ib_filt bias_ok vdd vss bias",
-            PUMPREF,
-            "xfilter vctrl preset ib_filt vdd vss filter",
-            "xringbias ib_ring ib_ring vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1",
-            "xringi0 i0 i0 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=1",
-            "cw_ib_ring ib_ring vss 2f", "cw_ib_pref ib_pref vss 2f", "cw_ib_pump ib_pump vss 2f",
-            "cw_ib_filt ib_filt vss 2f", "cw_iref iref vss 2f", "cw_i0 i0 vss 2f",
-            "cw_bias_ok bias_ok vss 2f", "cw_vctrl vctrl vss 10f"]
+    return [pump_neighbours(), "cw_vctrl vctrl vss 10f"]
 
 
 def fine_windows(period):
@@ -77,7 +66,7 @@ def charge_deck(bench):
         "xrefbuf ref_in ref_clk vdd vss refbuf", "xfbbuf fb_in fb_clk vdd vss refbuf", "",
         "* detector and pump, the pfd held in reset by the pump enable",
         "xpfd ref_clk fb_clk en up upb dn dnb win_up win_dn vdd vss pfd",
-        "xpump up upb dn dnb en c1 c0 iref ib_pump vctrl vdd vss pump", ""] + neighbours()
+        "xpump up upb dn dnb en c1 c0 icp ib_pump vctrl vdd vss pump", ""] + neighbours()
     lines += [f"cw_{net} {net} vss 2f" for net in
               ("ref_clk", "fb_clk", "up", "upb", "dn", "dnb", "win_up", "win_dn")]
     lines += ["", "* breakpoints over the edges", f"vfine fine 0 {fine_windows(period)}"]
@@ -108,15 +97,17 @@ def current_deck(bench):
                   f"xi_{net}4 {net} {net}x vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1",
                   f"xi_{net}5 {net}b {net} vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1",
                   f"xi_{net}6 {net}b {net} vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1"]
-    lines += ["xpump up upb dn dnb en c1 c0 iref ib_pump vctrl vdd vss pump", ""] + neighbours()
+    lines += ["xpump up upb dn dnb en c1 c0 icp ib_pump vctrl vdd vss pump", ""] + neighbours()
     values = " ".join(f"{control}" for control in CONTROLS)
     sweep = f"dc vhold {CONTROLS[0]} {CONTROLS[-1]} {CONTROLS[1] - CONTROLS[0]}"
     lines += ["", ".control", "set num_threads=1", "echo > currents.txt",
               f"alter vup dc={bench.vdd}", sweep, "let iup = i(vhold)",
               "alter vup dc=0", f"alter vdn dc={bench.vdd}", sweep,
               "let idn = -i(vhold)",
+              f"alter vup dc={bench.vdd}", "alter ven dc=0", sweep, "let ioff = i(vhold)",
               f"echo volts {values} >> currents.txt",
-              "echo up $&dc1.iup >> currents.txt", "echo dn $&idn >> currents.txt",
+              "echo up $&dc1.iup >> currents.txt", "echo dn $&dc2.idn >> currents.txt",
+              "echo off $&ioff >> currents.txt",
               "quit", ".endc", ".end"]
     return "\n".join(lines)
 
@@ -142,11 +133,11 @@ def read_currents(path):
         fields = line.split()
         if fields:
             rows[fields[0]] = [float(value) for value in fields[1:]]
-    if sorted(rows) != ["dn", "up", "volts"] or any(len(row) != len(CONTROLS) for row in rows.values()):
-        raise BenchError(f"{path.name}: expected volts, up and dn rows of {len(CONTROLS)} values")
+    if sorted(rows) != ["dn", "off", "up", "volts"] or any(len(row) != len(CONTROLS) for row in rows.values()):
+        raise BenchError(f"{path.name}: expected volts, up, dn and off rows of {len(CONTROLS)} values")
     if [round(value, 3) for value in rows["volts"]] != list(CONTROLS):
         raise BenchError(f"{path.name}: swept {rows['volts']}, expected {CONTROLS}")
-    return rows["up"], rows["dn"]
+    return rows["up"], rows["dn"], rows["off"]
 
 
 def main():
@@ -155,7 +146,7 @@ def main():
         bench.run("pump_charge", charge_deck(bench))
         charges = read_charges(bench.folder / "charge.txt")
         bench.run("pump_currents", current_deck(bench))
-        up, dn = read_currents(bench.folder / "currents.txt")
+        up, dn, off = read_currents(bench.folder / "currents.txt")
     except (BenchError, OSError, ValueError) as error:
         fail("pump", error)
 
@@ -169,6 +160,10 @@ def main():
     for control, current_up, current_dn in zip(CONTROLS, up, dn):
         if current_up <= 0 or current_dn <= 0:
             fail("pump", f"no pump current at {control} V (UP {current_up:.3g} A, DN {current_dn:.3g} A)")
+    # loss of reference clears pump_en, which must leave vctrl with no more than leakage
+    worst_off = max(off, key=abs)
+    if abs(worst_off) > OFF_FRACTION * min(up + dn):
+        fail("pump", f"{worst_off * 1e9:.1f} nA into vctrl with pump_en low and UP and DN driven")
     mismatch = [200 * (current_up - current_dn) / (current_up + current_dn)
                 for current_up, current_dn in zip(up, dn)]
     figures["mismatch_pct"] = max(mismatch, key=abs)
@@ -176,6 +171,8 @@ def main():
     for control, current_up, current_dn, part in zip(CONTROLS, up, dn, mismatch):
         print(f"# vctrl {control} V: UP {current_up * 1e6:.3f} uA, DN {current_dn * 1e6:.3f} uA, "
               f"mismatch {part:+.2f} %")
+    print(f"# pump_en low with UP and DN driven: at most {abs(worst_off) * 1e9:.3f} nA into vctrl "
+          f"over {CONTROLS[0]} to {CONTROLS[-1]} V")
     print(f"# cpu {bench.cpu_total():.1f} s, corner {bench.corner}, schematic")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")

@@ -86,12 +86,12 @@ C {devices/lab_pin.sym} 440 400 0 0 {name=l53 lab=nc1}
 C {devices/lab_pin.sym} 480 370 0 1 {name=l54 lab=ac1}
 C {devices/lab_pin.sym} 480 400 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 480 430 0 1 {name=l56 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 720 400 0 0 {name=M15 W=64 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 720 400 0 0 {name=M15 W=64 L=4 nf=1 mult=13 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 700 400 0 0 {name=l57 lab=iref}
 C {devices/lab_pin.sym} 740 370 0 1 {name=l58 lab=vdd}
 C {devices/lab_pin.sym} 740 400 0 1 {name=l59 lab=vdd}
 C {devices/lab_pin.sym} 740 430 0 1 {name=l60 lab=iref}
-T {unit, long and wide for matching up to 1.3 V at 1.71 V} 760 380 0 0 0.2 0.2 {}
+T {thirteen units, so a unit carries a thirteenth of the ring bias copy, for about 1.9 MHz at tt} 760 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 980 400 0 0 {name=M16 W=64 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 960 400 0 0 {name=l61 lab=iref}
 C {devices/lab_pin.sym} 1000 370 0 1 {name=l62 lab=vdd}
@@ -165,13 +165,13 @@ C {devices/lab_pin.sym} 1220 800 0 0 {name=l113 lab=ac1}
 C {devices/lab_pin.sym} 1260 770 0 1 {name=l114 lab=ns}
 C {devices/lab_pin.sym} 1260 800 0 1 {name=l115 lab=vss}
 C {devices/lab_pin.sym} 1260 830 0 1 {name=l116 lab=sd2}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 800 0 0 {name=M30 W=0.65 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 800 0 0 {name=M30 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 800 0 0 {name=l117 lab=upb}
 C {devices/lab_pin.sym} 1520 770 0 1 {name=l118 lab=ps}
 C {devices/lab_pin.sym} 1520 800 0 1 {name=l119 lab=vdd}
 C {devices/lab_pin.sym} 1520 830 0 1 {name=l120 lab=vctrl}
-T {narrow, so UP does not lead the DN switch near 1.3 V} 1540 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1000 0 0 {name=M31 W=0.65 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {1 um for the copied unit at 1.3 V and 1.71 V, still narrow so UP does not lead DN} 1540 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1000 0 0 {name=M31 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 1000 0 0 {name=l121 lab=up}
 C {devices/lab_pin.sym} 220 970 0 1 {name=l122 lab=ps}
 C {devices/lab_pin.sym} 220 1000 0 1 {name=l123 lab=vdd}

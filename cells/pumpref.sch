@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=ib_pref}
-C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=iref}
 C {devices/iopin.sym} -400 80 0 0 {name=p3 lab=i0}
 C {devices/iopin.sym} -400 120 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=vss}
@@ -43,10 +42,10 @@ C {devices/lab_pin.sym} 480 600 0 1 {name=l65 lab=vss}
 C {devices/lab_pin.sym} 480 630 0 1 {name=l66 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 720 600 0 0 {name=M7 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 700 600 0 0 {name=l67 lab=gate}
-C {devices/lab_pin.sym} 740 570 0 1 {name=l68 lab=iref}
+C {devices/lab_pin.sym} 740 570 0 1 {name=l68 lab=vdd}
 C {devices/lab_pin.sym} 740 600 0 1 {name=l69 lab=vss}
 C {devices/lab_pin.sym} 740 630 0 1 {name=l70 lab=vr}
-T {output, headroom at 1.71 V} 760 580 0 0 0.2 0.2 {}
+T {regulating device, drain to vdd since the pump copies the ring's bias} 760 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 980 600 0 0 {name=C1 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 980 570 0 1 {name=l71 lab=gate}
 C {devices/lab_pin.sym} 980 630 0 1 {name=l72 lab=vss}
@@ -83,7 +82,7 @@ C {sky130_fd_pr/res_high_po.sym} 1110 1000 0 0 {name=R8 W=0.35 L=75 model=res_hi
 C {devices/lab_pin.sym} 1110 970 0 0 {name=li22 lab=vset}
 C {devices/lab_pin.sym} 1110 1030 0 0 {name=li23 lab=vss}
 C {devices/lab_pin.sym} 1090 1000 0 0 {name=li24 lab=vss}
-T {eighth of vdd, headroom for iref at 1.71 V} 240 950 0 0 0.2 0.2 {}
+T {eighth of vdd, headroom for the i0 copy at 1.71 V} 240 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 1200 0 0 {name=R9 W=1 L=12.4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 1170 0 0 {name=li25 lab=vr}
 C {devices/lab_pin.sym} 200 1230 0 0 {name=li26 lab=vr1}

@@ -176,18 +176,49 @@ def oscillator_lines(run="run", preset="preset", out_en="out_en", out_rstn="out_
     return "\n".join([
         "* bias, pump reference, pump and filter",
         "xbias ib_ring ib_pref ib_pump ib_filt bias_ok vdd vss bias",
-        "xpumpref ib_pref iref i0 vdd vss pumpref",
-        f"xpump up upb dn dnb {pump_en} {pump_code[0]} {pump_code[1]} iref ib_pump {vctrl} vdd vss pump",
+        "xpumpref ib_pref i0 vdd vss pumpref",
+        f"xpump up upb dn dnb {pump_en} {pump_code[0]} {pump_code[1]} icp ib_pump {vctrl} vdd vss pump",
         f"xfilter {vctrl} {preset} ib_filt vdd vss filter",
         "",
+        "* ring bias and the pump unit",
+        f"xringbias {vctrl} ib_ring i0 {preset} icp nbias pbias {ring_supply} vss ringbias",
+        "",
         "* ring with taps and loaded buffers",
-        f"xringtaps {vctrl} ib_ring i0 {preset} {run} {band} {out_en} {out_rstn} tap0 tap4",
+        f"xringtaps nbias pbias {run} {band} {out_en} {out_rstn} tap0 tap4",
         f"+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 {ring_supply} vss ring_taps",
         "",
         "* estimated wire loads of the bias lines",
         "cw_ib_ring ib_ring vss 2f", "cw_ib_pref ib_pref vss 2f", "cw_ib_pump ib_pump vss 2f",
-        "cw_ib_filt ib_filt vss 2f", "cw_iref iref vss 2f", "cw_i0 i0 vss 2f",
+        "cw_ib_filt ib_filt vss 2f", "cw_icp icp vss 2f", "cw_i0 i0 vss 2f",
+        "cw_nbias nbias vss 2f", "cw_pbias pbias vss 2f",
         f"cw_{vctrl} {vctrl} vss 10f",
+    ])
+
+
+# the four stages' feet and heads, as gate loads where the stages are not simulated
+STAGE_FEET = "sky130_fd_pr__nfet_01v8 L=1.2 W=192 nf=1"
+STAGE_HEADS = "sky130_fd_pr__pfet_01v8 L=0.3 W=576 nf=1"
+
+
+def pump_neighbours(vctrl="vctrl", preset="preset"):
+    """Bias, pump reference, the ring's bias chain and the filter, for decks that hold the pump but
+    not the ring. The pump unit is a copy of the ring's bias current, so the chain stays on
+    transistors; the stages' feet and heads stand in as the gate loads of nbias and pbias."""
+    return "\n".join([
+        "* bias, pump reference, ring bias and filter",
+        "xbias ib_ring ib_pref ib_pump ib_filt bias_ok vdd vss bias",
+        "xpumpref ib_pref i0 vdd vss pumpref",
+        f"xringbias {vctrl} ib_ring i0 {preset} icp nbias pbias vdd vss ringbias",
+        f"xfilter {vctrl} {preset} ib_filt vdd vss filter",
+        "",
+        "* gates of the four stages' feet and heads",
+        f"xfeet vss nbias vss vss {STAGE_FEET}",
+        f"xheads vdd pbias vdd vdd {STAGE_HEADS}",
+        "",
+        "* estimated wire loads of the bias lines",
+        "cw_ib_ring ib_ring vss 2f", "cw_ib_pref ib_pref vss 2f", "cw_ib_pump ib_pump vss 2f",
+        "cw_ib_filt ib_filt vss 2f", "cw_icp icp vss 2f", "cw_i0 i0 vss 2f",
+        "cw_nbias nbias vss 2f", "cw_pbias pbias vss 2f", "cw_bias_ok bias_ok vss 2f",
     ])
 
 

@@ -292,25 +292,25 @@ def subcircuit(netlist_text, name):
     raise NoiseError(f"no .subckt {name} in the netlist")
 
 
+def _channels(element):
+    terminals = element[1]
+    if len(terminals) >= 4:
+        return [terminals[0], terminals[2]]
+    return terminals[:2]
+
+
 def ring_groups(netlist_text, nodes):
-    """Split the ring's elements into those of the stages (reached from the ring nodes through
-    channels and two-terminal parts), those of the I0 mirror (on the i0 port or behind it through
-    channels and resistors, so its low-pass and bypass too) and the rest, its bias chain."""
-    ports, elements = subcircuit(netlist_text, "ring")
-
-    def channels(element):
-        terminals = element[1]
-        if len(terminals) >= 4:
-            return [terminals[0], terminals[2]]
-        return terminals[:2]
-
+    """The ring's stage elements (reached from the ring nodes through channels and two-terminal
+    parts) and the ring bias's I0 mirror elements (on the i0 port or behind it through channels
+    and resistors, so its low-pass and bypass too). The rest of the ring bias is its bias chain."""
+    _, elements = subcircuit(netlist_text, "ring")
     stage = set()
     reached = set(nodes)
     changed = True
     while changed:
         changed = False
         for element in elements:
-            ends = channels(element)
+            ends = _channels(element)
             if element[0] not in stage and any(end in reached for end in ends):
                 stage.add(element[0])
                 for end in ends:
@@ -318,19 +318,19 @@ def ring_groups(netlist_text, nodes):
                         reached.add(end)
                 changed = True
 
-    mirror = set()
-    if "i0" in ports:
-        behind = {"i0"}
-        for _ in range(len(elements)):
-            grown = set(behind)
-            for element in elements:
-                if element[0] not in stage and set(channels(element)) & behind:
-                    grown |= set(channels(element)) - SUPPLIES
-            if grown == behind:
-                break
-            behind = grown
-        mirror = {instance for instance, terminals in elements
-                  if instance not in stage and set(terminals) & behind}
+    ports, elements = subcircuit(netlist_text, "ringbias")
+    if "i0" not in ports:
+        raise NoiseError("the ring bias has no i0 port")
+    behind = {"i0"}
+    for _ in range(len(elements)):
+        grown = set(behind)
+        for element in elements:
+            if set(_channels(element)) & behind:
+                grown |= set(_channels(element)) - SUPPLIES
+        if grown == behind:
+            break
+        behind = grown
+    mirror = {instance for instance, terminals in elements if set(terminals) & behind}
     return stage, mirror
 
 
@@ -509,9 +509,9 @@ def _group_of(device, stage, mirror):
         return "pumpref"
     if parts[0] == "xbias":
         return "bias"
+    if parts[0] == "xringbias" and len(parts) >= 2:
+        return "pumpref" if parts[1] in mirror else "bias"
     if parts[0] == "xringtaps" and len(parts) >= 3 and parts[1] == "xring":
-        if parts[2] in mirror:
-            return "pumpref"
         return "stage" if parts[2] in stage else "bias"
     if parts[0] == "xringtaps":
         return "stage"
@@ -610,8 +610,8 @@ def _ring_noise(bench, oscillator, vctrl, band, params, netlist_text):
     devices = {GROUP_NAMES[group]: {key: modulation(spectrum, 64) * scale
                                     for key, spectrum in groups[group].items()}
                for group in LISTED_GROUPS}
-    resistors = {GROUP_NAMES[group]: sorted({device.split(".")[2] for device, kind in groups[group]
-                                             if device.startswith("xringtaps.xring.xr")},
+    resistors = {GROUP_NAMES[group]: sorted({device.split(".")[-1] for device, kind in groups[group]
+                                             if device.startswith(("xringbias.xr", "xringtaps.xring.xr"))},
                                             key=lambda name: (len(name), name))
                  for group in groups}
     return ({"ring thermal": thermal * scale, "ring flicker": flicker * scale,
@@ -629,7 +629,8 @@ def _pump_noise(bench, oscillator, vctrl, band, params):
     white = np.zeros(axis.size)
     flicker = np.zeros(axis.size)
     for (device, kind), spectrum in parts.items():
-        if device.split(".")[0] in ("xpump", "xpumpref", "xbias"):
+        # the pump unit is a copy of the ring's bias, so the ring bias's noise reaches the pump too
+        if device.split(".")[0] in ("xpump", "xpumpref", "xbias", "xringbias"):
             if kind == "flicker":
                 flicker += spectrum
             else:

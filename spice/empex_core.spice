@@ -8,14 +8,17 @@ xrefbuf ref_in ref_clk vdd vss refbuf
 xpfd ref_clk fb_clk pump_en up upb dn dnb win_up win_dn vdd vss pfd
 
 * pump, filter and bias
-xpump up upb dn dnb pump_en pump_c1 pump_c0 iref ib_pump vctrl vdd vss pump
-xpumpref ib_pref iref i0 vdd vss pumpref
+xpump up upb dn dnb pump_en pump_c1 pump_c0 icp ib_pump vctrl vdd vss pump
+xpumpref ib_pref i0 vdd vss pumpref
 xfilter vctrl preset ib_filt vdd vss filter
 xbias ib_ring ib_pref ib_pump ib_filt bias_ok vdd vss bias
 
+* ring bias, which also sets the pump unit
+xringbias vctrl ib_ring i0 preset icp nbias pbias vdd vss ringbias
+
 * oscillator with taps and loaded phase buffers, run by resetn and bias_ok
 xclear resetn bias_ok vss vss vdd vdd out_rstn sky130_fd_sc_hd__and2_1
-xringtaps vctrl ib_ring i0 preset out_rstn band3 band2 band1 band0 out_en out_rstn tap0 tap4
+xringtaps nbias pbias out_rstn band3 band2 band1 band0 out_en out_rstn tap0 tap4
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss ring_taps
 
 * feedback divider
@@ -37,8 +40,10 @@ cw_dn dn vss 2f
 cw_dnb dnb vss 2f
 cw_win_up win_up vss 2f
 cw_win_dn win_dn vss 2f
-cw_iref iref vss 2f
+cw_icp icp vss 2f
 cw_i0 i0 vss 2f
+cw_nbias nbias vss 2f
+cw_pbias pbias vss 2f
 cw_ib_pump ib_pump vss 2f
 cw_ib_pref ib_pref vss 2f
 cw_ib_filt ib_filt vss 2f

@@ -1,7 +1,7 @@
-.subckt ring_taps vctrl ib_ring i0 preset run band3 band2 band1 band0 out_en out_rstn tap0 tap4
+.subckt ring_taps nbias pbias run band3 band2 band1 band0 out_en out_rstn tap0 tap4
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
 
-xring vctrl ib_ring i0 preset run band3 band2 band1 band0 n0 n1 n2 n3 n4 n5 n6 n7 vdd vss ring
+xring nbias pbias run band3 band2 band1 band0 n0 n1 n2 n3 n4 n5 n6 n7 vdd vss ring
 
 * taps
 xtap0 n0 tap0 vdd vss tap

@@ -299,12 +299,16 @@ def test_missing_spectra_file_fails():
 
 
 RING = """
-.subckt ring vctrl ibias i0 run n0 n1 vdd vss
-XM1 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2
-XM2 pbias ibias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2
+.subckt ring nbias pbias run n0 n1 vdd vss
 XM3 top0 pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=8
 XM4 n0 n1 top0 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4
 XM5 n1 n0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2
+XC1 n0 sw0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XM8 sw0 run vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1
+.ends ring
+.subckt ringbias vctrl ibias i0 icp nbias pbias vdd vss
+XM1 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2
+XM2 pbias ibias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2
 XR1 lp i0 vss sky130_fd_pr__res_high_po W=0.35 L=50
 XR2 i0f lp vss sky130_fd_pr__res_high_po W=0.35 L=50
 XM6 i0 i0 vss vss sky130_fd_pr__nfet_01v8 L=1 W=2
@@ -312,9 +316,8 @@ XM7 pbias i0f vss vss sky130_fd_pr__nfet_01v8 L=1 W=2
 XM9 pbias vctrl deg vss sky130_fd_pr__nfet_01v8_lvt L=1 W=8
 XR3 deg1 deg vss sky130_fd_pr__res_high_po W=1 L=10
 XR4 vss deg1 vss sky130_fd_pr__res_high_po W=1 L=10
-XC1 n0 sw0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XM8 sw0 run vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1
-.ends ring
+XM10 icp nbias vss vss sky130_fd_pr__nfet_01v8 L=1 W=1
+.ends ringbias
 """
 
 
@@ -324,12 +327,18 @@ def test_ring_devices_are_grouped():
     assert mirror == {"xr1", "xr2", "xm6", "xm7"}
 
 
+def test_ring_bias_without_i0_fails():
+    with pytest.raises(NoiseError):
+        noise.ring_groups(RING.replace("ibias i0 icp", "ibias ix icp"), ["n0", "n1"])
+
+
 @pytest.mark.parametrize("name, group", [
-    ("onoise_r.xringtaps.xring.xr1.rbody_thermal", "pumpref"),
-    ("onoise_r.xringtaps.xring.xr2.rhead_1overf", "pumpref"),
-    ("onoise_r.xringtaps.xring.xr3.rbody_thermal", "bias"),
-    ("onoise_r.xringtaps.xring.xr4.rbody_1overf", "bias"),
-    ("onoise.m.xringtaps.xring.xm9.msky130_fd_pr__nfet_01v8_lvt.1overf", "bias"),
+    ("onoise_r.xringbias.xr1.rbody_thermal", "pumpref"),
+    ("onoise_r.xringbias.xr2.rhead_1overf", "pumpref"),
+    ("onoise_r.xringbias.xr3.rbody_thermal", "bias"),
+    ("onoise_r.xringbias.xr4.rbody_1overf", "bias"),
+    ("onoise.m.xringbias.xm9.msky130_fd_pr__nfet_01v8_lvt.1overf", "bias"),
+    ("onoise.m.xringbias.xm10.msky130_fd_pr__nfet_01v8.id", "bias"),
     ("onoise.m.xringtaps.xring.xm4.msky130_fd_pr__pfet_01v8.id", "stage"),
     ("onoise_r.xpumpref.xr9.rbody_thermal", "pumpref"),
     ("onoise_q.xbias.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40_ic", "bias"),
