@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from empex import measure  # noqa: E402
 from empex.bench import FEWEST_STEPS, Bench, BenchError, nodeset_lines, oscillator_lines, tap_loads  # noqa: E402
-from empex.model import ModelError, Parameters, fit_start_state, step_from_state  # noqa: E402
+from empex.model import ModelError, Parameters, fit_loop_gain, fit_start_state, step_from_state  # noqa: E402
 
 REFERENCE_HZ = 62.5e6
 PERIOD = 1 / REFERENCE_HZ
@@ -912,7 +912,9 @@ def compare_step(bench, run, ring, element, reset, progress):
     The core's ring creeps after its release (the floating plates of the off band capacitors
     charge for hundreds of ns), so the run starts a little off its lock and drifts. The model is
     given a vctrl offset and an equivalent drift current fitted to the cycles before the step, and
-    both runs are taken from their first cycle."""
+    both runs are taken from their first cycle. From that state a factor k on both pump currents is
+    fitted to the cycles after the step, because the largest difference is set by the first cycles
+    and changes little with the loop gain."""
     before = run["before"]
     errors = run["errors"][:before + AFTER_STEP]
     measured = errors[before:] - errors[0]
@@ -922,10 +924,14 @@ def compare_step(bench, run, ring, element, reset, progress):
         offset, drift = fit_start_state(params, ring["band"], DIVIDE, errors[:before], PUMP_CODE)
         model = step_from_state(params, ring["band"], DIVIDE, STEP, before, AFTER_STEP, offset, drift,
                                 PUMP_CODE)
+        gain = fit_loop_gain(params, ring["band"], DIVIDE, errors, before, STEP, offset, drift,
+                             PUMP_CODE)
     except ModelError as error:
         raise BenchError(f"model: {error}") from None
     say(f"# start state fitted to the {before} cycles before the step: vctrl offset "
         f"{offset * 1e3:+.3f} mV, drift {drift * 1e9:+.1f} nA into the filter", progress)
+    say(f"# loop gain fitted to the {AFTER_STEP} cycles after the step from that state: k = {gain:.3f} "
+        "on both pump currents", progress)
     say(f"# transistor run from its first cycle (ps): "
         + " ".join(f"{value * 1e12:.0f}" for value in errors - errors[0]), progress)
     say("# model from the fitted state (ps): "
@@ -934,7 +940,7 @@ def compare_step(bench, run, ring, element, reset, progress):
     if correction <= 0:
         raise BenchError(f"transistor run: the error moves {correction * 1e12:.0f} ps away from "
                          "lock after the step, a correction of the wrong sign")
-    return measure.step_difference(model[before:] - model[0], measured, STEP), correction
+    return measure.step_difference(model[before:] - model[0], measured, STEP), correction, gain
 
 
 def plot(path, errors, vctrl, locked, title):
@@ -1037,10 +1043,12 @@ def report_transistor(bench, run, ring, element, label, window, progress=None):
 
     reset = pfd_reset(bench, run, window)
     say(f"# {label}: pfd reset width {reset * 1e12:.0f} ps in lock", progress)
-    percent, correction = compare_step(bench, run, ring, element, reset, progress)
+    percent, correction, gain = compare_step(bench, run, ring, element, reset, progress)
     say(f"# {label} against the model after a {STEP * 1e12:.0f} ps reference step "
         f"(correction {correction * 1e12:.0f} ps over the first three cycles)", progress)
     say(f"step_error_pct = {percent:.1f}", progress)
+    say(f"# {label} against the model after the step: |k - 1| of the fitted loop-gain factor", progress)
+    say(f"loop_gain_agreement_pct = {abs(gain - 1) * 100:.1f}", progress)
 
 
 # the whole transistor loop from the preset

@@ -67,6 +67,16 @@ series taken from its first cycle. The loop bench uses the two to compare the mo
 run from the same start. A band table whose frequency does not fall with the code is refused, because
 the search takes a higher code as a slower ring.
 
+The largest difference after the step is set by the first cycles, which the step itself forces, so it
+hardly sees the loop gain. In the model against itself from lock (nominal test parameters, band 6,
+10 cycles before and 20 after a 500 ps step), both pump currents ×1.25 give a largest difference of
+11.6 % of the step and ×0.8 give 11.3 %, while the bandwidth moves from 2.01 MHz to 2.51 MHz and
+1.62 MHz. ``fit_loop_gain`` therefore holds the fitted start state and fits one factor k on both pump
+currents, which scales the loop gain, to the cycles after the step. The loop bench prints |k - 1| as
+``loop_gain_agreement_pct`` beside ``step_error_pct``. From lock the fit returns the factor to four digits.
+The start state is fitted at the model's own gain, so a run that starts off lock biases k by a few
+percent (1.241 for ×1.25 with a 20 nA drift).
+
 The band search follows the controller: binary, MSB first, counting fb_clk edges over 32 reference
 cycles at the preset voltage, a count of 32 or more keeps the bit set, and a final count of 33 or more
 takes one band slower when there is one.

@@ -667,3 +667,41 @@ def fit_start_state(params, band, divide, errors, pump_code=1):
     if not fit.success:
         raise ModelError(f"no start state fits the errors ({fit.message})")
     return float(fit.x[0] * 1e-3), float(fit.x[1] * 1e-9)
+
+
+def fit_loop_gain(params, band, divide, errors, before, step_s, offset_v, drift_a, pump_code=1):
+    """Factor k on both pump currents that makes the model follow the given cycles after the step,
+    from the start state fitted by fit_start_state. errors holds the before cycles and those after
+    the step, and both series are taken from their first cycle."""
+    errors = np.asarray(errors, dtype=float)
+    before = int(before)
+    after = errors.size - before
+    if before < 1 or after < 4 or not np.isfinite(errors).all():
+        raise ModelError("fit_loop_gain needs a cycle before the step and four or more finite "
+                         "errors after it")
+    measured = (errors - errors[0])[before:]
+
+    # the bounds also keep every scaled pump current inside its own limits
+    pump_low, pump_high = LIMITS["pump_up_a"]
+    strong = max(params.pump_up_a, params.pump_dn_a)
+    weak = min(params.pump_up_a, params.pump_dn_a)
+    low, high = max(0.2, pump_low / weak), min(5.0, pump_high / strong)
+    if not low < 1 < high:
+        raise ModelError(f"the pump currents leave no room to scale the loop gain ({low:g} to {high:g})")
+
+    def scaled(k):
+        values = {item.name: getattr(params, item.name) for item in fields(params)}
+        values["pump_up_a"] = params.pump_up_a * k
+        values["pump_dn_a"] = params.pump_dn_a * k
+        return Parameters(**values)
+
+    def residual(x):
+        model = step_from_state(scaled(x[0]), band, divide, step_s, before, after, offset_v, drift_a,
+                                pump_code)
+        return 1e12 * ((model - model[0])[before:] - measured)
+
+    # 1 % of k, well above the model's resolution
+    fit = least_squares(residual, [1.0], bounds=([low], [high]), diff_step=[0.01])
+    if not fit.success:
+        raise ModelError(f"no loop gain fits the errors after the step ({fit.message})")
+    return float(fit.x[0])

@@ -14,6 +14,7 @@ from empex.model import (
     bandwidth_hz,
     filter_admittance,
     fit_filter,
+    fit_loop_gain,
     lock_voltage,
     phase_margin_deg,
     phase_step,
@@ -223,6 +224,24 @@ def test_start_state_fit_recovers_offset_and_drift(nominal, offset, drift):
 def test_start_state_fit_refuses_short_or_garbled_runs(nominal, errors):
     with pytest.raises(ModelError):
         fit_start_state(nominal, 6, 12, errors)
+
+
+@pytest.mark.parametrize("factor, drift, tolerance", [(1.25, 0.0, 0.01), (0.8, 0.0, 0.01),
+                                                       (1.25, 20e-9, 0.03)])
+def test_loop_gain_fit_recovers_pump_factor(nominal, factor, drift, tolerance):
+    # the start state is fitted with the nominal gain and then held, so a drift biases k slightly
+    stronger = Parameters(**fields(nominal, pump_up_a=nominal.pump_up_a * factor,
+                                   pump_dn_a=nominal.pump_dn_a * factor))
+    errors = step_from_state(stronger, 6, 12, 500e-12, 10, 20, 0.0, drift)
+    offset, found_drift = fit_start_state(nominal, 6, 12, errors[:10])
+    gain = fit_loop_gain(nominal, 6, 12, errors, 10, 500e-12, offset, found_drift)
+    assert gain == pytest.approx(factor, rel=tolerance)
+
+
+def test_loop_gain_fit_refuses_short_runs(nominal):
+    errors = step_from_state(nominal, 6, 12, 500e-12, 10, 3)
+    with pytest.raises(ModelError):
+        fit_loop_gain(nominal, 6, 12, errors, 10, 500e-12, 0.0, 0.0)
 
 
 def test_pump_mismatch_sets_static_error(nominal):
