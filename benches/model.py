@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import json
 import math
+import os
 import re
 import resource
 import subprocess
@@ -18,9 +19,22 @@ from empex.bench import Bench, BenchError, oscillator_lines, tap_loads  # noqa: 
 REFERENCE_HZ = 62.5e6
 BANDS = range(16)
 BAND_CONTROL = 0.9
-TUNING_CONTROLS = (0.5, 0.8, 1.0, 1.1, 1.3)
 PRESET_BAND = 8
 JITTER_CORNER = "ss_125C_1v71"
+
+# The tuning sweep of the lock band takes five points 30 mV apart around each end of the lock
+# window, for the local slope there, and joins them to the ends and middle of the range.
+WINDOW_ENDS = (0.82, 1.14)
+WINDOW_SPACING = 0.03
+WINDOW_REACH = 2
+WINDOW_CONTROLS = tuple(round(end + k * WINDOW_SPACING, 3) for end in WINDOW_ENDS
+                        for k in range(-WINDOW_REACH, WINDOW_REACH + 1))
+TUNING_CONTROLS = tuple(sorted({0.5, 1.0, 1.3, *WINDOW_CONTROLS}))
+# the ring at a window end runs away from 750 MHz, by about 12 % at 1.14 V at ss
+WINDOW_TOLERANCE = 0.2
+
+PUMP_CONTROLS = (0.5, 0.7, 0.9, 1.1, 1.3)
+PUMP_APART = 1e-3
 
 # ring runs: each sweep is one continuous transient of a running ring, released once from its
 # hold, with its band and vctrl sources stepped between settings
@@ -389,7 +403,8 @@ def parse_log(text, names, deck):
 
 
 def blocks(bench, vlock, start_hz):
-    """Pump currents and filter admittance at vlock, the preset's settling and the ring's start."""
+    """Pump currents over vctrl and at vlock, the filter admittance at vlock, the preset's settling
+    and the ring's start."""
     vdd = bench.vdd
     name = "blocks"
     pull = PRESET_START + PULL_TIME
@@ -413,7 +428,17 @@ def blocks(bench, vlock, start_hz):
                     vlock, resetn=resetn, extra=sources)
 
     start_step = 1 / (start_hz * STEPS_PER_PERIOD)
-    steps = [
+    steps = []
+    for index, control in enumerate(PUMP_CONTROLS):
+        steps += [f"alter vctrl dc={control}",
+                  "op", f"let idle{index} = i(vctrl)", f"print idle{index}",
+                  f"alter vup dc={vdd}", "alter vupb dc=0",
+                  "op", f"let up{index} = i(vctrl)", f"print up{index}",
+                  "alter vup dc=0", f"alter vupb dc={vdd}", f"alter vdn dc={vdd}", "alter vdnb dc=0",
+                  "op", f"let dn{index} = i(vctrl)", f"print dn{index}",
+                  "alter vdn dc=0", f"alter vdnb dc={vdd}"]
+    steps += [
+        f"alter vctrl dc={vlock}",
         "op", "let idle = i(vctrl)", "print idle",
         f"alter vup dc={vdd}", "alter vupb dc=0",
         "op", "let up = i(vctrl)", "print up",
@@ -438,12 +463,22 @@ def blocks(bench, vlock, start_hz):
     text = bench.run(name, "\n".join(lines + control_block(steps)))
 
     # pump: the source takes what the pump pushes into vctrl
-    found = parse_log(text, ["idle", "up", "dn"], name)
-    leakage = 0.0 - found["idle"]
-    pump_up = found["up"] - found["idle"]
-    pump_dn = found["idle"] - found["dn"]
-    if pump_up <= 0 or pump_dn <= 0:
-        raise BenchError(f"{name}: pump currents UP {pump_up:.3g} A, DN {pump_dn:.3g} A")
+    table = {}
+    for index, control in [(None, vlock), *enumerate(PUMP_CONTROLS)]:
+        suffix = "" if index is None else str(index)
+        found = parse_log(text, [f"idle{suffix}", f"up{suffix}", f"dn{suffix}"], name)
+        pump_up = found[f"up{suffix}"] - found[f"idle{suffix}"]
+        pump_dn = found[f"idle{suffix}"] - found[f"dn{suffix}"]
+        if pump_up <= 0 or pump_dn <= 0:
+            raise BenchError(f"{name}: pump currents UP {pump_up:.3g} A, DN {pump_dn:.3g} A at "
+                             f"{control:.3f} V")
+        if index is None:
+            leakage = 0.0 - found["idle"]
+            at_lock = (pump_up, pump_dn)
+        if index is not None or min(abs(control - v) for v in PUMP_CONTROLS) > PUMP_APART:
+            table[control] = (pump_up, pump_dn)
+    volts = sorted(table)
+    unit = table[model.NORMALISED_AT]
 
     # filter from its admittance
     ac = read_columns(bench.folder / "blocks_ac.txt", ["frequency", "hertz", "yreal", "yimag"])
@@ -478,7 +513,10 @@ def blocks(bench, vlock, start_hz):
     except measure.MeasureError as error:
         raise BenchError(f"{name}: ring start: {error}") from None
 
-    return {"pump_up_a": pump_up, "pump_dn_a": pump_dn, "leakage_a": leakage,
+    return {"pump_up_a": unit[0], "pump_dn_a": unit[1], "pump_v": tuple(volts),
+            "pump_up_ratio": tuple(table[v][0] / unit[0] for v in volts),
+            "pump_dn_ratio": tuple(table[v][1] / unit[1] for v in volts),
+            "pump_lock": at_lock, "leakage_a": leakage,
             "filter_r": r, "filter_c1": c1, "filter_c2": c2, "preset_v": held,
             "preset_error": max(abs(settled - held), abs(shared - held)), "preset_settle": settle,
             "ring_start_s": ring_start}
@@ -523,13 +561,13 @@ def logic_figures(bench, path):
     return figures, None
 
 
-def jitter_figure(bench, params):
+def jitter_figure(bench, params, **options):
     try:
         from empex import noise
     except ImportError:
         return None, "empex.noise is not there yet"
     try:
-        result = noise.estimate(bench, params)
+        result = noise.estimate(bench, params, **options)
         result.plot(bench.folder / "jitter_estimate.png")
     except Exception as error:
         return None, f"the noise estimate failed ({type(error).__name__}: {error})"
@@ -613,16 +651,20 @@ def main():
         except model.ModelError as error:
             unlocked[divide] = str(error)
 
-    icp = (params.pump_up_a + params.pump_dn_a) / 2
     main_loop = figures.get(12)
+    icp = sum(params.pump(1, main_loop["vlock"] if main_loop else found["vlock"])) / 2
     print(f"# model of {bench.corner} from block runs on the schematic, written to {path.name}")
     for k in BANDS:
         print(f"# band {k:04b} runs at {bands[k] / 1e6:.1f} MHz at {BAND_CONTROL} V")
     print("# tuning in band {:04b}: ".format(band) + ", ".join(
         f"{v:.2f} V {r:.4f}" for v, r in zip(params.tuning_v, params.tuning_ratio)))
-    print(f"# pump UP {params.pump_up_a * 1e6:.2f} uA, DN {params.pump_dn_a * 1e6:.2f} uA at "
-          f"{found['vlock']:.3f} V, mismatch {100 * (params.pump_up_a / params.pump_dn_a - 1):+.2f} %, "
+    pump_up, pump_dn = found["pump_lock"]
+    print(f"# pump UP {pump_up * 1e6:.2f} uA, DN {pump_dn * 1e6:.2f} uA at "
+          f"{found['vlock']:.3f} V, mismatch {100 * (pump_up / pump_dn - 1):+.2f} %, "
           f"leakage {params.leakage_a * 1e9:.3f} nA")
+    print("# pump at code 01 over vctrl, UP/DN: " + ", ".join(
+        f"{v:.3f} V {params.pump_up_a * up * 1e6:.2f}/{params.pump_dn_a * dn * 1e6:.2f} uA"
+        for v, up, dn in zip(params.pump_v, params.pump_up_ratio, params.pump_dn_ratio)))
     print(f"# filter R {params.filter_r / 1e3:.2f} kohm, C1 {params.filter_c1 * 1e12:.2f} pF, "
           f"C2 {params.filter_c2 * 1e12:.3f} pF from its admittance")
     print(f"# preset {params.preset_v:.4f} V, within {PRESET_LIMIT * 1e3:.0f} mV after "
@@ -647,6 +689,39 @@ def main():
     else:
         print(f"bandwidth_mhz = {main_loop['bandwidth'] / 1e6:.3f}")
         print(f"phase_margin_deg = {main_loop['margin']:.2f}")
+
+    ends = {}
+    if main_loop is None:
+        print("model: no window figures: the loop at /12 does not lock", file=sys.stderr)
+    else:
+        try:
+            at_lock = model.acquisition_s(params, main_loop["band"], 12)
+            ends = window_ends(params, tuning, bands, main_loop["band"])
+        except model.ModelError as error:
+            ends = {}
+            print(f"model: no window figures: {error}", file=sys.stderr)
+    if ends:
+        horizon = model.ACQUISITION_CYCLES * params.period
+        print(f"# acquisition from the preset at the search's lock {main_loop['vlock']:.3f} V: "
+              + (f"{at_lock * 1e6:.3f} us" if at_lock is not None else
+                 f"no lock flag within {horizon * 1e6:g} us"))
+        for vctrl, end in ends.items():
+            print(f"# window end {vctrl:.2f} V in band {main_loop['band']:04b}: band scaled by "
+                  f"{end['scale']:.4f} to lock there, ring {end['ring'] / 1e6:.1f} MHz unscaled, "
+                  f"Kvco/f {end['ratio']:.3f} /V ({end['fitted']:.3f} /V by a line through the "
+                  f"{2 * WINDOW_REACH + 1} sweep points around it), pump UP/DN "
+                  f"{end['pump'][0] * 1e6:.2f}/{end['pump'][1] * 1e6:.2f} uA, Icp.R "
+                  f"{sum(end['pump']) / 2 * params.filter_r:.3f} V, bandwidth "
+                  f"{end['bandwidth'] / 1e6:.3f} MHz, phase margin {end['margin']:.1f} deg, "
+                  "acquisition " + (f"{end['acquisition'] * 1e6:.3f} us" if end['acquisition'] is not None
+                                    else f"none within {horizon * 1e6:g} us, so its figure is "
+                                         "that horizon, a lower bound"))
+        bandwidths = [end["bandwidth"] for end in ends.values()]
+        slowest = max(horizon if end["acquisition"] is None else end["acquisition"]
+                      for end in ends.values())
+        print(f"bandwidth_window_min_mhz = {min(bandwidths) / 1e6:.3f}")
+        print(f"bandwidth_window_max_mhz = {max(bandwidths) / 1e6:.3f}")
+        print(f"acquisition_window_us = {slowest * 1e6:.3f}")
 
     problems = []
     if found["preset_error"] > PRESET_LIMIT or found["preset_settle"] > PRESET_WAIT:
@@ -689,13 +764,46 @@ def main():
             print("# rj_ps is an estimate from the ring's impulse sensitivity and simulated noise")
             print(f"rj_ps = {result.rj_s * 1e12:.3f}")
 
+    window_benches = []
+    if bench.corner == JITTER_CORNER and not ends:
+        print("model: no rj_window_ps: no model at the window ends", file=sys.stderr)
+    elif bench.corner == JITTER_CORNER:
+        jitters = []
+        for vctrl, end in ends.items():
+            tag = f"{vctrl:.2f}".replace(".", "v")
+            try:
+                window_bench = Bench({**os.environ, "SIGNOFF_DIR": str(bench.folder / f"window_{tag}")})
+            except BenchError as error:
+                print(f"model: no rj_window_ps: {error}", file=sys.stderr)
+                break
+            window_benches.append((tag, window_bench))
+            result, reason = jitter_figure(window_bench, end["model"], band=main_loop["band"],
+                                           vctrl=vctrl, tolerance=WINDOW_TOLERANCE, ring_hz=end["ring"])
+            if result is None:
+                print(f"model: no rj_window_ps: at {vctrl:.2f} V, {reason}", file=sys.stderr)
+                break
+            ring = result.details["ring_hz"]
+            print(f"# jitter at window end {vctrl:.2f} V, estimate: ring at {ring / 1e6:.1f} MHz in band "
+                  f"{main_loop['band']:04b}, its phase noise scaled to 750 MHz by "
+                  f"{20 * math.log10(750e6 / ring):+.2f} dB; "
+                  + ", ".join(f"{name} {value * 1e12:.2f} ps" for name, value in
+                              result.source_jitter().items())
+                  + f"; rj {result.rj_s * 1e12:.3f} ps rms")
+            jitters.append(result.rj_s)
+        else:
+            print(f"rj_window_ps = {max(jitters) * 1e12:.3f}")
+
     used = resource.getrusage(resource.RUSAGE_SELF)
     python = used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     total = children.ru_utime + children.ru_stime
-    print(f"# cpu {bench.cpu_total():.0f} s in ngspice, {total - bench.cpu_total():.0f} s in the "
+    spice = bench.cpu_total() + sum(other.cpu_total() for _, other in window_benches)
+    points = list(bench.timepoints.items())
+    points += [(f"{tag}/{name}", count) for tag, other in window_benches
+               for name, count in other.timepoints.items()]
+    print(f"# cpu {spice:.0f} s in ngspice, {total - spice:.0f} s in the "
           f"logic bench and other tools, {python:.0f} s in python; time points "
-          + ", ".join(f"{name} {count}" for name, count in bench.timepoints.items()))
+          + ", ".join(f"{name} {count}" for name, count in points))
     if problems:
         fail("; ".join(problems))
 
@@ -708,10 +816,29 @@ def parameters(bench, bands, curve, reset, found=None):
         reference_hz=REFERENCE_HZ, vdd=bench.vdd, preset_v=found["preset_v"],
         band_hz=tuple(float(f) for f in bands), **curve,
         pump_up_a=found["pump_up_a"], pump_dn_a=found["pump_dn_a"],
+        **{name: found.get(name) for name in model.PUMP_TABLE},
         filter_r=found["filter_r"], filter_c1=found["filter_c1"], filter_c2=found["filter_c2"],
         pfd_reset_s=reset, window_s=LOCK_WINDOW, leakage_a=found["leakage_a"],
         aux_divide=AUX_DIVIDE, ring_start_s=found["ring_start_s"],
         source={"corner": bench.corner, "run": "model bench, schematic"})
+
+
+def window_ends(params, tuning, bands, band):
+    """Model, ring, loop and acquisition at each end of the lock window in band, the model being
+    the corner's with the band's frequency scaled so that /12 locks at that end."""
+    ends = {}
+    for vctrl in WINDOW_ENDS:
+        moved = model.lock_moved(params, band, 12, vctrl)
+        gain = model.tuning_gain(moved, band, vctrl)
+        nearby = [round(vctrl + k * WINDOW_SPACING, 3) for k in range(-WINDOW_REACH, WINDOW_REACH + 1)]
+        slope = np.polyfit(nearby, [tuning[(band, v)] for v in nearby], 1)[0]
+        ends[vctrl] = dict(
+            model=moved, scale=moved.band_hz[band] / bands[band], ring=float(params.frequency(band, vctrl)),
+            ratio=gain / (12 * params.reference_hz), fitted=slope / tuning[(band, vctrl)],
+            pump=moved.pump(1, vctrl), bandwidth=model.bandwidth_hz(moved, 12, band=band),
+            margin=model.phase_margin_deg(moved, 12, band=band),
+            acquisition=model.acquisition_s(moved, band, 12))
+    return ends
 
 
 def tuning_curve(tuning, bands, band):

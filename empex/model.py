@@ -15,6 +15,8 @@ NORMALISED_AT = 0.9
 SUBSTEP = 0.25e-9
 SLOPE_STEP = 5e-3
 WARM_CYCLES = 20
+CLEAN_CYCLES = 16
+ACQUISITION_CYCLES = 400
 EPS = 1e-15
 
 # (low, high) of every scalar field, SI units
@@ -36,6 +38,7 @@ LIMITS = {
 }
 BAND_LIMITS = (10e6, 10e9)
 RATIO_LIMITS = (0.05, 5.0)
+PUMP_TABLE = ("pump_v", "pump_up_ratio", "pump_dn_ratio")
 
 
 class ModelError(ValueError):
@@ -61,6 +64,37 @@ def _series(name, values, length=None, least=None):
     return values
 
 
+def _extended(x, points, values):
+    """Piecewise-linear table, extended beyond its ends along the end segments, never below 0."""
+    points = np.asarray(points)
+    values = np.asarray(values)
+    x = np.asarray(x, dtype=float)
+    inside = np.interp(x, points, values)
+    low = values[0] + (x - points[0]) * (values[1] - values[0]) / (points[1] - points[0])
+    high = values[-1] + (x - points[-1]) * (values[-1] - values[-2]) / (points[-1] - points[-2])
+    return np.maximum(np.where(x < points[0], low, np.where(x > points[-1], high, inside)), 0.0)
+
+
+def _spans_tuning(name, volts):
+    if any(b <= a for a, b in zip(volts, volts[1:])):
+        raise ModelError(f"{name} is not strictly rising")
+    if volts[0] > TUNING_SPAN[0] + 1e-6 or volts[-1] < TUNING_SPAN[1] - 1e-6:
+        raise ModelError(f"{name} spans {volts[0]:g} to {volts[-1]:g} V, "
+                         f"not {TUNING_SPAN[0]:g} to {TUNING_SPAN[1]:g} V")
+
+
+def _ratios(name, volts, values):
+    ratios = _series(name, values, length=len(volts))
+    for k, value in enumerate(ratios):
+        if not RATIO_LIMITS[0] <= value <= RATIO_LIMITS[1]:
+            raise ModelError(f"{name}[{k}] = {value:g} is outside "
+                             f"{RATIO_LIMITS[0]:g} to {RATIO_LIMITS[1]:g}")
+    unity = float(np.interp(NORMALISED_AT, volts, ratios))
+    if abs(unity - 1) > 0.02:
+        raise ModelError(f"{name} at {NORMALISED_AT} V is {unity:.4f}, not 1")
+    return ratios
+
+
 @dataclass(frozen=True)
 class Parameters:
     reference_hz: float
@@ -79,6 +113,9 @@ class Parameters:
     leakage_a: float
     aux_divide: int
     ring_start_s: float
+    pump_v: tuple = None
+    pump_up_ratio: tuple = None
+    pump_dn_ratio: tuple = None
     source: dict = field(default_factory=dict, compare=False)
 
     def __init__(self, **values):
@@ -86,7 +123,7 @@ class Parameters:
         unknown = sorted(set(values) - set(names) - {"source"})
         if unknown:
             raise ModelError("unknown parameter " + ", ".join(unknown))
-        missing = [name for name in names if name not in values]
+        missing = [name for name in names if name not in values and name not in PUMP_TABLE]
         if missing:
             raise ModelError("missing parameter " + ", ".join(missing))
 
@@ -110,28 +147,31 @@ class Parameters:
         checked["band_hz"] = bands
 
         volts = _series("tuning_v", values["tuning_v"], least=5)
-        ratios = _series("tuning_ratio", values["tuning_ratio"], length=len(volts))
-        if any(b <= a for a, b in zip(volts, volts[1:])):
-            raise ModelError("tuning_v is not strictly rising")
-        if volts[0] > TUNING_SPAN[0] + 1e-6 or volts[-1] < TUNING_SPAN[1] - 1e-6:
-            raise ModelError(f"tuning_v spans {volts[0]:g} to {volts[-1]:g} V, "
-                             f"not {TUNING_SPAN[0]:g} to {TUNING_SPAN[1]:g} V")
-        for k, value in enumerate(ratios):
-            if not RATIO_LIMITS[0] <= value <= RATIO_LIMITS[1]:
-                raise ModelError(f"tuning_ratio[{k}] = {value:g} is outside "
-                                 f"{RATIO_LIMITS[0]:g} to {RATIO_LIMITS[1]:g}")
+        _spans_tuning("tuning_v", volts)
+        ratios = _ratios("tuning_ratio", volts, values["tuning_ratio"])
         if any(b <= a for a, b in zip(ratios, ratios[1:])):
             raise ModelError("tuning_ratio is not strictly rising, so the ring has no positive gain")
         checked["tuning_v"] = volts
         checked["tuning_ratio"] = ratios
 
+        # pump table, all three fields or none
+        given = [name for name in PUMP_TABLE if values.get(name) is not None]
+        if given and len(given) < len(PUMP_TABLE):
+            raise ModelError(", ".join(PUMP_TABLE) + " come together, only " + ", ".join(given)
+                             + " given")
+        if given:
+            volts = _series("pump_v", values["pump_v"], least=5)
+            _spans_tuning("pump_v", volts)
+            checked["pump_v"] = volts
+            checked["pump_up_ratio"] = _ratios("pump_up_ratio", volts, values["pump_up_ratio"])
+            checked["pump_dn_ratio"] = _ratios("pump_dn_ratio", volts, values["pump_dn_ratio"])
+        else:
+            checked.update({name: None for name in PUMP_TABLE})
+
         if not 0 < checked["preset_v"] < checked["vdd"]:
             raise ModelError(f"preset_v = {checked['preset_v']:g} is not inside the supply")
-        if volts[-1] > checked["vdd"]:
-            raise ModelError(f"tuning_v reaches {volts[-1]:g} V, above vdd")
-        unity = float(np.interp(NORMALISED_AT, volts, ratios))
-        if abs(unity - 1) > 0.02:
-            raise ModelError(f"tuning_ratio at {NORMALISED_AT} V is {unity:.4f}, not 1")
+        if checked["tuning_v"][-1] > checked["vdd"]:
+            raise ModelError(f"tuning_v reaches {checked['tuning_v'][-1]:g} V, above vdd")
         if checked["filter_c2"] >= checked["filter_c1"]:
             raise ModelError(f"filter_c2 = {checked['filter_c2']:g} is not below filter_c1")
         period = 1 / checked["reference_hz"]
@@ -170,6 +210,8 @@ class Parameters:
             if item.name == "source":
                 continue
             value = getattr(self, item.name)
+            if value is None:
+                continue
             if isinstance(value, tuple):
                 text = "[" + ", ".join(number(entry) for entry in value) + "]"
             elif isinstance(value, int):
@@ -187,20 +229,17 @@ class Parameters:
     def period(self):
         return 1 / self.reference_hz
 
-    def pump(self, code):
+    def pump(self, code, vctrl):
+        """UP and DN currents at the code with vctrl at vctrl; flat without the pump table."""
         scale = (code + 1) / 2
-        return self.pump_up_a * scale, self.pump_dn_a * scale
+        up, dn = self.pump_up_a * scale, self.pump_dn_a * scale
+        if self.pump_v is None:
+            return up, dn
+        return (up * float(_extended(vctrl, self.pump_v, self.pump_up_ratio)),
+                dn * float(_extended(vctrl, self.pump_v, self.pump_dn_ratio)))
 
     def ratio(self, vctrl):
-        """Tuning curve, extended beyond its ends along the end segments."""
-        volts = np.asarray(self.tuning_v)
-        ratios = np.asarray(self.tuning_ratio)
-        vctrl = np.asarray(vctrl, dtype=float)
-        inside = np.interp(vctrl, volts, ratios)
-        low = ratios[0] + (vctrl - volts[0]) * (ratios[1] - ratios[0]) / (volts[1] - volts[0])
-        high = ratios[-1] + (vctrl - volts[-1]) * (ratios[-1] - ratios[-2]) / (volts[-1] - volts[-2])
-        value = np.where(vctrl < volts[0], low, np.where(vctrl > volts[-1], high, inside))
-        return np.maximum(value, 0.0)
+        return _extended(vctrl, self.tuning_v, self.tuning_ratio)
 
     def frequency(self, band, vctrl):
         return self.band_hz[band] * self.ratio(vctrl)
@@ -269,21 +308,37 @@ class Loop:
         return float(self.params.frequency(self.controls.band, vctrl))
 
     # filter between events
-    def _filter(self, current, duration):
-        """v1 (C1) and v2 (vctrl) after a constant current into vctrl for duration."""
+    def _filter(self, current, duration, v1=None, v2=None):
+        """v1 (C1) and v2 (vctrl) after a constant current into vctrl for duration, from the
+        loop's state or from v1, v2."""
         p = self.params
+        v1 = self.v1 if v1 is None else v1
+        v2 = self.v2 if v2 is None else v2
         total = p.filter_c1 + p.filter_c2
         tau = p.filter_r * p.filter_c1 * p.filter_c2 / total
-        mean = (p.filter_c1 * self.v1 + p.filter_c2 * self.v2) / total
-        differ = self.v2 - self.v1
+        mean = (p.filter_c1 * v1 + p.filter_c2 * v2) / total
+        differ = v2 - v1
         final = current * p.filter_r * p.filter_c1 / total
         duration = np.asarray(duration, dtype=float)
         mean = mean + current * duration / total
         differ = final + (differ - final) * np.exp(-duration / tau)
         return mean - differ * p.filter_c2 / total, mean + differ * p.filter_c1 / total
 
+    def _stepped(self, current, times):
+        """v1 and v2 at times, and the current of each sub-step, with a current that follows vctrl
+        taken at the start of each sub-step."""
+        v1 = np.empty_like(times)
+        v2 = np.empty_like(times)
+        currents = np.empty(times.size - 1)
+        v1[0], v2[0] = self.v1, self.v2
+        for k in range(currents.size):
+            currents[k] = current(float(np.clip(v2[k], 0, self.params.vdd)))
+            v1[k + 1], v2[k + 1] = self._filter(currents[k], times[k + 1] - times[k], v1[k], v2[k])
+        return v1, v2, currents
+
     def _advance(self, begin, end, current, running, preset):
-        """Move from begin to end (times within the period); return the first threshold crossed."""
+        """Move from begin to end (times within the period); return the first threshold crossed.
+        current is a number, or a function of vctrl while the pump follows it."""
         span = end - begin
         if span <= 0:
             return None
@@ -294,9 +349,12 @@ class Loop:
             targets.append(("aux", self.aux_next))
         steps = max(1, math.ceil(span / SUBSTEP))
         times = np.linspace(0.0, span, steps + 1)
+        currents = None
         if preset:
             v1 = np.full_like(times, self.params.preset_v)
             v2 = v1
+        elif callable(current):
+            v1, v2, currents = self._stepped(current, times)
         else:
             v1, v2 = self._filter(current, times)
         if running:
@@ -321,7 +379,11 @@ class Loop:
         if preset:
             self.v1 = self.v2 = self.params.preset_v
         else:
-            v1, v2 = self._filter(current, span)
+            if currents is None:
+                v1, v2 = self._filter(current, span)
+            else:
+                k = min(max(int(np.searchsorted(times, span, side="right")) - 1, 0), currents.size - 1)
+                v1, v2 = self._filter(currents[k], span - times[k], v1[k], v2[k])
             self.v1 = float(np.clip(v1, 0, self.params.vdd))
             self.v2 = float(np.clip(v2, 0, self.params.vdd))
         if first is not None:
@@ -365,7 +427,15 @@ class Loop:
             self.dn_samples = []
         if controls.preset:
             self.v1 = self.v2 = p.preset_v
-        up_current, dn_current = p.pump(controls.pump_code)
+
+        def drive(vctrl):
+            up, dn = p.pump(controls.pump_code, vctrl)
+            current = -p.leakage_a
+            if self.up:
+                current += up
+            if self.dn:
+                current -= dn
+            return current
 
         def pair_done(now):
             nonlocal error
@@ -392,11 +462,10 @@ class Loop:
             fixed += [sample - self.start for sample in self.dn_samples]
             stop = min(max(time, now) for time in fixed)
 
-            current = -p.leakage_a
-            if self.up:
-                current += up_current
-            if self.dn:
-                current -= dn_current
+            if p.pump_v is not None and (self.up or self.dn):
+                current = drive
+            else:
+                current = drive(self.v2)
             running = self.ring_on and self.ring_ready <= self.start + now + EPS
             crossed = self._advance(now, stop, current, running, controls.preset)
 
@@ -449,7 +518,7 @@ class Loop:
         self.up = self.dn = False
         self.reset_at = None
         self.dn_samples = []
-        offset = static_error(p, pump_code)
+        offset = static_error(p, vlock, pump_code)
         rate = float(p.frequency(band, vlock))
         if offset >= 0:
             self.fb_level = False
@@ -508,9 +577,10 @@ def fit_filter(hertz, admittance):
     return tuple(float(value) for value in np.exp(result.x))
 
 
-def static_error(params, pump_code=1):
-    """Feedback edge time against the reference that makes the net charge per cycle zero."""
-    up, dn = params.pump(pump_code)
+def static_error(params, vctrl, pump_code=1):
+    """Feedback edge time against the reference that makes the net charge per cycle zero, with
+    the pump at vctrl."""
+    up, dn = params.pump(pump_code, vctrl)
     reset = params.pfd_reset_s
     drain = params.leakage_a * params.period
     late = (dn * reset + drain) / up - reset
@@ -552,6 +622,41 @@ def lock_voltage(params, band, divide):
     return brentq(offset, low, high, xtol=1e-7)
 
 
+def lock_moved(params, band, divide, vctrl):
+    """The parameters with the band's frequency scaled so that the loop at divide locks at vctrl;
+    the tuning ratio and the pump table stay as they are."""
+    rate = float(params.frequency(band, vctrl))
+    if rate <= 0:
+        raise ModelError(f"band {band} does not run at {vctrl:g} V")
+    values = {item.name: getattr(params, item.name) for item in fields(params)}
+    bands = list(params.band_hz)
+    bands[band] *= divide * params.reference_hz / rate
+    values["band_hz"] = bands
+    return Parameters(**values)
+
+
+def acquisition_s(params, band, divide, pump_code=1, cycles=ACQUISITION_CYCLES):
+    """Time from the release of the preset, with the ring running in band and the divider
+    released at the same reference edge, to the lock flag: CLEAN_CYCLES periods in a row with
+    both window samples low. None when the flag has not risen within cycles periods."""
+    loop = Loop(params)
+    held = Controls(band=band, pump_code=pump_code, divide=divide, ring_run=True)
+    for _ in range(math.ceil(params.ring_start_s / params.period) + 1):
+        loop.cycle(held)
+
+    # The flag's other condition, a count of 32 +-1 over 32 cycles, holds at a fixed band in
+    # any window whose phase error stays within a period, so it is not counted here.
+    released = Controls(band=band, pump_code=pump_code, pump_en=True, preset=False,
+                        divider_run=True, divide=divide, ring_run=True)
+    clean = 0
+    for index in range(cycles):
+        cycle = loop.cycle(released)
+        clean = 0 if cycle.win_up or cycle.win_dn else clean + 1
+        if clean == CLEAN_CYCLES:
+            return (index + 1) * params.period
+    return None
+
+
 def tuning_gain(params, band, vctrl):
     """Local Kvco in Hz/V."""
     upper = float(params.frequency(band, vctrl + SLOPE_STEP))
@@ -564,7 +669,7 @@ def open_loop(params, divide, pump_code=1, band=None):
     band = search_band(params, divide) if band is None else band
     vlock = lock_voltage(params, band, divide)
     gain = tuning_gain(params, band, vlock)
-    up, dn = params.pump(pump_code)
+    up, dn = params.pump(pump_code, vlock)
     current = (up + dn) / 2
     r, c1, c2 = params.filter_r, params.filter_c1, params.filter_c2
     period = params.period

@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 CARRIER_HZ = 750e6
+CARRIER_TOLERANCE = 0.05
 DIVIDE = 12
 OFFSET_LOW = 10e3
 OFFSET_HIGH = 31.25e6
@@ -532,10 +533,12 @@ def _cycle_weights(phase, grid):
     return np.column_stack([periodic(phase, unit[k], grid) for k in range(phase.size)])
 
 
-def _ring_noise(bench, oscillator, vctrl, band, params, netlist_text):
+def _ring_noise(bench, oscillator, vctrl, band, params, netlist_text, tolerance=CARRIER_TOLERANCE,
+                ring_hz=CARRIER_HZ):
     """Free-running ring phase noise S_phi (rad^2/Hz, one-sided) at the offsets, by source, with
-    the part of each device of the listed groups."""
-    period_guess = 1 / CARRIER_HZ
+    the part of each device of the listed groups, scaled to the carrier. ring_hz, the ring's
+    expected frequency, sizes the kick run."""
+    period_guess = 1 / ring_hz
     deck, kicks, stop = _isf_deck(bench, oscillator, vctrl, band, period_guess)
     wave = bench.run("noise_isf", deck, stop=stop, data="isf.txt")
     names = [f"v({node})" for node in _ring_nodes()]
@@ -546,9 +549,9 @@ def _ring_noise(bench, oscillator, vctrl, band, params, netlist_text):
     crossings = rising_crossings(time, wave[names[0]], bench.vdd / 2)
     phase, shift, period = kick_response(crossings, kicks)
     frequency = 1 / period
-    if abs(frequency / CARRIER_HZ - 1) > 0.05:
+    if abs(frequency / CARRIER_HZ - 1) > tolerance:
         raise NoiseError(f"the ring runs at {frequency / 1e6:.1f} MHz in band {band} at "
-                         f"{vctrl:.3f} V, not within 5 % of 750 MHz")
+                         f"{vctrl:.3f} V, not within {100 * tolerance:g} % of 750 MHz")
     sensitivity = shift / KICK_CHARGE
     steps = np.count_nonzero((time > crossings[0]) & (time <= crossings[-1])) / (crossings.size - 1)
 
@@ -701,21 +704,22 @@ def ranked(parts, shaping, group_jitter):
     return sorted(rows, key=lambda row: (-row[2], row[0], row[1]))
 
 
-def estimate(bench, params, band=None, vctrl=None):
-    """Integrated random jitter at 750 MHz with the phase noise of each source through the loop.
-    Every figure is an estimate from .noise and a kick run, never from a noisy transient."""
+def estimate(bench, params, band=None, vctrl=None, tolerance=CARRIER_TOLERANCE, ring_hz=CARRIER_HZ):
+    """Integrated random jitter at 750 MHz with the phase noise of each source through the loop
+    in band, which the search leaves unless given. Every figure is an estimate from .noise and a
+    kick run, never from a noisy transient. A ring away from 750 MHz at vctrl, expected at
+    ring_hz, is accepted within tolerance and its noise scaled to the carrier."""
     from empex import bench as benches
     from empex import model
 
-    searched = model.search_band(params, DIVIDE)
-    band = searched if band is None else band
+    band = model.search_band(params, DIVIDE) if band is None else band
     if vctrl is None:
         vctrl = model.lock_voltage(params, band, DIVIDE)
-    loop = model.open_loop(params, DIVIDE, band=searched)
+    loop = model.open_loop(params, DIVIDE, band=band)
     netlist_text = Path(bench.netlist).read_text(errors="replace")
     oscillator = benches.oscillator_lines()
 
-    ring, details = _ring_noise(bench, oscillator, vctrl, band, params, netlist_text)
+    ring, details = _ring_noise(bench, oscillator, vctrl, band, params, netlist_text, tolerance, ring_hz)
     pump_current, on_time, pump_error = _pump_noise(bench, oscillator, vctrl, band, params)
     reference, refbuf_error = _refbuf_noise(bench, params)
     filter_volts, filter_details = _filter_noise(bench, oscillator, vctrl, band)
@@ -724,7 +728,7 @@ def estimate(bench, params, band=None, vctrl=None):
     gain = np.array([complex(loop(np.exp(2j * math.pi * f / params.reference_hz))) for f in OFFSETS])
     high_pass = np.abs(1 / (1 + gain)) ** 2
     low_pass = np.abs(gain / (1 + gain)) ** 2
-    up, down = params.pump(1)
+    up, down = params.pump(1, vctrl)
     current = (up + down) / 2
 
     shaped = {name: ring[name] * high_pass for name in ring}

@@ -7,13 +7,16 @@ import numpy as np
 import pytest
 
 from empex.model import (
+    ACQUISITION_CYCLES,
     Controls,
     Loop,
     ModelError,
     Parameters,
+    acquisition_s,
     bandwidth_hz,
     filter_admittance,
     fit_filter,
+    lock_moved,
     lock_voltage,
     phase_margin_deg,
     phase_step,
@@ -40,6 +43,16 @@ def fields(params, **changes):
     return values
 
 
+# the pump of a unit copied from the ring's bias: 0.7 times its 0.9 V value at 0.5 V, 1.32 at 1.3 V
+FOLLOWING = dict(pump_v=(0.5, 0.7, 0.9, 1.1, 1.3), pump_up_ratio=(0.7, 0.84, 1.0, 1.16, 1.32),
+                 pump_dn_ratio=(0.69, 0.84, 1.0, 1.15, 1.31))
+
+
+@pytest.fixture(scope="module")
+def following(nominal):
+    return Parameters(**fields(nominal, **FOLLOWING))
+
+
 def continuous(params, divide, current):
     band = search_band(params, divide)
     gain = tuning_gain(params, band, lock_voltage(params, band, divide))
@@ -56,8 +69,9 @@ def continuous(params, divide, current):
 def test_nominal_file_loads(nominal):
     assert nominal.reference_hz == 62.5e6
     assert len(nominal.band_hz) == 16
-    assert nominal.pump(1) == (20e-6, 20e-6)
-    assert nominal.pump(3) == pytest.approx((40e-6, 40e-6))
+    assert nominal.pump_v is None
+    assert nominal.pump(1, 0.9) == (20e-6, 20e-6)
+    assert nominal.pump(3, 1.3) == pytest.approx((40e-6, 40e-6))
 
 
 def test_search_takes_one_band_slower_on_a_high_count(nominal):
@@ -227,14 +241,15 @@ def test_start_state_fit_refuses_short_or_garbled_runs(nominal, errors):
 
 def test_pump_mismatch_sets_static_error(nominal):
     strong_dn = Parameters(**fields(nominal, pump_dn_a=21e-6))
+    vlock = lock_voltage(nominal, 6, 12)
     errors = phase_step(strong_dn, 6, 12, 0.0, 60)
-    expected = static_error(strong_dn)
+    expected = static_error(strong_dn, vlock)
     assert expected == pytest.approx(250e-12 * (21 / 20 - 1), rel=1e-6)
     assert np.mean(errors[-20:]) == pytest.approx(expected, abs=1e-12)
     strong_up = Parameters(**fields(nominal, pump_up_a=21e-6))
-    assert static_error(strong_up) < 0
+    assert static_error(strong_up, vlock) < 0
     assert np.mean(phase_step(strong_up, 6, 12, 0.0, 60)[-20:]) == pytest.approx(
-        static_error(strong_up), abs=1e-12)
+        static_error(strong_up, vlock), abs=1e-12)
 
 
 def test_lock_window_sees_both_signs(nominal):
@@ -308,3 +323,112 @@ def test_lost_reference_drives_vctrl_down(nominal):
     assert all(not cycle.ref_edge for cycle in cycles)
     assert cycles[-1].vctrl < vlock - 0.05
     assert cycles[-1].win_dn
+
+
+# pump table
+
+def test_pump_is_flat_without_its_table(nominal):
+    assert {nominal.pump(1, v) for v in (0.3, 0.5, 0.9, 1.3, 1.6)} == {(20e-6, 20e-6)}
+    assert Parameters(**fields(nominal, pump_v=None, pump_up_ratio=None, pump_dn_ratio=None)) == nominal
+
+
+def test_pump_table_interpolates_and_extends(following):
+    assert following.pump(1, 0.9) == pytest.approx((20e-6, 20e-6))
+    assert following.pump(1, 0.5) == pytest.approx((14e-6, 13.8e-6))
+    assert following.pump(1, 1.2) == pytest.approx((20e-6 * 1.24, 20e-6 * 1.23))
+    assert following.pump(3, 1.0) == pytest.approx((40e-6 * 1.08, 40e-6 * 1.075))
+
+    # beyond the ends along the end segments
+    assert following.pump(1, 0.4)[0] == pytest.approx(20e-6 * 0.63)
+    assert following.pump(1, 1.4)[0] == pytest.approx(20e-6 * 1.40)
+
+
+def test_pump_currents_scale_the_table(following):
+    scaled = Parameters(**fields(following, pump_up_a=30e-6, pump_dn_a=30e-6))
+    for vctrl in (0.45, 0.6, 0.82, 1.14, 1.35):
+        assert scaled.pump(1, vctrl) == pytest.approx(tuple(1.5 * i for i in following.pump(1, vctrl)))
+
+
+def test_pump_table_is_checked(nominal):
+    with pytest.raises(ModelError, match="come together"):
+        Parameters(**fields(nominal, pump_v=FOLLOWING["pump_v"]))
+    with pytest.raises(ModelError, match="pump_up_ratio has 4 values"):
+        Parameters(**fields(nominal, **{**FOLLOWING, "pump_up_ratio": (0.7, 1.0, 1.16, 1.32)}))
+    with pytest.raises(ModelError, match="pump_v spans"):
+        Parameters(**fields(nominal, **{**FOLLOWING, "pump_v": (0.6, 0.7, 0.9, 1.1, 1.3)}))
+    with pytest.raises(ModelError, match="pump_v is not strictly rising"):
+        Parameters(**fields(nominal, **{**FOLLOWING, "pump_v": (0.5, 0.9, 0.7, 1.1, 1.3)}))
+    with pytest.raises(ModelError, match="pump_dn_ratio at 0.9 V"):
+        Parameters(**fields(nominal, **{**FOLLOWING, "pump_dn_ratio": (0.7, 0.9, 1.1, 1.2, 1.3)}))
+    with pytest.raises(ModelError, match=r"pump_up_ratio\[0\]"):
+        Parameters(**fields(nominal, **{**FOLLOWING, "pump_up_ratio": (0.0, 0.84, 1.0, 1.16, 1.32)}))
+
+
+def test_pump_table_dump_and_load_agree(nominal, following, tmp_path):
+    path = tmp_path / "following.toml"
+    following.dump(path)
+    assert "pump_v = [0.5, 0.7, 0.9, 1.1, 1.3]" in path.read_text()
+    assert Parameters.load(path) == following
+    nominal.dump(path)
+    assert "pump_v" not in path.read_text()
+
+
+def test_bandwidth_follows_the_pump_at_lock(nominal, following):
+    for vctrl in (lock_voltage(following, 6, 12), 1.14):
+        table = lock_moved(following, 6, 12, vctrl)
+        up, dn = table.pump(1, vctrl)
+        flat = Parameters(**fields(table, pump_up_a=up, pump_dn_a=dn, pump_v=None, pump_up_ratio=None,
+                                   pump_dn_ratio=None))
+        assert bandwidth_hz(table, 12, band=6) == pytest.approx(bandwidth_hz(flat, 12, band=6), rel=1e-9)
+        assert phase_margin_deg(table, 12, band=6) == pytest.approx(
+            phase_margin_deg(flat, 12, band=6), rel=1e-9)
+        assert static_error(table, vctrl) == pytest.approx(static_error(flat, vctrl), rel=1e-9)
+    assert up == pytest.approx(20e-6 * 1.192)
+
+    # the same ring locked low meets a weaker pump, and high a stronger one
+    low = bandwidth_hz(lock_moved(following, 6, 12, 0.82), 12, band=6)
+    high = bandwidth_hz(lock_moved(following, 6, 12, 1.14), 12, band=6)
+    assert low < bandwidth_hz(following, 12) < high
+
+
+def test_loop_settles_at_the_static_error_of_the_lock_voltage(following):
+    errors = phase_step(following, 6, 12, 500e-12, 200)
+    vlock = lock_voltage(following, 6, 12)
+    assert abs(errors[1]) < abs(errors[0])
+    assert np.mean(errors[-20:]) == pytest.approx(static_error(following, vlock), abs=1e-12)
+
+
+def test_pump_follows_vctrl_within_a_pulse(nominal, following):
+    # from the preset a long UP pulse carries vctrl up, and the pump with it
+    def first_cycle(params):
+        loop = Loop(params)
+        loop.cycle(Controls(band=6, ring_run=True))
+        loop.cycle(Controls(band=6, ring_run=True, pump_en=True, preset=False, divider_run=True))
+        return loop.v2
+
+    vctrl = first_cycle(following)
+    flat = Parameters(**fields(nominal, pump_up_a=following.pump(1, 0.9)[0],
+                               pump_dn_a=following.pump(1, 0.9)[1]))
+    assert vctrl > first_cycle(flat) > nominal.preset_v
+
+
+# lock window ends
+
+def test_lock_moved_keeps_the_curve_and_pump(following):
+    moved = lock_moved(following, 6, 12, 1.14)
+    assert float(moved.frequency(6, 1.14)) == pytest.approx(750e6, rel=1e-9)
+    assert moved.tuning_ratio == following.tuning_ratio
+    assert moved.pump_up_ratio == following.pump_up_ratio
+    assert moved.band_hz[:6] + moved.band_hz[7:] == following.band_hz[:6] + following.band_hz[7:]
+
+
+def test_acquisition_from_the_preset(nominal, following):
+    at_lock = acquisition_s(nominal, 6, 12)
+    assert 16 * nominal.period < at_lock < 2e-6
+    low = acquisition_s(lock_moved(following, 6, 12, 0.82), 6, 12)
+    high = acquisition_s(lock_moved(following, 6, 12, 1.14), 6, 12)
+    assert at_lock < low < ACQUISITION_CYCLES * nominal.period
+    assert at_lock < high < ACQUISITION_CYCLES * nominal.period
+
+    # a band that can't reach the reference never flags lock
+    assert acquisition_s(nominal, 0, 12, cycles=60) is None
