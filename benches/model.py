@@ -30,7 +30,7 @@ WINDOW_REACH = 2
 WINDOW_CONTROLS = tuple(round(end + k * WINDOW_SPACING, 3) for end in WINDOW_ENDS
                         for k in range(-WINDOW_REACH, WINDOW_REACH + 1))
 TUNING_CONTROLS = tuple(sorted({0.5, 1.0, 1.3, *WINDOW_CONTROLS}))
-# the ring at a window end runs away from 750 MHz, by about 12 % at 1.14 V at ss
+# the ring at a window end runs away from 750 MHz, at 1.14 V by almost 10 % at ss
 WINDOW_TOLERANCE = 0.2
 
 PUMP_CONTROLS = (0.5, 0.7, 0.9, 1.1, 1.3)

@@ -36,6 +36,13 @@ The ring frequency is ``band_hz[band]`` times the normalised tuning curve at vct
 interpolated linearly between the measured points and extended along its end segments beyond them.
 vctrl is clipped to the supply.
 
+The pump's UP and DN currents at code 01 are ``pump_up_a`` and ``pump_dn_a`` times their ratios at
+vctrl in the pump table (``pump_v``, ``pump_up_ratio``, ``pump_dn_ratio``), which is interpolated and
+extended as the tuning curve is. Code c scales both by (c + 1)/2. The ratios are normalised at 0.9 V,
+so scaling ``pump_up_a`` and ``pump_dn_a`` scales the pump at every voltage. A parameter set without
+the table has a flat pump. While UP or DN is on and the table is given, the filter is advanced in
+sub-steps of at most 250 ps, each with the current at vctrl at its start.
+
 The lock window samples follow the detector. UP is sampled ``window_s`` after the reference edge and DN
 ``window_s`` after every rising fb_clk edge. A sample is reported in the period in which it is taken,
 so the DN sample of a feedback edge late in one period can appear in the next.
@@ -50,14 +57,16 @@ evolve freely for one period T, which gives the exact sampled open loop
     L(z) = Icp · C (zI - Φ)^-1 Φ B,   Φ = exp(A·T),
 
 from the phase error to the feedback edge advance, both in seconds. Icp is the mean of UP and DN at the
-pump code, and Kvco is the local slope of the tuning curve at the lock voltage, taken over ±5 mV. The
-closed-loop bandwidth is the first frequency where |L/(1 + L)| falls to -3 dB, and the phase margin is
-180° plus the phase of L where |L| = 1. The band is the one the search leaves, and the lock voltage is
-where the ring reaches N times the reference in that band.
+pump code and the lock voltage, and Kvco is the local slope of the tuning curve at the lock voltage,
+taken over ±5 mV. The closed-loop bandwidth is the first frequency where ``|L/(1 + L)|`` falls
+to -3 dB, and the phase margin is 180° plus the phase of L where ``|L| = 1``. The band is the one
+the search leaves, and the lock voltage is where the ring reaches N times the reference in that
+band.
 
-``phase_step`` starts the loop in lock at the static phase error, runs 20 periods, stretches one
-period by the step so that every later reference edge comes ``step_s`` late, and returns the phase
-error of the following periods. A positive step therefore starts with an error near ``-step_s``.
+``phase_step`` starts the loop in lock at the static phase error, found with the pump at the lock
+voltage, runs 20 periods, stretches one period by the step so that every later reference edge comes
+``step_s`` late, and returns the phase error of the following periods. A positive step therefore
+starts with an error near ``-step_s``.
 
 ``step_from_state`` does the same from a start moved off lock: vctrl raised by ``offset_v`` and a
 current ``drift_a`` into the filter, which stands for a ring whose frequency creeps at a fixed control
@@ -96,8 +105,12 @@ Interface
      - f(v)/f(0.9 V) in the band the search leaves at 750 MHz, at least five points from 0.5 to 1.3 V
      - tuning sweep
    * - pump_up_a, pump_dn_a
-     - UP and DN currents at code 01; code c scales them by (c + 1)/2
-     - pump operating points at the lock voltage
+     - UP and DN currents at code 01 and vctrl = 0.9 V
+     - pump operating points at 0.9 V
+   * - pump_v, pump_up_ratio, pump_dn_ratio
+     - UP and DN currents over their value at 0.9 V, at least five points from 0.5 to 1.3 V
+       (optional)
+     - pump operating points at 0.5, 0.7, 0.9, 1.1 and 1.3 V and at the lock voltage
    * - filter_r, filter_c1, filter_c2
      - loop filter seen at vctrl
      - fit of the admittance at vctrl
@@ -121,7 +134,8 @@ Interface
 A parameter set that lacks a field, holds an unknown one, or has a value out of range is refused with
 a ``ModelError`` that names the field. The tuning curve must rise, pass within 2 % of 1 at
 0.9 V and span 0.5 to 1.3 V, C2 must be below C1, and the window must lie between the detector
-reset and half a reference period.
+reset and half a reference period. The three fields of the pump table are given together or not at
+all, and each ratio must pass within 2 % of 1 at 0.9 V.
 
 .. list-table:: Controls
    :header-rows: 1
@@ -182,14 +196,19 @@ tap 4. Its ngspice runs, in order:
    step, and 6 periods are measured, whose two halves must agree within 0.3 %. The time step holds
    50 points in the shortest estimated period, and a measured window with fewer fails the run. A band
    whose span held too few edges runs again on its own, sized from the edges that it made.
-#. The band that the search leaves at 750 MHz at 0.5, 0.8, 1.0, 1.1 and 1.3 V, one continuous run in
-   the same way with 12 periods of settling after each vctrl step, which with the 0.9 V point from the
+#. The band that the search leaves at 750 MHz at 0.5, 1.0 and 1.3 V and at five points 30 mV apart
+   around each end of the lock window (0.76 to 0.88 V and 1.08 to 1.20 V), one continuous run in the
+   same way with 12 periods of settling after each vctrl step, which with the 0.9 V point from the
    band sweep gives the tuning curve.
-#. At the lock voltage, the pump's UP, DN and idle currents at code 01 as operating points, and the
+#. The pump's UP, DN and idle currents at code 01 as operating points at 0.5, 0.7, 0.9, 1.1 and
+   1.3 V and at the lock voltage, which give the pump table. At the lock voltage, the
    admittance at vctrl from 10 kHz to 30 MHz, fitted with R, C1 and C2. With the ring held, the preset
    is checked after DN has pulled vctrl down for 300 ns: vctrl must be within 10 mV of the preset
    voltage 100 ns after the preset rises and again 150 ns after it falls, when vctrl has shared its
    charge with C1. Last, the ring is released in band 1000 at 0.9 V and its start time measured.
+
+The lock voltage is added to the pump table unless it lies within 1 mV of one of the other points,
+so the pump at the lock is the one measured there. Leakage is taken at the lock voltage only.
 
 The ring is released from its hold instead of being started from a running snapshot because, with
 the present ring at ff_n40C_1v89, the operating point with the snapshot as initial condition (or with
@@ -217,6 +236,12 @@ reason goes to stderr.
      - from the logic's cocotb bench against the model, /8 to /12, timed from the mode change
    * - rj_ps
      - random jitter estimate, slow corner only
+   * - bandwidth_window_min_mhz, bandwidth_window_max_mhz
+     - lower and higher bandwidth at /12 of the two lock window ends
+   * - acquisition_window_us
+     - longer acquisition time of the two lock window ends
+   * - rj_window_ps
+     - larger random jitter estimate of the two lock window ends, slow corner only
 
 The /8 bandwidth and margin, Kvco, Kvco/f and Icp·R are printed as comment lines beside them. A mode
 with no lock flag within three times its limit (30 µs for a cold start, 18 µs for a relock) gives that
@@ -228,6 +253,32 @@ cold_start_us and relock_us still show the effect. It exits 0 in that case alone
 lock is the design's failure, and signoff takes a command bench that exits non-zero as a failed
 simulation, which catches no planted fault. The /8 figures use the tuning curve of the /12 band,
 scaled by the /8 band's frequency.
+
+Lock window ends
+----------------
+
+The search leaves lock between about 0.82 and 1.14 V, and the loop gain must hold over that window.
+For each end the model is the corner's own with the frequency of the band that the search leaves
+scaled so that /12 locks exactly at the end. The tuning ratio and the pump table are not changed,
+so the loop there has the ring's measured slope and the pump's current at that voltage. Each end
+gives its bandwidth and its acquisition time, and its Kvco/f, pump currents, Icp·R and phase margin
+are printed as a comment line. The Kvco/f of a least-squares line through the five sweep points
+around the end is printed beside the model's own, as a check on the curve's local slope.
+
+The acquisition time runs from the preset's release to the lock flag. The ring runs in the fixed
+band with vctrl and C1 at ``preset_v``, and the pump and the divider are released together at a
+reference edge. Lock is flagged at the end of the 16th consecutive period in which both lock window
+samples are low. The controller's count of 32 ± 1 is not modelled, because at a fixed band it holds
+in every count window whose phase error stays within a period. A loop with no flag after 400
+periods (6.4 µs) gives that horizon as its figure, with a comment line saying that it is a lower
+bound. The acquisition time at the search's own lock is printed as a comment.
+
+At the slow corner the jitter estimate is repeated at each end, with vctrl at the end in the lock
+band and the loop of the moved model. The ring there runs away from 750 MHz (821 MHz at 1.14 V in
+the ss run below), so the estimate accepts a ring within 20 % of 750 MHz for these runs, sizes its
+kick run from the ring's expected frequency and scales the ring's phase noise to the carrier. The
+ring's frequency and that scaling are printed with each end's sources. Each end's noise runs have
+their own folder under the corner's run folder (``window_0v82``, ``window_1v14``).
 
 Results
 -------
@@ -287,3 +338,41 @@ At ss the bias chain gives 9.23 ps of the jitter estimate, ring flicker 3.32 ps,
 mirror 2.99 ps, ring thermal noise 1.69 ps, the loop filter 1.45 ps, the pump 1.43 ps and refbuf
 0.04 ps, with every device and resistor counted. The bandwidth misses 2.5 MHz at ff
 (``doc/attempts/bandwidth.rst``).
+
+The lock window figures below are from ``signoff sim`` of the model bench on commit 976118f at two
+corners (schematic block runs, model figures). The pump of that commit is a flat current source,
+so the loop gain still falls with the ring's Kvco/f towards 1.14 V. In the same runs the denser
+tuning sweep resolves the bend of the ss curve below 0.9 V, which moves the search's lock at ss to
+0.834 V with Kvco/f 0.359 /V, bandwidth_mhz to 1.753 and rj_ps to 11.105. The ff corner was not
+run.
+
+.. list-table:: Lock window ends, model from schematic block runs
+   :header-rows: 1
+
+   * - Figure
+     - tt_027C_1v80
+     - ss_125C_1v71
+   * - band, search's lock
+     - 0101, 0.943 V
+     - 0001, 0.834 V
+   * - acquisition at the search's lock
+     - 0.608 µs
+     - 1.136 µs
+   * - ring at 0.82 V and 1.14 V, before scaling
+     - 709.8 MHz, 805.6 MHz
+     - 746.2 MHz, 819.9 MHz
+   * - Kvco/f at 0.82 V and 1.14 V
+     - 0.490 /V, 0.315 /V
+     - 0.367 /V, 0.234 /V
+   * - bandwidth at 0.82 V and 1.14 V
+     - 2.531 MHz, 1.640 MHz
+     - 1.791 MHz, 1.156 MHz
+   * - acquisition at 0.82 V and 1.14 V
+     - 1.120 µs, 1.280 µs
+     - 1.232 µs, 1.712 µs
+   * - rj at 0.82 V and 1.14 V, estimate
+     -
+     - 11.383 ps, 10.785 ps
+   * - ngspice CPU of the bench
+     - 365 s
+     - 898 s
