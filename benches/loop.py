@@ -17,7 +17,8 @@ sys.path.insert(0, str(ROOT))
 from empex import measure  # noqa: E402
 from empex.bench import (FEWEST_STEPS, STAGE_FEET, STAGE_HEADS, Bench, BenchError,  # noqa: E402
                          nodeset_lines, oscillator_lines, tap_loads)
-from empex.model import ModelError, Parameters, fit_loop_gain, fit_start_state, step_from_state  # noqa: E402
+from empex.model import (NORMALISED_AT, ModelError, Parameters, fit_loop_gain, fit_start_state,  # noqa: E402
+                         step_from_state)
 
 REFERENCE_HZ = 62.5e6
 PERIOD = 1 / REFERENCE_HZ
@@ -32,6 +33,7 @@ PHASES = [f"ph{k}" for k in range(8)]
 # ring runs: settle periods, counted periods and the largest difference allowed between the two
 # halves of the count
 TUNING_V = (0.5, 0.7, 0.9, 1.1, 1.3)
+PUMP_CONTROLS = TUNING_V
 AROUND_LOCK_V = (-0.04, -0.02, 0.02, 0.04)
 ROUGH = (10, 8, 3e-3)
 AROUND = (10, 8, 3e-3)
@@ -558,20 +560,30 @@ def characterise_pump_and_filter(bench, lock, progress):
               "alter vup dc=0", f"alter vupb dc={vdd}", f"alter vdn dc={vdd}", "alter vdnb dc=0",
               "op", "let idn = -i(vtune)", "echo \"pump_dn = $&idn\"",
               "alter vdn dc=0", f"alter vdnb dc={vdd}",
-              "op", "let ileak = -i(vtune)", "echo \"pump_leak = $&ileak\"",
+              "op", "let ileak = -i(vtune)", "echo \"pump_leak = $&ileak\""]
+    # the pump unit follows vctrl through the ring's bias, so the model takes it as a table
+    for index, control in enumerate(PUMP_CONTROLS):
+        lines += [f"alter vtune dc={control}",
+                  f"alter vup dc={vdd}", "alter vupb dc=0", "op", "let iup = i(vtune)",
+                  f"echo \"pump_up_{index} = $&iup\"",
+                  "alter vup dc=0", f"alter vupb dc={vdd}", f"alter vdn dc={vdd}", "alter vdnb dc=0",
+                  "op", "let idn = -i(vtune)", f"echo \"pump_dn_{index} = $&idn\"",
+                  "alter vdn dc=0", f"alter vdnb dc={vdd}"]
+    lines += [f"alter vtune dc={lock:.6f}",
               "ac lin 1 1e6 1e6",
               "let cone = -imag(i(vcone))/(2*pi*1e6)", "let ctwo = -imag(i(vctwo))/(2*pi*1e6)",
               "echo \"filter_c1 = $&cone\"", "echo \"filter_c2 = $&ctwo\"",
               ".endc", ".end"]
     text = bench.run(name, "\n".join(lines))
     values = {}
+    table = [f"pump_{path}_{index}" for index in range(len(PUMP_CONTROLS)) for path in ("up", "dn")]
     for key in ["pump_up", "pump_dn", "pump_leak", "filter_r", "filter_c1", "filter_c2", "i0_level",
-                "i0_lowpass"]:
+                "i0_lowpass"] + table:
         found = re.findall(rf"^{key} = (\S+)", text, re.MULTILINE)
         if len(found) != 1:
             raise BenchError(f"{name}: no {key} in the log")
         values[key] = float(found[0])
-    if not (values["pump_up"] > 0 and values["pump_dn"] > 0 and values["filter_r"] > 0
+    if not (min(values[key] for key in table) > 0 and values["filter_r"] > 0
             and values["filter_c1"] > values["filter_c2"] > 0):
         raise BenchError(f"{name}: pump or filter values out of sense: {values}")
     # the I0 low-pass carries no DC current, so its node sits at the mirror's gate in a true DC
@@ -579,7 +591,15 @@ def characterise_pump_and_filter(bench, lock, progress):
     if abs(values["i0_lowpass"] - values["i0_level"]) > I0_MATCH_V:
         raise BenchError(f"{name}: the I0 low-pass sits at {values['i0_lowpass']:.4f} V against the "
                          f"mirror's {values['i0_level']:.4f} V")
+    middle = PUMP_CONTROLS.index(NORMALISED_AT)
+    for path in ("up", "dn"):
+        values[f"pump_{path}_table"] = [values[f"pump_{path}_{index}"] / values[f"pump_{path}_{middle}"]
+                                        for index in range(len(PUMP_CONTROLS))]
+        values[f"pump_{path}_middle"] = values[f"pump_{path}_{middle}"]
     values["c1_node"] = c1_node
+    say("# pump over vctrl, up/down: " + ", ".join(
+        f"{control:.1f} V {values[f'pump_up_{index}'] * 1e6:.2f}/{values[f'pump_dn_{index}'] * 1e6:.2f} uA"
+        for index, control in enumerate(PUMP_CONTROLS)), progress)
     say(f"# pump at {lock:.4f} V: up {values['pump_up'] * 1e6:.2f} uA, down "
         f"{values['pump_dn'] * 1e6:.2f} uA, off {values['pump_leak'] * 1e9:.3f} nA", progress)
     say(f"# filter from the netlist: R {values['filter_r'] / 1e3:.2f} kohm ({len(chain)} res_high_po), "
@@ -898,7 +918,9 @@ def model_parameters(ring, element, reset, bench):
     return Parameters(
         reference_hz=REFERENCE_HZ, vdd=bench.vdd, preset_v=PRESET_V, band_hz=list(ring["table"]),
         tuning_v=volts, tuning_ratio=[curve[v] / base for v in volts],
-        pump_up_a=element["pump_up"], pump_dn_a=element["pump_dn"], filter_r=element["filter_r"],
+        pump_up_a=element["pump_up_middle"], pump_dn_a=element["pump_dn_middle"], pump_v=PUMP_CONTROLS,
+        pump_up_ratio=element["pump_up_table"], pump_dn_ratio=element["pump_dn_table"],
+        filter_r=element["filter_r"],
         filter_c1=element["filter_c1"], filter_c2=element["filter_c2"], pfd_reset_s=reset,
         window_s=WINDOW_S, leakage_a=element["pump_leak"], aux_divide=AUX_DIVIDE, ring_start_s=0.0,
         source={"run": "loop bench, ring level, pump and filter copies and transistor run (schematic)",

@@ -86,13 +86,13 @@ C {devices/lab_pin.sym} 440 400 0 0 {name=l53 lab=nc1}
 C {devices/lab_pin.sym} 480 370 0 1 {name=l54 lab=ac1}
 C {devices/lab_pin.sym} 480 400 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 480 430 0 1 {name=l56 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 720 400 0 0 {name=M15 W=64 L=4 nf=1 mult=13 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 720 400 0 0 {name=M15 W=96 L=4 nf=1 mult=6 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 700 400 0 0 {name=l57 lab=iref}
 C {devices/lab_pin.sym} 740 370 0 1 {name=l58 lab=vdd}
 C {devices/lab_pin.sym} 740 400 0 1 {name=l59 lab=vdd}
 C {devices/lab_pin.sym} 740 430 0 1 {name=l60 lab=iref}
-T {thirteen units, so a unit carries a thirteenth of the ring bias copy, for about 1.9 MHz at tt} 760 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 980 400 0 0 {name=M16 W=64 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {six units, so a unit carries a sixth of the copy net of its i0 take-back, for about 2.0 MHz at tt} 760 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 980 400 0 0 {name=M16 W=96 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 960 400 0 0 {name=l61 lab=iref}
 C {devices/lab_pin.sym} 1000 370 0 1 {name=l62 lab=vdd}
 C {devices/lab_pin.sym} 1000 400 0 1 {name=l63 lab=vdd}
@@ -103,18 +103,18 @@ C {devices/lab_pin.sym} 1260 370 0 1 {name=l66 lab=nd}
 C {devices/lab_pin.sym} 1260 400 0 1 {name=l67 lab=vss}
 C {devices/lab_pin.sym} 1260 430 0 1 {name=l68 lab=vss}
 T {unit sink, headroom at 0.5 V} 1280 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 400 0 0 {name=M18 W=64 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 400 0 0 {name=M18 W=96 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 400 0 0 {name=l69 lab=iref}
 C {devices/lab_pin.sym} 1520 370 0 1 {name=l70 lab=vdd}
 C {devices/lab_pin.sym} 1520 400 0 1 {name=l71 lab=vdd}
 C {devices/lab_pin.sym} 1520 430 0 1 {name=l72 lab=su0}
-T {up units 1, 1, 2} 1540 380 0 0 0.2 0.2 {}
+T {up units 1, 1, 2, 96 um wide so a unit keeps its saturation at 1.3 V and ss} 1540 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=M21 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 600 0 0 {name=l73 lab=enb}
 C {devices/lab_pin.sym} 220 570 0 1 {name=l74 lab=su0}
 C {devices/lab_pin.sym} 220 600 0 1 {name=l75 lab=vdd}
 C {devices/lab_pin.sym} 220 630 0 1 {name=l76 lab=ps}
-C {sky130_fd_pr/pfet_01v8.sym} 460 600 0 0 {name=M19 W=64 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 460 600 0 0 {name=M19 W=96 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 600 0 0 {name=l77 lab=iref}
 C {devices/lab_pin.sym} 480 570 0 1 {name=l78 lab=vdd}
 C {devices/lab_pin.sym} 480 600 0 1 {name=l79 lab=vdd}
@@ -124,7 +124,7 @@ C {devices/lab_pin.sym} 700 600 0 0 {name=l81 lab=nc0}
 C {devices/lab_pin.sym} 740 570 0 1 {name=l82 lab=su1}
 C {devices/lab_pin.sym} 740 600 0 1 {name=l83 lab=vdd}
 C {devices/lab_pin.sym} 740 630 0 1 {name=l84 lab=ps}
-C {sky130_fd_pr/pfet_01v8.sym} 980 600 0 0 {name=M20 W=64 L=4 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 980 600 0 0 {name=M20 W=96 L=4 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 960 600 0 0 {name=l85 lab=iref}
 C {devices/lab_pin.sym} 1000 570 0 1 {name=l86 lab=vdd}
 C {devices/lab_pin.sym} 1000 600 0 1 {name=l87 lab=vdd}
@@ -165,13 +165,13 @@ C {devices/lab_pin.sym} 1220 800 0 0 {name=l113 lab=ac1}
 C {devices/lab_pin.sym} 1260 770 0 1 {name=l114 lab=ns}
 C {devices/lab_pin.sym} 1260 800 0 1 {name=l115 lab=vss}
 C {devices/lab_pin.sym} 1260 830 0 1 {name=l116 lab=sd2}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 800 0 0 {name=M30 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 800 0 0 {name=M30 W=1.25 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 800 0 0 {name=l117 lab=upb}
 C {devices/lab_pin.sym} 1520 770 0 1 {name=l118 lab=ps}
 C {devices/lab_pin.sym} 1520 800 0 1 {name=l119 lab=vdd}
 C {devices/lab_pin.sym} 1520 830 0 1 {name=l120 lab=vctrl}
-T {1 um for the copied unit at 1.3 V and 1.71 V, still narrow so UP does not lead DN} 1540 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1000 0 0 {name=M31 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {1.25 um for the copied unit at 1.3 V and 1.71 V, still narrow so UP does not lead DN} 1540 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1000 0 0 {name=M31 W=1.25 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 1000 0 0 {name=l121 lab=up}
 C {devices/lab_pin.sym} 220 970 0 1 {name=l122 lab=ps}
 C {devices/lab_pin.sym} 220 1000 0 1 {name=l123 lab=vdd}

@@ -238,3 +238,9 @@ C {devices/lab_pin.sym} 2320 330 0 0 {name=lb157 lab=vss}
 C {devices/lab_pin.sym} 2280 300 0 0 {name=lb158 lab=nbias}
 C {devices/lab_pin.sym} 2320 300 0 0 {name=lb159 lab=vss}
 T {pump unit copy, a fifth of the nbias diode at its l and wide enough that its ratio holds over corners} 2340 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 300 0 0 {name=M16 W=36.5 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2520 270 0 0 {name=lb160 lab=vdd}
+C {devices/lab_pin.sym} 2520 330 0 0 {name=lb161 lab=icp}
+C {devices/lab_pin.sym} 2480 300 0 0 {name=lb162 lab=i0f}
+C {devices/lab_pin.sym} 2520 300 0 0 {name=lb163 lab=vdd}
+T {takes back 0.77 of the copy's i0 share, m7's width over 6.5: the ring's kvco/f falls faster with current than the copy rises, so the pump follows mostly the converter's share} 2540 250 0 0 0.2 0.2 {}

@@ -28,6 +28,35 @@ Replica amplifier range
    with a low-Vt load and 20 µA tails holds the replica within 21 mV from 0.45 to 1.35 V at both
    temperature ends (pump bench).
 
+Narrow copy of the ring's bias
+   The first copy of the nbias diode was a twentieth of it (1.31 µm at L = 1.2 µm). Its narrow-width
+   threshold shift set the ratio to 0.0415, 0.0427 and 0.0446 of the diode's current at ss, tt and ff
+   (design-aid deck at 0.5, 0.9 and 1.3 V), which added 7.5 % to the fast corner's loop gain over the
+   slow one's. A copy of 2.62 µm still spread 6.8 %. The copy is now a fifth of the diode (5.24 µm,
+   0.186 to 0.181 over ss to ff at 0.5 V).
+
+Pump diode sized for one unit
+   The pump diode was first sized so that one UP unit carried 0.59 of the copy, which gave 23.5 µA at
+   0.9 V at ss. The default code turns on two units, so the pump ran at twice the planned current.
+   The diode is now sized against the two units of the default code.
+
+Whole copy of the ring's bias over the lock window
+   A copy of all the ring's bias current (the converter's share plus I0) rose 1.28 times from 0.82 to
+   1.14 V, while the ring's Kvco/f fell 1.56 times over the same window, because the ring's frequency
+   exponent falls as its current rises. The loop gain then spread about 1.23 between the window ends.
+   A low-Vt PMOS on the I0 low-pass (M16 in ringbias, 36.5 µm) now takes back 0.77 of the copy's I0
+   share, so that the pump follows mostly the converter's share. The pump's diode went from thirteen
+   units to six for the same current at lock.
+
+UP source headroom with the copied unit
+   With the take-back the pump current at 1.3 V is about 1.67 times its 0.9 V value (25.3 µA at
+   ss_125C_1v71). With 0.65 µm steering switches the whole copy had already given -4.1 % mismatch at
+   1.3 V there, and with 1 µm switches and 64 µm units the pump with the take-back gave -3.15 %: the
+   UP unit kept 0.21 V across it against a saturation voltage of about 0.2 V. UP units of 96 µm and
+   steering switches of 1.25 µm give -1.93 % at ss and keep the net charge at 1.3 V at ff_n40C_1v89 at
+   +0.40 fC (pump bench). A 2 µm switch gave -1.6 % but +0.49 fC at ff, and wider DN switches moved
+   the charge at 0.5 and 0.9 V towards -0.6 fC.
+
 Net charge at the hot corners
    The net charge reached +0.47 to +0.58 fC at the hot corners and up to +0.68 fC at 1.3 V at
    ff -40 °C, because the nfet DN switch has little gate drive near 1.3 V. Low-Vt DN switches of W = 2 µm
