@@ -125,7 +125,7 @@ Bits not listed read 0 and ignore writes. Register 3 is read-only apart from lol
      - 2:1, 0
      - pump, out_auto
      - 01, 1
-     - pump current 10 µA × (code + 1). The outputs follow lock while out_auto is set and stay
+     - pump current (code + 1)/6 of the ring's bias copy (ringbias). The outputs follow lock while out_auto is set and stay
        disabled while it is clear.
    * - 3
      - 7, 6, 5, 4, 3:0

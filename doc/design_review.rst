@@ -295,8 +295,10 @@ that is not built yet.
      - high
      - A pump unit copied from the ring's own bias current, with a PTAT share in its ratio, and the
        bandwidth printed at both ends of the lock window.
-     - Open. bandwidth_low and bandwidth_high at every corner, with the window-end rows, once the
-       copied pump is built; bandwidth_high stands in ``signoff/pending``.
+     - Built without the PTAT share (no resistor pair gives it, ``doc/attempts/bandwidth.rst``):
+       bandwidth_low, bandwidth_high, bandwidth_window_low and bandwidth_window_high from the model
+       bench at every corner, run once more at the two temperature crossings (datasheet). Met at tt
+       and ss; bandwidth_high and bandwidth_window_high at ff stand in ``signoff/pending``.
    * - V2
      - The jitter estimate kept only MOSFET noise, and its test fixture used a name that ngspice never
        writes. At ss the counted parts gave 42 to 48 % of onoise_spectrum at 10 kHz.
@@ -319,7 +321,9 @@ that is not built yet.
        the 20 % row bounds the loop gain to about ±40 %.
      - high
      - One loop-gain factor fitted to the errors after the step, printed as a row within 20 %.
-     - Open. The project's loop-gain row in the loop bench is not built yet.
+     - loop_gain_agreement from the loop bench at every corner, and ``tests/test_model.py``, which
+       recovers a known factor from a model run. Met at tt and ss; ff stands in
+       ``signoff/pending``.
    * - V5
      - The search's count windows open before the band change settles and lose the first fb_clk edges,
        so true counts of 32.0, 33.0 and 34.5 read 30, 31 and 33.
@@ -391,14 +395,17 @@ Review of the changed plan, second round
        coefficient, because I0 shares it.
      - high
      - The pump unit copied from the ring's bias current.
-     - Open with V1.
+     - The pump copy in ``ringbias`` and the bandwidth rows of V1; the pump reference that rises with
+       temperature was not built.
    * - W3
      - The copied pump current follows vctrl, which the UP source's headroom and the behavioural
        settling run must allow for.
      - high
      - UP source sized for 1.32 times the unit at 1.3 V; the ring's bias chain on transistors in the
        settling run and the pump bench.
-     - Open with V1.
+     - The pump bench's charge and mismatch rows at 0.5, 0.9 and 1.3 V at every corner, with its
+       tri-state check; the loop bench's settling run with the ring's bias chain on transistors
+       and the pump table that it hands the model.
    * - W4
      - The longer count windows and the timeout were not in the cold-start and relock budgets.
      - medium
@@ -409,7 +416,8 @@ Review of the changed plan, second round
      - medium
      - Window-end jitter at ss only, the window's slopes from one sweep, the enable sweep at 750 MHz
        only.
-     - Open. The CI budget stands in ``signoff/pending``.
+     - The model bench prints the window ends from one tuning sweep and the window-end jitter at ss
+       only; the whole CI's CPU stands in ``signoff/pending`` as ci_cpu_budget.
 
 Review of the band bank change
 ------------------------------

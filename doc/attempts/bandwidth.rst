@@ -87,3 +87,53 @@ tt, ss and ff (model bench in the sign-off run that ``.ci/run`` made on a clean 
 schematic, Kvco/f 0.401, 0.386 and 0.494 per volt at lock), so bandwidth_high is now
 met at tt and still missed at ff. The ff/ss ratio is 1.44 against the 1.60 of the landed ring. No
 further attempt was made on the loop gain here; the copied pump of the plan is the fix.
+
+The pump copied from the ring's bias
+------------------------------------
+
+The pump unit is now a copy of the ring's bias current (``ringbias``, M14, a fifth of the nbias diode),
+so that Icp·R·Kvco/f keeps no term of the converter's transconductance, the supply or the resistor
+process. Three further attempts follow. Figures are from ``signoff sim`` of the model bench
+(schematic block runs); "window" is the bandwidth at 0.82 and 1.14 V in the band the search leaves.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result
+   * - 6
+     - whole copy (converter share plus I0), pump diode of thirteen units
+     - at lock 1.83, 1.60 and 2.34 MHz at tt, ss and ff on the model bench's earlier five-point
+       tuning sweep. The design-aid decks show the copy rising 1.28 times from 0.82 to 1.14 V
+       while the ring's Kvco/f falls 1.56 times, so the window ends spread about 1.23 at a corner;
+       the window ends of this attempt were not simulated.
+   * - 7
+     - PTAT share in the copy's ratio from two resistor types (not built)
+     - res_high_po against res_xhigh_po rises only 1.09 times from -40 to 125 °C (design-aid deck
+       ``benches/dev/resistor_ratio.sp`` at tt: 4164, 4278 and 4522 Ω against 13512, 13517 and
+       13485 Ω at -40, 27 and 125 °C). n-diffusion against res_xhigh_po rises 1.265 times, but
+       diffusion follows the MOS corner and poly the resistor corner, so the ratio spreads about
+       ±10 % at the corners in the wrong direction; a degenerated-mirror scaler on that pair gave
+       a ratio of 1.01 between ss and ff. A translinear multiplier on the bias block's ΔVbe current
+       is the remaining route and was not built.
+   * - 8
+     - 0.77 of the copy's I0 share taken back (ringbias M16), pump diode of six units
+     - ss_125C_1v71: 1.605 MHz at lock (0.846 V), window 1.585 and 1.549 MHz, jitter at the window
+       ends 12.26 and 8.62 ps. ff_n40C_1v89: 2.681 MHz at lock (1.031 V), window 2.418 and
+       2.778 MHz.
+
+Attempt 8 makes the window flat at ss (2 %) but not at ff, where Kvco/f falls only 1.44 times over the
+window (0.644 to 0.448 per volt) against 1.58 times at ss (0.375 to 0.237), while the pump rises 1.65
+times at ff and 1.54 times at ss. The cause is the corner spread that the copy does not touch: at the
+same vctrl the converter's dlnI/dV is 0.875 per volt at ss and 0.893 at ff (design-aid deck on the
+pump bench's netlists: nbias diode 454 and 647 µA at 0.82 V), so the ring's current exponent α alone
+sets Kvco/f 1.72 times higher at ff -40 °C than at ss 125 °C at 0.82 V and 1.89 times at 1.14 V. The
+copy's I0 share is 1.59 times larger at ff than at ss (pumpref follows the supply and the resistor
+corner), which the take-back partly removes. Scaling the measured figures with the copy's parts
+(M14 and M16 currents at 0.82, 0.98 and 1.14 V at ss and ff) over take-back fractions of 0 to 1 gives
+a best spread of the six window and lock figures of 1.78 at 0.8, against the 1.67 that the 1.5 to
+2.5 MHz window allows, and 1.64 to 1.71 for the lock figures alone. No choice of unit count and
+take-back meets both corners with margin. The bandwidth rows at ss are kept with 3 % margin, and
+bandwidth_high and bandwidth_window_high stay open at ff with their best figures, 2.681 and 2.778 MHz.
+Only a share that follows temperature as α does (attempt 7's aim, about T^0.6) closes the gap.
