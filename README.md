@@ -25,10 +25,13 @@ flip-flops, followed by two TSPC divide-by-2 stages. The IP runs from 1.8 V ±5 
 The loop gain is held by copying the ring's own bias current into the pump, as in a self-biased loop:
 the pump unit is a fixed fraction of the current that the ring's degenerated V-to-I converter gives,
 less most of the ring's fixed share I0, so Icp·Kvco/f keeps no term of the converter's transconductance
-and stays within 4 % over the lock window at tt and ss. The ring's current exponent still makes the
+and stays within 3 % over the lock window at tt and ss (model bench, schematic blocks, `signoff sim` of
+29b3f38: 1.966 to 2.022 MHz at tt, 1.549 to 1.585 MHz at ss). The ring's current exponent still makes the
 loop gain about 1.7 times higher at ff -40 °C than at ss 125 °C.
 
 ## Results
+
+Commits 29b3f38 and d9b345a changed the pump and its bias after that run, and no clean-clone run of them has been made, so the figures below are those of the older design. The pump and bandwidth figures of the present design are single-corner `signoff sim` runs on the schematic (model bench for the bandwidth), given in `doc/attempts/bandwidth.rst`.
 
 Figures are schematic, with the kit's junction areas and estimated wire loads; model rows use the
 sampled loop model with parameters from block runs at the same corner. No block is drawn yet, so no
