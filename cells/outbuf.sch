@@ -10,18 +10,18 @@ C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=rstn}
 C {devices/opin.sym} -400 120 0 0 {name=p4 lab=out}
 C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=xip W=1.4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=xip W=2.8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l1 lab=in}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l2 lab=vdd}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l4 lab=inb}
-T {pmos centres threshold on ring swing} 60 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=xin W=0.6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {pmos centres threshold on ring swing, at twice min for matching} 60 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=xin W=1.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l5 lab=in}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l6 lab=inb}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l8 lab=vss}
-T {min nmos, small input load} 460 -60 0 0 0.2 0.2 {}
+T {twice min nmos: the trip point offset on the slow ring edge set the phase spacing spread} 460 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=xcp W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l9 lab=inb}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l10 lab=vdd}

@@ -135,6 +135,13 @@ Power per phase
    compact version with dynamic retiming flip-flops draws 272 µW (benches/dev/outbuf.sp, tt_027C_1v80).
    The 8 × 22 µW over budget is taken from the power margin, since the total stays well under 12 mW.
 
+Phase spacing under new mismatch draws
+   With the ring's bias chain in its own cell the fixed seeds drew new offsets, and the worst spacing
+   error over 20 samples at tt rose from 3.48° to 4.408° (sample 19, CI run of 5f6b8cc). The buffer's
+   input inverter, minimum width on the ring's slow edge, set most of the spread through its trip point.
+   At twice the width (xip 2.8 µm, xin 1.2 µm) the worst of 20 is 2.973° (phases bench, ``signoff sim``,
+   schematic; doc/attempts/phase_mismatch.rst).
+
 Ring oscillator
 ---------------
 

@@ -77,3 +77,36 @@ The ring with the scaled band bank and the larger shared references (feet and he
 their references instead of 3.33) gives a worst spacing error of 3.48° over the 20 fixed-seed samples at
 tt, none over 4° (phases bench, ``signoff run`` on the working tree of this change, schematic), and the
 sign-off run that ``.ci/run`` made on a clean clone of 5d4b299 printed the same 3.480°. The row is met. The sensitivity study above was not repeated on this ring.
+
+Outcome with the ring's bias in its own cell
+--------------------------------------------
+
+Moving the ring's bias chain into ringbias (commit 61871db) changed the order in which the fixed seeds
+reach the devices, so each sample draws new offsets. The CI run of 5f6b8cc printed a worst spacing
+error of 4.408° at tt, sample 19 (45.39°, 45.52°, 44.07°, 45.09°, 42.56°, 49.41°, 44.60°, 43.88°), one
+sample of 20 over 4°; a ``signoff sim`` of the phases bench on 5f6b8cc at tt_027C_1v80 with 20 samples
+printed the same 4.408° (sigma of the per-sample figure 0.745°, duty error 2.878 to 4.697 %).
+
+The buffers' input inverter, the largest contributor above, was then enlarged. Both runs below are
+``signoff sim`` of the phases bench, 20 samples at tt_027C_1v80, schematic, in copies of 5f6b8cc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Worst of 20 samples
+   * - 5
+     - outbuf ``xip`` W = 2.8 µm and ``xin`` W = 1.2 µm at L = 0.15 µm, twice the width
+     - 2.973° (sample 19, 45.23°, 45.24°, 44.37°, 45.23°, 43.23°, 47.97°, 44.70°, 44.51°), sigma 0.564°;
+       duty error 1.969 to 2.799 % (sigma 0.181 %). The ring ran slower with the added gate load: the
+       bench took band 0100 at 0.885 V in place of band 0101 at 1.000 V.
+   * - 6
+     - attempt 5 with every device of the buffer's data path at twice its width (``xcp``, ``xcn``, the
+       output gate ``xgpa``, ``xgpb``, ``xgna``, ``xgnb`` and the output stage ``xop``, ``xon``)
+     - 3.372° (sample 19), sigma 0.641°: worse than attempt 5, because the input inverter's load grew with
+       it and its output edge stayed as slow
+
+Attempt 5 is in the product. The trip point of the input inverter on the ring's slow edge sets most of
+the spread, and a faster edge on its output keeps the next gate's offset small; widening the rest of the
+buffer undoes the second part.
