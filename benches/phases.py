@@ -32,6 +32,8 @@ SWITCH = 100e-12
 RELEASE = 0.1e-9
 START_PERIODS = 2
 SETTLE_PERIODS = 10
+# supply ramp within the transient operating point, for a run whose first one failed
+OP_SUPPLY_RAMP = 1e-6
 
 # The ramp is centred on a guess from this tuning slope. The linear period model reads about 1 %
 # fast, and a 14-period ramp centred on the guess crossed the target 0.019 to 0.022 V above it at
@@ -62,7 +64,7 @@ def held(changes, level):
     return pwl(points)
 
 
-def deck(bench, title, bands, control, step, stop, data, enable=True, seed=None):
+def deck(bench, title, bands, control, step, stop, data, enable=True, seed=None, supply_ramp=0.0):
     vdd = bench.vdd
     release = f"pwl(0 0 {RELEASE:g} 0 {RELEASE + SWITCH:g} {vdd})"
 
@@ -96,9 +98,9 @@ def deck(bench, title, bands, control, step, stop, data, enable=True, seed=None)
 
     # At ff_n40C_1v89 the seeded first iteration failed in some runs, and gmin and source stepping
     # then failed too after about 4,000 iterations before ngspice's transient fallback succeeded, so
-    # a seeded run goes straight to that fallback.
+    # a seeded run goes straight to that fallback. supply_ramp ramps the sources within it.
     if seed is not None:
-        analysis = "optran 1 0 0 100n 10u 0\n" + analysis
+        analysis = f"optran 1 0 0 100n 10u {supply_ramp:g}\n" + analysis
     lines.append(bench.control(analysis, vectors, f"{data}.txt"))
     return "\n".join(lines) + "\n.end\n"
 
@@ -183,10 +185,24 @@ def ramp(bench, band, centre, seed, periods, name):
     hold = RELEASE + (START_PERIODS + SETTLE_PERIODS + 1) * period
     stop = float(f"{hold + (periods + 1) * period:.4g}")
     low, high = centre - RAMP_RATE * periods / 2, centre + RAMP_RATE * periods / 2
-    text = deck(bench, f"empex phases bench, band {band:04b}, vctrl {low:.3f} to {high:.3f} V (schematic)",
-                [(0, band)], [(0, low), (hold, low), (stop, high)], period / STEPS_PER_PERIOD, stop, name,
-                seed=seed)
-    wave = bench.run(name, text, stop=stop, data=name)
+    title = f"empex phases bench, band {band:04b}, vctrl {low:.3f} to {high:.3f} V (schematic)"
+    control = [(0, low), (hold, low), (stop, high)]
+    try:
+        wave = bench.run(name, deck(bench, title, [(0, band)], control, period / STEPS_PER_PERIOD, stop,
+                                    name, seed=seed), stop=stop, data=name)
+    except BenchError:
+        # With the buffers' wider input inverter the seeded transient fallback stopped at ff_n40C_1v89
+        # ("Transient op failed, timestep too small") under signoff's hsa compatibility mode. With the
+        # sources ramped over 1 us inside it, the same deck started as it does from a plain operating
+        # point (tap 0's first edges within 0.2 ps), so that failure, and only it, runs again that way.
+        log = (bench.folder / f"{name}.log").read_text(errors="replace")
+        if "Transient op failed" not in log:
+            raise
+        print(f"# {name}: the transient operating point failed, so it runs again with the supplies "
+              f"ramped over {OP_SUPPLY_RAMP * 1e6:g} us")
+        name = f"{name}_ramped"
+        wave = bench.run(name, deck(bench, title, [(0, band)], control, period / STEPS_PER_PERIOD, stop,
+                                    name, seed=seed, supply_ramp=OP_SUPPLY_RAMP), stop=stop, data=name)
 
     # The ramp moves the frequency under 1 % a cycle, which adds the same small amount (0.1 to
     # 0.15 deg at the typical corner) to every spacing, so the eight spacings sum a little over 360.

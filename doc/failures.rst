@@ -356,6 +356,14 @@ Operating point at ff_n40C_1v89
    moved the typical phase spacing from 0.19° to 0.39°, almost all of it after ph4, and 40 settle periods
    still give 0.32°, so the start itself leaves a small lasting skew.
 
+Phases bench operating point with the wider buffer input
+   After the buffers' input inverter was doubled, the phases bench's ramp deck at ff_n40C_1v89 stopped
+   in its seeded transient operating point ("Transient op failed, timestep too small", CI run of
+   72fc624), under the hsa compatibility mode of signoff's .spiceinit; outside it the same deck ran. The
+   ramp deck now runs again, on that failure alone, with the sources ramped over 1 µs inside the
+   transient operating point, which found the start of a plain operating point (tap 0's first edges
+   within 0.2 ps).
+
 Sweep points after a vctrl step
    The ring took over 17 periods to follow a step from 0.5 V to 0.9 V, so the two half-windows of a
    point differed by 0.6 %. Each vco sweep run now holds one vctrl and steps only the band.
