@@ -396,67 +396,33 @@ def parse_log(text, names, deck):
     return values
 
 
-def blocks(bench, vlock, start_hz):
-    """Pump currents over vctrl and at vlock, the filter admittance at vlock, the preset's settling
-    and the ring's start."""
+def pump_points(bench, vlock):
+    """Pump currents over vctrl and at vlock, from the pump with its bias chain and the stages'
+    gate loads, as in the pump bench. In the blocks deck with the whole ring the operating points
+    went through source stepping every time, and where that failed (UP at 1.1 V at ff_n40C_1v89)
+    ngspice's transient operating point read 3 % above the DC point of this deck."""
     vdd = bench.vdd
-    name = "blocks"
-    pull = PRESET_START + PULL_TIME
-    share = pull + PRESET_WAIT
-    stop = share + SHARE_TIME
-
-    def wave(points):
-        return "pwl(" + " ".join(f"{time:.6g} {value:g}" for time, value in points) + ")"
-
-    preset = wave([(0, vdd), (PRESET_START, vdd), (PRESET_START + EDGE, 0), (pull, 0),
-                   (pull + EDGE, vdd), (share, vdd), (share + EDGE, 0)])
-    dn = wave([(0, 0), (PRESET_START, 0), (PRESET_START + EDGE, vdd), (pull, vdd), (pull + EDGE, 0)])
-    dnb = wave([(0, vdd), (PRESET_START, vdd), (PRESET_START + EDGE, 0), (pull, 0),
-                (pull + EDGE, vdd)])
-    sources = [f"vpreset preset 0 dc 0 {preset}", f"vpump_en pump_en 0 {vdd}",
-               "vup up 0 dc 0", f"vupb upb 0 dc {vdd}",
-               f"vdn dn 0 dc 0 {dn}", f"vdnb dnb 0 dc {vdd} {dnb}"]
-    # resetn stays low (ring held) until the start run moves its edge
-    resetn = f"pulse(0 {vdd} 1 {EDGE} {EDGE} 10 20)"
-    lines = circuit(bench, "empex pump, filter, preset and ring start (schematic)", PRESET_BAND,
-                    vlock, resetn=resetn, extra=sources)
-
-    start_step = 1 / (start_hz * STEPS_PER_PERIOD)
+    name = "pump"
+    lines = [f"empex pump currents over vctrl and at {vlock:.4f} V (schematic)",
+             bench.includes(levels=False), bench.options(), "",
+             f"vdd vdd 0 {vdd}", "vvss vss 0 0", f"vpump_en pump_en 0 {vdd}", "vpump_c1 pump_c1 0 0",
+             f"vpump_c0 pump_c0 0 {vdd}", "vpreset preset 0 0", "vup up 0 dc 0", f"vupb upb 0 dc {vdd}",
+             "vdn dn 0 dc 0", f"vdnb dnb 0 dc {vdd}", f"vctrl vctrl 0 dc {vlock}", "",
+             "xpump up upb dn dnb pump_en pump_c1 pump_c0 icp ib_pump vctrl vdd vss pump",
+             pump_neighbours(), "cw_vctrl vctrl vss 10f", ""]
     steps = []
-    for index, control in enumerate(PUMP_CONTROLS):
+    for suffix, control in [*((str(index), control) for index, control in enumerate(PUMP_CONTROLS)),
+                            ("", vlock)]:
         steps += [f"alter vctrl dc={control}",
-                  "op", f"let idle{index} = i(vctrl)", f"print idle{index}",
+                  "op", f"let idle{suffix} = i(vctrl)", f"print idle{suffix}",
                   f"alter vup dc={vdd}", "alter vupb dc=0",
-                  "op", f"let up{index} = i(vctrl)", f"print up{index}",
+                  "op", f"let up{suffix} = i(vctrl)", f"print up{suffix}",
                   "alter vup dc=0", f"alter vupb dc={vdd}", f"alter vdn dc={vdd}", "alter vdnb dc=0",
-                  "op", f"let dn{index} = i(vctrl)", f"print dn{index}",
+                  "op", f"let dn{suffix} = i(vctrl)", f"print dn{suffix}",
                   "alter vdn dc=0", f"alter vdnb dc={vdd}"]
-    steps += [
-        f"alter vctrl dc={vlock}",
-        "op", "let idle = i(vctrl)", "print idle",
-        f"alter vup dc={vdd}", "alter vupb dc=0",
-        "op", "let up = i(vctrl)", "print up",
-        "alter vup dc=0", f"alter vupb dc={vdd}", f"alter vdn dc={vdd}", "alter vdnb dc=0",
-        "op", "let dn = i(vctrl)", "print dn",
-        "alter vdn dc=0", f"alter vdnb dc={vdd}",
-        f"ac dec {AC_PER_DECADE} {AC_START:g} {AC_STOP:g}",
-        "let yreal = -real(i(vctrl))", "let yimag = -imag(i(vctrl))",
-        "let hertz = real(frequency)", "wrdata blocks_ac.txt hertz yreal yimag",
-        "destroy all",
-        "alter rsource 1e12",
-        f"tran {PRESET_STEP:g} {stop:g} 0 {PRESET_STEP:g}",
-        "wrdata blocks_preset.txt v(vctrl) v(preset)",
-        "destroy all",
-        "alter rsource 1m", f"alter vctrl dc={BAND_CONTROL}",
-        f"alter @vresetn[pulse] = [ 0 {vdd} {START_DELAY:g} {EDGE:g} {EDGE:g} 1 2 ]",
-        f"tran {start_step:.4g} {START_DELAY + START_WINDOW:g} 0 {start_step:.4g}",
-        "let run = v(out_rstn)",
-    ]
-    steps += [f"let n{k} = v(xringtaps.n{k})" for k in range(8)]
-    steps.append("wrdata blocks_start.txt run " + " ".join(f"n{k}" for k in range(8)))
     text = bench.run(name, "\n".join(lines + control_block(steps)))
 
-    # pump: the source takes what the pump pushes into vctrl
+    # the source takes what the pump pushes into vctrl
     table = {}
     for index, control in [(None, vlock), *enumerate(PUMP_CONTROLS)]:
         suffix = "" if index is None else str(index)
@@ -473,6 +439,59 @@ def blocks(bench, vlock, start_hz):
             table[control] = (pump_up, pump_dn)
     volts = sorted(table)
     unit = table[model.NORMALISED_AT]
+    return {"pump_up_a": unit[0], "pump_dn_a": unit[1], "pump_v": tuple(volts),
+            "pump_up_ratio": tuple(table[v][0] / unit[0] for v in volts),
+            "pump_dn_ratio": tuple(table[v][1] / unit[1] for v in volts),
+            "pump_lock": at_lock, "leakage_a": leakage}
+
+
+def blocks(bench, vlock, start_hz):
+    """The filter admittance at vlock, the preset's settling and the ring's start."""
+    vdd = bench.vdd
+    name = "blocks"
+    pull = PRESET_START + PULL_TIME
+    share = pull + PRESET_WAIT
+    stop = share + SHARE_TIME
+
+    def wave(source, points):
+        return f"alter @{source}[pwl] = [ " + " ".join(f"{time:.6g} {value:g}" for time, value in points) + " ]"
+
+    # The sources are plain DC levels for the operating points and the admittance, and get their
+    # waveforms only for the preset run. Where an operating point falls back to ngspice's transient
+    # one, a source takes its waveform's value at time 0: with the preset's waveform in the netlist
+    # the pump's UP point at 1.1 V at ff_n40C_1v89 was taken with the preset closed, and read -425 uA.
+    preset_waves = [wave("vpreset", [(0, vdd), (PRESET_START, vdd), (PRESET_START + EDGE, 0), (pull, 0),
+                              (pull + EDGE, vdd), (share, vdd), (share + EDGE, 0)]),
+             wave("vdn", [(0, 0), (PRESET_START, 0), (PRESET_START + EDGE, vdd), (pull, vdd),
+                          (pull + EDGE, 0)]),
+             wave("vdnb", [(0, vdd), (PRESET_START, vdd), (PRESET_START + EDGE, 0), (pull, 0),
+                           (pull + EDGE, vdd)])]
+    sources = ["vpreset preset 0 dc 0", f"vpump_en pump_en 0 {vdd}",
+               "vup up 0 dc 0", f"vupb upb 0 dc {vdd}",
+               "vdn dn 0 dc 0", f"vdnb dnb 0 dc {vdd}"]
+    # resetn stays low (ring held) until the start run moves its edge
+    resetn = f"pulse(0 {vdd} 1 {EDGE} {EDGE} 10 20)"
+    lines = circuit(bench, "empex pump, filter, preset and ring start (schematic)", PRESET_BAND,
+                    vlock, resetn=resetn, extra=sources)
+
+    start_step = 1 / (start_hz * STEPS_PER_PERIOD)
+    steps = [
+        f"ac dec {AC_PER_DECADE} {AC_START:g} {AC_STOP:g}",
+        "let yreal = -real(i(vctrl))", "let yimag = -imag(i(vctrl))",
+        "let hertz = real(frequency)", "wrdata blocks_ac.txt hertz yreal yimag",
+        "destroy all",
+        "alter rsource 1e12", *preset_waves,
+        f"tran {PRESET_STEP:g} {stop:g} 0 {PRESET_STEP:g}",
+        "wrdata blocks_preset.txt v(vctrl) v(preset)",
+        "destroy all",
+        "alter rsource 1m", f"alter vctrl dc={BAND_CONTROL}",
+        f"alter @vresetn[pulse] = [ 0 {vdd} {START_DELAY:g} {EDGE:g} {EDGE:g} 1 2 ]",
+        f"tran {start_step:.4g} {START_DELAY + START_WINDOW:g} 0 {start_step:.4g}",
+        "let run = v(out_rstn)",
+    ]
+    steps += [f"let n{k} = v(xringtaps.n{k})" for k in range(8)]
+    steps.append("wrdata blocks_start.txt run " + " ".join(f"n{k}" for k in range(8)))
+    text = bench.run(name, "\n".join(lines + control_block(steps)))
 
     # filter from its admittance
     ac = read_columns(bench.folder / "blocks_ac.txt", ["frequency", "hertz", "yreal", "yimag"])
@@ -507,11 +526,7 @@ def blocks(bench, vlock, start_hz):
     except measure.MeasureError as error:
         raise BenchError(f"{name}: ring start: {error}") from None
 
-    return {"pump_up_a": unit[0], "pump_dn_a": unit[1], "pump_v": tuple(volts),
-            "pump_up_ratio": tuple(table[v][0] / unit[0] for v in volts),
-            "pump_dn_ratio": tuple(table[v][1] / unit[1] for v in volts),
-            "pump_lock": at_lock, "leakage_a": leakage,
-            "filter_r": r, "filter_c1": c1, "filter_c2": c2, "preset_v": held,
+    return {"filter_r": r, "filter_c1": c1, "filter_c2": c2, "preset_v": held,
             "preset_error": max(abs(settled - held), abs(shared - held)), "preset_settle": settle,
             "ring_start_s": ring_start}
 
@@ -609,7 +624,7 @@ def main():
             else:
                 unreachable = None
             if found is None or abs(found["vlock"] - vlock) > VLOCK_TOLERANCE:
-                found = blocks(bench, vlock, bands[PRESET_BAND])
+                found = {**blocks(bench, vlock, bands[PRESET_BAND]), **pump_points(bench, vlock)}
                 found["vlock"] = vlock
             params = parameters(bench, bands, curve, reset, found)
             searched = model.search_band(params, 12)

@@ -226,6 +226,15 @@ Release from reset
    release started an evaluation mid-phase. The reset moved into stage 1 in both the prescaler and div2,
    so release is taken at the next rising edge. All eight release phases pass at tt and ss.
 
+Pump points in the model bench at ff
+   The model bench took its pump table from operating points of the deck with the whole ring, where
+   every point went through source stepping. In the CI run of 72fc624 the UP point at 1.1 V at
+   ff_n40C_1v89 failed source stepping, and ngspice's transient operating point took the preset's
+   waveform at time 0, so the preset switch held vctrl and the bench read -425 µA and stopped. With
+   DC-only sources the same fallback read 27.95 µA against the 27.08 µA of the DC point. The pump
+   points now come from a deck of the pump with its bias chain and the stages' gate loads, as in the
+   pump bench, and the blocks deck gives the preset's waveform to its sources only for the preset run.
+
 Closed-loop bench
 -----------------
 

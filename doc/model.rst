@@ -211,7 +211,10 @@ tap 4. Its ngspice runs, in order:
    same way with 12 periods of settling after each vctrl step, which with the 0.9 V point from the
    band sweep gives the tuning curve.
 #. The pump's UP, DN and idle currents at code 01 as operating points at 0.5, 0.7, 0.9, 1.1 and
-   1.3 V and at the lock voltage, which give the pump table. At the lock voltage, the
+   1.3 V and at the lock voltage, which give the pump table, in a deck of the pump with its bias
+   chain and the stages' gate loads, as in the pump bench (in the deck with the whole ring a point
+   whose source stepping failed fell back to ngspice's transient operating point, which read 3 %
+   off). In the deck with the whole ring, at the lock voltage, the
    admittance at vctrl from 10 kHz to 30 MHz, fitted with R, C1 and C2. With the ring held, the preset
    is checked after DN has pulled vctrl down for 300 ns: vctrl must be within 10 mV of the preset
    voltage 100 ns after the preset rises and again 150 ns after it falls, when vctrl has shared its
