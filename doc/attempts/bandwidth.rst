@@ -137,3 +137,9 @@ a best spread of the six window and lock figures of 1.78 at 0.8, against the 1.6
 take-back meets both corners with margin. The bandwidth rows at ss are kept with 3 % margin, and
 bandwidth_high and bandwidth_window_high stay open at ff with their best figures, 2.681 and 2.778 MHz.
 Only a share that follows temperature as α does (attempt 7's aim, about T^0.6) closes the gap.
+
+In the clean-clone CI run of 01ba398, which adds the phase buffers' wider input inverter (a slightly
+slower ring; tt locks in band 0100 at 0.848 V) and takes the model bench's pump points from a deck of
+the pump and its bias chain, the bandwidth is 1.963, 1.552 and 2.547 MHz at tt, ss and ff, and the
+window ends give 1.930 to 1.984, 1.585 to 1.622 and 2.340 to 2.597 MHz (model, schematic block runs).
+bandwidth_high and bandwidth_window_high stay open at ff with these figures.

@@ -63,3 +63,12 @@ against 10,088 s in a clean-clone run of 82f1a76 before these changes. The drift
 every corner and the 50 time points a period are what the bench's rules ask for. The drift deck is
 the vco bench's, with the eight loaded phase buffers and the first divider stages on the taps; a
 deck with fewer of them would cost less, and has not been tried.
+
+The clean-clone run of ``.ci/run`` on 01ba398 (the pump copied from the ring's bias, the phase buffers'
+wider input inverter and the model bench's own pump deck) ran with eight simulations at once on this
+machine. Its benches other than the drift bench printed 23,376 CPU seconds in all (the vco bench
+1,884 s at tt against 573 s in the run of 5d4b299, the loop bench 2,117, 1,914 and 2,812 s, the model
+bench 1,117, 2,694 and 1,828 s), and its drift bench had run for over 30 minutes at each corner when
+this was written, so the whole run's figure is not recorded. The per-run CPU seconds of the same decks
+rose 2 to 3 times against the 5d4b299 run, which points at the machine's load more than at the
+decks; a quiet run of the same commit would tell them apart, and has not been made.

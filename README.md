@@ -31,47 +31,58 @@ loop gain about 1.7 times higher at ff -40 °C than at ss 125 °C.
 
 ## Results
 
-Commits 29b3f38 and d9b345a changed the pump and its bias after that run, and no clean-clone run of them has been made, so the figures below are those of the older design. The pump and bandwidth figures of the present design are single-corner `signoff sim` runs on the schematic (model bench for the bandwidth), given in `doc/attempts/bandwidth.rst`.
-
 Figures are schematic, with the kit's junction areas and estimated wire loads; model rows use the
 sampled loop model with parameters from block runs at the same corner. No block is drawn yet, so no
 figure is extracted. Every figure is from the sign-off run of `.ci/run` on a clean clone of commit
-5d4b299 (`doc/datasheet.rst` gives the runs). `signoff/pending` lists the rows that are not met.
+01ba398 with an empty HOME (`doc/datasheet.rst` gives the runs), but for band_drift: that run was still
+in its drift bench and the planted faults when these tables were written, so its verdict and its CPU
+total are not known yet, and the drift row is that of 5d4b299. `signoff/pending` lists the rows that
+are not met.
 
 | Row | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run |
 |---|---|---|---|---|---|
-| band_cover_low | at most 480 MHz | 315.5 | 247.3 | 435.5 | vco bench, schematic |
-| band_cover_high | at least 780 MHz | 1070.7 | 848.0 | 1441.2 | vco bench, schematic |
-| band_step_low, band_step_high (project) | 4 to 9 % | 5.30 to 8.36 | 5.42 to 8.78 | 4.54 to 8.44 | vco bench, schematic |
-| band_drift (project) | at most 0.1 % | 0.0001 | 0.0001 | 0.0040 | drift bench, schematic |
-| ring_start | at most 200 ns | 3.9 | 4.6 | 3.3 | vco bench, schematic |
-| bias_start | at most 500 ns | 0.0 | 0.0 | 0.0 | bias bench, schematic |
-| divider_top | at least 1.1 | 2.42 or more | 2.42 or more | 2.42 or more | divider bench, schematic |
-| divider_bottom | at most 350 MHz | 105 or less | 105 or less | 105 or less | divider bench, schematic |
-| phase_spacing | at most 4° | 0.07 | 0.08 | 0.11 | phases bench, schematic |
-| phase_spacing_mismatch | at most 4° | 3.48 (worst of 20) | | | phases bench, 20 seeds, schematic |
+| band_cover_low (MHz) | at most 480 | 308.3 | 242.8 | 424.2 | vco bench, schematic |
+| band_cover_high (MHz) | at least 780 | 1046.5 | 830.4 | 1405.6 | vco bench, schematic |
+| ring_start (ns) | at most 200 | 3.9 | 4.6 | 3.5 | vco bench, schematic |
+| band_step_low, band_step_high (%), project rows | 4 to 9 | 5.26 to 8.23 | 5.35 to 8.68 | 4.47 to 8.32 | vco bench, adjacent codes at 0.5 and 1.3 V, schematic |
+| band_drift (%), project row | at most 0.1 | 0.0001 | 0.0001 | 0.0040 | drift bench, bands 1111 and 0000 over 2 µs at 0.9 V, schematic, run of 5d4b299 |
+| bias_start (ns) | at most 500 | 0.0 | 0.0 | 0.0 | bias bench, schematic |
+| supply at which bias_ok rises (V), project row | at least 1.4 | 1.607 | 1.602 | 1.600 | bias bench, schematic |
+| divider_top (ratio) | at least 1.1 | 2.420 or more | 2.420 or more | 2.420 or more | divider bench, schematic (sweep ceiling) |
+| divider_bottom (MHz) | at most 350 | 105.0 or less | 105.0 or less | 105.0 or less | divider bench, schematic (sweep floor) |
+| phase_spacing (°) | at most 4 | 0.089 | 0.090 | 0.118 | phases bench, schematic |
+| phase_spacing_mismatch (°), 20 seeds | at most 4 | 2.973 (worst of 20) |  |  | phases bench, schematic, mismatch at tt |
+| duty_cycle (%), stretch | at most 5 | 1.705 | 2.194 | 1.421 | phases bench, schematic |
 | enable_runts, enable_toggles | 0, at least 32 | 0, 32 | 0, 32 | 0, 32 | outputs bench, schematic |
-| bandwidth | 1.5 to 2.5 MHz | 2.08 | 1.88 | 2.72 (unmet) | model bench, model |
-| phase_margin | at least 50° | 60.9 | 60.8 | 60.5 | model bench, model |
-| cold_start | at most 10 µs | 3.52 | 4.46 | 3.65 | model bench, RTL against the model |
-| relock | at most 6 µs | 3.23 | 4.03 | 3.21 | model bench, RTL against the model |
-| jitter (estimate) | at most 15 ps at ss (stretch 10) | | 10.59 | | model bench, estimate, every device and resistor |
-| lock_typical, lock | at least 32 cycles | 101 | 131 | 130 | loop bench, settling run, schematic |
-| static_phase_error | at most 120 ps | 1.7 | 2.2 | 0.7 | loop bench, settling run, schematic |
+| pump net charge at 0.5 / 0.9 / 1.3 V (fC), project rows | within ±0.5 | -0.0543 / -0.2291 / 0.0699 | 0.0275 / -0.1109 / -0.2092 | -0.1957 / -0.1990 / 0.3955 | pump bench, schematic |
+| pump UP/DN mismatch (%), project row | within ±3 | -1.4473 | -1.9260 | -1.5961 | pump bench, schematic |
+| bandwidth_low, bandwidth_high (MHz) | 1.5 to 2.5 | 1.963 | 1.552 | 2.547 (unmet) | model bench, model from schematic block runs |
+| bandwidth at the lock window ends 0.82 and 1.14 V, lower / higher (MHz), project rows | 1.5 to 2.5 | 1.930 / 1.984 | 1.585 / 1.622 | 2.340 / 2.597 (unmet) | model bench, model |
+| acquisition at the window ends (µs), project row | at most 1.8 | 1.248 | 1.680 | 1.072 | model bench, model, longer of the two ends |
+| phase_margin (°) | at least 50 | 60.85 | 61.18 | 60.47 | model bench, model |
+| cold_start (µs) | at most 10 | 3.853 | 4.221 | 3.949 | model bench, RTL in Icarus against the model, slower of /12 and /8 |
+| relock (µs) | at most 6 | 3.453 | 3.773 | 3.773 | model bench, RTL in Icarus against the model |
+| jitter (ps rms), estimate | at most 15 at ss (stretch 10) |  | 11.489 (estimate; stretch 10 missed) |  | model bench, impulse sensitivity and device noise of the schematic |
+| jitter at the window ends (ps rms), estimate, project row | at most 15 |  | 11.922 |  | model bench, estimate, worse of the two ends |
+| lock_typical, lock (cycles) | at least 32 | 86 | 124 | 98 | loop bench, settling run (behavioural ring and dividers), schematic |
+| static_phase_error (ps) | at most 120 | 9.6 | 5.6 | 6.8 | loop bench, settling run, schematic |
 | loop_runts | 0 | 0 | 0 | 0 | loop bench, transistor run, schematic |
-| power | at most 12 mW at tt | 9.65 | | | loop bench, transistor run, schematic |
-| model_agreement | at most 20 % | 6.9 | 7.1 | 7.7 | loop bench, transistor run and model |
-| logic_failures, logic_cases, logic_reset_unknowns | 0, at least 8, 0 | 0, 17, 0 | | | logic bench, RTL in Icarus |
+| power (mW) | at most 12 at tt | 9.497 | 8.135 | 11.781 | loop bench, transistor run, schematic |
+| model_agreement (%) | at most 20 | 9.8 | 7.6 | 6.7 | loop bench, transistor run against the model from its fitted start state |
+| loop_gain_agreement (%), project row | at most 20 | 23.7 (unmet) | 14.4 | 11.1 | loop bench, loop-gain factor fitted after the step |
+| logic_failures, logic_cases, logic_reset_unknowns | 0, at least 8, 0 | 0, 17, 0 |  |  | logic bench, RTL in Icarus (no corner) |
 
 What sets the design apart is a loop gain held by a copy of the ring's own bias and a ring built against
 the noise and the creep that a shared bias and a switched band bank bring. Its shared bias references
 are each at least a tenth of the area they feed, which with every device and resistor counted brought
-the jitter estimate at the slow corner from 14.8 ps to 10.6 ps, and every off band plate is held at
+the jitter estimate at the slow corner from 14.8 ps to 10.6 ps (11.5 ps in the run of the table, with
+the copied pump), and every off band plate is held at
 its node's level, so the ring holds its frequency within 0.004 % over 2 µs at a held control. The
 bandwidth still misses 2.5 MHz at ff, because the ring's current exponent spreads Kvco/f over the
 corners (``doc/attempts/bandwidth.rst``). The
-whole CI took 14,785 CPU seconds in its last clean-clone run against its 10,000 budget, 4,854 of them
-in the drift bench. The controller's OpenROAD flow, the
+whole CI took 14,785 CPU seconds in the clean-clone run of 5d4b299 against its 10,000 budget; in the
+run of the table the benches it had finished printed 23,376 CPU seconds without the drift bench, on
+a machine running eight simulations at once. The controller's OpenROAD flow, the
 reference spur and the divider's layout are not built yet.
 
 ## Set-up and use
@@ -82,7 +93,8 @@ The first runs the main job, the whole closed loop on transistors from the prese
 It prints a line at each stage and a progress line every minute, ends with the lock figures, writes
 `doc/plots/lock_tt.png`, and exits 0 whenever the loop locks (about 36 minutes and 2,100 s of ngspice
 CPU; 79 locked cycles, 20.6 ps of static error, 9.65 mW and 4.9 % against the model in its last
-run, on a clean clone of 5d4b299, schematic):
+run, on a clean clone of 5d4b299, schematic, before the pump was copied from the ring's bias; it has
+not been run since):
 
     make loop
 
