@@ -707,3 +707,10 @@ Ring I0 low-pass at ff in the vco bench
    480 and 780 MHz) keep their margin. Not mended yet: holding preset high through the operating point,
    as the phases and loop benches do, also turns on the filter's preset buffer against the bench's
    vctrl source, which the vco bench's power reading would then include.
+
+Drift bench time-out at ff
+   In the clean-clone run of 01ba398 on this machine, with eight simulations at once, the drift bench at
+   ff_n40C_1v89 had not finished after its 60 minutes (about 2,600 periods of band 0000 over 2 µs at
+   50 time points a period; 2,049 CPU seconds in the run of 5d4b299), so band_drift had no value there
+   and the spec check stopped as an error. Its time-out is 120 minutes; the bench itself is unchanged,
+   and the CI's budget of CPU time is still unmet (pending).

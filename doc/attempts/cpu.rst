@@ -68,7 +68,7 @@ The clean-clone run of ``.ci/run`` on 01ba398 (the pump copied from the ring's b
 wider input inverter and the model bench's own pump deck) ran with eight simulations at once on this
 machine. Its benches other than the drift bench printed 23,376 CPU seconds in all (the vco bench
 1,884 s at tt against 573 s in the run of 5d4b299, the loop bench 2,117, 1,914 and 2,812 s, the model
-bench 1,117, 2,694 and 1,828 s), and its drift bench had run for over 30 minutes at each corner when
-this was written, so the whole run's figure is not recorded. The per-run CPU seconds of the same decks
+bench 1,117, 2,694 and 1,828 s); its drift bench printed 3,055 and 2,469 s at tt and ss and hit its
+60-minute time-out at ff, and the whole run's figure is not recorded. The per-run CPU seconds of the same decks
 rose 2 to 3 times against the 5d4b299 run, which points at the machine's load more than at the
 decks; a quiet run of the same commit would tell them apart, and has not been made.

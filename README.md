@@ -34,9 +34,10 @@ loop gain about 1.7 times higher at ff -40 °C than at ss 125 °C.
 Figures are schematic, with the kit's junction areas and estimated wire loads; model rows use the
 sampled loop model with parameters from block runs at the same corner. No block is drawn yet, so no
 figure is extracted. Every figure is from the sign-off run of `.ci/run` on a clean clone of commit
-01ba398 with an empty HOME (`doc/datasheet.rst` gives the runs), but for band_drift: that run was still
-in its drift bench and the planted faults when these tables were written, so its verdict and its CPU
-total are not known yet, and the drift row is that of 5d4b299. `signoff/pending` lists the rows that
+01ba398 with an empty HOME (`doc/datasheet.rst` gives the runs), but for band_drift at ff: there that
+run's drift bench hit its 60-minute time-out on a machine running eight simulations at once, so the
+spec check ended as an error, and the figure is that of 5d4b299. The run's planted faults and its CPU
+total had not finished when these tables were written. `signoff/pending` lists the rows that
 are not met.
 
 | Row | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run |
@@ -45,7 +46,7 @@ are not met.
 | band_cover_high (MHz) | at least 780 | 1046.5 | 830.4 | 1405.6 | vco bench, schematic |
 | ring_start (ns) | at most 200 | 3.9 | 4.6 | 3.5 | vco bench, schematic |
 | band_step_low, band_step_high (%), project rows | 4 to 9 | 5.26 to 8.23 | 5.35 to 8.68 | 4.47 to 8.32 | vco bench, adjacent codes at 0.5 and 1.3 V, schematic |
-| band_drift (%), project row | at most 0.1 | 0.0001 | 0.0001 | 0.0040 | drift bench, bands 1111 and 0000 over 2 µs at 0.9 V, schematic, run of 5d4b299 |
+| band_drift (%), project row | at most 0.1 | 0.0001 | 0.0001 | 0.0040 (run of 5d4b299) | drift bench, bands 1111 and 0000 over 2 µs at 0.9 V, schematic; at ff the run of 01ba398 hit the bench's 60-minute time-out |
 | bias_start (ns) | at most 500 | 0.0 | 0.0 | 0.0 | bias bench, schematic |
 | supply at which bias_ok rises (V), project row | at least 1.4 | 1.607 | 1.602 | 1.600 | bias bench, schematic |
 | divider_top (ratio) | at least 1.1 | 2.420 or more | 2.420 or more | 2.420 or more | divider bench, schematic (sweep ceiling) |
