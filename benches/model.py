@@ -461,11 +461,11 @@ def blocks(bench, vlock, start_hz):
     # one, a source takes its waveform's value at time 0: with the preset's waveform in the netlist
     # the pump's UP point at 1.1 V at ff_n40C_1v89 was taken with the preset closed, and read -425 uA.
     preset_waves = [wave("vpreset", [(0, vdd), (PRESET_START, vdd), (PRESET_START + EDGE, 0), (pull, 0),
-                              (pull + EDGE, vdd), (share, vdd), (share + EDGE, 0)]),
-             wave("vdn", [(0, 0), (PRESET_START, 0), (PRESET_START + EDGE, vdd), (pull, vdd),
-                          (pull + EDGE, 0)]),
-             wave("vdnb", [(0, vdd), (PRESET_START, vdd), (PRESET_START + EDGE, 0), (pull, 0),
-                           (pull + EDGE, vdd)])]
+                                     (pull + EDGE, vdd), (share, vdd), (share + EDGE, 0)]),
+                    wave("vdn", [(0, 0), (PRESET_START, 0), (PRESET_START + EDGE, vdd), (pull, vdd),
+                                 (pull + EDGE, 0)]),
+                    wave("vdnb", [(0, vdd), (PRESET_START, vdd), (PRESET_START + EDGE, 0), (pull, 0),
+                                  (pull + EDGE, vdd)])]
     sources = ["vpreset preset 0 dc 0", f"vpump_en pump_en 0 {vdd}",
                "vup up 0 dc 0", f"vupb upb 0 dc {vdd}",
                "vdn dn 0 dc 0", f"vdnb dnb 0 dc {vdd}"]
