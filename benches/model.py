@@ -130,7 +130,9 @@ def circuit(bench, title, band, vctrl, resetn=None, extra=(), waves=None):
     waves gives a transient wave (pwl) to vctrl and the band sources by source name."""
     vdd = bench.vdd
     waves = waves or {}
-    lines = [title, bench.includes(), bench.options(), "",
+    # no run here reads a phase output, so the buffers stand in as their input stages; the noise
+    # estimate's decks keep them whole
+    lines = [title, bench.includes(buffers=False), bench.options(), "",
              "* supplies and controls",
              f"vdd vdd 0 {vdd}", "vvss vss 0 0",
              f"vresetn resetn 0 {resetn or vdd}",

@@ -64,7 +64,8 @@ def held(changes, level):
     return pwl(points)
 
 
-def deck(bench, title, bands, control, step, stop, data, enable=True, seed=None, supply_ramp=0.0):
+def deck(bench, title, bands, control, step, stop, data, enable=True, seed=None, supply_ramp=0.0,
+         buffers=True):
     vdd = bench.vdd
     release = f"pwl(0 0 {RELEASE:g} 0 {RELEASE + SWITCH:g} {vdd})"
 
@@ -76,7 +77,7 @@ def deck(bench, title, bands, control, step, stop, data, enable=True, seed=None,
             "pump_c1": 0, "pump_c0": vdd, "up": 0, "upb": vdd, "dn": 0, "dnb": vdd, "mode": vdd,
             "div_rstn": vdd}
     band_nets = ["band3", "band2", "band1", "band0"]
-    lines = [title, bench.includes(), bench.options()]
+    lines = [title, bench.includes(buffers=buffers), bench.options()]
 
     # Without a seed ngspice needs 1,500 to 1,700 iterations of gmin stepping for the dividers'
     # TSPC nodes, so the ramp run starts from the search run's operating point.
@@ -110,9 +111,10 @@ def search_run(bench, name, step):
     fewest time points a period in those."""
     stop = sum(length for _, length in SEARCH)
     bands = [(sum(length for _, length in SEARCH[:index]), band) for index, (band, _) in enumerate(SEARCH)]
-    # the outputs stay disabled, as they do in the IP until lock
+    # the outputs stay disabled, as they do in the IP until lock, and the search reads tap 0 alone,
+    # so the buffers stand in as their input stages
     text = deck(bench, "empex phases bench, band search (schematic)", bands, [(0, SEARCH_CONTROL)],
-                step, stop, name, enable=False)
+                step, stop, name, enable=False, buffers=False)
     wave = bench.run(name, text, stop=stop, data=name)
     rising = measure.edges(wave["time"], wave["v(tap0)"], bench.vdd / 2)
     started = rising[rising > RELEASE]

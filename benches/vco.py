@@ -63,7 +63,8 @@ DRIFT_PROBE = ((((0, PRESET_CONTROL), (15, PRESET_CONTROL)), (14e-9, 24e-9), 1.4
 DRIFT_MARGIN = 1.02
 SLICE_TIME = 1e-6
 SLICES = 10
-# the prescaler's divide-by-3 load repeats every three periods of tap 0
+# the prescaler's divide-by-3 load repeats every three periods of tap 0; the drift runs, which leave
+# the prescaler out, read in the same groups
 PATTERN_PERIODS = 3
 
 
@@ -71,21 +72,23 @@ def bits(band):
     return [(band >> bit) & 1 for bit in (3, 2, 1, 0)]
 
 
-def circuit(bench, title, supply):
+def circuit(bench, title, supply, whole=True):
+    """The ring deck. whole=False, for the drift runs, leaves out what the ring does not see at a
+    held vctrl: the pump, the filter and the first divider stages behind tap 0 and tap 4."""
     # Device bypass stays off. At ff -40 C it held the ring's current at 6.5 mA in band 1111 at
     # 1.3 V, where the full evaluation gives 3.7 mA, and the ring then stopped after 33 ns.
-    lines = [title, bench.includes(), bench.options(), "", "* supplies"] + supply
+    # no run here reads a phase output, so the buffers stand in as their input stages
+    lines = [title, bench.includes(buffers=False), bench.options(), "", "* supplies"] + supply
     lines += ["vring vdd vdd_ring 0", "vss vss 0 0", "",
-              oscillator_lines(run="ring_run", out_rstn="ring_run", ring_supply="vdd_ring"), "",
+              oscillator_lines(run="ring_run", out_rstn="ring_run", ring_supply="vdd_ring", loop=whole), "",
               "* ring run from resetn and bias_ok",
-              "xclear resetn bias_ok vss vss vdd vdd ring_run sky130_fd_sc_hd__and2_1", "",
-              "* first divider stages behind tap 0 and tap 4",
-              *tap_loads(), "", "* lane samplers"]
-    lines += [f"cph{k} ph{k} vss 50f" for k in range(8)]
+              "xclear resetn bias_ok vss vss vdd vdd ring_run sky130_fd_sc_hd__and2_1", ""]
+    if whole:
+        lines += ["* first divider stages behind tap 0 and tap 4", *tap_loads(), ""]
+    lines += ["* lane samplers"] + [f"cph{k} ph{k} vss 50f" for k in range(8)]
     lines += ["", "* estimated wire loads"]
     lines += [f"cw_{net} {net} vss 2f" for net in
-              ("pre", "aux", "ring_run", "bias_ok", "up", "upb", "dn", "dnb",
-               "resetn")]
+              (("pre", "aux") if whole else ()) + ("ring_run", "bias_ok", "up", "upb", "dn", "dnb", "resetn")]
     return lines
 
 
@@ -128,12 +131,12 @@ def fixed_sources(vdd, preset, resetn):
             "vup up 0 0", f"vupb upb 0 {vdd}", "vdn dn 0 0", f"vdnb dnb 0 {vdd}"]
 
 
-def continuous_runs(bench, name, plans):
+def continuous_runs(bench, name, plans, whole=True):
     """Each plan (points, segments, step) is one continuous transient of a running ring, and all of
     them share one ngspice process. The sources of later plans are altered between transients."""
     vdd = bench.vdd
     sources = [stepped_sources(bench, points, segments) for points, segments, _ in plans]
-    lines = circuit(bench, "vco tuning from a running ring", [f"vsupply vdd 0 {vdd}"])
+    lines = circuit(bench, "vco tuning from a running ring", [f"vsupply vdd 0 {vdd}"], whole)
     lines += [""] + fixed_sources(vdd, 0, f"pwl(0 0 {HOLD:.4g} 0 {HOLD + EDGE:.4g} {vdd})")
     lines += [f"{source} {source[1:]} 0 pwl({value})" for source, value in sources[0].items()]
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=15"]
@@ -148,17 +151,17 @@ def continuous_runs(bench, name, plans):
             for number, (_, segments, _) in enumerate(plans)]
 
 
-def probe(bench, name, groups):
+def probe(bench, name, groups, whole=True):
     """Frequency of each point of the groups, from the second half of its time."""
     plans = [(list(points), schedule(times), 1 / (highest * STEPS_PER_PERIOD)) for points, times, highest in groups]
-    found, steps = read_probe(continuous_runs(bench, name, plans), plans, bench.vdd)
+    found, steps = read_probe(continuous_runs(bench, name, plans, whole), plans, bench.vdd)
     coarse = [plan for plan in plans if min(steps[point] for point in plan[0]) < FEWEST_STEPS]
     if coarse:
         again = [(points, segments, min(1 / found[point] for point in points) / STEPS_PER_PERIOD)
                  for points, segments, _ in coarse]
         print(f"# sizing run {name} rerun for " + ", ".join(label(plan[0][0]) for plan in coarse)
               + f", under {FEWEST_STEPS} time points a period")
-        more, steps = read_probe(continuous_runs(bench, f"{name}_again", again), again, bench.vdd)
+        more, steps = read_probe(continuous_runs(bench, f"{name}_again", again, whole), again, bench.vdd)
         short = [point for point in more if steps[point] < FEWEST_STEPS]
         if short:
             raise BenchError(f"sizing run, {label(short[0])}: {steps[short[0]]:.1f} time points a period "
@@ -434,7 +437,7 @@ def print_cpu(bench):
 def drift(bench):
     """Frequency drift of the slowest and fastest bands at the preset control, each run from the
     hold with the sweep's loads, sources and preset state and stepped from its probed period."""
-    found = probe(bench, "drift_probe", DRIFT_PROBE)
+    found = probe(bench, "drift_probe", DRIFT_PROBE, whole=False)
     plans = []
     for band in DRIFT_BANDS:
         point = (band, PRESET_CONTROL)
@@ -442,7 +445,7 @@ def drift(bench):
         length = RETRY_MARGIN * (START_PERIODS + 2) * period + DRIFT_MARGIN * DRIFT_TIME
         plans.append(([point], schedule([length]), period / MEASURED_STEPS))
     results = {}
-    for wave, (points, segments, _) in zip(continuous_runs(bench, "drift", plans), plans):
+    for wave, (points, segments, _) in zip(continuous_runs(bench, "drift", plans, whole=False), plans):
         point, segment = points[0], segments[0]
         rising = edges_after_change(wave, point, segment, bench.vdd)
         if rising.size <= START_PERIODS:
@@ -473,7 +476,8 @@ def main_drift(bench):
         fail("drift", error)
 
     print(f"# drift at {bench.corner}, schematic: vctrl held at {PRESET_CONTROL} V by its source, preset "
-          f"low and loads as in the vco sweep; {DRIFT_TIME * 1e6:g} us from the {START_PERIODS}th "
+          f"low, the ring with its bias chain and the buffers' input stages, without the pump, filter and "
+          f"divider stages; {DRIFT_TIME * 1e6:g} us from the {START_PERIODS}th "
           f"period after the release, in fifths, by rising edges of tap 0 in whole groups of "
           f"{PATTERN_PERIODS} periods")
     for band in DRIFT_BANDS:
@@ -547,7 +551,7 @@ def main():
     for row in BANDS:
         print(f"# band {row:04b}: " + " ".join(f"{f / 1e6:7.1f}" for f in frequency[row])
               + f"  span {frequency[row, -1] / frequency[row, 0]:.3f}"
-              + f"  ring, taps and buffers {table[(row, 1.3)][2] * 1e3:.2f} mW at 1.3 V")
+              + f"  ring, taps and buffer inputs {table[(row, 1.3)][2] * 1e3:.2f} mW at 1.3 V")
     print("# band steps f(code)/f(code + 1) - 1 in %, from 0000 to 0001 up to 1110 to 1111")
     for column, value in enumerate(CONTROLS):
         print(f"# at {value} V: " + " ".join(f"{100 * step:.2f}" for step in steps[:, column]))
@@ -562,7 +566,7 @@ def main():
     print(f"# band {band:04b} reaches {TARGET_HZ / 1e6:.0f} MHz at {control:.3f} V, kvco "
           f"{kvco / 1e6:.0f} MHz/V, kvco/f {kvco / TARGET_HZ:.3f} per volt, local fit through "
           + ", ".join(f"{c:.2f}" for c in controls) + " V")
-    print(f"# ring, taps and eight loaded buffers at {TARGET_HZ / 1e6:.0f} MHz: {power * 1e3:.2f} mW")
+    print(f"# ring, taps and the buffers' input stages at {TARGET_HZ / 1e6:.0f} MHz: {power * 1e3:.2f} mW")
     for ramp, release, level, start, steps in starts:
         print(f"# {ramp * 1e6:g} us supply ramp through {SOURCE_OHMS:g} ohm: bias_ok rises at "
               f"{release * 1e6:.3f} us with vdd at {level:.2f} V, ring nodes at full swing "

@@ -23,15 +23,9 @@ xdummy5 tap5 vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1
 xdummy6 tap6 vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1
 xdummy7 tap7 vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1
 
-* phase buffers
-xout0 n0 out_en out_rstn ph0 vdd vss outbuf
-xout1 n1 out_en out_rstn ph1 vdd vss outbuf
-xout2 n2 out_en out_rstn ph2 vdd vss outbuf
-xout3 n3 out_en out_rstn ph3 vdd vss outbuf
-xout4 n4 out_en out_rstn ph4 vdd vss outbuf
-xout5 n5 out_en out_rstn ph5 vdd vss outbuf
-xout6 n6 out_en out_rstn ph6 vdd vss outbuf
-xout7 n7 out_en out_rstn ph7 vdd vss outbuf
+* phase buffers, a level of their own so that ring runs which read no phase output can take
+* the buffers' input stages alone in their place
+xbufs n0 n1 n2 n3 n4 n5 n6 n7 out_en out_rstn ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss phase_buffers
 
 * estimated wire loads until layout replaces them
 cw_n0 n0 vss 10f

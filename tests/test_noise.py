@@ -360,8 +360,8 @@ class Corner:
     control = Bench.control
     options = staticmethod(Bench.options)
 
-    def includes(self, levels=True):
-        return "* models and netlist"
+    def includes(self, levels=True, buffers=True):
+        return "* models and netlist" if buffers else "* models, netlist and buffer input stages"
 
 
 def test_filter_run_leaves_vctrl_to_the_filter():
