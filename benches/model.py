@@ -130,9 +130,9 @@ def circuit(bench, title, band, vctrl, resetn=None, extra=(), waves=None):
     waves gives a transient wave (pwl) to vctrl and the band sources by source name."""
     vdd = bench.vdd
     waves = waves or {}
-    # no run here reads a phase output, so the buffers stand in as their input stages; the noise
-    # estimate's decks keep them whole
-    lines = [title, bench.includes(buffers=False), bench.options(), "",
+    # The buffers stay whole, enabled as in lock. With their input stages alone in their place
+    # (buffer_inputs) the tuning slope at ff_n40C_1v89 read 2 % low, and the bandwidth with it.
+    lines = [title, bench.includes(), bench.options(), "",
              "* supplies and controls",
              f"vdd vdd 0 {vdd}", "vvss vss 0 0",
              f"vresetn resetn 0 {resetn or vdd}",

@@ -714,3 +714,27 @@ Drift bench time-out at ff
    50 time points a period; 2,049 CPU seconds in the run of 5d4b299), so band_drift had no value there
    and the spec check stopped as an error. Its time-out is 120 minutes; the bench itself is unchanged,
    and the CI's budget of CPU time is still unmet (pending).
+
+CI past its 120 minutes
+   The project's CI of f00d16e (drift time-out 120 minutes) was stopped at 7,200 s of wall time while
+   its planted faults ran: its spec check had finished, and the band-bit-order fault reruns the model
+   bench at all three corners, two at a time. The clean-clone run of 01ba398 on this machine had spent
+   5,753 s of wall time in the spec check alone, with the drift bench at ff as its longest single
+   run (past 60 minutes) and the loop bench at ff next (2,812 CPU s). Cause: every ring deck carried
+   the eight phase buffers (264 of its 711 transistors) and ring runs cost in proportion to their
+   transistors, while only the phases, outputs and loop transistor runs read a buffer's output. Fix:
+   the ring runs that read no phase output with the outputs disabled (the vco and drift benches and
+   the phases bench's search) take the buffers' input stages in place of the buffers, generated from
+   the netlist's buffer, and the drift runs also leave out the pump, filter and first divider stages,
+   which a held vctrl makes idle. The vco bench at tt ran in 825 s against 1,246 s (``signoff sim``,
+   schematic, up to three other simulations on the machine), with the band table within 0.06 % and
+   the rows unchanged but ring_start (3.5 against 3.9 ns).
+
+Buffer stand-in in the model bench
+   The same stand-in in the model bench's ring sweeps and impulse run, where the buffers are enabled
+   as in lock, gave the same rows at tt (bandwidth 1.962 against 1.963 MHz, ``signoff sim``), but in
+   a clean-clone run at ff_n40C_1v89 it read Kvco/f 0.478 against 0.489 per volt at the lock point and
+   the bandwidth 2.498 against 2.547 MHz, across the row's 2.5 MHz limit. Enabled buffers switch their
+   gates on the inverted input, which loads the ring more than gates held at a rail, and that load
+   moves with vctrl. The model bench and its noise runs keep the whole buffers; the run was stopped
+   and is not a figure of the design.

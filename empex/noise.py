@@ -415,10 +415,9 @@ def _isf_deck(bench, oscillator, vctrl, band, period_guess):
         points += [f"{begin:.6e} 0", f"{begin + KICK_EDGE:.6e} {current:.6e}",
                    f"{end:.6e} {current:.6e}", f"{end + KICK_EDGE:.6e} 0"]
     snapshot = [vdd * (0.5 + 0.45 * math.cos(math.pi * k / 4)) for k in range(8)]
-    # a transient, so it takes the bench's solver (KLU), which breaks only .noise. It reads the ring
-    # alone, so the buffers stand in as their input stages; the noise runs keep them whole and
-    # count every device
-    lines = ["empex ring impulse sensitivity, charge kicks on n0 (schematic)", bench.includes(buffers=False),
+    # a transient, so it takes the bench's solver (KLU), which breaks only .noise. The buffers stay
+    # whole and enabled, as in lock, because their input stages alone move the ring's slope
+    lines = ["empex ring impulse sensitivity, charge kicks on n0 (schematic)", bench.includes(),
              bench.options(), ""] + _fixed_lines(bench, vctrl, band, True) + [
         "", oscillator, "", "* charge kicks into n0",
         "ikick 0 xringtaps.n0 pwl(" + " ".join(points) + ")", "",

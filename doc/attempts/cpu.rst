@@ -40,6 +40,18 @@ only be seen in the time points.
      - no saving that could be seen: the running rings cost about what the separate runs did, and
        the two solvers ran the ring decks equally fast. The outputs bench went back to the default solver, because KLU's
        operating point failed there at ss
+   * - 5
+     - The ring runs that read no phase output take the phase buffers' input stages in place of the
+       buffers: the devices on each buffer's input as drawn, and the gates that they drive as one
+       device of each kind at their summed width (``buffer_inputs`` in ``empex/bench.py``). It is used
+       where the outputs are disabled: the vco and drift benches and the phases bench's search. The
+       model bench, whose buffers are enabled as in lock, read the tuning slope 2 % low at ff with it
+       and keeps the whole buffers, as do the phases and outputs runs and the loop bench. The drift
+       runs also leave out the pump, filter and first divider stages
+     - the vco bench's probe deck at tt in 53.7 s against 89.0 s at the same 4,975 time points (hand
+       deck, quiet machine), band 1111 0.015 % fast at 1.3 V and 0.12 % at 0.5 V; the vco bench at tt
+       825 s against 1,246 s (``signoff sim``), the phases bench at ff 136 s with its figures within
+       0.003; the whole CI's figure is in the datasheet
 
 The sign-off run of 11da60a, which adds the loop bench's operating-point hold, took 17,760 CPU
 seconds and 78.6 minutes on a less busy machine, with the spec check at about 13,900 s and the
@@ -72,3 +84,8 @@ bench 1,117, 2,694 and 1,828 s); its drift bench printed 3,055 and 2,469 s at tt
 60-minute time-out at ff, and the whole run's figure is not recorded. The per-run CPU seconds of the same decks
 rose 2 to 3 times against the 5d4b299 run, which points at the machine's load more than at the
 decks; a quiet run of the same commit would tell them apart, and has not been made.
+
+The project's CI of f00d16e did not finish within its 120 minutes: the band-bit-order fault reruns the
+model bench at every corner after the spec check, two corners at a time, and the spec check's longest
+runs (the drift bench at ff, then the loop bench at ff) had grown with the wider ring and the window
+runs. Attempt 5 takes the buffers out of the ring runs that read no phase output.
