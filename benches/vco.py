@@ -77,7 +77,8 @@ def circuit(bench, title, supply, whole=True):
     held vctrl: the pump, the filter and the first divider stages behind tap 0 and tap 4."""
     # Device bypass stays off. At ff -40 C it held the ring's current at 6.5 mA in band 1111 at
     # 1.3 V, where the full evaluation gives 3.7 mA, and the ring then stopped after 33 ns.
-    # no run here reads a phase output, so the buffers stand in as their input stages
+    # no run here reads a phase output and the outputs stay disabled, so the buffers stand in as
+    # their input stages
     lines = [title, bench.includes(buffers=False), bench.options(), "", "* supplies"] + supply
     lines += ["vring vdd vdd_ring 0", "vss vss 0 0", "",
               oscillator_lines(run="ring_run", out_rstn="ring_run", ring_supply="vdd_ring", loop=whole), "",

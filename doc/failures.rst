@@ -728,7 +728,9 @@ CI past its 120 minutes
    the netlist's buffer, and the drift runs also leave out the pump, filter and first divider stages,
    which a held vctrl makes idle. The vco bench at tt ran in 825 s against 1,246 s (``signoff sim``,
    schematic, up to three other simulations on the machine), with the band table within 0.06 % and
-   the rows unchanged but ring_start (3.5 against 3.9 ns).
+   the rows unchanged but ring_start (3.5 against 3.9 ns). The clean-clone run of bc76067 took 91.3
+   minutes on this machine (spec check 3,370 s, planted faults 2,065 s), with the drift bench at ff
+   done in 1,614 CPU s.
 
 Buffer stand-in in the model bench
    The same stand-in in the model bench's ring sweeps and impulse run, where the buffers are enabled

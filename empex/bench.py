@@ -205,9 +205,10 @@ def device_width(line):
 
 def buffer_inputs(netlist, cell="outbuf"):
     """The level phase_buffers as the ring sees it with the outputs disabled, for ring runs that
-    read no phase output. Each buffer keeps the devices whose gate is its input, as drawn; the devices whose gates those drive stand in as their gate capacitance, one
-    device of each kind and length, as wide as their sum, with drain and source on its body; the
-    output rests at vss through 1 kohm. The buffers are 264 of a ring deck's 711 transistors and
+    read no phase output. Each buffer keeps the devices whose gate is its input, as drawn; the
+    devices whose gates those drive stand in as their gate capacitance, one device of each kind and
+    length, as wide as their sum, with drain and source on its body; the output rests at vss
+    through 1 kohm. The buffers are 264 of a ring deck's 711 transistors and
     the stand-in 32; the vco bench's probe deck at tt ran in 0.60 of the time with it and read the
     ring in band 1111 0.015 % fast at 1.3 V and 0.12 % fast at 0.5 V. Enabled buffers load the ring
     differently: in place of them the stand-in read the tuning slope 2 % low at ff_n40C_1v89."""

@@ -51,7 +51,10 @@ only be seen in the time points.
      - the vco bench's probe deck at tt in 53.7 s against 89.0 s at the same 4,975 time points (hand
        deck, quiet machine), band 1111 0.015 % fast at 1.3 V and 0.12 % at 0.5 V; the vco bench at tt
        825 s against 1,246 s (``signoff sim``), the phases bench at ff 136 s with its figures within
-       0.003; the whole CI's figure is in the datasheet
+       0.003. The clean-clone CI of bc76067: 25,717 CPU s and 91.3 minutes, the vco bench 908, 967 and
+       930 s and the drift bench 1,443, 1,243 and 1,614 s at tt, ss and ff, against 1,884, 1,877 and
+       1,971 s and 3,055 s, 2,469 s and a 60-minute time-out in the run of 01ba398 on the same
+       machine
 
 The sign-off run of 11da60a, which adds the loop bench's operating-point hold, took 17,760 CPU
 seconds and 78.6 minutes on a less busy machine, with the spec check at about 13,900 s and the
@@ -88,4 +91,9 @@ decks; a quiet run of the same commit would tell them apart, and has not been ma
 The project's CI of f00d16e did not finish within its 120 minutes: the band-bit-order fault reruns the
 model bench at every corner after the spec check, two corners at a time, and the spec check's longest
 runs (the drift bench at ff, then the loop bench at ff) had grown with the wider ring and the window
-runs. Attempt 5 takes the buffers out of the ring runs that read no phase output.
+runs. Attempt 5 takes the buffers out of the ring runs that read no phase output with the outputs
+disabled.
+
+The clean-clone run of bc76067 took 25,717 CPU seconds and 91.3 minutes on this machine, with eight
+simulations at once: 3,370 s of wall time in the spec check and 2,065 s in the planted faults. The
+budget is still not met.

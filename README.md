@@ -34,26 +34,23 @@ loop gain about 1.7 times higher at ff -40 °C than at ss 125 °C.
 Figures are schematic, with the kit's junction areas and estimated wire loads; model rows use the
 sampled loop model with parameters from block runs at the same corner. No block is drawn yet, so no
 figure is extracted. Every figure is from the sign-off run of `.ci/run` on a clean clone of commit
-01ba398 with an empty HOME (`doc/datasheet.rst` gives the runs), but for band_drift at ff: there that
-run's drift bench hit its 60-minute time-out on a machine running eight simulations at once, so the
-spec check ended as an error, and the figure is that of 5d4b299. The run's planted faults and its CPU
-total had not finished when these tables were written. `signoff/pending` lists the rows that
+bc76067 with an empty HOME (`doc/datasheet.rst` gives the runs). `signoff/pending` lists the rows that
 are not met.
 
 | Row | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run |
 |---|---|---|---|---|---|
-| band_cover_low (MHz) | at most 480 | 308.3 | 242.8 | 424.2 | vco bench, schematic |
-| band_cover_high (MHz) | at least 780 | 1046.5 | 830.4 | 1405.6 | vco bench, schematic |
-| ring_start (ns) | at most 200 | 3.9 | 4.6 | 3.5 | vco bench, schematic |
-| band_step_low, band_step_high (%), project rows | 4 to 9 | 5.26 to 8.23 | 5.35 to 8.68 | 4.47 to 8.32 | vco bench, adjacent codes at 0.5 and 1.3 V, schematic |
-| band_drift (%), project row | at most 0.1 | 0.0001 | 0.0001 | 0.0040 (run of 5d4b299) | drift bench, bands 1111 and 0000 over 2 µs at 0.9 V, schematic; at ff the run of 01ba398 hit the bench's 60-minute time-out |
+| band_cover_low (MHz) | at most 480 | 308.4 | 242.8 | 424.3 | vco bench, schematic |
+| band_cover_high (MHz) | at least 780 | 1047.0 | 830.7 | 1406.2 | vco bench, schematic |
+| ring_start (ns) | at most 200 | 3.5 | 4.2 | 3.1 | vco bench, schematic |
+| band_step_low, band_step_high (%), project rows | 4 to 9 | 5.26 to 8.23 | 5.35 to 8.68 | 4.47 to 8.33 | vco bench, adjacent codes at 0.5 and 1.3 V, schematic |
+| band_drift (%), project row | at most 0.1 | 0.0003 | 0.0002 | 0.0001 | drift bench, bands 1111 and 0000 over 2 µs at 0.9 V, ring with its bias chain and the buffers' input stages, schematic |
 | bias_start (ns) | at most 500 | 0.0 | 0.0 | 0.0 | bias bench, schematic |
 | supply at which bias_ok rises (V), project row | at least 1.4 | 1.607 | 1.602 | 1.600 | bias bench, schematic |
 | divider_top (ratio) | at least 1.1 | 2.420 or more | 2.420 or more | 2.420 or more | divider bench, schematic (sweep ceiling) |
 | divider_bottom (MHz) | at most 350 | 105.0 or less | 105.0 or less | 105.0 or less | divider bench, schematic (sweep floor) |
-| phase_spacing (°) | at most 4 | 0.089 | 0.090 | 0.118 | phases bench, schematic |
-| phase_spacing_mismatch (°), 20 seeds | at most 4 | 2.973 (worst of 20) |  |  | phases bench, schematic, mismatch at tt |
-| duty_cycle (%), stretch | at most 5 | 1.705 | 2.194 | 1.421 | phases bench, schematic |
+| phase_spacing (°) | at most 4 | 0.088 | 0.058 | 0.116 | phases bench, schematic |
+| phase_spacing_mismatch (°), 20 seeds | at most 4 | 3.012 (worst of 20) |  |  | phases bench, schematic, mismatch at tt |
+| duty_cycle (%), stretch | at most 5 | 1.711 | 2.188 | 1.418 | phases bench, schematic |
 | enable_runts, enable_toggles | 0, at least 32 | 0, 32 | 0, 32 | 0, 32 | outputs bench, schematic |
 | pump net charge at 0.5 / 0.9 / 1.3 V (fC), project rows | within ±0.5 | -0.0543 / -0.2291 / 0.0699 | 0.0275 / -0.1109 / -0.2092 | -0.1957 / -0.1990 / 0.3955 | pump bench, schematic |
 | pump UP/DN mismatch (%), project row | within ±3 | -1.4473 | -1.9260 | -1.5961 | pump bench, schematic |
@@ -78,12 +75,12 @@ the noise and the creep that a shared bias and a switched band bank bring. Its s
 are each at least a tenth of the area they feed, which with every device and resistor counted brought
 the jitter estimate at the slow corner from 14.8 ps to 10.6 ps (11.5 ps in the run of the table, with
 the copied pump), and every off band plate is held at
-its node's level, so the ring holds its frequency within 0.004 % over 2 µs at a held control. The
+its node's level, so the ring holds its frequency within 0.0003 % over 2 µs at a held control. The
 bandwidth still misses 2.5 MHz at ff, because the ring's current exponent spreads Kvco/f over the
 corners (``doc/attempts/bandwidth.rst``). The
-whole CI took 14,785 CPU seconds in the clean-clone run of 5d4b299 against its 10,000 budget; in the
-run of the table the benches it had finished printed 23,376 CPU seconds without the drift bench, on
-a machine running eight simulations at once. The controller's OpenROAD flow, the
+whole CI took 25,717 CPU seconds and 91 minutes in the clean-clone run of the table against its
+10,000 budget, with eight simulations at once on this machine (14,785 s in the run of 5d4b299, on a
+day when the same decks ran about twice as fast). The controller's OpenROAD flow, the
 reference spur and the divider's layout are not built yet.
 
 ## Set-up and use
