@@ -722,7 +722,7 @@ CI past its 120 minutes
    5,753 s of wall time in the spec check alone, with the drift bench at ff as its longest single
    run (past 60 minutes) and the loop bench at ff next (2,812 CPU s). Cause: every ring deck carried
    the eight phase buffers (264 of its 711 transistors) and ring runs cost in proportion to their
-   transistors, while only the phases, outputs and loop transistor runs read a buffer's output. Fix:
+   transistors, while most ring runs read no buffer's output and keep the outputs disabled. Fix:
    the ring runs that read no phase output with the outputs disabled (the vco and drift benches and
    the phases bench's search) take the buffers' input stages in place of the buffers, generated from
    the netlist's buffer, and the drift runs also leave out the pump, filter and first divider stages,
@@ -735,8 +735,9 @@ CI past its 120 minutes
 Buffer stand-in in the model bench
    The same stand-in in the model bench's ring sweeps and impulse run, where the buffers are enabled
    as in lock, gave the same rows at tt (bandwidth 1.962 against 1.963 MHz, ``signoff sim``), but in
-   a clean-clone run at ff_n40C_1v89 it read Kvco/f 0.478 against 0.489 per volt at the lock point and
-   the bandwidth 2.498 against 2.547 MHz, across the row's 2.5 MHz limit. Enabled buffers switch their
-   gates on the inverted input, which loads the ring more than gates held at a rail, and that load
-   moves with vctrl. The model bench and its noise runs keep the whole buffers; the run was stopped
-   and is not a figure of the design.
+   the clean-clone run of f8d8985 at ff_n40C_1v89 it read Kvco/f 0.478 against 0.489 per volt at the
+   lock point and the bandwidth 2.498 against 2.547 MHz, across the row's 2.5 MHz limit. Enabled
+   buffers switch the gates that the stand-in holds at a rail, so they load the ring otherwise, and
+   the difference moves with vctrl; it was not probed further. The model bench and its noise runs
+   keep the whole buffers; that run was stopped after the model bench and gives no figure of the
+   design.
