@@ -7,8 +7,14 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 CORNERS := tt_027C_1v80 ss_125C_1v71 ff_n40C_1v89
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv netlists corners loop test signoff plots clean
+# CI's budget in ngspice's count (iterations times equations, G): 18 until the divider's layout and
+# the controller's flow land, 21 after; each bench run at one corner within 2.5
+WORK_LIMIT := 18
+RUN_LIMIT := 2.5
+
+.PHONY: all venv netlists corners loop test reference signoff work plots clean
 
 all: netlists
 
@@ -43,13 +49,23 @@ loop: netlists venv
 
 test: netlists venv
 	$(PYTHON) -m pytest -q tests
-	$(MAKE) signoff
+	$(MAKE) reference
+	@status=0; $(MAKE) signoff || status=1; $(MAKE) work || status=1; exit $$status
+
+# fixed deck whose CPU time is the unit for the tools that the count does not reach
+reference: venv
+	$(PYTHON) -m empex.work reference benches/reference.sp build/reference
 
 # every configuration in signoff/, whole; the verdict is the last line
 signoff: netlists venv
 	@echo "open items (signoff/pending):"; cat signoff/pending
-	@status=0; for config in $$(ls signoff/*.toml | grep -v limits); do \
-	  signoff run $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# the count of the last whole sign-off run, by bench and fault
+work: venv
+	$(PYTHON) -m empex.work report $(patsubst signoff/%.toml,build/signoff/%,$(CONFIGS)) \
+	  $(addprefix --config ,$(CONFIGS)) --reference build/reference/reference.json \
+	  --pending signoff/pending --limit $(WORK_LIMIT) --run-limit $(RUN_LIMIT)
 
 # tuning curves, settling run and phase noise estimate from the last whole sign-off run, for doc/plots
 plots:

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import atexit
 import json
 import os
 import re
@@ -10,6 +11,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from empex.bench import cpu_split  # noqa: E402
+
 RTL = ROOT / "rtl"
 TESTS = ROOT / "tests" / "logic"
 TOP = "empex_ctrl"
@@ -142,6 +147,7 @@ def run_reset(work):
 
 
 def main():
+    atexit.register(lambda: print(cpu_split(0.0), flush=True))
     options = arguments()
     for tool in ["iverilog", "vvp"]:
         if shutil.which(tool) is None:

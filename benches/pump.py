@@ -108,7 +108,7 @@ def current_deck(bench):
               f"echo volts {values} >> currents.txt",
               "echo up $&dc1.iup >> currents.txt", "echo dn $&dc2.idn >> currents.txt",
               "echo off $&ioff >> currents.txt",
-              "quit", ".endc", ".end"]
+              "rusage all", "quit", ".endc", ".end"]
     return "\n".join(lines)
 
 

@@ -1,3 +1,4 @@
+import atexit
 import os
 import re
 import resource
@@ -5,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from empex import measure
+from empex import measure, work
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = [ROOT / "spice" / name for name in ("auxdiv.spice", "ring_taps.spice", "phase_buffers.spice",
@@ -71,6 +72,26 @@ class BenchError(RuntimeError):
     pass
 
 
+def cpu_split(spice):
+    """The line that CI's count reads: ngspice's CPU and the rest of this process's and its children's."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    total = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    return f"# cpu split: ngspice {spice:.1f} s, other {max(total - spice, 0.0):.1f} s"
+
+
+# every bench of the process, for the split line printed once at exit, a failed run's too
+OPENED = []
+
+
+def print_split():
+    if OPENED:
+        print(cpu_split(sum(bench.cpu_total() for bench in OPENED)), flush=True)
+
+
+atexit.register(print_split)
+
+
 def fail(bench, error):
     print(f"{bench}: {error}", file=sys.stderr)
     sys.exit(1)
@@ -104,6 +125,7 @@ class Bench:
             raise BenchError(f"corner setting is not a number ({error})") from None
         self.cpu = {}
         self.timepoints = {}
+        OPENED.append(self)
 
     def includes(self, levels=True, buffers=True):
         """The models, the cells and the levels above them. buffers=False puts the phase buffers'
@@ -157,6 +179,11 @@ class Bench:
         fatal = first_fatal(output, may_fail)
         if fatal is not None:
             raise BenchError(f"{name}: {fatal} (see {log})")
+        # CI's count reads every log, so a deck without rusage fails here and not only in CI
+        try:
+            work.log_work(output, name)
+        except measure.MeasureError as error:
+            raise BenchError(f"{error} (the deck needs rusage all)") from None
         if data is not None:
             wave = self.wave(data)
             if stop is not None and wave["time"][-1] < stop * (1 - 1e-6):
