@@ -23,10 +23,17 @@ TARGET_HZ = 750e6
 # for, and at 52 from periods measured at the same point or interpolated in band code between them.
 STEPS_PER_PERIOD = 54
 MEASURED_STEPS = 52
-SETTLE_PERIODS = 10
 MEASURED_PERIODS = 6
 START_PERIODS = 25
-MARGIN = 1.05
+# A band step leaves the ring's bias where it was, and 4 periods after one the ring reads as it does
+# after 10, within the 0.01 % spread of a 6-period window. The start from the hold takes 12. The bias
+# follows a vctrl step over about ten periods, so a sweep run holds one control.
+RELEASE_PERIODS = 12
+BAND_STEP_PERIODS = 4
+# the first edge comes about a period after the release
+RELEASE_LEAD_PERIODS = 1
+# the sizing run reads the 0.5 V ends up to 6 % fast, because they follow a vctrl step
+MARGIN = 1.1
 RETRY_MARGIN = 1.3
 # an operating point of the ring deck costs about as much as 200 time steps
 OPERATING_POINT_STEPS = 200
@@ -42,9 +49,6 @@ CONTROL_EDGE = 0.5e-9
 PROBE_GROUPS = ((((0, 1.3), (0, 0.5)), (14e-9, 16e-9), 1.7e9),
                 (((15, 1.3), (15, 0.5)), (24e-9, 32e-9), 0.65e9))
 
-SLOPE_STEP = 0.05
-SLOPE_POINTS = 5
-
 RAMPS = (1e-6, 10e-6)
 SOURCE_OHMS = 2.0
 START_WINDOWS = (30e-9, 250e-9)
@@ -55,11 +59,12 @@ FINE_LEAD = 30e-9
 FINE_AFTER = 10e-9
 RING_NODES = [f"xringtaps.n{k}" for k in range(8)]
 
-# drift of the slowest and fastest bands at the preset control, from the 25th period after the release
-DRIFT_BANDS = (15, 0)
+# Drift in band 0000 alone at the preset control, from the 25th period after the release. Band 0000
+# holds all 72 off plates, and in band 1111 every plate is on, so nothing can creep there.
+DRIFT_BAND = 0
 DRIFT_TIME = 2e-6
 DRIFT_PARTS = 5
-DRIFT_PROBE = ((((0, PRESET_CONTROL), (15, PRESET_CONTROL)), (14e-9, 24e-9), 1.4e9),)
+DRIFT_PROBE = ((((0, PRESET_CONTROL),), (14e-9,), 1.4e9),)
 DRIFT_MARGIN = 1.02
 SLICE_TIME = 1e-6
 SLICES = 10
@@ -197,69 +202,91 @@ def sizes(found, points):
             for band, control in points}
 
 
-def plan(points, periods, margin, settle=SETTLE_PERIODS, steps=STEPS_PER_PERIOD):
-    lengths = [margin * ((START_PERIODS if index == 0 else settle) + MEASURED_PERIODS + 1)
-               * periods[point] for index, point in enumerate(points)]
+def settling(points, release=RELEASE_PERIODS):
+    """Periods that each point of a run waits before its measured window. The first follows the
+    release and every later one a band step at the same control."""
+    if len({control for _, control in points}) > 1:
+        raise BenchError("a sweep run holds more than one control")
+    return [release] + [BAND_STEP_PERIODS] * (len(points) - 1)
+
+
+def plan(points, periods, margin, steps=STEPS_PER_PERIOD, release=RELEASE_PERIODS):
+    counts = settling(points, release)
+    counts[0] += RELEASE_LEAD_PERIODS
+    lengths = [margin * (count + MEASURED_PERIODS + 1) * periods[point] for point, count in zip(points, counts)]
     return points, schedule(lengths), min(periods[point] for point in points) / steps
 
 
 def partition(points, periods):
-    """Split the points, in order of period, into continuous runs with the fewest estimated time
-    steps. A run steps at the rate of its fastest point, which goes first so that the settling
-    from the hold costs least, and each run pays for its operating point."""
-    order = sorted(points, key=lambda point: periods[point])
-    best = [0.0] + [np.inf] * len(order)
-    first = [0] * (len(order) + 1)
-    for end in range(1, len(order) + 1):
-        for start in range(end):
-            _, segments, step = plan(order[start:end], periods, MARGIN, steps=MEASURED_STEPS)
-            cost = best[start] + OPERATING_POINT_STEPS + segments[-1][2] / step
-            if cost < best[end]:
-                best[end], first[end] = cost, start
-    runs, end = [], len(order)
-    while end:
-        runs.insert(0, order[first[end]:end])
-        end = first[end]
+    """Split the points of each control, in order of period, into continuous runs with the fewest
+    estimated time steps. A run steps at the rate of its fastest point, which goes first so that the
+    settling from the hold costs least, and each run pays for its operating point."""
+    runs = []
+    for control in sorted({control for _, control in points}):
+        order = sorted((point for point in points if point[1] == control), key=lambda point: periods[point])
+        best = [0.0] + [np.inf] * len(order)
+        first = [0] * (len(order) + 1)
+        for end in range(1, len(order) + 1):
+            for start in range(end):
+                _, segments, step = plan(order[start:end], periods, MARGIN, steps=MEASURED_STEPS)
+                cost = best[start] + OPERATING_POINT_STEPS + segments[-1][2] / step
+                if cost < best[end]:
+                    best[end], first[end] = cost, start
+        groups, end = [], len(order)
+        while end:
+            groups.insert(0, order[first[end]:end])
+            end = first[end]
+        runs += groups
     return runs
 
 
-def measure_runs(bench, name, runs, periods, settle=SETTLE_PERIODS, steps=STEPS_PER_PERIOD):
-    """Settled frequency, half-window mismatch, ring power and time points a period of every point.
-    Each run starts its ring from the hold, so its first point settles longer."""
-    plans = [plan(points, periods, MARGIN, settle, steps) for points in runs]
-    found, short = read_points(continuous_runs(bench, name, plans), plans, bench.vdd, settle)
-    if not short:
+def measure_runs(bench, name, runs, periods, steps=STEPS_PER_PERIOD):
+    """Settled frequency, half-window mismatch, ring power and time points a period of every point."""
+    plans = [plan(points, periods, MARGIN, steps) for points in runs]
+    found, again = read_points(continuous_runs(bench, name, plans), plans, bench.vdd, RELEASE_PERIODS)
+    if not again:
         return found
 
-    # A point that ran out of periods or time points was sized from a wrong estimate. It gets one
-    # run of its own, sized from the edges that it did make.
+    # A point that ran out of periods or time points was sized from a wrong estimate, and one that
+    # failed its half-window check may not have settled. Each gets one run of its own, sized from the
+    # edges that it did make and read from the 25th period after the release.
+    for point, (_, reason) in again.items():
+        print(f"# {label(point)} rerun in its own run: {reason}")
     retries = [plan([point], {point: period or RETRY_MARGIN * periods[point]}, RETRY_MARGIN,
-                    steps=MEASURED_STEPS) for point, period in short.items()]
-    again, still = read_points(continuous_runs(bench, f"{name}_retry", retries), retries, bench.vdd)
+                    MEASURED_STEPS, START_PERIODS) for point, (period, _) in again.items()]
+    more, still = read_points(continuous_runs(bench, f"{name}_retry", retries), retries, bench.vdd,
+                              START_PERIODS)
     if still:
-        point = next(iter(still))
-        raise BenchError(f"band {point[0]:04b} at {point[1]:.3f} V: too few periods or time points a "
-                         "period after the change in its own run")
-    found.update(again)
+        point, (_, reason) = next(iter(still.items()))
+        raise BenchError(f"{label(point)} in its own run: {reason}")
+    found.update(more)
     return found
 
 
-def read_points(waves, plans, vdd, settle=SETTLE_PERIODS):
-    found, short = {}, {}
+def read_points(waves, plans, vdd, release):
+    """The measured points, and for each point to run again its period, if it made edges enough
+    to give one, and the reason."""
+    found, again = {}, {}
     for wave, (points, segments, _) in zip(waves, plans):
-        for index, (point, segment) in enumerate(zip(points, segments)):
-            count = START_PERIODS if index == 0 else settle
+        for point, segment, count in zip(points, segments, settling(points, release)):
             rising = edges_after_change(wave, point, segment, vdd)
             if rising.size < count + MEASURED_PERIODS + 1:
-                short[point] = float(np.diff(rising).mean()) if rising.size >= 3 else None
+                again[point] = (float(np.diff(rising).mean()) if rising.size >= 3 else None,
+                                f"{rising.size} rising edges after the change, need "
+                                f"{count + MEASURED_PERIODS + 1}")
                 continue
             window = rising[count:count + MEASURED_PERIODS + 1]
-            if measure.points_per_period(wave["time"], window) < FEWEST_STEPS:
-                # stepped for a wrong estimate, so it is run again from its own periods
-                short[point] = float(np.diff(window).mean())
+            period = float(np.diff(window).mean())
+            steps = measure.points_per_period(wave["time"], window)
+            if steps < FEWEST_STEPS:
+                again[point] = (period, f"{steps:.1f} time points a period in the measured window, "
+                                        f"under {FEWEST_STEPS}")
                 continue
-            found[point] = measure_point(wave, point, window, vdd)
-    return found, short
+            try:
+                found[point] = measure_point(wave, window, vdd)
+            except measure.MeasureError as error:
+                again[point] = (period, str(error))
+    return found, again
 
 
 def label(point):
@@ -275,28 +302,16 @@ def edges_after_change(wave, point, segment, vdd):
     return rising[(rising > changed) & (rising <= stop)]
 
 
-def measure_point(wave, point, window, vdd):
+def measure_point(wave, window, vdd):
     # Six periods make two halves of three, because the prescaler's divide-by-3 load gives
     # tap 0 a period pattern of three cycles that would otherwise read as drift.
     time, tap = wave["time"], wave["tap"]
-    try:
-        frequency, mismatch = measure.settled_frequency(time, tap, vdd / 2, start=window[0],
-                                                        stop=window[-1], tolerance=TOLERANCE)
-    except measure.MeasureError as error:
-        raise BenchError(f"{label(point)}: {error}") from None
+    frequency, mismatch = measure.settled_frequency(time, tap, vdd / 2, start=window[0],
+                                                    stop=window[-1], tolerance=TOLERANCE)
     inside = (time >= window[0]) & (time <= window[-1])
     steps = measure.points_per_period(time, window)
-    if steps < FEWEST_STEPS:
-        raise BenchError(f"{label(point)}: {steps:.1f} time points a period in the measured window, "
-                         f"under {FEWEST_STEPS}")
     power = vdd * np.trapezoid(wave["iring"][inside], time[inside]) / (window[-1] - window[0])
     return frequency, mismatch, power, steps
-
-
-def slope_points(band, crossing):
-    offsets = SLOPE_STEP * (np.arange(SLOPE_POINTS) - SLOPE_POINTS // 2)
-    centre = float(np.clip(crossing, 0.5 - offsets[0], 1.3 - offsets[-1]))
-    return [(band, round(centre + offset, 4)) for offset in offsets]
 
 
 def fine_points(window, period):
@@ -403,7 +418,7 @@ def start_times(bench, period):
     raise BenchError(f"{missing} ({START_WINDOWS[-1] * 1e9:.0f} ns after bias_ok)")
 
 
-def plot(table, slope, corner, folder):
+def plot(frequency, corner, folder):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -411,12 +426,8 @@ def plot(table, slope, corner, folder):
     figure, axes = plt.subplots(figsize=(5, 3.6), dpi=90)
     colours = plt.cm.viridis(np.linspace(0, 0.9, len(BANDS)))
     for band in BANDS:
-        axes.plot(CONTROLS, [table[(band, control)][0] / 1e6 for control in CONTROLS], marker=".",
-                  color=colours[band], linewidth=1,
+        axes.plot(CONTROLS, frequency[band] / 1e6, marker=".", color=colours[band], linewidth=1,
                   label=f"{band:04b}" if band % 3 == 0 or band == 15 else None)
-    controls = sorted(slope)
-    axes.plot([point[1] for point in controls], [slope[point][0] / 1e6 for point in controls], "+",
-              color="tab:red", markersize=4)
     axes.axhspan(480, 780, color="0.9", zorder=0)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (MHz)")
@@ -436,69 +447,59 @@ def print_cpu(bench):
 
 
 def drift(bench):
-    """Frequency drift of the slowest and fastest bands at the preset control, each run from the
-    hold with the sweep's loads, sources and preset state and stepped from its probed period."""
-    found = probe(bench, "drift_probe", DRIFT_PROBE, whole=False)
-    plans = []
-    for band in DRIFT_BANDS:
-        point = (band, PRESET_CONTROL)
-        period = 1 / found[point]
-        length = RETRY_MARGIN * (START_PERIODS + 2) * period + DRIFT_MARGIN * DRIFT_TIME
-        plans.append(([point], schedule([length]), period / MEASURED_STEPS))
-    results = {}
-    for wave, (points, segments, _) in zip(continuous_runs(bench, "drift", plans, whole=False), plans):
-        point, segment = points[0], segments[0]
-        rising = edges_after_change(wave, point, segment, bench.vdd)
-        if rising.size <= START_PERIODS:
-            raise BenchError(f"{label(point)}: {rising.size} rising edges after the release")
-        start = rising[START_PERIODS]
-        stop = start + DRIFT_TIME
-        try:
-            fifths = measure.slice_frequencies(rising, start, stop, DRIFT_PARTS, PATTERN_PERIODS)
-            change = measure.frequency_drift(rising, start, stop, DRIFT_PARTS, PATTERN_PERIODS)
-            slices = measure.slice_frequencies(rising, start, start + SLICE_TIME, SLICES, PATTERN_PERIODS)
-            bounds = np.linspace(start, stop, DRIFT_PARTS + 1)
-            steps = min(measure.points_per_period(wave["time"], rising[(rising >= begin) & (rising < end)])
-                        for begin, end in zip(bounds[:-1], bounds[1:]))
-        except measure.MeasureError as error:
-            raise BenchError(f"{label(point)}: {error}") from None
-        if steps < FEWEST_STEPS:
-            raise BenchError(f"{label(point)}: {steps:.1f} time points a period in a fifth of the drift "
-                             f"window, under {FEWEST_STEPS}")
-        results[point[0]] = (fifths, change, slices / fifths[-1] - 1, steps, start - segment[1])
-    return results
+    """Frequency drift of band 0000 at the preset control, run from the hold with the sweep's loads,
+    sources and preset state and stepped from its probed period."""
+    point = (DRIFT_BAND, PRESET_CONTROL)
+    period = 1 / probe(bench, "drift_probe", DRIFT_PROBE, whole=False)[point]
+    length = RETRY_MARGIN * (START_PERIODS + 2) * period + DRIFT_MARGIN * DRIFT_TIME
+    plans = [([point], schedule([length]), period / MEASURED_STEPS)]
+    wave = continuous_runs(bench, "drift", plans, whole=False)[0]
+    segment = plans[0][1][0]
+
+    rising = edges_after_change(wave, point, segment, bench.vdd)
+    if rising.size <= START_PERIODS:
+        raise BenchError(f"{label(point)}: {rising.size} rising edges after the release")
+    start = rising[START_PERIODS]
+    stop = start + DRIFT_TIME
+    try:
+        fifths = measure.slice_frequencies(rising, start, stop, DRIFT_PARTS, PATTERN_PERIODS)
+        change = measure.frequency_drift(rising, start, stop, DRIFT_PARTS, PATTERN_PERIODS)
+        slices = measure.slice_frequencies(rising, start, start + SLICE_TIME, SLICES, PATTERN_PERIODS)
+        bounds = np.linspace(start, stop, DRIFT_PARTS + 1)
+        steps = min(measure.points_per_period(wave["time"], rising[(rising >= begin) & (rising < end)])
+                    for begin, end in zip(bounds[:-1], bounds[1:]))
+    except measure.MeasureError as error:
+        raise BenchError(f"{label(point)}: {error}") from None
+    if steps < FEWEST_STEPS:
+        raise BenchError(f"{label(point)}: {steps:.1f} time points a period in a fifth of the drift "
+                         f"window, under {FEWEST_STEPS}")
+    return fifths, change, slices / fifths[-1] - 1, steps, start - segment[1]
 
 
 def main_drift(bench):
     try:
-        results = drift(bench)
-        worst, change = measure.worst_error([results[band][1] for band in DRIFT_BANDS], 0.0)
+        fifths, change, slices, steps, start = drift(bench)
     except (BenchError, measure.MeasureError) as error:
         fail("drift", error)
 
-    print(f"# drift at {bench.corner}, schematic: vctrl held at {PRESET_CONTROL} V by its source, preset "
-          f"low, the ring with its bias chain and the buffers' input stages, without the pump, filter and "
-          f"divider stages; {DRIFT_TIME * 1e6:g} us from the {START_PERIODS}th "
+    print(f"# drift at {bench.corner}, schematic: band {DRIFT_BAND:04b}, vctrl held at {PRESET_CONTROL} V "
+          f"by its source, preset low, the ring with its bias chain and the buffers' input stages, without "
+          f"the pump, filter and divider stages; {DRIFT_TIME * 1e6:g} us from the {START_PERIODS}th "
           f"period after the release, in fifths, by rising edges of tap 0 in whole groups of "
           f"{PATTERN_PERIODS} periods")
-    for band in DRIFT_BANDS:
-        fifths, value, _, steps, start = results[band]
-        print(f"# band {band:04b}: " + " ".join(f"{hertz / 1e6:.3f}" for hertz in fifths)
-              + f" MHz, drift {100 * value:+.4f} %, window from {start * 1e9:.1f} ns after the release, "
-              f"fewest time points a period {steps:.1f}")
-    for band in DRIFT_BANDS:
-        print(f"# band {band:04b}, first {SLICE_TIME * 1e6:g} us in {SLICE_TIME / SLICES * 1e9:.0f} ns "
-              "slices, % from the last fifth: "
-              + " ".join(f"{100 * value:+.4f}" for value in results[band][2]))
-    print(f"# worst drift in band {DRIFT_BANDS[worst]:04b}")
+    print(f"# band {DRIFT_BAND:04b}: " + " ".join(f"{hertz / 1e6:.3f}" for hertz in fifths)
+          + f" MHz, drift {100 * change:+.4f} %, window from {start * 1e9:.1f} ns after the release, "
+          f"fewest time points a period {steps:.1f}")
+    print(f"# band {DRIFT_BAND:04b}, first {SLICE_TIME * 1e6:g} us in {SLICE_TIME / SLICES * 1e9:.0f} ns "
+          "slices, % from the last fifth: " + " ".join(f"{100 * value:+.4f}" for value in slices))
     print_cpu(bench)
     print(f"drift_pct = {100 * abs(change):.4f}")
 
 
 def main():
     parser = argparse.ArgumentParser(description="Ring tuning, band steps and start-up, or the drift "
-                                     "of the slowest and fastest bands.")
-    parser.add_argument("--drift", action="store_true", help="the drift runs alone")
+                                     "of band 0000.")
+    parser.add_argument("--drift", action="store_true", help="the drift run alone")
     arguments = parser.parse_args()
     try:
         bench = Bench()
@@ -512,29 +513,12 @@ def main():
     try:
         points = [(band, control) for band in BANDS for control in CONTROLS]
         periods = sizes(probe(bench, "vco_probe", PROBE_GROUPS), points)
-        runs = [run for control in CONTROLS
-                for run in partition([(band, control) for band in BANDS], periods)]
+        runs = partition(points, periods)
         table = measure_runs(bench, "vco_sweep", runs, periods, steps=MEASURED_STEPS)
         frequency = np.array([[table[(band, control)][0] for control in CONTROLS] for band in BANDS])
         lower, upper = measure.band_cover(frequency[:, 0], frequency[:, -1], TARGET_HZ)
         steps = measure.band_steps(frequency)
         lowest, highest = measure.step_range(frequency)
-
-        # The band that reaches 750 MHz nearest the middle of its range. Its slope points share one
-        # run in rising order of vctrl, and each settles as long as a point started from the hold.
-        choices = [(abs(np.interp(TARGET_HZ, frequency[band], CONTROLS) - PRESET_CONTROL), band)
-                   for band in BANDS if frequency[band, 0] <= TARGET_HZ <= frequency[band, -1]]
-        if not choices:
-            raise BenchError(f"no band reaches {TARGET_HZ / 1e6:.0f} MHz")
-        band = min(choices)[1]
-        added = slope_points(band, float(np.interp(TARGET_HZ, frequency[band], CONTROLS)))
-        estimate = {point: 1 / np.interp(point[1], CONTROLS, frequency[band]) for point in added}
-        slope = measure_runs(bench, "vco_slope", [added], estimate, settle=START_PERIODS)
-        controls = [control for _, control in added]
-        curve = [slope[point][0] for point in added]
-        control, kvco = measure.local_slope(controls, curve, TARGET_HZ, points=SLOPE_POINTS)
-        power = float(np.interp(TARGET_HZ, curve, [slope[point][2] for point in added]))
-
     except (BenchError, measure.MeasureError) as error:
         fail("vco", error)
 
@@ -559,20 +543,16 @@ def main():
     print(f"# lowest band step {100 * lowest[0]:.2f} % ({lowest[1]:04b} to {lowest[1] + 1:04b} at "
           f"{CONTROLS[lowest[2]]} V), highest {100 * highest[0]:.2f} % ({highest[1]:04b} to "
           f"{highest[1] + 1:04b} at {CONTROLS[highest[2]]} V)")
-    worst = max(abs(value[1]) for value in list(table.values()) + list(slope.values()))
+    worst = max(abs(value[1]) for value in table.values())
     print(f"# worst half-window disagreement {100 * worst:.3f} %, limit {100 * TOLERANCE:.1f} %")
-    fewest = min(value[3] for value in list(table.values()) + list(slope.values()))
+    fewest = min(value[3] for value in table.values())
     print(f"# fewest time points a period in a measured window {fewest:.1f}, "
           "sweep in runs of " + ", ".join(str(len(run)) for run in runs) + " points")
-    print(f"# band {band:04b} reaches {TARGET_HZ / 1e6:.0f} MHz at {control:.3f} V, kvco "
-          f"{kvco / 1e6:.0f} MHz/V, kvco/f {kvco / TARGET_HZ:.3f} per volt, local fit through "
-          + ", ".join(f"{c:.2f}" for c in controls) + " V")
-    print(f"# ring, taps and the buffers' input stages at {TARGET_HZ / 1e6:.0f} MHz: {power * 1e3:.2f} mW")
     for ramp, release, level, start, steps in starts:
         print(f"# {ramp * 1e6:g} us supply ramp through {SOURCE_OHMS:g} ohm: bias_ok rises at "
               f"{release * 1e6:.3f} us with vdd at {level:.2f} V, ring nodes at full swing "
               f"{start * 1e9:.1f} ns later, {steps:.1f} time points a period over the last {START_CHECKED}")
-    print(f"# tuning curves in {plot(table, slope, corner, bench.folder)}")
+    print(f"# tuning curves in {plot(frequency, corner, bench.folder)}")
     print_cpu(bench)
 
     print(f"cover_low_mhz = {lower / 1e6:.1f}")
