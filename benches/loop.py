@@ -16,9 +16,9 @@ sys.path.insert(0, str(ROOT))
 
 from empex import measure  # noqa: E402
 from empex.bench import (FEWEST_STEPS, STAGE_FEET, STAGE_HEADS, Bench, BenchError,  # noqa: E402
-                         nodeset_lines, oscillator_lines, tap_loads)
-from empex.model import (NORMALISED_AT, ModelError, Parameters, fit_loop_gain, fit_start_state,  # noqa: E402
-                         step_from_state)
+                         nodeset_lines, oscillator_lines, read_columns, tap_loads)
+from empex.model import (NORMALISED_AT, ModelError, Parameters, fit_filter, fit_start_state,  # noqa: E402
+                         fit_step_record, step_record)
 
 REFERENCE_HZ = 62.5e6
 PERIOD = 1 / REFERENCE_HZ
@@ -57,6 +57,11 @@ STEPS_PER_PERIOD = 50
 LOCK_TOLERANCE_V = 0.2e-3
 SECANT_RUNS = 4
 NEAREST_V = 1e-3
+
+# admittance at vctrl
+ADMITTANCE_START = 10e3
+ADMITTANCE_STOP = 30e6
+ADMITTANCE_PER_DECADE = 5
 
 # settling run
 START_ERROR = 1e-9
@@ -542,7 +547,7 @@ def characterise_pump_and_filter(bench, lock, progress):
     name = "pump_filter"
     lines = [f"empex pump currents at {lock:.4f} V and filter elements (schematic)",
              bench.includes(),
-             f"vdd vdd 0 {vdd}", "vground vss 0 0", f"vtune vctrl 0 {lock:.6f}",
+             f"vdd vdd 0 {vdd}", "vground vss 0 0", f"vtune vctrl 0 dc {lock:.6f} ac 1",
              "vrun run 0 0", "vout_en out_en 0 0", "vout_rstn out_rstn 0 0", "vpreset preset 0 0",
              f"vpump_en pump_en 0 {vdd}", "vpump_c1 pump_c1 0 0", f"vpump_c0 pump_c0 0 {vdd}",
              f"vup up 0 {vdd}", "vupb upb 0 0", "vdn dn 0 0", f"vdnb dnb 0 {vdd}"]
@@ -552,7 +557,7 @@ def characterise_pump_and_filter(bench, lock, progress):
     lines += [copy_device(c1, {c1_node: "c_one"}), copy_device(c2, {"vctrl": "c_two"}),
               f"vrtop r_top 0 {lock + 0.05:.6f}", f"vrbottom r_bottom 0 {lock - 0.05:.6f}",
               f"vcone c_one 0 dc {lock:.6f} ac 1", f"vctwo c_two 0 dc {lock:.6f} ac 1",
-              ".control", "set num_threads=1",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "op", "let iup = i(vtune)", "let rfilter = 0.1/i(vrbottom)",
               "echo \"pump_up = $&iup\"", "echo \"filter_r = $&rfilter\"",
               f"let lowpass = v({I0_LOWPASS})", "let mirror = v(i0)", "echo \"i0_level = $&mirror\"",
@@ -573,7 +578,11 @@ def characterise_pump_and_filter(bench, lock, progress):
               "ac lin 1 1e6 1e6",
               "let cone = -imag(i(vcone))/(2*pi*1e6)", "let ctwo = -imag(i(vctwo))/(2*pi*1e6)",
               "echo \"filter_c1 = $&cone\"", "echo \"filter_c2 = $&ctwo\"",
-              ".endc", ".end"]
+              "destroy all",
+              f"ac dec {ADMITTANCE_PER_DECADE} {ADMITTANCE_START:g} {ADMITTANCE_STOP:g}",
+              "let hertz = real(frequency)", "let yreal = -real(i(vtune))", "let yimag = -imag(i(vtune))",
+              f"wrdata {name}_ac.txt hertz yreal yimag",
+              "rusage all", ".endc", ".end"]
     text = bench.run(name, "\n".join(lines))
     values = {}
     table = [f"pump_{path}_{index}" for index in range(len(PUMP_CONTROLS)) for path in ("up", "dn")]
@@ -597,6 +606,15 @@ def characterise_pump_and_filter(bench, lock, progress):
                                         for index in range(len(PUMP_CONTROLS))]
         values[f"pump_{path}_middle"] = values[f"pump_{path}_{middle}"]
     values["c1_node"] = c1_node
+
+    # the model's C2 is all that the pump sees at vctrl besides the R and C1 branch
+    ac = read_columns(bench.folder / f"{name}_ac.txt", ["frequency", "hertz", "yreal", "yimag"])
+    try:
+        values["node_r"], values["node_c1"], values["node_c2"] = fit_filter(ac["hertz"],
+                                                                            ac["yreal"] + 1j * ac["yimag"])
+    except ModelError as error:
+        raise BenchError(f"{name}: admittance at vctrl: {error}") from None
+
     say("# pump over vctrl, up/down: " + ", ".join(
         f"{control:.1f} V {values[f'pump_up_{index}'] * 1e6:.2f}/{values[f'pump_dn_{index}'] * 1e6:.2f} uA"
         for index, control in enumerate(PUMP_CONTROLS)), progress)
@@ -604,6 +622,8 @@ def characterise_pump_and_filter(bench, lock, progress):
         f"{values['pump_dn'] * 1e6:.2f} uA, off {values['pump_leak'] * 1e9:.3f} nA", progress)
     say(f"# filter from the netlist: R {values['filter_r'] / 1e3:.2f} kohm ({len(chain)} res_high_po), "
         f"C1 {values['filter_c1'] * 1e12:.2f} pF, C2 {values['filter_c2'] * 1e12:.2f} pF", progress)
+    say(f"# admittance at vctrl with its neighbours, fitted: R {values['node_r'] / 1e3:.2f} kohm, "
+        f"C1 {values['node_c1'] * 1e12:.2f} pF, C2 {values['node_c2'] * 1e12:.3f} pF", progress)
     return values
 
 
@@ -921,23 +941,24 @@ def model_parameters(ring, element, reset, bench):
         pump_up_a=element["pump_up_middle"], pump_dn_a=element["pump_dn_middle"], pump_v=PUMP_CONTROLS,
         pump_up_ratio=element["pump_up_table"], pump_dn_ratio=element["pump_dn_table"],
         filter_r=element["filter_r"],
-        filter_c1=element["filter_c1"], filter_c2=element["filter_c2"], pfd_reset_s=reset,
+        filter_c1=element["filter_c1"], filter_c2=element["node_c2"], pfd_reset_s=reset,
         window_s=WINDOW_S, leakage_a=element["pump_leak"], aux_divide=AUX_DIVIDE, ring_start_s=0.0,
         source={"run": "loop bench, ring level, pump and filter copies and transistor run (schematic)",
                 "band_hz": "bands " + " ".join(f"{code:04b}" for code in ring["measured"])
                            + " measured at 0.9 V, the others interpolated in log frequency",
+                "filter_c2": "admittance at vctrl with the pump, the ring's bias and the wire load, fitted",
                 "window_s": "planned lock window, not measured here",
                 "ring_start_s": "not measured here; the step response starts in lock"})
 
 
 def compare_step(bench, run, ring, element, reset, progress):
-    """The model from the transistor run's own state against the transistor run over the step.
-    The core's ring creeps after its release (the floating plates of the off band capacitors
-    charge for hundreds of ns), so the run starts a little off its lock and drifts. The model is
-    given a vctrl offset and an equivalent drift current fitted to the cycles before the step, and
-    both runs are taken from their first cycle. From that state a factor k on both pump currents is
-    fitted to the cycles after the step, because the largest difference is set by the first cycles
-    and changes little with the loop gain."""
+    """The model against the transistor run over the step, in two ways, both records holding the
+    step's stretched cycle at the same index and taken from their first cycle. The largest
+    difference starts the model from the run's own state: a vctrl offset and a drift current into
+    the filter fitted to the cycles before the step, because the run starts a little off the ring
+    level's curve and pulls in. The loop-gain factor k on both pump currents is fitted together
+    with the offset and a decaying creep over every cycle, because a start state fitted to the
+    pull-in alone and then held carries its error over the step into k."""
     before = run["before"]
     errors = run["errors"][:before + AFTER_STEP]
     measured = errors[before:] - errors[0]
@@ -945,25 +966,32 @@ def compare_step(bench, run, ring, element, reset, progress):
         params = model_parameters(ring, element, reset, bench)
         params.dump(bench.folder / "model_parameters.toml")
         offset, drift = fit_start_state(params, ring["band"], DIVIDE, errors[:before], PUMP_CODE)
-        model = step_from_state(params, ring["band"], DIVIDE, STEP, before, AFTER_STEP, offset, drift,
-                                PUMP_CODE)
-        gain = fit_loop_gain(params, ring["band"], DIVIDE, errors, before, STEP, offset, drift,
-                             PUMP_CODE)
+        model = step_record(params, ring["band"], DIVIDE, STEP, before, AFTER_STEP, offset, drift,
+                            pump_code=PUMP_CODE)
+        fit = fit_step_record(params, ring["band"], DIVIDE, errors, before, STEP, PUMP_CODE)
+        fitted = step_record(params, ring["band"], DIVIDE, STEP, before, AFTER_STEP, fit.offset_v,
+                             fit.creep_a, fit.creep_rate, fit.gain, PUMP_CODE)
     except ModelError as error:
         raise BenchError(f"model: {error}") from None
+    steady = fit.creep_rate * errors.size * PERIOD < 0.01
+    creep = "steady over the record" if steady else f"decaying over {1e9 / fit.creep_rate:.0f} ns"
     say(f"# start state fitted to the {before} cycles before the step: vctrl offset "
         f"{offset * 1e3:+.3f} mV, drift {drift * 1e9:+.1f} nA into the filter", progress)
-    say(f"# loop gain fitted to the {AFTER_STEP} cycles after the step from that state: k = {gain:.3f} "
-        "on both pump currents", progress)
+    say(f"# fitted together over all {errors.size} cycles: k = {fit.gain:.3f} +- {fit.gain_error:.3f} "
+        f"on both pump currents, vctrl offset {fit.offset_v * 1e3:+.3f} mV, creep "
+        f"{fit.creep_a * 1e9:+.1f} nA into the filter {creep}, residual {fit.residual_s * 1e12:.1f} ps rms",
+        progress)
     say(f"# transistor run from its first cycle (ps): "
-        + " ".join(f"{value * 1e12:.0f}" for value in errors - errors[0]), progress)
-    say("# model from the fitted state (ps): "
-        + " ".join(f"{value * 1e12:.0f}" for value in model - model[0]), progress)
+        + " ".join(f"{value * 1e12:.1f}" for value in errors - errors[0]), progress)
+    say("# model from the start state (ps): "
+        + " ".join(f"{value * 1e12:.1f}" for value in model - model[0]), progress)
+    say("# model fitted with k (ps): "
+        + " ".join(f"{value * 1e12:.1f}" for value in fitted - fitted[0]), progress)
     correction = measure.step_correction(measured, -STEP)
     if correction <= 0:
         raise BenchError(f"transistor run: the error moves {correction * 1e12:.0f} ps away from "
                          "lock after the step, a correction of the wrong sign")
-    return measure.step_difference(model[before:] - model[0], measured, STEP), correction, gain
+    return measure.step_difference(model[before:] - model[0], measured, STEP), correction, fit
 
 
 def plot(path, errors, vctrl, locked, title):
@@ -1066,12 +1094,13 @@ def report_transistor(bench, run, ring, element, label, window, progress=None):
 
     reset = pfd_reset(bench, run, window)
     say(f"# {label}: pfd reset width {reset * 1e12:.0f} ps in lock", progress)
-    percent, correction, gain = compare_step(bench, run, ring, element, reset, progress)
+    percent, correction, fit = compare_step(bench, run, ring, element, reset, progress)
     say(f"# {label} against the model after a {STEP * 1e12:.0f} ps reference step "
         f"(correction {correction * 1e12:.0f} ps over the first three cycles)", progress)
     say(f"step_error_pct = {percent:.1f}", progress)
-    say(f"# {label} against the model after the step: |k - 1| of the fitted loop-gain factor", progress)
-    say(f"loop_gain_agreement_pct = {abs(gain - 1) * 100:.1f}", progress)
+    say(f"# {label} against the model over every cycle: |k - 1| of the fitted loop-gain factor "
+        f"(standard error {fit.gain_error * 100:.1f} %)", progress)
+    say(f"loop_gain_agreement_pct = {abs(fit.gain - 1) * 100:.1f}", progress)
 
 
 # the whole transistor loop from the preset

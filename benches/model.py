@@ -14,7 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from empex import measure, model  # noqa: E402
-from empex.bench import Bench, BenchError, oscillator_lines, pump_neighbours, tap_loads  # noqa: E402
+from empex.bench import (Bench, BenchError, oscillator_lines, pump_neighbours, read_columns,  # noqa: E402
+                         tap_loads)
 
 REFERENCE_HZ = 62.5e6
 BANDS = range(16)
@@ -23,13 +24,18 @@ PRESET_BAND = 8
 JITTER_CORNER = "ss_125C_1v71"
 
 # The tuning sweep of the lock band takes five points 30 mV apart around each end of the lock
-# window, for the local slope there, and joins them to the ends and middle of the range.
+# window and fills the window between them at the same spacing (with the band table's point at
+# 0.9 V), so that the local slope at any lock in the window and at its ends comes from close
+# points. The ends of the range join them.
 WINDOW_ENDS = (0.82, 1.14)
 WINDOW_SPACING = 0.03
 WINDOW_REACH = 2
 WINDOW_CONTROLS = tuple(round(end + k * WINDOW_SPACING, 3) for end in WINDOW_ENDS
                         for k in range(-WINDOW_REACH, WINDOW_REACH + 1))
-TUNING_CONTROLS = tuple(sorted({0.5, 1.0, 1.3, *WINDOW_CONTROLS}))
+MIDDLE_CONTROLS = (0.93, 0.96, 0.99, 1.02, 1.05)
+TUNING_CONTROLS = tuple(sorted({0.5, 1.3, *WINDOW_CONTROLS, *MIDDLE_CONTROLS}))
+# the model's Kvco/f at lock against a line through the sweep points around it
+KVCO_AGREEMENT = 0.02
 # the ring at a window end runs away from 750 MHz, at 1.14 V by almost 10 % at ss
 WINDOW_TOLERANCE = 0.2
 
@@ -63,6 +69,14 @@ PROBE_PERIODS = 8
 PROBE_SPEEDUP = 2
 # Kvco/f that sizes the tuning sweep from the band's frequency at BAND_CONTROL
 TUNING_GUESS = 0.5
+# A band's range ends run before its sweep, on their own, so that a band that can't reach 750 MHz
+# (a band table out of order) ends the bench after two points and not a whole sweep.
+RANGE_CONTROLS = (0.5, 1.3)
+# Kvco/f from BAND_CONTROL to each end that reads the end slow at every corner (0.77 to 0.84 of the
+# band's frequency at 0.5 V, 1.11 to 1.19 at 1.3 V), so that no span is cut short, and one that reads
+# the 1.3 V end fast, for the time step
+RANGE_GAINS = {0.5: 0.7, 1.3: 0.25}
+RANGE_FASTEST_GAIN = 0.55
 
 # the ring is held while ngspice finds its operating point and is released at once, because
 # with the ring running, or started from a running snapshot, the operating point does not
@@ -107,7 +121,6 @@ LOCK_WINDOW = 1e-9
 AUX_DIVIDE = 16
 LOGIC_CASES = "cold_start,relock"
 SEARCH_PASSES = 3
-VLOCK_TOLERANCE = 5e-3
 
 # stand-ins until the block run; neither the search nor the lock voltage reads them
 DESIGN_BLOCKS = {"preset_v": BAND_CONTROL, "pump_up_a": 20e-6, "pump_dn_a": 20e-6,
@@ -176,9 +189,18 @@ def stepped(values, changes, edge):
     return "pwl(" + " ".join(f"{time:.9g} {value:.6g}" for time, value in points) + ")"
 
 
+def per_setting(settle, count):
+    """settle as one count of periods a setting, from one count for all or a list of them."""
+    settle = list(settle) if np.ndim(settle) else [settle] * count
+    if len(settle) != count:
+        raise BenchError(f"{len(settle)} settling counts for {count} settings")
+    return settle
+
+
 def segments(periods, settle):
     """(start, stop) of each setting of a continuous run sized from its estimated periods, each
-    later setting settling over settle periods after its change."""
+    later setting settling over its settle periods after its change (see per_setting)."""
+    settle = per_setting(settle, len(periods))
     spans = []
     time = 0.0
     for index, period in enumerate(periods):
@@ -186,7 +208,7 @@ def segments(periods, settle):
             length = START_ALLOWANCE + LENGTH_MARGIN * (START_PERIODS + SETTLE_PERIODS
                                                         + MEASURED_PERIODS + 1) * period
         else:
-            length = CONTROL_EDGE + LENGTH_MARGIN * (settle + MEASURED_PERIODS + 1) * period
+            length = CONTROL_EDGE + LENGTH_MARGIN * (settle[index] + MEASURED_PERIODS + 1) * period
         spans.append((time, time + length))
         time += length
     return spans
@@ -219,8 +241,10 @@ def running_ring(bench, name, settings, periods, settle, shortest=None):
 
 def ring_runs(bench, name, settings, periods, settle, shortest=None, again=True):
     """Settled frequency at each (band, vctrl) setting of one continuous run, and the fewest time
-    points a period in a measured window. A setting whose span held too few edges (a period
-    estimate too short) is run again on its own, sized from the edges that it did make."""
+    points a period in a measured window. settle is one count of periods for every setting or a
+    list of one a setting. A setting whose span held too few edges (a period estimate too short)
+    is run again on its own, sized from the edges that it did make."""
+    settle = per_setting(settle, len(settings))
     wave, spans = running_ring(bench, name, settings, periods, settle, shortest)
     try:
         results = read_spans(wave["time"], wave["tap"], bench.vdd / 2, spans, settle)
@@ -228,35 +252,46 @@ def ring_runs(bench, name, settings, periods, settle, shortest=None, again=True)
         raise BenchError(f"{name}: {error}") from None
     frequencies = []
     fewest = np.inf
+    short = []
     for index, ((band, control), (frequency, points)) in enumerate(zip(settings, results)):
         if points is None and not again:
             raise BenchError(f"{name}: band {band:04b} at {control:g} V: too few periods in a run "
-                             "of its own")
+                             "of the settings that ran short")
         if points is None:
-            # too few edges: frequency is the estimate from those it made
-            rerun, points = ring_runs(bench, f"{name}_again{index}", [(band, control)],
-                                      [RETRY_MARGIN / frequency], settle,
-                                      shortest=1 / (RETRY_MARGIN * frequency), again=False)
-            frequency = rerun[0]
+            short.append(index)
         elif points < STEPS_PER_PERIOD:
             raise BenchError(f"{name}: band {band:04b} at {control:g} V: {points:.1f} time points a "
                              f"period in the measured window, under {STEPS_PER_PERIOD}")
+        else:
+            fewest = min(fewest, points)
         frequencies.append(frequency)
+
+    # Settings with too few edges, whose frequency is the estimate from those they made, run again
+    # together in one run sized from those estimates. Under a band table out of order four bands ran
+    # short at every corner, and one run of them cost two thirds of four runs at tt.
+    if short:
+        rates = [frequencies[index] for index in short]
+        rerun, points = ring_runs(bench, f"{name}_again", [settings[index] for index in short],
+                                  [RETRY_MARGIN / rate for rate in rates], [settle[index] for index in short],
+                                  shortest=1 / (RETRY_MARGIN * max(rates)), again=False)
+        for index, frequency in zip(short, rerun):
+            frequencies[index] = frequency
         fewest = min(fewest, points)
     return np.array(frequencies), fewest
 
 
 def read_spans(time, tap, level, spans, settle):
     """(frequency, time points a period) of each span of a continuous run. A span settles over
-    settle of the ring's own rising edges after its change (the first span over more, from the
-    release) and is measured over the next MEASURED_PERIODS, whose two halves must agree within
-    MISMATCH. A span with too few edges gives (frequency of its last edges, None)."""
+    its settle (see per_setting) of the ring's own rising edges after its change (the first span
+    over more, from the release) and is measured over the next MEASURED_PERIODS, whose two halves
+    must agree within MISMATCH. A span with too few edges gives (frequency of its last edges, None)."""
+    settle = per_setting(settle, len(spans))
     rising = measure.edges(time, tap, level)
     results = []
     for index, (start, stop) in enumerate(spans):
         changed = RELEASE if index == 0 else start + CONTROL_EDGE
         inside = rising[(rising > changed) & (rising <= stop)]
-        skipped = START_PERIODS + SETTLE_PERIODS if index == 0 else settle
+        skipped = START_PERIODS + SETTLE_PERIODS if index == 0 else settle[index]
         if inside.size < skipped + MEASURED_PERIODS + 1:
             if inside.size < AGAIN_LEAST + 1:
                 raise measure.MeasureError(f"span {index}: {inside.size} rising edges, too few to size "
@@ -368,23 +403,6 @@ def reset_widths(time, up, dn, edges, level, least=PFD_LEAST):
     return np.array(widths)
 
 
-def read_columns(path, names):
-    """A wrdata table of an ac run, whose first column is the frequency."""
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise BenchError(f"can't read {path.name} ({error.strerror})") from None
-    if not lines or lines[0].split() != names:
-        raise BenchError(f"{path.name} does not start with the header {' '.join(names)}")
-    try:
-        rows = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError:
-        raise BenchError(f"{path.name} holds a field that is not a number") from None
-    if rows.ndim != 2 or rows.shape[1] != len(names) or len(rows) < 2:
-        raise BenchError(f"{path.name} is not a table of {len(names)} columns")
-    return {name: rows[:, k] for k, name in enumerate(names)}
-
-
 def parse_log(text, names, deck):
     values = {}
     for name in names:
@@ -447,10 +465,10 @@ def pump_points(bench, vlock):
             "pump_lock": at_lock, "leakage_a": leakage}
 
 
-def blocks(bench, vlock, start_hz):
-    """The filter admittance at vlock, the preset's settling and the ring's start."""
+def preset_run(bench):
+    """The preset's level, and its settling after DN has pulled vctrl away, with the ring held."""
     vdd = bench.vdd
-    name = "blocks"
+    name = "preset"
     pull = PRESET_START + PULL_TIME
     share = pull + PRESET_WAIT
     stop = share + SHARE_TIME
@@ -458,10 +476,10 @@ def blocks(bench, vlock, start_hz):
     def wave(source, points):
         return f"alter @{source}[pwl] = [ " + " ".join(f"{time:.6g} {value:g}" for time, value in points) + " ]"
 
-    # The sources are plain DC levels for the operating points and the admittance, and get their
-    # waveforms only for the preset run. Where an operating point falls back to ngspice's transient
-    # one, a source takes its waveform's value at time 0: with the preset's waveform in the netlist
-    # the pump's UP point at 1.1 V at ff_n40C_1v89 was taken with the preset closed, and read -425 uA.
+    # The sources are plain DC levels in the netlist and get their waveforms just before the run.
+    # Where an operating point falls back to ngspice's transient one, a source takes its waveform's
+    # value at time 0: with the preset's waveform in the netlist the pump's UP point at 1.1 V at
+    # ff_n40C_1v89 was taken with the preset closed, and read -425 uA.
     preset_waves = [wave("vpreset", [(0, vdd), (PRESET_START, vdd), (PRESET_START + EDGE, 0), (pull, 0),
                                      (pull + EDGE, vdd), (share, vdd), (share + EDGE, 0)]),
                     wave("vdn", [(0, 0), (PRESET_START, 0), (PRESET_START + EDGE, vdd), (pull, vdd),
@@ -471,43 +489,19 @@ def blocks(bench, vlock, start_hz):
     sources = ["vpreset preset 0 dc 0", f"vpump_en pump_en 0 {vdd}",
                "vup up 0 dc 0", f"vupb upb 0 dc {vdd}",
                "vdn dn 0 dc 0", f"vdnb dnb 0 dc {vdd}"]
-    # resetn stays low (ring held) until the start run moves its edge
-    resetn = f"pulse(0 {vdd} 1 {EDGE} {EDGE} 10 20)"
-    lines = circuit(bench, "empex pump, filter, preset and ring start (schematic)", PRESET_BAND,
-                    vlock, resetn=resetn, extra=sources)
+    lines = circuit(bench, "empex filter preset, ring held (schematic)", PRESET_BAND, BAND_CONTROL,
+                    resetn="0", extra=sources)
+    steps = ["alter rsource 1e12", *preset_waves,
+             f"tran {PRESET_STEP:g} {stop:g} 0 {PRESET_STEP:g}",
+             "wrdata preset.txt v(vctrl) v(preset)"]
+    bench.run(name, "\n".join(lines + control_block(steps)))
 
-    start_step = 1 / (start_hz * STEPS_PER_PERIOD)
-    steps = [
-        f"ac dec {AC_PER_DECADE} {AC_START:g} {AC_STOP:g}",
-        "let yreal = -real(i(vctrl))", "let yimag = -imag(i(vctrl))",
-        "let hertz = real(frequency)", "wrdata blocks_ac.txt hertz yreal yimag",
-        "destroy all",
-        "alter rsource 1e12", *preset_waves,
-        f"tran {PRESET_STEP:g} {stop:g} 0 {PRESET_STEP:g}",
-        "wrdata blocks_preset.txt v(vctrl) v(preset)",
-        "destroy all",
-        "alter rsource 1m", f"alter vctrl dc={BAND_CONTROL}",
-        f"alter @vresetn[pulse] = [ 0 {vdd} {START_DELAY:g} {EDGE:g} {EDGE:g} 1 2 ]",
-        f"tran {start_step:.4g} {START_DELAY + START_WINDOW:g} 0 {start_step:.4g}",
-        "let run = v(out_rstn)",
-    ]
-    steps += [f"let n{k} = v(xringtaps.n{k})" for k in range(8)]
-    steps.append("wrdata blocks_start.txt run " + " ".join(f"n{k}" for k in range(8)))
-    text = bench.run(name, "\n".join(lines + control_block(steps)))
-
-    # filter from its admittance
-    ac = read_columns(bench.folder / "blocks_ac.txt", ["frequency", "hertz", "yreal", "yimag"])
-    try:
-        r, c1, c2 = model.fit_filter(ac["hertz"], ac["yreal"] + 1j * ac["yimag"])
-    except model.ModelError as error:
-        raise BenchError(f"{name}: {error}") from None
-
-    # preset: vctrl within the limit PRESET_WAIT after the preset rises, and still there once
-    # the preset opens and vctrl shares its charge with C1
-    preset = bench.wave("blocks_preset")
+    # vctrl within the limit PRESET_WAIT after the preset rises, and still there once the preset
+    # opens and vctrl shares its charge with C1
+    preset = bench.wave(name)
     time, vctrl = preset["time"], preset["v(vctrl)"]
     if time[-1] < stop * (1 - 1e-6):
-        raise BenchError(f"{name}: preset run ends at {time[-1]:.4g} s")
+        raise BenchError(f"{name}: ends at {time[-1]:.4g} s")
     held = float(np.interp(PRESET_START / 2, time, vctrl))
     pulled = float(np.interp(pull, time, vctrl))
     settled = float(np.interp(pull + EDGE + PRESET_WAIT, time, vctrl))
@@ -516,6 +510,43 @@ def blocks(bench, vlock, start_hz):
         raise BenchError(f"{name}: DN moved vctrl by only {1e3 * (held - pulled):.1f} mV")
     outside = np.flatnonzero((time > pull) & (time <= share) & (np.abs(vctrl - held) > PRESET_LIMIT))
     settle = (time[outside[-1]] - pull) if outside.size else 0.0
+    return {"preset_v": held, "preset_error": max(abs(settled - held), abs(shared - held)),
+            "preset_settle": settle}
+
+
+def blocks(bench, vlock, start_hz):
+    """The filter admittance at vlock and the ring's start."""
+    vdd = bench.vdd
+    name = "blocks"
+    sources = ["vpreset preset 0 dc 0", f"vpump_en pump_en 0 {vdd}",
+               "vup up 0 dc 0", f"vupb upb 0 dc {vdd}",
+               "vdn dn 0 dc 0", f"vdnb dnb 0 dc {vdd}"]
+    # resetn stays low (ring held) until the start run moves its edge
+    resetn = f"pulse(0 {vdd} 1 {EDGE} {EDGE} 10 20)"
+    lines = circuit(bench, "empex pump, filter and ring start (schematic)", PRESET_BAND,
+                    vlock, resetn=resetn, extra=sources)
+
+    start_step = 1 / (start_hz * STEPS_PER_PERIOD)
+    steps = [
+        f"ac dec {AC_PER_DECADE} {AC_START:g} {AC_STOP:g}",
+        "let yreal = -real(i(vctrl))", "let yimag = -imag(i(vctrl))",
+        "let hertz = real(frequency)", "wrdata blocks_ac.txt hertz yreal yimag",
+        "destroy all",
+        f"alter vctrl dc={BAND_CONTROL}",
+        f"alter @vresetn[pulse] = [ 0 {vdd} {START_DELAY:g} {EDGE:g} {EDGE:g} 1 2 ]",
+        f"tran {start_step:.4g} {START_DELAY + START_WINDOW:g} 0 {start_step:.4g}",
+        "let run = v(out_rstn)",
+    ]
+    steps += [f"let n{k} = v(xringtaps.n{k})" for k in range(8)]
+    steps.append("wrdata blocks_start.txt run " + " ".join(f"n{k}" for k in range(8)))
+    bench.run(name, "\n".join(lines + control_block(steps)))
+
+    # filter from its admittance
+    ac = read_columns(bench.folder / "blocks_ac.txt", ["frequency", "hertz", "yreal", "yimag"])
+    try:
+        r, c1, c2 = model.fit_filter(ac["hertz"], ac["yreal"] + 1j * ac["yimag"])
+    except model.ModelError as error:
+        raise BenchError(f"{name}: {error}") from None
 
     # ring start from run rising
     start = bench.wave("blocks_start")
@@ -528,9 +559,7 @@ def blocks(bench, vlock, start_hz):
     except measure.MeasureError as error:
         raise BenchError(f"{name}: ring start: {error}") from None
 
-    return {"filter_r": r, "filter_c1": c1, "filter_c2": c2, "preset_v": held,
-            "preset_error": max(abs(settled - held), abs(shared - held)), "preset_settle": settle,
-            "ring_start_s": ring_start}
+    return {"filter_r": r, "filter_c1": c1, "filter_c2": c2, "ring_start_s": ring_start}
 
 
 def logic_figures(bench, path):
@@ -595,57 +624,75 @@ def main():
     try:
         reset, reset_cycles = pfd_reset(bench)
 
-        # every band at 0.9 V, then the band the search leaves at 750 MHz; the first search
-        # counts at 0.9 V and is repeated once the preset voltage and the tuning are known
+        # the preset, then every band at 0.9 V and the preset band at the preset, which gives the
+        # search its count at the preset before any tuning sweep
+        preset = preset_run(bench)
         estimates = probe_bands(bench)
-        order = list(reversed(BANDS))
-        sweep, fewest = ring_runs(bench, "bands", [(band, BAND_CONTROL) for band in order],
-                                  [estimates[band] for band in order], BAND_SETTLE_PERIODS)
-        bands = sweep[::-1]
-        band = model.search(list(bands), 12, REFERENCE_HZ)
+        settings = [(code, BAND_CONTROL) for code in reversed(BANDS)] + [(PRESET_BAND, preset["preset_v"])]
+        sweep, fewest = ring_runs(bench, "bands", settings, [estimates[code] for code, _ in settings],
+                                  [BAND_SETTLE_PERIODS] * len(BANDS) + [CONTROL_SETTLE_PERIODS])
+        bands = sweep[len(BANDS) - 1::-1]
+        at_preset = sweep[-1] / bands[PRESET_BAND]
+        band = model.search(list(bands * at_preset), 12, REFERENCE_HZ)
+
+        # one tuning sweep in the band that the search leaves; a second only where that band's
+        # tuning moves the search or puts lock outside the sweep's close points
         tuning = {}
-        found = None
+        around = ()
         for _ in range(SEARCH_PASSES):
-            wanted = [control for control in TUNING_CONTROLS if (band, control) not in tuning]
+            if (band, RANGE_CONTROLS[0]) not in tuning:
+                fewest = min(fewest, range_ends(bench, band, bands, tuning))
+                low, high = (tuning[(band, control)] for control in RANGE_CONTROLS)
+                if not low < 12 * REFERENCE_HZ < high:
+                    stop_unlocked(bench, started, preset["preset_v"], tuning_curve(tuning, bands, band),
+                                  bands, at_preset, band, fewest,
+                                  f"band {band:04b} runs at {low / 1e6:.1f} to {high / 1e6:.1f} MHz from "
+                                  f"{RANGE_CONTROLS[0]} to {RANGE_CONTROLS[1]} V")
+            wanted = [control for control in sorted({*TUNING_CONTROLS, *around})
+                      if (band, control) not in tuning]
             if wanted:
                 periods = [1 / (bands[band] * (1 + TUNING_GUESS * (control - BAND_CONTROL)))
                            for control in wanted]
-                measured, points = ring_runs(bench, f"tuning_b{band:04b}", [(band, v) for v in wanted],
-                                             periods, CONTROL_SETTLE_PERIODS)
+                swept = any(code == band and control not in RANGE_CONTROLS for code, control in tuning)
+                name = f"tuning_b{band:04b}" + ("_lock" if swept else "")
+                measured, points = ring_runs(bench, name, [(band, v) for v in wanted], periods,
+                                             CONTROL_SETTLE_PERIODS)
                 fewest = min(fewest, points)
                 tuning.update({(band, v): f for v, f in zip(wanted, measured)})
             curve = tuning_curve(tuning, bands, band)
-            try:
-                vlock = model.lock_voltage(parameters(bench, bands, curve, reset, found), band, 12)
-            except model.ModelError as error:
-                # the search leaves a band that can't reach 750 MHz (a band table out of
-                # order): the blocks are measured at the preset voltage, the loop figures below
-                # report the missing lock, and cold_start shows it
-                unreachable = str(error)
-                vlock = BAND_CONTROL
-            else:
-                unreachable = None
-            if found is None or abs(found["vlock"] - vlock) > VLOCK_TOLERANCE:
-                found = {**blocks(bench, vlock, bands[PRESET_BAND]), **pump_points(bench, vlock)}
-                found["vlock"] = vlock
-            params = parameters(bench, bands, curve, reset, found)
+            params = parameters(bench, bands, curve, reset, {**DESIGN_BLOCKS, **preset})
             searched = model.search_band(params, 12)
-            if searched == band and (unreachable or abs(found["vlock"] - vlock) <= VLOCK_TOLERANCE):
+            if searched != band:
+                print(f"# with band {band:04b}'s tuning the search at the preset leaves band "
+                      f"{searched:04b}, which is swept as well")
+                band, around = searched, ()
+                continue
+            try:
+                vlock = model.lock_voltage(params, band, 12)
+            except model.ModelError as error:
+                stop_unlocked(bench, started, params.preset_v, curve, bands, at_preset, band, fewest,
+                              str(error))
+            if close_points(curve["tuning_v"], vlock):
                 break
-            band = searched
+            around = tuple(round(vlock + k * WINDOW_SPACING, 3)
+                           for k in range(-WINDOW_REACH, WINDOW_REACH + 1))
+            print(f"# lock at {vlock:.3f} V lies outside the sweep's points {1e3 * WINDOW_SPACING:.0f} "
+                  "mV apart, so points around it are swept as well")
         else:
             raise BenchError(f"the band and lock voltage still move after {SEARCH_PASSES} passes "
                              f"(band {band:04b})")
+
+        found = {**preset, **blocks(bench, vlock, bands[PRESET_BAND]), **pump_points(bench, vlock),
+                 "vlock": vlock}
+        params = parameters(bench, bands, curve, reset, found)
     except (BenchError, model.ModelError) as error:
         fail(str(error))
 
     path = bench.folder / f"model_{bench.corner}.toml"
     params.dump(path)
 
-    # the sampled loop at both divides. A divide whose searched band can't lock is a failure
-    # of the design, not of the bench: it is reported, its figures get no value (so signoff fails
-    # bandwidth_mhz and phase_margin_deg for /12), and cold_start and relock, run from the
-    # measured band table, show its effect
+    # the sampled loop at both divides. A /8 whose searched band can't lock is a failure of the
+    # design, not of the bench: it is reported, and cold_start and relock show its effect
     figures = {}
     unlocked = {}
     for divide in (12, 8):
@@ -665,10 +712,7 @@ def main():
     main_loop = figures.get(12)
     icp = sum(params.pump(1, main_loop["vlock"] if main_loop else found["vlock"])) / 2
     print(f"# model of {bench.corner} from block runs on the schematic, written to {path.name}")
-    for k in BANDS:
-        print(f"# band {k:04b} runs at {bands[k] / 1e6:.1f} MHz at {BAND_CONTROL} V")
-    print("# tuning in band {:04b}: ".format(band) + ", ".join(
-        f"{v:.2f} V {r:.4f}" for v, r in zip(params.tuning_v, params.tuning_ratio)))
+    print_tuning(params.preset_v, curve, bands, at_preset, band)
     pump_up, pump_dn = found["pump_lock"]
     print(f"# pump UP {pump_up * 1e6:.2f} uA, DN {pump_dn * 1e6:.2f} uA at "
           f"{found['vlock']:.3f} V, mismatch {100 * (pump_up / pump_dn - 1):+.2f} %, "
@@ -693,6 +737,16 @@ def main():
               f"{figure['bandwidth'] / 1e6:.2f} MHz, phase margin {figure['margin']:.1f} deg")
     for divide, reason in unlocked.items():
         print(f"# /{divide}: no lock in the searched band ({reason})")
+    problems = []
+    if main_loop is not None:
+        locked_hz = float(params.frequency(main_loop["band"], main_loop["vlock"]))
+        line = model.tuning_line(params, main_loop["band"], main_loop["vlock"]) / locked_hz
+        print(f"# /12 Kvco/f at lock {main_loop['ratio']:.4f} /V from the model's local fit, "
+              f"{line:.4f} /V by a line through the {model.FIT_POINTS} sweep points around it")
+        if abs(main_loop["ratio"] / line - 1) > KVCO_AGREEMENT:
+            problems.append(f"the model's Kvco/f at lock, {main_loop['ratio']:.4f} /V, is more than "
+                            f"{100 * KVCO_AGREEMENT:.0f} % from {line:.4f} /V, the line through the "
+                            "sweep points around it")
     print(f"# Icp.R {icp * params.filter_r:.3f} V")
     if main_loop is None:
         print(f"model: no bandwidth_mhz or phase_margin_deg: the loop at /12 does not lock in "
@@ -734,7 +788,6 @@ def main():
         print(f"bandwidth_window_max_mhz = {max(bandwidths) / 1e6:.3f}")
         print(f"acquisition_window_us = {slowest * 1e6:.3f}")
 
-    problems = []
     if found["preset_error"] > PRESET_LIMIT or found["preset_settle"] > PRESET_WAIT:
         problems.append(f"the preset is {found['preset_error'] * 1e3:.1f} mV off after "
                         f"{PRESET_WAIT * 1e9:.0f} ns, and the model holds vctrl and C1 exactly")
@@ -804,6 +857,12 @@ def main():
         else:
             print(f"rj_window_ps = {max(jitters) * 1e12:.3f}")
 
+    print_cpu(bench, started, window_benches)
+    if problems:
+        fail("; ".join(problems))
+
+
+def print_cpu(bench, started, window_benches=()):
     used = resource.getrusage(resource.RUSAGE_SELF)
     python = used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -815,8 +874,43 @@ def main():
     print(f"# cpu {spice:.0f} s in ngspice, {total - spice:.0f} s in the "
           f"logic bench and other tools, {python:.0f} s in python; time points "
           + ", ".join(f"{name} {count}" for name, count in points))
-    if problems:
-        fail("; ".join(problems))
+
+
+def print_tuning(preset_v, curve, bands, at_preset, band):
+    for k in BANDS:
+        print(f"# band {k:04b} runs at {bands[k] / 1e6:.1f} MHz at {BAND_CONTROL} V")
+    print(f"# band {PRESET_BAND:04b} at the preset {preset_v:.4f} V runs at {at_preset:.4f} of its "
+          f"{BAND_CONTROL} V frequency, the scale of every band in the search before any tuning sweep")
+    print("# tuning in band {:04b}: ".format(band) + ", ".join(
+        f"{v:.3f} V {r:.4f}" for v, r in zip(curve["tuning_v"], curve["tuning_ratio"])))
+
+
+def stop_unlocked(bench, started, preset_v, curve, bands, at_preset, band, fewest, reason):
+    """Ends the bench where the loop at /12 can't lock in the band that the search leaves, with
+    cold_start_us and relock_us at the logic bench's horizons; no lock flag can rise there."""
+    sys.path.insert(0, str(ROOT / "tests" / "logic"))
+    try:
+        import test_empex_ctrl as logic_cases
+        cold_start = logic_cases.HORIZON * logic_cases.COLD_START_US
+        relock = logic_cases.HORIZON * logic_cases.RELOCK_US
+    except (ImportError, AttributeError) as error:
+        fail(f"the loop at /12 can't lock in band {band:04b} ({reason}), and the logic bench's "
+             f"horizons can't be read ({type(error).__name__}: {error})")
+
+    print(f"# model of {bench.corner} from block runs on the schematic, stopped after the search")
+    print_tuning(preset_v, curve, bands, at_preset, band)
+    print(f"# ring sweeps each one continuous run, fewest {fewest:.1f} time points a period in a "
+          "measured window")
+    print(f"# /12: no lock in the searched band {band:04b} ({reason})")
+    print(f"# the cold start and the relock to /12 search the same band, so neither flags lock: "
+          f"cold_start_us and relock_us are the logic bench's horizons, {cold_start:g} and "
+          f"{relock:g} us, lower bounds, and the block, logic and noise runs are left out")
+    print(f"cold_start_us = {cold_start:.3f}")
+    print(f"relock_us = {relock:.3f}")
+    print(f"model: the loop at /12 can't lock in band {band:04b}, which the search leaves at the "
+          f"preset ({reason}); no other row gets a value", file=sys.stderr)
+    print_cpu(bench, started)
+    sys.exit(0)
 
 
 def parameters(bench, bands, curve, reset, found=None):
@@ -850,6 +944,26 @@ def window_ends(params, tuning, bands, band):
             margin=model.phase_margin_deg(moved, 12, band=band),
             acquisition=model.acquisition_s(moved, band, 12))
     return ends
+
+
+def range_ends(bench, band, bands, tuning):
+    wanted = [control for control in RANGE_CONTROLS if (band, control) not in tuning]
+    periods = [1 / (bands[band] * (1 + RANGE_GAINS[control] * (control - BAND_CONTROL))) for control in wanted]
+    shortest = 1 / (bands[band] * (1 + RANGE_FASTEST_GAIN * (max(RANGE_CONTROLS) - BAND_CONTROL)))
+    measured, points = ring_runs(bench, f"range_b{band:04b}", [(band, v) for v in wanted], periods,
+                                 CONTROL_SETTLE_PERIODS, shortest=shortest)
+    tuning.update({(band, v): f for v, f in zip(wanted, measured)})
+    return points
+
+
+def close_points(volts, vctrl):
+    """Whether the tuning points nearest vctrl that the model's fit takes lie on both sides of it
+    and at most WINDOW_SPACING apart."""
+    volts = np.asarray(volts, dtype=float)
+    if volts.size < model.FIT_POINTS:
+        return False
+    nearest = np.sort(volts[np.argsort(np.abs(volts - vctrl), kind="stable")[:model.FIT_POINTS]])
+    return bool(nearest[0] <= vctrl <= nearest[-1] and np.all(np.diff(nearest) <= WINDOW_SPACING + 1e-6))
 
 
 def tuning_curve(tuning, bands, band):

@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from empex import measure, work
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -200,6 +202,23 @@ class Bench:
 
     def cpu_total(self):
         return sum(self.cpu.values())
+
+
+def read_columns(path, names):
+    """A wrdata table of an ac run, whose first column is the frequency."""
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"can't read {path.name} ({error.strerror})") from None
+    if not lines or lines[0].split() != names:
+        raise BenchError(f"{path.name} does not start with the header {' '.join(names)}")
+    try:
+        rows = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError:
+        raise BenchError(f"{path.name} holds a field that is not a number") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names) or len(rows) < 2:
+        raise BenchError(f"{path.name} is not a table of {len(names)} columns")
+    return {name: rows[:, k] for k, name in enumerate(names)}
 
 
 def subckt_lines(netlist, name):

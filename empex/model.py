@@ -13,7 +13,7 @@ SEARCH_CYCLES = 32
 TUNING_SPAN = (0.5, 1.3)
 NORMALISED_AT = 0.9
 SUBSTEP = 0.25e-9
-SLOPE_STEP = 5e-3
+FIT_POINTS = 5
 WARM_CYCLES = 20
 CLEAN_CYCLES = 16
 ACQUISITION_CYCLES = 400
@@ -658,10 +658,30 @@ def acquisition_s(params, band, divide, pump_code=1, cycles=ACQUISITION_CYCLES):
 
 
 def tuning_gain(params, band, vctrl):
-    """Local Kvco in Hz/V."""
-    upper = float(params.frequency(band, vctrl + SLOPE_STEP))
-    lower = float(params.frequency(band, vctrl - SLOPE_STEP))
-    return (upper - lower) / (2 * SLOPE_STEP)
+    """Local Kvco in Hz/V: the slope at vctrl of a parabola through the FIT_POINTS tuning points
+    nearest it. The table's own slope there would be the chord of the segment that holds vctrl,
+    which read Kvco 5 % low at ss_125C_1v71, where lock fell at the start of a 0.1 V segment."""
+    volts, ratios = nearest_tuning(params, vctrl)
+    gain = params.band_hz[band] * float(np.polyfit(volts - vctrl, ratios, 2)[1])
+    if gain <= 0:
+        raise ModelError(f"the tuning fit gives no positive gain at {vctrl:g} V")
+    return gain
+
+
+def tuning_line(params, band, vctrl, count=FIT_POINTS):
+    """Kvco in Hz/V of a straight line through the count tuning points nearest vctrl."""
+    volts, ratios = nearest_tuning(params, vctrl, count)
+    return params.band_hz[band] * float(np.polyfit(volts, ratios, 1)[0])
+
+
+def nearest_tuning(params, vctrl, count=FIT_POINTS):
+    """The count tuning points nearest vctrl, in rising order, as volts and ratios."""
+    vctrl = _number("vctrl", vctrl)
+    volts = np.asarray(params.tuning_v)
+    if count < 2 or len(volts) < count:
+        raise ModelError(f"{count} tuning points asked for, of {len(volts)}")
+    chosen = np.sort(np.argsort(np.abs(volts - vctrl), kind="stable")[:count])
+    return volts[chosen], np.asarray(params.tuning_ratio)[chosen]
 
 
 def open_loop(params, divide, pump_code=1, band=None):
@@ -774,19 +794,66 @@ def fit_start_state(params, band, divide, errors, pump_code=1):
     return float(fit.x[0] * 1e-3), float(fit.x[1] * 1e-9)
 
 
-def fit_loop_gain(params, band, divide, errors, before, step_s, offset_v, drift_a, pump_code=1):
-    """Factor k on both pump currents that makes the model follow the given cycles after the step,
-    from the start state fitted by fit_start_state. errors holds the before cycles and those after
-    the step, and both series are taken from their first cycle."""
+def step_record(params, band, divide, step_s, before, after, offset_v=0.0, creep_a=0.0,
+                creep_rate=0.0, gain=1.0, pump_code=1):
+    """Phase error at each of before + after reference edges from lock, with vctrl moved by
+    offset_v, a current creep_a * exp(-creep_rate * t) into the filter from the first edge, both
+    pump currents times gain, and the reference delayed by step_s from edge before on. The cycle
+    stretched by the step is the last one before it and stays in the record, as in a transistor
+    run whose reference moves at that edge."""
+    if before < 1 or after < 1:
+        raise ModelError("step_record needs a cycle before the step and one after it")
+    if not (math.isfinite(creep_a) and math.isfinite(creep_rate) and creep_rate >= 0):
+        raise ModelError(f"creep {creep_a:g} A at {creep_rate:g} per second is not a decaying creep")
+    values = {item.name: getattr(params, item.name) for item in fields(params)}
+    values["pump_up_a"] = params.pump_up_a * gain
+    values["pump_dn_a"] = params.pump_dn_a * gain
+    scaled = Parameters(**values)
+    loop = Loop(scaled)
+    locked = loop.settle_locked(band, divide, pump_code)
+    loop.v1 += offset_v
+    loop.v2 += offset_v
+    origin = loop.start
+
+    errors = []
+    for index in range(int(before) + int(after)):
+        stretch = step_s if index == before - 1 else 0.0
+        begin = loop.start - origin
+        length = params.period + stretch
+        # the creep's mean over the cycle
+        mean = creep_a
+        if creep_rate > 0:
+            fading = -math.expm1(-creep_rate * length) / (creep_rate * length)
+            mean = creep_a * math.exp(-creep_rate * begin) * fading
+        values["leakage_a"] = scaled.leakage_a - mean
+        loop.params = Parameters(**values)
+        errors.append(loop.cycle(locked, stretch_s=stretch).phase_error_s)
+    return np.array(errors)
+
+
+@dataclass(frozen=True)
+class StepFit:
+    gain: float
+    gain_error: float
+    offset_v: float
+    creep_a: float
+    creep_rate: float
+    residual_s: float
+
+
+def fit_step_record(params, band, divide, errors, before, step_s, pump_code=1):
+    """Loop-gain factor k on both pump currents, fitted together with the start offset of vctrl
+    and a creep current into the filter that decays at a fitted rate (zero for a constant drift),
+    over every cycle of a record from step_record's alignment. Both records are taken from their
+    first cycle. gain_error is k's standard error from the fit's Jacobian."""
     errors = np.asarray(errors, dtype=float)
     before = int(before)
     after = errors.size - before
-    if before < 1 or after < 4 or not np.isfinite(errors).all():
-        raise ModelError("fit_loop_gain needs a cycle before the step and four or more finite "
-                         "errors after it")
-    measured = (errors - errors[0])[before:]
+    if errors.ndim != 1 or before < 3 or after < 4 or not np.isfinite(errors).all():
+        raise ModelError("fit_step_record needs three or more cycles before the step, four or more "
+                         "after it, and finite errors")
+    measured = errors - errors[0]
 
-    # the bounds also keep every scaled pump current inside its own limits
     pump_low, pump_high = LIMITS["pump_up_a"]
     strong = max(params.pump_up_a, params.pump_dn_a)
     weak = min(params.pump_up_a, params.pump_dn_a)
@@ -794,19 +861,31 @@ def fit_loop_gain(params, band, divide, errors, before, step_s, offset_v, drift_
     if not low < 1 < high:
         raise ModelError(f"the pump currents leave no room to scale the loop gain ({low:g} to {high:g})")
 
-    def scaled(k):
-        values = {item.name: getattr(params, item.name) for item in fields(params)}
-        values["pump_up_a"] = params.pump_up_a * k
-        values["pump_dn_a"] = params.pump_dn_a * k
-        return Parameters(**values)
-
+    # offset in mV, creep in nA, k, creep rate per microsecond
     def residual(x):
-        model = step_from_state(scaled(x[0]), band, divide, step_s, before, after, offset_v, drift_a,
-                                pump_code)
-        return 1e12 * ((model - model[0])[before:] - measured)
+        model = step_record(params, band, divide, step_s, before, after, x[0] * 1e-3, x[1] * 1e-9,
+                            x[3] * 1e6, x[2], pump_code)
+        return 1e12 * ((model - model[0]) - measured)
 
-    # 1 % of k, well above the model's resolution
-    fit = least_squares(residual, [1.0], bounds=([low], [high]), diff_step=[0.01])
-    if not fit.success:
-        raise ModelError(f"no loop gain fits the errors after the step ({fit.message})")
-    return float(fit.x[0])
+    # A creep that starts at zero has no slope in its rate, so the fit starts from a constant
+    # drift and from two time constants (500 ns, 100 ns) and keeps the best.
+    best = None
+    for rate in (0.0, 2.0, 10.0):
+        fit = least_squares(residual, [0.0, 0.0, 1.0, rate], bounds=([-np.inf, -np.inf, low, 0.0],
+                                                                      [np.inf, np.inf, high, 100.0]),
+                            diff_step=[0.1, 0.1, 0.01, 0.02], x_scale=[1.0, 30.0, 0.1, 1.0])
+        if fit.success and (best is None or fit.cost < best.cost):
+            best = fit
+    if best is None:
+        raise ModelError(f"no loop gain fits the errors ({fit.message})")
+
+    if not np.any(best.jac[:, 2]):
+        raise ModelError("the errors do not depend on the loop gain")
+    freedom = errors.size - best.x.size
+    variance = 2 * best.cost / freedom
+    covariance = variance * np.linalg.pinv(best.jac.T @ best.jac)
+    gain_error = math.sqrt(max(covariance[2, 2], 0.0))
+    offset, creep, gain, rate = best.x
+    return StepFit(gain=float(gain), gain_error=gain_error, offset_v=float(offset * 1e-3),
+                   creep_a=float(creep * 1e-9), creep_rate=float(rate * 1e6),
+                   residual_s=math.sqrt(variance) * 1e-12)

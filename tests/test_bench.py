@@ -133,3 +133,19 @@ def test_buffer_inputs_read_lower_case_parameters_as_signoff_writes_them():
     devices = stand_in_devices(buffer_inputs(lower))
     widths = sorted(device_width(" ".join(words)) for words in devices[2:])
     assert widths == [0.7, 1.5]
+
+
+def test_read_columns_reads_an_ac_table_and_refuses_garbled_ones(tmp_path):
+    from empex.bench import read_columns
+    names = ["frequency", "hertz", "yreal", "yimag"]
+    path = tmp_path / "ac.txt"
+    path.write_text("frequency hertz yreal yimag\n1e4 1e4 2e-6 -3e-7\n1e5 1e5 4e-6 -5e-6\n")
+    table = read_columns(path, names)
+    assert list(table["hertz"]) == [1e4, 1e5] and list(table["yimag"]) == [-3e-7, -5e-6]
+    for text in ["hertz yreal yimag\n1 2 3\n4 5 6\n", "frequency hertz yreal yimag\n1 2 x 4\n1 2 3 4\n",
+                 "frequency hertz yreal yimag\n1 2 3 4\n", ""]:
+        path.write_text(text)
+        with pytest.raises(BenchError):
+            read_columns(path, names)
+    with pytest.raises(BenchError):
+        read_columns(tmp_path / "absent.txt", names)

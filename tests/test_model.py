@@ -1,3 +1,4 @@
+import importlib.util
 import math
 from dataclasses import asdict
 from pathlib import Path
@@ -8,6 +9,7 @@ import pytest
 
 from empex.model import (
     ACQUISITION_CYCLES,
+    FIT_POINTS,
     Controls,
     Loop,
     ModelError,
@@ -16,7 +18,6 @@ from empex.model import (
     bandwidth_hz,
     filter_admittance,
     fit_filter,
-    fit_loop_gain,
     lock_moved,
     lock_voltage,
     phase_margin_deg,
@@ -27,6 +28,7 @@ from empex.model import (
     step_from_state,
     fit_start_state,
     tuning_gain,
+    tuning_line,
 )
 
 CASES = Path(__file__).parent / "cases"
@@ -240,24 +242,6 @@ def test_start_state_fit_refuses_short_or_garbled_runs(nominal, errors):
         fit_start_state(nominal, 6, 12, errors)
 
 
-@pytest.mark.parametrize("factor, drift, tolerance", [(1.25, 0.0, 0.01), (0.8, 0.0, 0.01),
-                                                       (1.25, 20e-9, 0.03)])
-def test_loop_gain_fit_recovers_pump_factor(nominal, factor, drift, tolerance):
-    # the start state is fitted with the nominal gain and then held, so a drift biases k slightly
-    stronger = Parameters(**fields(nominal, pump_up_a=nominal.pump_up_a * factor,
-                                   pump_dn_a=nominal.pump_dn_a * factor))
-    errors = step_from_state(stronger, 6, 12, 500e-12, 10, 20, 0.0, drift)
-    offset, found_drift = fit_start_state(nominal, 6, 12, errors[:10])
-    gain = fit_loop_gain(nominal, 6, 12, errors, 10, 500e-12, offset, found_drift)
-    assert gain == pytest.approx(factor, rel=tolerance)
-
-
-def test_loop_gain_fit_refuses_short_runs(nominal):
-    errors = step_from_state(nominal, 6, 12, 500e-12, 10, 3)
-    with pytest.raises(ModelError):
-        fit_loop_gain(nominal, 6, 12, errors, 10, 500e-12, 0.0, 0.0)
-
-
 def test_pump_mismatch_sets_static_error(nominal):
     strong_dn = Parameters(**fields(nominal, pump_dn_a=21e-6))
     vlock = lock_voltage(nominal, 6, 12)
@@ -451,3 +435,123 @@ def test_acquisition_from_the_preset(nominal, following):
 
     # a band that can't reach the reference never flags lock
     assert acquisition_s(nominal, 0, 12, cycles=60) is None
+
+
+# tuning slope
+
+def bent(vctrl):
+    """A tuning ratio whose Kvco/f falls from 0.72 /V at 0.5 V to 0.08 /V at 1.3 V."""
+    offset = vctrl - 0.9
+    return math.exp(0.4 * offset - 0.4 * offset ** 2)
+
+
+def bent_slope(vctrl):
+    return bent(vctrl) * 0.4 * (1 - 2 * (vctrl - 0.9))
+
+
+# a sweep's points with a 0.1 V gap above the band table's point at 0.9 V
+GAPPED = (0.5, 0.76, 0.79, 0.82, 0.85, 0.88, 0.9, 1.0, 1.08, 1.11, 1.14, 1.17, 1.2, 1.3)
+
+
+def bent_table(nominal, vlock):
+    bands = list(nominal.band_hz)
+    bands[6] = 750e6 / bent(vlock)
+    return Parameters(**fields(nominal, band_hz=tuple(bands), tuning_v=GAPPED,
+                               tuning_ratio=tuple(bent(v) for v in GAPPED)))
+
+
+@pytest.mark.parametrize("vlock", [0.91, 0.95, 0.985])
+def test_kvco_at_lock_inside_a_segment_follows_the_curve(nominal, vlock):
+    params = bent_table(nominal, vlock)
+    found = lock_voltage(params, 6, 12)
+    assert 0.9 < found < 1.0
+    assert tuning_gain(params, 6, found) == pytest.approx(params.band_hz[6] * bent_slope(found), rel=0.015)
+
+
+@pytest.mark.parametrize("vlock", [0.91, 0.985])
+def test_segment_chord_misses_the_curve(nominal, vlock):
+    # the slope of the table itself, 5 mV each side, is the chord of the 0.9 to 1.0 V segment
+    params = bent_table(nominal, vlock)
+    found = lock_voltage(params, 6, 12)
+    chord = (float(params.frequency(6, found + 5e-3)) - float(params.frequency(6, found - 5e-3))) / 10e-3
+    assert abs(chord / (params.band_hz[6] * bent_slope(found)) - 1) > 0.05
+
+
+def test_tuning_slope_of_a_straight_table(nominal):
+    # Kvco/f 0.4 /V everywhere: 296 MHz/V in band 6, also between points and at the ends
+    for vctrl in (0.5, 0.73, 0.9, 1.02, 1.3):
+        assert tuning_gain(nominal, 6, vctrl) == pytest.approx(0.4 * nominal.band_hz[6], rel=1e-9)
+        assert tuning_line(nominal, 6, vctrl) == pytest.approx(0.4 * nominal.band_hz[6], rel=1e-9)
+    assert tuning_gain(nominal, 3, 0.9) == pytest.approx(0.4 * nominal.band_hz[3], rel=1e-9)
+
+
+def test_tuning_line_takes_the_nearest_points(nominal):
+    # lines through 0.76 to 0.88 V and through 1.08 to 1.2 V see the bend on either side
+    params = bent_table(nominal, 0.9)
+    below = tuning_line(params, 6, 0.82) / params.band_hz[6]
+    above = tuning_line(params, 6, 1.14) / params.band_hz[6]
+    assert below == pytest.approx(bent_slope(0.82), rel=0.02)
+    assert above == pytest.approx(bent_slope(1.14), rel=0.02)
+    assert below > 1.4 * above
+
+
+def test_tuning_slope_refuses_bad_input(nominal):
+    with pytest.raises(ModelError, match="vctrl"):
+        tuning_gain(nominal, 6, float("nan"))
+    with pytest.raises(ModelError, match="vctrl"):
+        tuning_line(nominal, 6, "0.9")
+    with pytest.raises(ModelError, match="tuning points"):
+        tuning_line(nominal, 6, 0.9, count=len(nominal.tuning_v) + 1)
+
+
+def model_bench():
+    path = Path(__file__).parent.parent / "benches" / "model.py"
+    spec = importlib.util.spec_from_file_location("model_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_sweep_points_are_close_around_any_lock_in_the_window():
+    bench = model_bench()
+    volts = sorted({bench.BAND_CONTROL, *bench.TUNING_CONTROLS})
+    assert FIT_POINTS == 5
+    for vctrl in np.arange(0.82, 1.1401, 0.005):
+        assert bench.close_points(volts, vctrl), vctrl
+    # beyond the window the sweep leaves a gap, and points around lock are swept again
+    assert not bench.close_points(volts, 0.7)
+    assert not bench.close_points(volts, 1.25)
+    assert not bench.close_points(GAPPED, 0.95)
+    assert not bench.close_points(volts[:4], 0.9)
+
+
+def test_settling_counts_for_each_setting():
+    bench = model_bench()
+    assert bench.per_setting(4, 3) == [4, 4, 4]
+    assert bench.per_setting([4, 4, 12], 3) == [4, 4, 12]
+    with pytest.raises(bench.BenchError, match="2 settling counts for 3"):
+        bench.per_setting([4, 12], 3)
+
+
+class StubBench:
+    corner = "tt_027C_1v80"
+    timepoints = {}
+
+    @staticmethod
+    def cpu_total():
+        return 0.0
+
+
+def test_unlocked_search_stops_with_the_logic_horizons(nominal, capsys):
+    bench = model_bench()
+    started = bench.resource.getrusage(bench.resource.RUSAGE_SELF)
+    with pytest.raises(SystemExit) as stop:
+        bench.stop_unlocked(StubBench(), started, nominal.preset_v,
+                            {"tuning_v": nominal.tuning_v, "tuning_ratio": nominal.tuning_ratio},
+                            nominal.band_hz, 1.0, 0, 60.0, "band 0 does not reach 750 MHz")
+    assert stop.value.code == 0
+    printed = capsys.readouterr()
+    assert "cold_start_us = 30.000\nrelock_us = 18.000\n" in printed.out
+    assert "lower bounds" in printed.out
+    assert "band 0000" in printed.err
+    assert "bandwidth_mhz" not in printed.out
