@@ -474,3 +474,129 @@ requirements and the changed plan.
      - The run-low hold acts on the ring's stage outputs, not on the plates; the plate holds follow the
        band controls alone.
      - ``benches/dev/ring_stuck.sp`` and ring_start.
+
+Review of the copied pump, the preset and the cost of CI
+--------------------------------------------------------
+
+A clean-clone CI of the landed design (4040150, whose figures are those of bc76067) was run again on a
+quiet machine. The ringbias, pump, filter and ring netlists, the model and loop benches and the log of
+every run were read, the printed errors were refitted, and short ring and pump runs were made at tt, ss
+and ff. The preset and the band-scaled pump change the circuit and follow later, so their rows name
+what will cover them and stand open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - The filter's preset is a res_high_po divider of vdd, so vctrl starts at 0.855 V at ss and
+       0.945 V at ff. At ff the model bench, which searches at its measured preset, locks in band
+       1010 at 1.006 V, while the loop bench, which searches at 0.9 V, locks in 1001 at 0.874 V.
+     - high
+     - The preset is taken from a regulated bandgap core through the preset buffer (Z1), and every
+       bench searches at the preset that the filter gives.
+     - Open: the preset row, the ref_ok row and the loop bench's band printed beside the model
+       bench's come with the bandgap preset, which is not built yet (``signoff/pending``,
+       preset_bandgap).
+   * - Y2
+     - At ss the search locks at 0.903 V and the tuning sweep had no point between 0.90 and 1.00 V, so
+       the ±5 mV slope was the chord of that gap: Kvco/f 0.319 per volt against 0.334 to 0.337 from
+       local fits, and bandwidth_low read 1.552 MHz for about 1.64.
+     - high
+     - Tuning points at most 30 mV apart around the searched lock, and the model's Kvco from a local
+       fit of the points around vctrl.
+     - The model bench prints its Kvco/f at lock beside a five-point line and fails above 2 %
+       difference; ``tests/test_model.py`` has a curved tuning table whose lock falls mid-segment;
+       bandwidth_low, bandwidth_high and the window rows.
+   * - Y3
+     - The copied pump leaves Kvco/f 1.62 to 1.73 times higher at ff than at ss at equal vctrl, carried
+       by the ring's current exponent, so the bandwidth over corners, crossings and window ends spans
+       1.75 to one against the 1.67 that the limits allow.
+     - medium
+     - After the rest of the IP is built: a pump reference diode switched by the band bits so that the
+       pump falls about 2.4 % a band code (with Z4).
+     - Open: bandwidth_high and bandwidth_window_high stay in ``signoff/pending``.
+   * - Y4
+     - loop_gain_agreement fitted the run's start state, not its gain: the ten cycles before the step
+       are a pull-in from 250 to 410 ppm off the ring level's curve, their fitted drift was carried over
+       the step, the model left its stretched cycle out of the record, and C2 was the MIM device alone
+       (1.62 pF at tt where the node has 1.84 pF).
+     - high
+     - Offset, drift and k fitted together over every cycle, the stretched cycle in both records, C2
+       from the admittance at vctrl, and k printed with its standard error.
+     - loop_gain_agreement at every corner; ``tests/test_loop_gain.py`` (k = 1.25 with a 1 mV start
+       offset and a creep decaying over 150 ns, returned within 2 %).
+   * - Y5
+     - CI's cost in seconds moved 2.6 times between two days with the same decks (9,908 and 25,717 CPU
+       s), so its budget row depended on the day.
+     - high
+     - The budget is counted as ngspice's iterations times equations, summed over every run of the spec
+       check and the faults: 18 G until the divider's layout and the controller's flow land, 21 G
+       after, each bench at one corner within 2.5 G. The drift bench runs band 0000 alone (Y7), the
+       vco sweep settles 4 periods after a band step and 12 after the release, the vco slope runs go,
+       the model's tuning sweep runs once in the band that the search leaves, and the loop bench's
+       first ring runs are bounded more tightly.
+     - ``make test`` prints the count by bench and fault after signoff (``empex/work.py``, tested in
+       ``tests/test_work.py``) and fails over budget once ci_cpu_budget is out of ``signoff/pending``.
+   * - Y6
+     - The band-bank fault reran the whole model bench at every corner, 902 s of the faults' 2,214 s of
+       wall time, while the cores of the two short faults sat idle.
+     - medium
+     - Replaced by Z3: the fault stays on cold_start and the model bench stops early under it.
+     - The band_bit_order fault.
+   * - Y7
+     - Band 1111 has every plate on, so nothing in it can creep that band 0000 would not show, yet it
+       was 28 to 30 % of the drift bench's points.
+     - low
+     - The drift bench runs band 0000 alone, which holds all 72 off plates.
+     - band_drift at every corner.
+
+The plan changed for Y1 to Y7 was read again by a reviewer with no part in the changes, by reading and
+arithmetic only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z1
+     - The bias block's bandgap is an open-loop comparator whose taps move 0.23 to 0.43 V per volt of
+       vdd, so nothing in it gives 0.9 V within 20 mV, and the sequencer releases the divider with
+       nothing checking the preset.
+     - high
+     - A regulated bandgap core with its own start-up, divided to 0.9 V into the preset buffer, and a
+       ref_ok window comparator (0.88 to 0.92 V) that the sequencer waits for beside bias_ok and
+       ring_ready.
+     - Open with Y1: a bias-bench row for ref_ok on the three supply ramps, the preset row and the
+       window rows (``signoff/pending``, preset_bandgap).
+   * - Z2
+     - A count bounds the sum, not the wall time: a long bench submitted last adds its whole length,
+       and the flow, Magic, netgen, Icarus and the model have no ngspice count at all.
+     - high
+     - The locked rows open with the closed loop and the model, the longest benches, the drift row
+       opens the project's own rows, each bench at one corner stays within 2.5 G, and CI runs a fixed
+       reference deck first and prints the other tools' CPU in units of it.
+     - The count, shares and reference units that ``make test`` prints (``benches/reference.sp``).
+   * - Z3
+     - Moving the band-bank fault to a transistor bench's own row would leave no circuit fault on a row
+       of the model.
+     - high
+     - The fault stays on cold_start, and the model bench stops as soon as it shows that the loop at /12
+       can't lock in the band its search leaves, printing cold_start and relock at their horizon as
+       lower bounds.
+     - The band_bit_order fault, caught by cold_start at every corner.
+   * - Z4
+     - With the band-scaled pump of Y3, band 0000 needs 1.47 times the 0.9 V unit from the UP source at
+       1.3 V and 1.71 V, or the net charge reaches about -0.73 fC at ss -40 °C.
+     - medium
+     - With Y3: the UP source sized for 1.47 times and the pump bench run in bands 0000 and 1111.
+     - Open with Y3: the pump rows in both bands.
