@@ -741,3 +741,46 @@ Buffer stand-in in the model bench
    the difference moves with vctrl; it was not probed further. The model bench and its noise runs
    keep the whole buffers; that run was stopped after the model bench and gives no figure of the
    design.
+
+Band-bit-order fault rerun grown by the tuning points
+   With the tuning sweep 30 mV apart over the lock window, the model bench under the planted band
+   bit order cost 1.22 G at tt against 1.08 G before (``signoff sim`` on a patched copy): the search
+   leaves band 1101, which runs at 489 MHz, and its 18-point tuning sweep (0.57 G) cost more than the
+   band table. The range ends of the searched band now run on their own before the sweep, and a band
+   that can't reach 750 MHz between them ends the bench; the four bands that run short under that
+   fault rerun in one run. The faulted bench then cost 0.66 G at tt and 0.69 G at ss.
+
+Model tuning points after a large vctrl step
+   In the tuning sweep the point at 0.76 V followed the 0.26 V step from 0.5 V with 12 periods of
+   settling, and read 0.2 % slower at tt than the same point run first from the release. That put
+   Kvco/f at the lower window end 2.8 % high (0.505 against 0.491 per volt) and bandwidth_window_min
+   at 1.975 against 1.923 MHz (``signoff sim`` of the model bench at tt, schematic). With the range
+   ends in a run of their own every step within the sweep is 20 to 50 mV.
+
+Kvco at lock from a chord
+   At ss_125C_1v71 the search locks at 0.903 V, and the tuning sweep had no point between 0.90 and
+   1.00 V, so the model's ±5 mV slope was the chord of that gap: Kvco/f 0.319 per volt against 0.334
+   from a five-point line, and bandwidth_mhz 1.552 against 1.628 MHz. The sweep is now 30 mV apart from
+   0.76 to 1.20 V, the model's slope at any vctrl comes from a parabola through the five nearest
+   points, and the model bench fails when it differs from a five-point line by more than 2 %.
+
+Loop-gain factor fitted to the start state
+   loop_gain_agreement read 23.7 % at tt against 20 % in the clean-clone run of bc76067. The drift
+   fitted to the ten cycles before the step, which are a pull-in from 250 to 410 ppm off the ring
+   level's curve, was held over the step, so its error went into k (0.763); the model also left its
+   stretched cycle out of the record, and C2 was the MIM device alone (1.62 pF at tt where the node has
+   1.84 pF). Offset, a decaying creep and k are now fitted together over every cycle with the step's
+   cycle in both records and C2 from the admittance at vctrl: k = 0.984 ± 0.021 at tt on the same
+   transistor run (``signoff sim`` of the loop bench, schematic).
+
+Tighter first ring runs in the loop bench
+   Bounds of 0.38 to 0.86 GHz on band 1000 and 0.65 to 1.36 GHz on band 0000 held every corner and
+   both crossings and cut the first ring run by a fifth, but at ff_n40C_1v89 the operating point is
+   found by gmin, source or transient stepping, whose path follows the first run's time step, and the
+   later decks started a few mV apart on the bias's sense nodes. The ring level's lock moved from
+   0.87177 to 0.87311 V and phase_error_ps from 6.9 to 8.0. The bounds were put back.
+
+vco sweep reruns at 0.5 V
+   With a length margin of 1.05 the vco sweep reran five points at 0.5 V at ss, because the sizing run
+   reads the 0.5 V ends 4 to 6 % fast after its vctrl step, and the reruns, stepped coarser, read up to
+   0.1 % away from the sweep. A margin of 1.1 and one more period after the release remove them.

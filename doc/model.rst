@@ -57,9 +57,10 @@ evolve freely for one period T, which gives the exact sampled open loop
     L(z) = Icp · C (zI - Φ)^-1 Φ B,   Φ = exp(A·T),
 
 from the phase error to the feedback edge advance, both in seconds. Icp is the mean of UP and DN at the
-pump code and the lock voltage, and Kvco is the local slope of the tuning curve at the lock voltage,
-taken over ±5 mV. The closed-loop bandwidth is the first frequency where ``|L/(1 + L)|`` falls
-to -3 dB, and the phase margin is 180° plus the phase of L where ``|L| = 1``. The band is the one
+pump code and the lock voltage, and Kvco is the slope at the lock voltage of a parabola through the
+five tuning points nearest it, so that it does not depend on where the lock falls between two points
+(a ±5 mV slope of the interpolated curve is the chord of that segment). The closed-loop bandwidth is
+the first frequency where ``|L/(1 + L)|`` falls to -3 dB, and the phase margin is 180° plus the phase of L where ``|L| = 1``. The band is the one
 the search leaves, and the lock voltage is where the ring reaches N times the reference in that
 band.
 
@@ -80,11 +81,17 @@ The largest difference after the step is set by the first cycles, which the step
 hardly sees the loop gain. In the model against itself from lock (nominal test parameters, band 6,
 10 cycles before and 20 after a 500 ps step), both pump currents ×1.25 give a largest difference of
 11.6 % of the step and ×0.8 give 11.3 %, while the bandwidth moves from 2.01 MHz to 2.51 MHz and
-1.62 MHz. ``fit_loop_gain`` therefore holds the fitted start state and fits one factor k on both pump
-currents, which scales the loop gain, to the cycles after the step. The loop bench prints |k - 1| as
-``loop_gain_agreement_pct`` beside ``step_error_pct``. From lock the fit returns the factor to four digits.
-The start state is fitted at the model's own gain, so a run that starts off lock biases k by a few
-percent (1.241 for ×1.25 with a 20 nA drift).
+1.62 MHz. The loop-gain factor k on both pump currents is therefore fitted as well.
+
+``step_record`` gives the error at each reference edge with the cycle that the step stretches kept in
+the record, as in a transistor run whose reference moves at that edge, from a start with vctrl moved by
+an offset, a creep current into the filter that decays at a given rate (zero for a constant drift) and
+both pump currents times k. ``fit_step_record`` fits the offset, the creep, its rate and k together over
+every cycle, both series taken from their first cycle, and gives k's standard error from the fit's
+Jacobian. A start state fitted to the cycles before the step alone and then held carries its error
+into k: on a record made with k = 1.25, a 1 mV offset and a 300 nA creep decaying over 150 ns, that
+procedure returned 1.389, and the joint fit returns 1.25 (``tests/test_loop_gain.py``). The loop bench
+prints |k - 1| as ``loop_gain_agreement_pct`` beside ``step_error_pct``.
 
 The band search follows the controller: binary, MSB first, counting fb_clk edges over 32 reference
 cycles at the preset voltage, a count of 32 or more keeps the bit set, and a final count of 33 or more
@@ -199,26 +206,31 @@ tap 4. Its ngspice runs, in order:
 #. The pfd with ref and fb rising together through 50 Ω and the pump's switches as its load; the
    median over 8 cycles of the shorter of the UP and DN pulses is ``pfd_reset_s``, which also sets
    the pump's on-time in the noise estimate.
+#. With the ring held, the preset is checked after DN has pulled vctrl down for 300 ns: vctrl must be
+   within 10 mV of the preset voltage 100 ns after the preset rises and again 150 ns after it falls,
+   when vctrl has shared its charge with C1. The held level is ``preset_v``.
 #. A short probe of the slowest and the fastest band, which only sizes the band sweep.
-#. Every band at 0.9 V, slowest first, as one continuous transient: the ring is held while the
+#. Every band at 0.9 V, slowest first, and last band 1000 at the preset voltage, as one continuous
+   transient: the ring is held while the
    operating point is found, released at once, and its band sources step to each next band. The
    first band skips 2 periods after the release and 10 more, each later band 4 periods after its
    step, and 6 periods are measured, whose two halves must agree within 0.3 %. The time step holds
-   50 points in the shortest estimated period, and a measured window with fewer fails the run. A band
-   whose span held too few edges runs again on its own, sized from the edges that it made.
-#. The band that the search leaves at 750 MHz at 0.5, 1.0 and 1.3 V and at five points 30 mV apart
-   around each end of the lock window (0.76 to 0.88 V and 1.08 to 1.20 V), one continuous run in the
-   same way with 12 periods of settling after each vctrl step, which with the 0.9 V point from the
-   band sweep gives the tuning curve.
+   50 points in the shortest estimated period, and a measured window with fewer fails the run. The
+   bands whose spans held too few edges run again together, sized from the edges that they made.
+   Band 1000's ratio at the preset scales every band for the search.
+#. The band that the search leaves at 0.5 and 1.3 V, in a run of its own. Where 750 MHz lies outside
+   that range the loop at /12 can't lock in the band, and the bench ends there (see below).
+#. The same band from 0.76 to 1.20 V, 30 mV apart, one continuous run in the same way with 12 periods
+   of settling after each vctrl step, which with the 0.9 V point from the band sweep gives the tuning
+   curve. Where the band's tuning moves the search, the new band is swept too, and where the lock falls
+   outside points at most 30 mV apart, five points around it are swept.
 #. The pump's UP, DN and idle currents at code 01 as operating points at 0.5, 0.7, 0.9, 1.1 and
    1.3 V and at the lock voltage, which give the pump table, in a deck of the pump with its bias
    chain and the stages' gate loads, as in the pump bench (in the deck with the whole ring a point
    whose source stepping failed fell back to ngspice's transient operating point, which read 3 %
    off). In the deck with the whole ring, at the lock voltage, the
-   admittance at vctrl from 10 kHz to 30 MHz, fitted with R, C1 and C2. With the ring held, the preset
-   is checked after DN has pulled vctrl down for 300 ns: vctrl must be within 10 mV of the preset
-   voltage 100 ns after the preset rises and again 150 ns after it falls, when vctrl has shared its
-   charge with C1. Last, the ring is released in band 1000 at 0.9 V and its start time measured.
+   admittance at vctrl from 10 kHz to 30 MHz, fitted with R, C1 and C2. Last, the ring is released in
+   band 1000 at 0.9 V and its start time measured.
 
 The lock voltage is added to the pump table unless it lies within 1 mV of one of the other points,
 so the pump at the lock is the one measured there. Leakage is taken at the lock voltage only.
@@ -228,8 +240,15 @@ the present ring at ff_n40C_1v89, the operating point with the snapshot as initi
 the ring running) does not converge. gmin and source stepping both fail, and ngspice falls back to a
 transient operating point that ran for over 7 minutes.
 
-When the preset voltage or the lock voltage changes the search's band, the missing runs are repeated
-in the new band. The bench writes ``model_CORNER.toml`` into the corner's run folder and prints the
+The /12 Kvco/f at lock is printed beside the slope of a least-squares line through the five sweep
+points around the lock, and the bench fails when they differ by more than 2 %.
+
+Where the band that the search leaves can't reach 750 MHz between 0.5 and 1.3 V (a band table out of
+order, as under the planted band-bit-order fault), neither a cold start nor a relock to /12 can flag
+lock. The bench then prints ``cold_start_us`` and ``relock_us`` at the logic bench's horizons (30 and
+18 µs) as lower bounds, says so, and ends without the block, logic and noise runs, so that the rerun
+under that fault costs the pfd run, the band table and two tuning points. The other figures get no
+value. The bench writes ``model_CORNER.toml`` into the corner's run folder and prints the
 figures below. It then runs the logic's cocotb bench with that file for cold start and relock, and at
 the slow corner the noise estimate. A figure whose bench or estimate is missing is not printed, and the
 reason goes to stderr.
@@ -297,7 +316,7 @@ Results
 -------
 
 The figures below are from the model bench in the sign-off run of ``.ci/run`` on a clean clone of
-commit 5d4b299 (schematic block runs).
+commit 0cd3341 (schematic block runs, model figures; the jitter is an estimate).
 
 .. list-table:: Model bench, schematic
    :header-rows: 1
@@ -307,48 +326,48 @@ commit 5d4b299 (schematic block runs).
      - ss_125C_1v71
      - ff_n40C_1v89
    * - band at /12, lock voltage
-     - 0101, 0.943 V
-     - 0001, 0.841 V
-     - 1010, 0.964 V
-   * - Kvco, Kvco/f at lock
-     - 301 MHz/V, 0.401 /V
-     - 290 MHz/V, 0.386 /V
-     - 371 MHz/V, 0.494 /V
+     - 0100, 0.848 V
+     - 0001, 0.903 V
+     - 1010, 1.005 V
+   * - Kvco, Kvco/f at lock (local fit)
+     - 358 MHz/V, 0.477 /V
+     - 251 MHz/V, 0.335 /V
+     - 371 MHz/V, 0.495 /V
    * - Icp·R
-     - 0.356 V
-     - 0.338 V
-     - 0.374 V
+     - 0.283 V
+     - 0.337 V
+     - 0.354 V
    * - filter R, C1, C2
      - 17.65 kΩ, 26.02 pF, 1.84 pF
-     - 21.00 kΩ, 29.21 pF, 2.04 pF
-     - 14.83 kΩ, 23.01 pF, 1.64 pF
+     - 21.01 kΩ, 29.21 pF, 2.04 pF
+     - 14.84 kΩ, 23.01 pF, 1.64 pF
    * - preset voltage, settled within 10 mV after
-     - 0.900 V, 26 ns
-     - 0.855 V, 38 ns
-     - 0.945 V, 18 ns
+     - 0.900 V, 21 ns
+     - 0.855 V, 33 ns
+     - 0.945 V, 14 ns
    * - pfd reset width (pfd_reset_s)
      - 269 ps
      - 340 ps
-     - 214 ps
+     - 215 ps
    * - bandwidth_mhz, phase_margin_deg (/12)
-     - 2.08, 60.9
-     - 1.88, 60.8
-     - 2.72, 60.5
+     - 1.962, 60.85
+     - 1.629, 61.16
+     - 2.573, 60.49
    * - bandwidth, margin at /8
-     - 2.10 MHz, 60.9°
-     - 1.86 MHz, 60.8°
-     - 3.40 MHz, 60.1°
+     - 1.99 MHz, 60.9°
+     - 1.63 MHz, 61.2°
+     - 2.24 MHz, 60.1°
    * - cold_start_us, relock_us
-     - 3.52, 3.23
-     - 4.46, 4.03
-     - 3.65, 3.21
+     - 3.853, 3.469
+     - 4.221, 3.773
+     - 3.949, 3.773
    * - rj_ps, estimate
      -
-     - 10.59
+     - 11.062
      -
 
-At ss the bias chain gives 9.23 ps of the jitter estimate, ring flicker 3.32 ps, pumpref and the I0
-mirror 2.99 ps, ring thermal noise 1.69 ps, the loop filter 1.45 ps, the pump 1.43 ps and refbuf
+At ss the bias chain gives 9.58 ps of the jitter estimate, ring flicker 3.82 ps, pumpref and the I0
+mirror 3.01 ps, ring thermal noise 1.80 ps, the pump 1.35 ps, the loop filter 1.35 ps and refbuf
 0.04 ps, with every device and resistor counted. The bandwidth misses 2.5 MHz at ff
 (``doc/attempts/bandwidth.rst``).
 
@@ -357,7 +376,7 @@ corners (schematic block runs, model figures). The pump of that commit is a flat
 so the loop gain still falls with the ring's Kvco/f towards 1.14 V. In the same runs the denser
 tuning sweep resolves the bend of the ss curve below 0.9 V, which moves the search's lock at ss to
 0.834 V with Kvco/f 0.359 /V, bandwidth_mhz to 1.753 and rj_ps to 11.105. The ff corner was not
-run.
+run. The window figures with the copied pump and Kvco from a local fit are in the datasheet.
 
 .. list-table:: Lock window ends, model from schematic block runs
    :header-rows: 1

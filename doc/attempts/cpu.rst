@@ -1,8 +1,10 @@
-CI CPU time
-===========
+CI cost
+=======
 
-The whole CI (``.ci/run``, which calls ``make test``, on a clean clone) is held to 10,000 CPU seconds, so
-that a 2-core machine finishes it within the 120-minute limit with margin. The totals below are user
+The whole CI (``.ci/run``, which calls ``make test``, on a clean clone) is held to a count of ngspice's
+work, 18 G of Total iterations times Circuit Equations over every run until the divider's layout and
+the controller's flow land and 21 G after, each bench at one corner within 2.5 G. Before attempt 6 it
+was held to 10,000 CPU seconds. The totals of attempts 1 to 5 are user
 plus system time of ``.ci/run`` as ``time`` printed it, with eight simulations sharing the eight cores
 of this machine. Sharing raises the CPU time of a run by up to a fifth against a quiet machine, and
 the same run repeated on a loaded machine differs by about a tenth, so a saving smaller than that can
@@ -13,7 +15,7 @@ only be seen in the time points.
 
    * - Attempt
      - Change
-     - Whole CI (CPU s)
+     - Whole CI
    * - 1
      - Seeded operating points in the loop, phases and outputs benches, pump breakpoints over the
        edges only, shorter start-up windows, settling-run breakpoints near the reference edges
@@ -55,6 +57,19 @@ only be seen in the time points.
        930 s and the drift bench 1,443, 1,243 and 1,614 s at tt, ss and ff, against 1,884, 1,877 and
        1,971 s and 3,055 s, 2,469 s and a 60-minute time-out in the run of 01ba398 on the same
        machine
+   * - 6
+     - The budget counted as ngspice's work (Total iterations times Circuit Equations of every run of the
+       spec check and the faults, 18 G), and the cuts that change no figure: the drift bench in band
+       0000 alone; the vco sweep settling 4 periods after a band step and 12 after the release, one
+       control a run, without the slope runs; the model bench's preset run first, one tuning sweep in
+       the searched band, the range ends on their own so that the band-bit-order fault stops after
+       them, and the settings that ran short rerun together; the longest benches first in the locked
+       rows and the drift row first of the project's own. Tighter bounds on the loop bench's first ring
+       runs cut them by a fifth but moved the ff lock by 1.3 mV and were put back. The model bench's
+       tuning sweep went from 13 to 17 points for the local Kvco fit
+     - 20.43 G against 24.0 G for bc76067 (clean-clone CI of 0cd3341: spec check 17.67 G, faults
+       2.76 G; vco 2.6 to 1.60 G, drift 4.3 to 3.01 G, band-bit-order fault 3.3 to 2.03 G, loop 5.41 G
+       and model 4.17 G about as before), 38.1 minutes and 11,911 CPU s
 
 The sign-off run of 11da60a, which adds the loop bench's operating-point hold, took 17,760 CPU
 seconds and 78.6 minutes on a less busy machine, with the spec check at about 13,900 s and the
@@ -97,3 +112,13 @@ disabled.
 The clean-clone run of bc76067 took 25,717 CPU seconds and 91.3 minutes on this machine, with eight
 simulations at once: 3,370 s of wall time in the spec check and 2,065 s in the planted faults. The
 budget is still not met.
+
+The budget is now a count, since the same decks took 9,908 and 25,717 CPU seconds on two days. The
+clean-clone run of 0cd3341 counted 20.43 G against 18 G, so the budget is still not met. The loop
+bench (5.41 G, 2.30 G at ff), the model bench (4.17 G, 2.14 G at ss with its three impulse runs of
+0.38 G each) and the drift bench (3.01 G) make up two thirds of it. What is left to cut without moving
+a figure is smaller than the 2.4 G over the budget: the model bench's band sweep steps every band at
+the fastest band's rate (0.39 G a corner, and again under the band-bit-order fault), and grouping it by
+speed as the vco sweep is grouped would save about a sixth of it; the loop bench's first ring runs need
+the ff operating point made independent of the first run's time step before they can be bounded more
+tightly. Neither was tried here.

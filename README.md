@@ -25,8 +25,8 @@ flip-flops, followed by two TSPC divide-by-2 stages. The IP runs from 1.8 V ±5 
 The loop gain is held by copying the ring's own bias current into the pump, as in a self-biased loop:
 the pump unit is a fixed fraction of the current that the ring's degenerated V-to-I converter gives,
 less most of the ring's fixed share I0, so Icp·Kvco/f keeps no term of the converter's transconductance
-and stays within 3 % over the lock window at tt and ss (model bench, schematic blocks, `signoff sim` of
-29b3f38: 1.966 to 2.022 MHz at tt, 1.549 to 1.585 MHz at ss). The ring's current exponent still makes the
+and stays within 4 % over the lock window at tt and ss (model bench, schematic blocks, clean-clone CI
+of 0cd3341: 1.923 to 1.990 MHz at tt, 1.582 to 1.629 MHz at ss, window ends and lock). The ring's current exponent still makes the
 loop gain about 1.7 times higher at ff -40 °C than at ss 125 °C.
 
 ## Results
@@ -34,7 +34,7 @@ loop gain about 1.7 times higher at ff -40 °C than at ss 125 °C.
 Figures are schematic, with the kit's junction areas and estimated wire loads; model rows use the
 sampled loop model with parameters from block runs at the same corner. No block is drawn yet, so no
 figure is extracted. Every figure is from the sign-off run of `.ci/run` on a clean clone of commit
-bc76067 with an empty HOME (`doc/datasheet.rst` gives the runs). `signoff/pending` lists the rows that
+0cd3341 with an empty HOME (`doc/datasheet.rst` gives the runs). `signoff/pending` lists the rows that
 are not met.
 
 | Row | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run |
@@ -42,8 +42,8 @@ are not met.
 | band_cover_low (MHz) | at most 480 | 308.4 | 242.8 | 424.3 | vco bench, schematic |
 | band_cover_high (MHz) | at least 780 | 1047.0 | 830.7 | 1406.2 | vco bench, schematic |
 | ring_start (ns) | at most 200 | 3.5 | 4.2 | 3.1 | vco bench, schematic |
-| band_step_low, band_step_high (%), project rows | 4 to 9 | 5.26 to 8.23 | 5.35 to 8.68 | 4.47 to 8.33 | vco bench, adjacent codes at 0.5 and 1.3 V, schematic |
-| band_drift (%), project row | at most 0.1 | 0.0003 | 0.0002 | 0.0001 | drift bench, bands 1111 and 0000 over 2 µs at 0.9 V, ring with its bias chain and the buffers' input stages, schematic |
+| band_step_low, band_step_high (%), project rows | 4 to 9 | 5.26 to 8.23 | 5.35 to 8.68 | 4.48 to 8.33 | vco bench, adjacent codes at 0.5 and 1.3 V, schematic |
+| band_drift (%), project row | at most 0.1 | 0.0001 | 0.0002 | 0.0000 | drift bench, band 0000 (every off plate held) over 2 µs at 0.9 V, ring with its bias chain and the buffers' input stages, schematic |
 | bias_start (ns) | at most 500 | 0.0 | 0.0 | 0.0 | bias bench, schematic |
 | supply at which bias_ok rises (V), project row | at least 1.4 | 1.607 | 1.602 | 1.600 | bias bench, schematic |
 | divider_top (ratio) | at least 1.1 | 2.420 or more | 2.420 or more | 2.420 or more | divider bench, schematic (sweep ceiling) |
@@ -54,34 +54,37 @@ are not met.
 | enable_runts, enable_toggles | 0, at least 32 | 0, 32 | 0, 32 | 0, 32 | outputs bench, schematic |
 | pump net charge at 0.5 / 0.9 / 1.3 V (fC), project rows | within ±0.5 | -0.0543 / -0.2291 / 0.0699 | 0.0275 / -0.1109 / -0.2092 | -0.1957 / -0.1990 / 0.3955 | pump bench, schematic |
 | pump UP/DN mismatch (%), project row | within ±3 | -1.4473 | -1.9260 | -1.5961 | pump bench, schematic |
-| bandwidth_low, bandwidth_high (MHz) | 1.5 to 2.5 | 1.963 | 1.552 | 2.547 (unmet) | model bench, model from schematic block runs |
-| bandwidth at the lock window ends 0.82 and 1.14 V, lower / higher (MHz), project rows | 1.5 to 2.5 | 1.930 / 1.984 | 1.585 / 1.622 | 2.340 / 2.597 (unmet) | model bench, model |
+| bandwidth_low, bandwidth_high (MHz) | 1.5 to 2.5 | 1.962 | 1.629 | 2.573 (unmet) | model bench, model from schematic block runs, Kvco from a local fit |
+| bandwidth at the lock window ends 0.82 and 1.14 V, lower / higher (MHz), project rows | 1.5 to 2.5 | 1.923 / 1.990 | 1.582 / 1.607 | 2.287 / 2.616 (unmet) | model bench, model |
 | acquisition at the window ends (µs), project row | at most 1.8 | 1.248 | 1.680 | 1.072 | model bench, model, longer of the two ends |
-| phase_margin (°) | at least 50 | 60.85 | 61.18 | 60.47 | model bench, model |
+| phase_margin (°) | at least 50 | 60.85 | 61.16 | 60.49 | model bench, model |
 | cold_start (µs) | at most 10 | 3.853 | 4.221 | 3.949 | model bench, RTL in Icarus against the model, slower of /12 and /8 |
-| relock (µs) | at most 6 | 3.453 | 3.773 | 3.773 | model bench, RTL in Icarus against the model |
-| jitter (ps rms), estimate | at most 15 at ss (stretch 10) |  | 11.489 (estimate; stretch 10 missed) |  | model bench, impulse sensitivity and device noise of the schematic |
-| jitter at the window ends (ps rms), estimate, project row | at most 15 |  | 11.922 |  | model bench, estimate, worse of the two ends |
+| relock (µs) | at most 6 | 3.469 | 3.773 | 3.773 | model bench, RTL in Icarus against the model |
+| jitter (ps rms), estimate | at most 15 at ss (stretch 10) |  | 11.062 (estimate; stretch 10 missed) |  | model bench, impulse sensitivity and device noise of the schematic |
+| jitter at the window ends (ps rms), estimate, project row | at most 15 |  | 12.038 |  | model bench, estimate, worse of the two ends |
 | lock_typical, lock (cycles) | at least 32 | 86 | 124 | 98 | loop bench, settling run (behavioural ring and dividers), schematic |
 | static_phase_error (ps) | at most 120 | 9.6 | 5.6 | 6.8 | loop bench, settling run, schematic |
 | loop_runts | 0 | 0 | 0 | 0 | loop bench, transistor run, schematic |
 | power (mW) | at most 12 at tt | 9.497 | 8.135 | 11.781 | loop bench, transistor run, schematic |
-| model_agreement (%) | at most 20 | 9.8 | 7.6 | 6.7 | loop bench, transistor run against the model from its fitted start state |
-| loop_gain_agreement (%), project row | at most 20 | 23.7 (unmet) | 14.4 | 11.1 | loop bench, loop-gain factor fitted after the step |
+| model_agreement (%) | at most 20 | 9.8 | 7.0 | 6.1 | loop bench, transistor run against the model from its fitted start state |
+| loop_gain_agreement (%), project row | at most 20 | 1.6 | 0.8 | 0.9 | loop bench, loop-gain factor fitted with the start offset and creep over every cycle |
 | logic_failures, logic_cases, logic_reset_unknowns | 0, at least 8, 0 | 0, 17, 0 |  |  | logic bench, RTL in Icarus (no corner) |
 
 What sets the design apart is a loop gain held by a copy of the ring's own bias and a ring built against
 the noise and the creep that a shared bias and a switched band bank bring. Its shared bias references
 are each at least a tenth of the area they feed, which with every device and resistor counted brought
-the jitter estimate at the slow corner from 14.8 ps to 10.6 ps (11.5 ps in the run of the table, with
-the copied pump), and every off band plate is held at
-its node's level, so the ring holds its frequency within 0.0003 % over 2 µs at a held control. The
-bandwidth still misses 2.5 MHz at ff, because the ring's current exponent spreads Kvco/f over the
-corners (``doc/attempts/bandwidth.rst``). The
-whole CI took 25,717 CPU seconds and 91 minutes in the clean-clone run of the table against its
-10,000 budget, with eight simulations at once on this machine (14,785 s in the run of 5d4b299, on a
-day when the same decks ran about twice as fast). The controller's OpenROAD flow, the
-reference spur and the divider's layout are not built yet.
+the jitter estimate at the slow corner from 14.8 ps to 10.6 ps (11.1 ps in the run of the table, with
+the copied pump), and every off band plate is held at its node's level, so the ring holds its
+frequency within 0.0002 % over 2 µs at a held control. The bandwidth still misses 2.5 MHz at ff,
+because the ring's current exponent spreads Kvco/f over the corners (`doc/attempts/bandwidth.rst`).
+
+CI's cost is counted, not timed: ngspice's Total iterations times Circuit Equations, summed over every
+run of the spec check and the planted faults. The clean-clone run of the table counted 20.43 G against
+the budget of 18 G, which is not met (`signoff/pending`), and took 38 minutes and 11,911 CPU seconds
+with eight simulations at once on this machine (the same decks of bc76067 counted 24.0 G and took
+25,717 CPU s on one day and 9,908 on another). The preset is still half the supply rather than 0.9 V
+from a bandgap, and the controller's OpenROAD flow, the reference spur and the divider's layout are not
+built yet.
 
 ## Set-up and use
 
@@ -102,10 +105,13 @@ packages:
     make test
 
 `make test` installs the Python packages (numpy, scipy, control, matplotlib, cocotb, pytest) into `.venv`,
-netlists every schematic, runs pytest on the measurement code and the loop model, and then runs
-`signoff run` whole on each configuration in `signoff/`. Only `SIGNOFF PASS`, the last line of
-`signoff run`, means signed off. `SIGNOFF OPEN` means that everything that failed is listed in
-`signoff/pending`, which the run prints.
+netlists every schematic, runs pytest on the measurement code and the loop model, runs the reference
+deck `benches/reference.sp`, and then runs `signoff run` whole on each configuration in `signoff/`.
+Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `SIGNOFF OPEN` means that
+everything that failed is listed in `signoff/pending`, which the run prints. Last, `make work` prints
+the run's counted work by bench and planted fault, with CPU seconds and the other tools' CPU in units of
+the reference deck; it fails over 18 G, or a bench run over 2.5 G, unless `ci_cpu_budget` stands in
+`signoff/pending`.
 
 While designing, one bench runs at one corner with
 `signoff sim signoff/empex.toml BENCH --corner tt_027C_1v80`. `make corners` then copies that run's model
@@ -119,7 +125,7 @@ header to `build/corners/`, where the design-aid decks of `benches/dev/` find it
 | `spice/` | hand-written levels above the leaves (`ring_taps`, `auxdiv`, `empex_core`) |
 | `rtl/` | the controller `empex_ctrl` in SystemVerilog, one block a file |
 | `benches/` | sign-off benches (`vco`, whose `--drift` run is the `drift` bench, `bias`, `pump`, `divider`, `phases`, `outputs`, `model`, `loop`, `logic`) and design-aid decks in `benches/dev/` |
-| `empex/` | measurement code, the shared bench runner, the sampled loop model and the noise estimate |
+| `empex/` | measurement code, the shared bench runner, the sampled loop model, the noise estimate and CI's work count |
 | `tests/` | pytest tests, the cocotb bench and reset test of the logic (`tests/logic/`), test inputs written here (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
 | `doc/` | datasheet, controller and model manuals, design review, design failures and plots |
