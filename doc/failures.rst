@@ -784,3 +784,11 @@ vco sweep reruns at 0.5 V
    With a length margin of 1.05 the vco sweep reran five points at 0.5 V at ss, because the sizing run
    reads the 0.5 V ends 4 to 6 % fast after its vctrl step, and the reruns, stepped coarser, read up to
    0.1 % away from the sweep. A margin of 1.1 and one more period after the release remove them.
+
+Loop-gain factor of the whole run from the preset
+   In ``make loop`` on a clean clone of 0cd3341 the joint fit over all 150 cycles read k = 1.069 ±
+   0.002 (6.9 %, against 2.8 % with the start-state fit on bc76067), with 11.9 ps rms left over. The
+   run starts 52 mV above its lock with about 1 ns of phase error, a pull-in that the model's start in
+   lock with vctrl moved can't follow, so the fitted creep (1,044 nA) and k take it up. Not mended: a
+   model start that holds the first cycle's phase is not built; the sign-off's split runs start at the
+   ring level's own lock, where k is within 1.6 % of one.

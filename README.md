@@ -92,10 +92,9 @@ The project needs the tools of this machine image on the PATH: ngspice, xschem, 
 vvp), and `signoff`, the project's sign-off command. Two commands do all the set-up on a fresh machine.
 The first runs the main job, the whole closed loop on transistors from the preset at the typical corner.
 It prints a line at each stage and a progress line every minute, ends with the lock figures, writes
-`doc/plots/lock_tt.png`, and exits 0 whenever the loop locks (51 minutes and 2,968 s of ngspice CPU in
-its last run, on a clean clone of bc76067 with an empty HOME, schematic: 67 locked cycles, 2.2 ps of
-static error, no runt, 9.498 mW, 12.0 % against the model and a fitted loop-gain factor 2.8 % from
-one):
+`doc/plots/lock_tt.png`, and exits 0 whenever the loop locks (35 minutes and 2,100 s of CPU in its
+last run, on a clean clone of 0cd3341 with an empty HOME, schematic: 67 locked cycles, 2.2 ps of static
+error, no runt, 9.498 mW, 9.3 % against the model and a fitted loop-gain factor 6.9 % from one):
 
     make loop
 
