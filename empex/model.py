@@ -758,21 +758,14 @@ def phase_step(params, band, divide, step_s, cycles, pump_code=1):
 def step_from_state(params, band, divide, step_s, before, after, offset_v=0.0, drift_a=0.0,
                     pump_code=1):
     """Phase error per cycle from lock with vctrl moved by offset_v and drift_a flowing into the
-    filter, before cycles, then the reference delayed by step_s, then after cycles. drift_a stands
-    for a ring whose frequency creeps at a fixed control voltage, which a loop sees as a ramp."""
+    filter, before cycles, then the reference delayed by step_s, then after cycles: step_record
+    without the cycle that the step stretches. drift_a stands for a ring whose frequency creeps at a
+    fixed control voltage, which a loop sees as a ramp."""
     if before < 0 or after < 1:
         raise ModelError("step_from_state needs at least one cycle after the step")
-    loop = Loop(params)
-    locked = loop.settle_locked(band, divide, pump_code)
-    values = {item.name: getattr(params, item.name) for item in fields(params)}
-    values["leakage_a"] = params.leakage_a - drift_a
-    loop.params = Parameters(**values)
-    loop.v1 += offset_v
-    loop.v2 += offset_v
-    errors = [loop.cycle(locked).phase_error_s for _ in range(int(before))]
-    loop.cycle(locked, stretch_s=step_s)
-    errors += [loop.cycle(locked).phase_error_s for _ in range(int(after))]
-    return np.array(errors)
+    record = step_record(params, band, divide, step_s, int(before) + 1, int(after), offset_v, drift_a,
+                         pump_code=pump_code)
+    return np.delete(record, int(before))
 
 
 def fit_start_state(params, band, divide, errors, pump_code=1):
