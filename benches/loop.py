@@ -49,7 +49,13 @@ SEARCH_RUNS = 4
 
 # Bounds on bands 1000 and 0000 at the preset, before anything is measured at the corner, and on
 # the rest: the period is taken as linear in the band code, and Kvco/f between 0.25 and 0.7 per volt.
-FIRST_BANDS = {8: (0.3e9, 0.95e9), 0: (0.6e9, 1.5e9)}
+# The upper bound sets a run's time step, and a step 10 % coarser moved these counts by up to 0.07 %
+# at ff, which the search's runs and every row after them follow, so the upper bounds stay as they
+# are. The lower bounds sit 13 to 15 % below the slowest corner (471 and 804 MHz at ss 125 C).
+FIRST_BANDS = {8: (0.4e9, 0.95e9), 0: (0.7e9, 1.5e9)}
+# Band 1000 runs at 0.58 to 0.67 of band 0000 over the corners and the crossings, so its run ends
+# when it has had its periods at this fraction of the rate that band 0000's run counted
+FIRST_RATIO = 0.55
 ESTIMATE_SPREAD = 1.05
 GAIN_RANGE = (0.25, 0.7)
 NEAR_SPREAD = 1.02
@@ -181,6 +187,28 @@ def stepped(values, changes, edge):
     return " ".join(f"{time:.12g} {value:.6g}" for time, value in points)
 
 
+def chained_stop(variable, window, start, periods, planned, ratio, level):
+    """Control lines that put in variable the stop of a run of one point, started at start, that
+    needs periods at ratio times the rate counted in window, (changed, skipped, counted) of the run
+    before. Where that run has no such count, or the stop would come after planned, it is planned."""
+    changed, skipped, counted = window
+    if not 0 < ratio <= 1 or counted < 1 or skipped < 0 or periods < 1 or not planned > start >= 0:
+        raise BenchError(f"{variable}: no stop from ratio {ratio}, {skipped} skipped and {counted} counted "
+                         f"periods, {periods} periods from {start:.4g} s to {planned:.4g} s")
+    first, last, ended, chosen = (f"{variable}_{part}" for part in ("first", "last", "ended", "chosen"))
+
+    # a failed meas keeps the value that its vector had, so both start at 0
+    return [f"let {first} = 0", f"let {last} = 0",
+            f"meas tran {first} when v(tap0)={level:g} rise={skipped + 1} td={changed:.9g}",
+            f"meas tran {last} when v(tap0)={level:g} rise={skipped + counted + 1} td={changed:.9g}",
+            f"let {chosen} = {planned:.9g}",
+            f"if {last} > {first}",
+            f"let {ended} = {start:.9g} + {periods / (ratio * counted):.9g} * ({last} - {first})",
+            f"if {ended} < {chosen}", f"let {chosen} = {ended}", "end",
+            "end",
+            f"echo \"{variable} = $&{chosen}\"", f"set {variable} = \"$&{chosen}\""]
+
+
 class RingLevel:
     """Ring frequencies from a running ring. A point is (band, vctrl, slowest, fastest, setting),
     where slowest and fastest bound its frequency: the time that it is given comes from the first and
@@ -193,16 +221,20 @@ class RingLevel:
         self.solution = None
         self.fewest = np.inf
 
-    def measure(self, name, points, fresh=False):
+    def measure(self, name, points, fresh=False, ratio=None):
+        """With ratio set, a run of one point that follows another run ends when it has had its
+        periods at ratio times the rate that the run before it counted, if that comes before its
+        own bound."""
         plans = self.plans(list(range(len(points))), points, fresh)
-        found, again = self.read(name, plans, points, self.run(name, plans, points))
+        plans, waves = self.run(name, plans, points, ratio)
+        found, again = self.read(name, plans, points, waves)
         if again:
             # a point that ran out of periods or steps gets a run of its own, sized from the
             # periods that it made
             retried = {index: (*points[index][:2], rate / RETRY_MARGIN, rate * ESTIMATE_SPREAD, points[index][4])
                        for index, rate in again.items()}
             plans = [([index], self.timing([retried[index]]), self.step([retried[index]])) for index in retried]
-            more, still = self.read(f"{name}_again", plans, retried, self.run(f"{name}_again", plans, retried))
+            more, still = self.read(f"{name}_again", plans, retried, self.run(f"{name}_again", plans, retried)[1])
             if still:
                 band, voltage = points[next(iter(still))][:2]
                 raise BenchError(f"{name}: band {band:04b} at {voltage:.4f} V: too few periods or time "
@@ -257,7 +289,23 @@ class RingLevel:
             found[f"v{net}"] = stepped([vdd * band_bits(points[index][0])[net] for index in group], changes, EDGE)
         return found
 
-    def run(self, name, plans, points):
+    def chained(self, plans, points, number, ratio):
+        """Control lines that set the stop of run number from the run before it and the variable that
+        holds it, or no lines and None where the run keeps its own bound."""
+        group, segments, _ = plans[number]
+        if ratio is None or not number or len(group) != 1:
+            return [], None
+        before, windows, _ = plans[number - 1]
+        members = [points[index] for index in before]
+        counted = points[before[-1]][4][1]
+        window = (windows[-1][1], self.skipped(members, len(members) - 1), counted)
+        periods = self.skipped([points[group[0]]], 0) + points[group[0]][4][1] + 1
+        variable = f"ring_stop_{number}"
+        return chained_stop(variable, window, segments[0][0], periods, segments[0][2], ratio,
+                            self.bench.vdd / 2), variable
+
+    def run(self, name, plans, points, ratio=None):
+        """The runs' waves, and the plans with the stops that the runs were given."""
         bench = self.bench
         vdd = bench.vdd
         sources = [self.sources(plan, points) for plan in plans]
@@ -281,20 +329,38 @@ class RingLevel:
 
         # Without a first guess the operating point here needs gmin or source stepping, 500 iterations
         # at tt and 5,600 at ff_n40C_1v89. Node voltages from the first run at the corner cut that to
-        # under a hundred.
+        # under a hundred at tt and ss, and to about 1,900 at ff_n40C_1v89, which still steps gmin.
         if self.solution is not None:
             driven = {line.split()[1] for line in lines if line.startswith("v")}
             lines += nodeset_lines(self.solution, driven)
         lines += [bench.options(), ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                   "set numdgt=15"]
+        stops, measures = {}, []
         for number, (plan, found) in enumerate(zip(plans, sources)):
+            chain, stops[number] = self.chained(plans, points, number, ratio)
+            if chain:
+                lines[-1:-1] = chain
+                measures += [line.split()[2] for line in chain if line.startswith("meas ")]
             if number:
                 lines += [f"alter {source} pwl = [ {value} ]" for source, value in found.items()]
             _, segments, step = plan
-            lines += [f"tran {step:.4g} {segments[-1][2]:.9g} 0 {step:.4g}",
-                      f"wrdata {name}_{number}.txt v(tap0)", "destroy all"]
+            stop = f"${stops[number]}" if stops[number] else f"{segments[-1][2]:.9g}"
+            lines += [f"tran {step:.4g} {stop} 0 {step:.4g}", f"wrdata {name}_{number}.txt v(tap0)", "destroy all"]
         lines += ["rusage all", "quit", ".endc", ".end"]
-        log = bench.run(name, "\n".join(lines))
+        log = bench.run(name, "\n".join(lines), may_fail=measures)
+        for number, variable in stops.items():
+            if variable:
+                group, segments, step = plans[number]
+                start, changed, planned = segments[0]
+                given = re.findall(rf"^{variable} = (\S+)$", log, re.MULTILINE)
+                try:
+                    stop = float(given[0]) if len(given) == 1 else math.nan
+                except ValueError:
+                    stop = math.nan
+                if not start < stop <= planned * (1 + 1e-6):
+                    raise BenchError(f"{name}: run {number} prints no stop between {start:.4g} and "
+                                     f"{planned:.4g} s")
+                plans[number] = (group, [(start, changed, stop)], step)
         if self.solution is None:
             try:
                 self.solution = operating_point(log)
@@ -307,7 +373,7 @@ class RingLevel:
                 raise BenchError(f"{name}: run {number} ends at {wave['time'][-1]:.4g} s, "
                                  f"before {segments[-1][2]:.4g} s")
             waves.append(wave)
-        return waves
+        return plans, waves
 
     def read(self, name, plans, points, waves):
         """Settled frequencies by index, and the rates of the points to run again."""
@@ -391,7 +457,7 @@ def characterise_ring(bench, progress, secant_runs=True):
     # estimates got wrong runs next.
     measured = {}
     first = [(code, PRESET_V, *FIRST_BANDS[code], ROUGH) for code in FIRST_BANDS]
-    for (code, *_), frequency in zip(first, ring.measure("ring_bands", first)):
+    for (code, *_), frequency in zip(first, ring.measure("ring_bands", first, ratio=FIRST_RATIO)):
         measured[code] = frequency
         say(f"# ring level, band {code:04b} at {PRESET_V} V: {frequency / 1e6:.2f} MHz", progress)
     tuned, curve = None, {}

@@ -24,15 +24,16 @@ PRESET_BAND = 8
 JITTER_CORNER = "ss_125C_1v71"
 
 # The tuning sweep of the lock band takes five points 30 mV apart around each end of the lock
-# window and fills the window between them at the same spacing (with the band table's point at
-# 0.9 V), so that the local slope at any lock in the window and at its ends comes from close
-# points. The ends of the range join them.
+# window and fills the window between them at the same spacing, so that the local slope at any lock
+# in the window and at its ends comes from close points. It runs its own 0.9 V point: the band
+# table's, stepped finer, read about 0.02 % fast against the sweep's scale at tt and bent the fit
+# at a lock just below it. The ends of the range join them.
 WINDOW_ENDS = (0.82, 1.14)
 WINDOW_SPACING = 0.03
 WINDOW_REACH = 2
 WINDOW_CONTROLS = tuple(round(end + k * WINDOW_SPACING, 3) for end in WINDOW_ENDS
                         for k in range(-WINDOW_REACH, WINDOW_REACH + 1))
-MIDDLE_CONTROLS = (0.93, 0.96, 0.99, 1.02, 1.05)
+MIDDLE_CONTROLS = (BAND_CONTROL, 0.93, 0.96, 0.99, 1.02, 1.05)
 TUNING_CONTROLS = tuple(sorted({0.5, 1.3, *WINDOW_CONTROLS, *MIDDLE_CONTROLS}))
 # the model's Kvco/f at lock against a line through the sweep points around it
 KVCO_AGREEMENT = 0.02
@@ -967,6 +968,7 @@ def close_points(volts, vctrl):
 
 
 def tuning_curve(tuning, bands, band):
+    # the sweep's own 0.9 V point, where there is one, replaces the band table's
     points = {BAND_CONTROL: bands[band]}
     points.update({control: frequency for (code, control), frequency in tuning.items()
                    if code == band})

@@ -22,8 +22,11 @@ SEARCH = ((0, 21e-9), (4, 6.5e-9), (8, 9e-9), (12, 10.5e-9))
 SEARCH_SETTLE = 0.8e-9
 SEARCH_PERIODS = 2
 # The search run is stepped for the highest frequency expected of band 0000 at the search control,
-# and run again from its own measured periods when a band gets fewer than FEWEST_STEPS.
+# and run again from its own measured periods when a band gets fewer than FEWEST_STEPS. Band 0000
+# runs at 1,276 MHz at ff_n40C_1v89, past the 1.2 GHz that serves the other corners, so that corner
+# is stepped for 1.377 GHz, the step that its rerun took, and runs once.
 SEARCH_GUESS_HZ = 1.2e9
+CORNER_GUESS_HZ = {"ff_n40C_1v89": 1.377e9}
 SEARCH_STEPS = 54
 SWITCH = 100e-12
 
@@ -140,11 +143,25 @@ def search_run(bench, name, step):
     return sorted(frequencies), steps
 
 
+def search_step(corner, guesses=CORNER_GUESS_HZ):
+    """Time step of the search run, FEWEST_STEPS a period at the highest frequency expected of band
+    0000 at the corner."""
+    if not corner:
+        raise BenchError("the search run's step needs the corner's name")
+    try:
+        hertz = float(guesses.get(corner, SEARCH_GUESS_HZ))
+    except (TypeError, ValueError):
+        raise BenchError(f"band 0000 guess at {corner} is not a number") from None
+    if not np.isfinite(hertz) or hertz <= 0:
+        raise BenchError(f"band 0000 guess at {corner} is {hertz} Hz, not a positive frequency")
+    return 1 / (hertz * FEWEST_STEPS)
+
+
 def search(bench):
     """Band for the target at the search control voltage, from the first band of each quarter of
     the code. The bank's steps are near-geometric, so the frequency is taken as log-linear in the
     code within a quarter and over the last one."""
-    frequencies, steps = search_run(bench, "search", 1 / (SEARCH_GUESS_HZ * FEWEST_STEPS))
+    frequencies, steps = search_run(bench, "search", search_step(bench.corner))
     if steps < FEWEST_STEPS:
         print(f"# search run: {steps:.1f} time points a period, under {FEWEST_STEPS}, so it runs again")
         frequencies, steps = search_run(bench, "search_again", 1 / (frequencies[0][1] * SEARCH_STEPS))
