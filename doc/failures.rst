@@ -775,10 +775,14 @@ Loop-gain factor fitted to the start state
 
 Tighter first ring runs in the loop bench
    Bounds of 0.38 to 0.86 GHz on band 1000 and 0.65 to 1.36 GHz on band 0000 held every corner and
-   both crossings and cut the first ring run by a fifth, but at ff_n40C_1v89 the operating point is
-   found by gmin, source or transient stepping, whose path follows the first run's time step, and the
-   later decks started a few mV apart on the bias's sense nodes. The ring level's lock moved from
-   0.87177 to 0.87311 V and phase_error_ps from 6.9 to 8.0. The bounds were put back.
+   both crossings and cut the first ring run by a fifth, but the rows at ff moved (static error 6.8 to
+   8.0 ps, step_error 6.1 to 7.9 %). The 1.3 mV move of the ring level's lock first put down to the ff
+   operating point came from a comparison with a run made without signoff's start-up file; under
+   ``signoff sim`` the two lock voltages differ by 0.01 mV, and every operating point agrees to its
+   printed digits. What moves is the time step: a step 10 % coarser moved band 1000 by 0.07 % and
+   the search's tuning points by up to 0.03 %, and the rows follow. Ring runs are compared only under
+   ``signoff sim``; the first runs now end early from band 0000's counted rate, with the upper bounds,
+   which set the step, kept.
 
 vco sweep reruns at 0.5 V
    With a length margin of 1.05 the vco sweep reran five points at 0.5 V at ss, because the sizing run
@@ -792,3 +796,17 @@ Loop-gain factor of the whole run from the preset
    lock with vctrl moved can't follow, so the fitted creep (1,044 nA) and k take it up. Not mended: a
    model start that holds the first cycle's phase is not built; the sign-off's split runs start at the
    ring level's own lock, where k is within 1.6 % of one.
+
+Band table's point in the lock fit
+   The tuning sweep's curve took its 0.9 V point from the band table, a run stepped for band 0000,
+   where the sweep is stepped for its own 1.2 V point. Trap reads a ring about 6/N² slow at N time
+   points a period, so the band table's point read 0.04 % fast against the sweep at tt and bent the
+   five-point fit at the lock of 0.848 V: Kvco/f 0.4768 /V, against 0.4736 /V with the sweep's own
+   0.9 V point (``signoff sim`` of the model bench at tt, schematic; bandwidth_mhz 1.962 to 1.949,
+   cold_start_us 3.853 to 3.725). The sweep now runs its own 0.9 V point.
+
+Band sweep grouped by speed
+   Stepping the model bench's 16 bands in three runs, each at its own fastest band's rate, cut the
+   sweep's count at tt by 1.4 % only: ngspice's step control at the ring's edges overruled the coarser
+   step, and each run paid a start-up. The slow bands read 0.3 to 0.6 MHz lower at their coarser step
+   and cold_start moved 3.853 to 3.757 us, so the sweep keeps one step.

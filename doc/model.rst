@@ -316,7 +316,7 @@ Results
 -------
 
 The figures below are from the model bench in the sign-off run of ``.ci/run`` on a clean clone of
-commit 0cd3341 (schematic block runs, model figures; the jitter is an estimate).
+commit b93caa7 (schematic block runs, model figures; the jitter is an estimate).
 
 .. list-table:: Model bench, schematic
    :header-rows: 1
@@ -340,7 +340,7 @@ commit 0cd3341 (schematic block runs, model figures; the jitter is an estimate).
    * - filter R, C1, C2
      - 17.65 kΩ, 26.02 pF, 1.84 pF
      - 21.01 kΩ, 29.21 pF, 2.04 pF
-     - 14.84 kΩ, 23.01 pF, 1.64 pF
+     - 14.83 kΩ, 23.01 pF, 1.64 pF
    * - preset voltage, settled within 10 mV after
      - 0.900 V, 21 ns
      - 0.855 V, 33 ns
@@ -350,20 +350,20 @@ commit 0cd3341 (schematic block runs, model figures; the jitter is an estimate).
      - 340 ps
      - 215 ps
    * - bandwidth_mhz, phase_margin_deg (/12)
-     - 1.962, 60.85
-     - 1.629, 61.16
-     - 2.573, 60.49
+     - 1.949, 60.84
+     - 1.630, 61.16
+     - 2.566, 60.48
    * - bandwidth, margin at /8
-     - 1.99 MHz, 60.9°
+     - 2.01 MHz, 60.9°
      - 1.63 MHz, 61.2°
      - 2.24 MHz, 60.1°
    * - cold_start_us, relock_us
-     - 3.853, 3.469
+     - 3.725, 3.421
      - 4.221, 3.773
      - 3.949, 3.773
    * - rj_ps, estimate
      -
-     - 11.062
+     - 11.076
      -
 
 At ss the bias chain gives 9.58 ps of the jitter estimate, ring flicker 3.82 ps, pumpref and the I0

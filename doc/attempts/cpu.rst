@@ -65,11 +65,34 @@ only be seen in the time points.
        the searched band, the range ends on their own so that the band-bit-order fault stops after
        them, and the settings that ran short rerun together; the longest benches first in the locked
        rows and the drift row first of the project's own. Tighter bounds on the loop bench's first ring
-       runs cut them by a fifth but moved the ff lock by 1.3 mV and were put back. The model bench's
-       tuning sweep went from 13 to 17 points for the local Kvco fit
+       runs cut them by a fifth but moved the rows at ff (the step moves the first counts, see attempt
+       7) and were put back. The model bench's tuning sweep went from 13 to 17 points for the local
+       Kvco fit
      - 20.43 G against 24.0 G for bc76067 (clean-clone CI of 0cd3341: spec check 17.67 G, faults
        2.76 G; vco 2.6 to 1.60 G, drift 4.3 to 3.01 G, band-bit-order fault 3.3 to 2.03 G, loop 5.41 G
        and model 4.17 G about as before), 38.1 minutes and 11,911 CPU s
+   * - 7
+     - Each tried on one bench at one corner under ``signoff sim``, every printed line compared with the
+       clean-clone CI of 0cd3341. Model bench, band sweep grouped by speed (three runs at tt, each
+       stepped at its own fastest band, one deck): 0.385 to 0.380 G at tt, because ngspice's own step
+       control at the ring's edges overrules the coarser step (4.18 to 4.44 iterations a time point)
+       and each group pays a start-up; slow bands read 0.3 to 0.6 MHz lower (trap reads a ring about
+       6/N² slow at N points a period) and cold_start moved 3.853 to 3.757 us. Not adopted. Kick run
+       at ss at 133 and 100 time points a period instead of 200 (the CI's deck, run by hand with
+       signoff's start-up file): 0.274 and 0.217 G against 0.381 G, the sensitivity 7.4 and 9.6 %
+       rms off pointwise and its square's mean 0.6 % low and 4.0 % high, which would move rj_ps. Not
+       adopted. Phases search with each corner's step from its band 0000 at 8 % margin: 8 to 21 %
+       off the search at tt and ss, but spacing_error_deg moved (ss 0.058 to 0.075, sample 12 0.610 to
+       0.635), because the ramp figures follow a guess moved by 0.1 mV. Not adopted; ff is stepped for
+       its band 0000 from the start, which leaves out its rerun and changes no figure (0.134 to
+       0.089 G at ff). Loop bench: band 1000's first run ends once it has had its periods at 0.55 of
+       the rate that band 0000 counted, with lower bounds of 0.4 and 0.7 GHz (the upper bounds set the
+       step and stay): ring_bands 0.150 to 0.099 G at ff and 0.113 to 0.079 G at tt, every printed
+       line unchanged. Measuring ring_search1's points each from the hold cut it from 0.389 to
+       0.289 G at ff but moved the lock by 0.085 mV and was not adopted. The model's tuning sweep also
+       runs its own 0.9 V point now (a correction of the lock fit, 0.024 G more at tt)
+     - 20.34 G (clean-clone CI of b93caa7: spec check 17.59 G, faults 2.76 G; loop 5.30 G, model
+       4.24 G, phases 1.44 G), 39.7 minutes and 11,260 CPU s; the budget is not met
 
 The sign-off run of 11da60a, which adds the loop bench's operating-point hold, took 17,760 CPU
 seconds and 78.6 minutes on a less busy machine, with the spec check at about 13,900 s and the
@@ -121,4 +144,6 @@ a figure is smaller than the 2.4 G over the budget: the model bench's band sweep
 the fastest band's rate (0.39 G a corner, and again under the band-bit-order fault), and grouping it by
 speed as the vco sweep is grouped would save about a sixth of it; the loop bench's first ring runs need
 the ff operating point made independent of the first run's time step before they can be bounded more
-tightly. Neither was tried here.
+tightly. Both were tried in attempt 7: the grouping saved 1.4 % of the band sweep and moved the
+slow bands, and the ff operating point was never the cause; the ring level's eight-period counts
+move by up to 0.07 % with a 10 % change of step, and the rows follow them.

@@ -26,7 +26,7 @@ The loop gain is held by copying the ring's own bias current into the pump, as i
 the pump unit is a fixed fraction of the current that the ring's degenerated V-to-I converter gives,
 less most of the ring's fixed share I0, so Icp·Kvco/f keeps no term of the converter's transconductance
 and stays within 4 % over the lock window at tt and ss (model bench, schematic blocks, clean-clone CI
-of 0cd3341: 1.923 to 1.990 MHz at tt, 1.582 to 1.629 MHz at ss, window ends and lock). The ring's current exponent still makes the
+of b93caa7: 1.923 to 1.990 MHz at tt, 1.583 to 1.630 MHz at ss, window ends and lock). The ring's current exponent still makes the
 loop gain about 1.7 times higher at ff -40 °C than at ss 125 °C.
 
 ## Results
@@ -34,7 +34,7 @@ loop gain about 1.7 times higher at ff -40 °C than at ss 125 °C.
 Figures are schematic, with the kit's junction areas and estimated wire loads; model rows use the
 sampled loop model with parameters from block runs at the same corner. No block is drawn yet, so no
 figure is extracted. Every figure is from the sign-off run of `.ci/run` on a clean clone of commit
-0cd3341 with an empty HOME (`doc/datasheet.rst` gives the runs). `signoff/pending` lists the rows that
+b93caa7 with an empty HOME (`doc/datasheet.rst` gives the runs). `signoff/pending` lists the rows that
 are not met.
 
 | Row | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run |
@@ -54,13 +54,13 @@ are not met.
 | enable_runts, enable_toggles | 0, at least 32 | 0, 32 | 0, 32 | 0, 32 | outputs bench, schematic |
 | pump net charge at 0.5 / 0.9 / 1.3 V (fC), project rows | within ±0.5 | -0.0543 / -0.2291 / 0.0699 | 0.0275 / -0.1109 / -0.2092 | -0.1957 / -0.1990 / 0.3955 | pump bench, schematic |
 | pump UP/DN mismatch (%), project row | within ±3 | -1.4473 | -1.9260 | -1.5961 | pump bench, schematic |
-| bandwidth_low, bandwidth_high (MHz) | 1.5 to 2.5 | 1.962 | 1.629 | 2.573 (unmet) | model bench, model from schematic block runs, Kvco from a local fit |
-| bandwidth at the lock window ends 0.82 and 1.14 V, lower / higher (MHz), project rows | 1.5 to 2.5 | 1.923 / 1.990 | 1.582 / 1.607 | 2.287 / 2.616 (unmet) | model bench, model |
+| bandwidth_low, bandwidth_high (MHz) | 1.5 to 2.5 | 1.949 | 1.630 | 2.566 (unmet) | model bench, model from schematic block runs, Kvco from a local fit |
+| bandwidth at the lock window ends 0.82 and 1.14 V, lower / higher (MHz), project rows | 1.5 to 2.5 | 1.923 / 1.990 | 1.583 / 1.607 | 2.287 / 2.614 (unmet) | model bench, model |
 | acquisition at the window ends (µs), project row | at most 1.8 | 1.248 | 1.680 | 1.072 | model bench, model, longer of the two ends |
-| phase_margin (°) | at least 50 | 60.85 | 61.16 | 60.49 | model bench, model |
-| cold_start (µs) | at most 10 | 3.853 | 4.221 | 3.949 | model bench, RTL in Icarus against the model, slower of /12 and /8 |
-| relock (µs) | at most 6 | 3.469 | 3.773 | 3.773 | model bench, RTL in Icarus against the model |
-| jitter (ps rms), estimate | at most 15 at ss (stretch 10) |  | 11.062 (estimate; stretch 10 missed) |  | model bench, impulse sensitivity and device noise of the schematic |
+| phase_margin (°) | at least 50 | 60.84 | 61.16 | 60.48 | model bench, model |
+| cold_start (µs) | at most 10 | 3.725 | 4.221 | 3.949 | model bench, RTL in Icarus against the model, slower of /12 and /8 |
+| relock (µs) | at most 6 | 3.421 | 3.773 | 3.773 | model bench, RTL in Icarus against the model |
+| jitter (ps rms), estimate | at most 15 at ss (stretch 10) |  | 11.076 (estimate; stretch 10 missed) |  | model bench, impulse sensitivity and device noise of the schematic |
 | jitter at the window ends (ps rms), estimate, project row | at most 15 |  | 12.038 |  | model bench, estimate, worse of the two ends |
 | lock_typical, lock (cycles) | at least 32 | 86 | 124 | 98 | loop bench, settling run (behavioural ring and dividers), schematic |
 | static_phase_error (ps) | at most 120 | 9.6 | 5.6 | 6.8 | loop bench, settling run, schematic |
@@ -79,8 +79,8 @@ frequency within 0.0002 % over 2 µs at a held control. The bandwidth still miss
 because the ring's current exponent spreads Kvco/f over the corners (`doc/attempts/bandwidth.rst`).
 
 CI's cost is counted, not timed: ngspice's Total iterations times Circuit Equations, summed over every
-run of the spec check and the planted faults. The clean-clone run of the table counted 20.43 G against
-the budget of 18 G, which is not met (`signoff/pending`), and took 38 minutes and 11,911 CPU seconds
+run of the spec check and the planted faults. The clean-clone run of the table (b93caa7) counted 20.34 G against
+the budget of 18 G, which is not met (`signoff/pending`), and took 40 minutes and 11,260 CPU seconds
 with eight simulations at once on this machine (the same decks of bc76067 counted 24.0 G and took
 25,717 CPU s on one day and 9,908 on another). The preset is still half the supply rather than 0.9 V
 from a bandgap, and the controller's OpenROAD flow, the reference spur and the divider's layout are not
