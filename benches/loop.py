@@ -339,6 +339,7 @@ class RingLevel:
         for number, (plan, found) in enumerate(zip(plans, sources)):
             chain, stops[number] = self.chained(plans, points, number, ratio)
             if chain:
+                # measured on the run before, ahead of its destroy
                 lines[-1:-1] = chain
                 measures += [line.split()[2] for line in chain if line.startswith("meas ")]
             if number:
@@ -348,6 +349,7 @@ class RingLevel:
             lines += [f"tran {step:.4g} {stop} 0 {step:.4g}", f"wrdata {name}_{number}.txt v(tap0)", "destroy all"]
         lines += ["rusage all", "quit", ".endc", ".end"]
         log = bench.run(name, "\n".join(lines), may_fail=measures)
+        plans = list(plans)
         for number, variable in stops.items():
             if variable:
                 group, segments, step = plans[number]
