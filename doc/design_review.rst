@@ -455,8 +455,10 @@ requirements and the changed plan.
        of room, so the steps at ff 125 °C and 1.3 V and the carry at ss -40 °C fall outside 4 to 9 %.
      - high
      - The plates were sized from runs of the ring with every switch and hold in place, over the five
-       conditions, with the stage current raised a tenth.
-     - band_step_low and band_step_high at every corner; the crossings are recorded in the datasheet.
+       conditions, with the stage current raised a tenth. The rail switches are a fifth wider for the
+       buffers' doubled input, which had cut band 0001 at 1.3 V to 772.6 MHz at ss -40 °C 1.71 V.
+     - band_step_low and band_step_high at every corner, and band_cover_high_cold at ss -40 °C 1.71 V;
+       the crossings are recorded in the datasheet.
    * - X3
      - Plates of nine sizes have different perimeter shares, so their ratios move with the kit's MIM
        corners, and the carry 0111→1000 is a difference of two large sums.
