@@ -455,8 +455,9 @@ requirements and the changed plan.
        of room, so the steps at ff 125 °C and 1.3 V and the carry at ss -40 °C fall outside 4 to 9 %.
      - high
      - The plates were sized from runs of the ring with every switch and hold in place, over the five
-       conditions, with the stage current raised a tenth. The rail switches are a fifth wider for the
-       buffers' doubled input, which had cut band 0001 at 1.3 V to 772.6 MHz at ss -40 °C 1.71 V.
+       conditions, with the stage current raised a tenth. The buffers' doubled input cut band 0001 at
+       1.3 V to 772.6 MHz at ss -40 °C 1.71 V, so the PMOS rail switches are wider and the NMOS ones
+       narrower.
      - band_step_low and band_step_high at every corner, and band_cover_high_cold at ss -40 °C 1.71 V;
        the crossings are recorded in the datasheet.
    * - X3

@@ -563,44 +563,54 @@ Band cover at ss -40 °C 1.71 V after the wider buffer input
    reached only 772.6 MHz at 1.3 V at ss -40 °C 1.71 V, so the double cover ended there against the
    780 MHz of band_cover_high (vco bench, ``signoff sim`` with that crossing, schematic). 750 MHz still
    lay in bands 0000 and 0001. The wider input loads every ring node, and the top pair of bands and the
-   stage current had been sized with the narrower one, which gives 786.1 MHz in the same point run.
+   stage current had been sized with the narrower one, which gives 786.1 MHz in a single ring point.
    The sign-off corners, where the cover holds, do not include this crossing, and it had not been run
-   again after the buffer change. The four stages' rail switches are now a fifth wider (PMOS 72 µm,
-   NMOS 36 µm), and band 0001 reaches 799.2 MHz there. Heads and feet 5 % wider gave 795.2 MHz but
-   sped band 1111 at 0.9 V at ff_n40C_1v89 from 520.0 to 552.7 MHz, near the 562.5 MHz above which
-   the /8 search's count can exceed 36. The wider switches give 530.9 MHz there (single ring points on
-   the schematic with the vco bench's loads). The project's row band_cover_high_cold now runs the vco
-   bench at that crossing in every sign-off run.
+   again after the buffer change. The PMOS rail switches are now 81 µm and the NMOS ones 21 µm, against
+   60 and 30 µm, and band 0001 reaches 798.3 MHz there. The project's row band_cover_high_cold runs
+   the vco bench at that crossing in every sign-off run (``doc/attempts/band_cover.rst``).
 
-Lock below the window at ss after the faster ring
-   With the wider rail switches band 0001 runs at 777.5 MHz at 0.9 V at ss_125C_1v71, and at the
-   filter's 0.855 V preset its count is 32.5, so the model's search keeps band 0001 and locks at
-   0.800 V, below the window's 0.82 V, where it locked at 0.903 V before. The jitter estimate at that
-   lock is 12.53 ps, against 11.08 ps in the clean-clone CI of b93caa7, most of the rise from the bias
-   chain (10.95 ps, against 9.58 ps in that of 0cd3341), and 10.49 ps at worst at the window ends
-   (model bench, ``signoff sim``, schematic). The cause is the preset at half the supply, which sits
-   45 mV low at ss (design review Y1). Not mended here: the bandgap preset is listed in
-   ``signoff/pending``.
+Search band at the count's edge after a uniform speed-up
+   Both rail switches a fifth wider gave 799.2 MHz at ss -40 °C 1.71 V, but they also lifted band 0001
+   at 0.9 V at ss_125C_1v71 from 749.2 to 777.5 MHz. At the filter's 0.855 V preset it then counted 32,
+   so the model's search kept band 0001 and locked at 0.800 V, below the window's 0.82 V, and the
+   jitter estimate rose from 11.08 to 12.53 ps. Under the band-bit-order fault the search at ss then
+   left a band that reaches 750 MHz, so the model bench no longer stopped early there, and the whole
+   count of the clean-clone CI rose from 20.34 to 23.34 G. Heads and feet 5 % wider did the same
+   (773.4 MHz at 0.9 V at ss) and sped band 1111 at 0.9 V at ff_n40C_1v89 from 520.0 to 552.7 MHz,
+   near the /8 search's count limit. Single ring points showed that the PMOS side lifts the cold top
+   more than the hot middle and the NMOS side less, so the PMOS switches were widened and the NMOS
+   ones narrowed. Band 0001 runs at 758.3 MHz at 0.9 V at ss with them.
 
 Bandwidth with the passives against the transistors
-   The model bench at the crossings gives 1.353 MHz at ss with low resistor and capacitor sections,
-   125 °C, 1.71 V (Kvco/f 0.285 per volt at lock) and 2.765 MHz at ff with high sections, -40 °C,
-   1.89 V (Kvco/f 0.616 per volt), against 1.5 to 2.5 MHz (``signoff sim`` with the crossings added
-   as corners to a copy of the limits, schematic blocks). pumpref holds Icp·R, but the ring's
-   Kvco/f follows the transistors, so the spread of the ring's current exponent that bandwidth_high
-   misses by at ff is wider where the passives run against the transistors. Not mended: it has the
-   cause of the bandwidth_high miss (``doc/attempts/bandwidth.rst``).
+   The model bench at the crossings gives 2.694 MHz at ff with high resistor and capacitor sections,
+   -40 °C, 1.89 V (Kvco/f 0.606 per volt at lock), against 2.5 MHz (``signoff sim`` with the crossings
+   added as corners to a copy of the limits, schematic blocks). pumpref holds Icp·R, but the ring's
+   Kvco/f follows the transistors, so the spread of the ring's current exponent that
+   bandwidth_window_high misses by at ff is wider where the passives run against the transistors. At
+   ss with low sections, 125 °C, 1.71 V the bench stopped (below). With both rail switches a fifth
+   wider it gave 1.353 MHz there (Kvco/f 0.285 per volt), under 1.5 MHz. Not mended: it has the cause
+   of the window miss (``doc/attempts/bandwidth.rst``).
+
+Benches at a count edge with low resistors at ss 125 °C
+   At ss with low resistor and capacitor sections, 125 °C, 1.71 V, band 0011 sits at the search's
+   count edge at the preset. The model bench scales the band table by the tuning of the band that it
+   sweeps, and the search then moved between bands 0011 and 0100 on each pass, so it stopped after
+   three passes without a model. The phases bench took band 0011 from its log-linear table of four
+   bands, and its ramps around the guessed control never crossed 750 MHz. The ring covers 356.0 to
+   918.5 MHz there with two adjacent bands, so either band locks. Not mended: both benches need a
+   rule for a band at the count edge, which the sign-off corners have not needed.
 
 Band steps with the passives against the transistors
-   The band steps stay within 4 to 9 % at the three corners and at ss -40 °C and ff 125 °C 1.71 V, but
-   read 3.93 % (0010 to 0011 at 1.3 V) at ss with low resistor and capacitor sections, 125 °C, 1.71 V,
-   and 9.24 % (0100 to 0101 at 0.5 V) at ff with high sections, -40 °C, 1.89 V (vco bench on a clean
-   clone of 5d4b299 with the crossings added as corners, schematic), and 3.92 % and 9.31 % at the same
-   steps with the wider rail switches (``signoff sim`` with the crossings added). The likely cause, not probed
-   further: the plates of nine sizes have different perimeter shares, so their ratios to each other
-   and to the ring's own capacitance move with the MIM corner, which at these two crossings runs
-   against the transistors' corner. Cover, lock at 750 MHz and the phases hold at both. Not mended: plates of one unit size in parallel would hold their
-   ratios over the MIM corners, at the cost of a bank redrawn and sized again.
+   The band steps stay within 4 to 9 % at the three corners and at ss -40 °C 1.71 V, but read 3.88 %
+   (0010 to 0011 at 1.3 V) at ss with low resistor and capacitor sections, 125 °C, 1.71 V, 9.13 % (1001
+   to 1010 at 0.5 V) at ff with high sections, -40 °C, 1.89 V, and 3.99 % (0010 to 0011 at 1.3 V) at ff
+   125 °C 1.71 V (vco bench, ``signoff sim`` with the crossings added as corners, schematic). Before
+   the rail switches changed they read 3.93 % and 9.24 % at the first two and held at the third (clean
+   clone of 5d4b299). The likely cause, not probed further: the plates of nine sizes have different
+   perimeter shares, so their ratios to each other and to the ring's own capacitance move with the
+   MIM corner, which at the first two crossings runs against the transistors' corner. The cover and
+   the 750 MHz lock hold at all three. Not mended: plates of one unit size in parallel would hold
+   their ratios over the MIM corners, at the cost of a bank redrawn and sized again.
 
 Pump mismatch with low resistors at ss 125 °C
    The pump bench at ss with low resistor and capacitor sections, 125 °C and 1.71 V gives -5.0 % of
