@@ -523,7 +523,7 @@ what will cover them and stand open.
      - medium
      - After the rest of the IP is built: a pump reference diode switched by the band bits so that the
        pump falls about 2.4 % a band code (with Z4).
-     - Open: bandwidth_high and bandwidth_window_high stay in ``signoff/pending``.
+     - Open: bandwidth_window_high stays in ``signoff/pending``. bandwidth_high is met at every corner.
    * - Y4
      - loop_gain_agreement fitted the run's start state, not its gain: the ten cycles before the step
        are a pull-in from 250 to 410 ppm off the ring level's curve, their fitted drift was carried over

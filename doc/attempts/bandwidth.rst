@@ -143,3 +143,10 @@ slower ring; tt locks in band 0100 at 0.848 V) and takes the model bench's pump 
 the pump and its bias chain, the bandwidth is 1.963, 1.552 and 2.547 MHz at tt, ss and ff, and the
 window ends give 1.930 to 1.984, 1.585 to 1.622 and 2.340 to 2.597 MHz (model, schematic block runs).
 bandwidth_high and bandwidth_window_high stay open at ff with these figures.
+
+With the ring's PMOS rail switches widened and its NMOS ones narrowed for the band cover at
+ss -40 °C 1.71 V (``doc/attempts/band_cover.rst``), the search at ff_n40C_1v89 still leaves band 1010,
+but its lock moves from 1.005 to 0.947 V, where the copied pump is smaller, and the bandwidth there
+reads 2.458 MHz (model bench, ``signoff sim`` of 29ce867), under 2.5 MHz. bandwidth_high is then met
+at every corner by the lock's place in its band, not by a smaller spread of Kvco/f, and its margin is
+1.7 %. The window ends at ff give 2.247 and 2.573 MHz, so bandwidth_window_high stays open.
