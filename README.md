@@ -45,7 +45,7 @@ are not met.
 | ring_start (ns) | at most 200 | 3.6 | 4.4 | 3.2 | vco bench, schematic |
 | band_step_low, band_step_high (%), project rows | 4 to 9 | 5.31 to 8.14 | 5.37 to 8.73 | 4.46 to 8.24 | vco bench, adjacent codes at 0.5 and 1.3 V, schematic |
 | band_drift (%), project row | at most 0.1 | 0.0000 | 0.0000 | 0.0000 | drift bench, band 0000 (every off plate held) over 2 µs at 0.9 V, ring with its bias chain and the buffers' input stages, schematic |
-| bias_start (ns) | at most 500 | 0.0 | 0.0 | 0.0 | bias bench, schematic |
+| bias_start (ns), 1 µs and 10 µs supply ramps | at most 500 | 0.0 | 0.0 | 0.0 | bias bench, schematic |
 | supply at which bias_ok rises (V), project row | at least 1.4 | 1.607 | 1.602 | 1.600 | bias bench, schematic |
 | divider_top (ratio) | at least 1.1 | 2.420 or more | 2.420 or more | 2.420 or more | divider bench, schematic (sweep ceiling) |
 | divider_bottom (MHz) | at most 350 | 105.0 or less | 105.0 or less | 105.0 or less | divider bench, schematic (sweep floor) |
@@ -59,7 +59,7 @@ are not met.
 | bandwidth at the lock window ends 0.82 and 1.14 V, lower / higher (MHz), project rows | 1.5 to 2.5 | 1.933 / 1.988 | 1.546 / 1.568 | 2.247 / 2.573 (unmet) | model bench, model |
 | acquisition at the window ends (µs), project row | at most 1.8 | 1.248 | 1.664 | 1.072 | model bench, model, longer of the two ends |
 | phase_margin (°) | at least 50 | 60.90 | 61.16 | 60.38 | model bench, model |
-| cold_start (µs) | at most 10 | 3.965 | 4.365 | 3.821 | model bench, RTL in Icarus against the model, slower of /12 and /8 |
+| cold_start (µs), from resetn release, bias_ok high | at most 10 | 3.965 | 4.365 | 3.821 | model bench, RTL in Icarus against the model, slower of /12 and /8 |
 | relock (µs) | at most 6 | 3.229 | 3.933 | 3.229 | model bench, RTL in Icarus against the model |
 | jitter (ps rms), estimate | at most 15 at ss (stretch 10) |  | 11.255 (estimate; stretch 10 missed) |  | model bench, impulse sensitivity and device noise of the schematic |
 | jitter at the window ends (ps rms), estimate, project row | at most 15 |  | 12.029 |  | model bench, estimate, worse of the two ends |
