@@ -597,7 +597,8 @@ Benches at a count edge with low resistors at ss 125 °C
    sweeps, and the search then moved between bands 0011 and 0100 on each pass, so it stopped after
    three passes without a model. The phases bench took band 0011 from its log-linear table of four
    bands, and its ramps around the guessed control never crossed 750 MHz. The ring covers 356.0 to
-   918.5 MHz there with two adjacent bands, so either band locks. Not mended: both benches need a
+   918.5 MHz there with two adjacent bands, so 750 MHz lies in both; no loop run was made there.
+   Not mended: both benches need a
    rule for a band at the count edge, which the sign-off corners have not needed.
 
 Band steps with the passives against the transistors
@@ -608,8 +609,8 @@ Band steps with the passives against the transistors
    the rail switches changed they read 3.93 % and 9.24 % at the first two and held at the third (clean
    clone of 5d4b299). The likely cause, not probed further: the plates of nine sizes have different
    perimeter shares, so their ratios to each other and to the ring's own capacitance move with the
-   MIM corner, which at the first two crossings runs against the transistors' corner. The cover and
-   the 750 MHz lock hold at all three. Not mended: plates of one unit size in parallel would hold
+   MIM corner, which at the first two crossings runs against the transistors' corner. 750 MHz still
+   lies in two adjacent bands at all three. Not mended: plates of one unit size in parallel would hold
    their ratios over the MIM corners, at the cost of a bank redrawn and sized again.
 
 Pump mismatch with low resistors at ss 125 °C
